@@ -1,0 +1,86 @@
+import argparse
+import sys
+from pathlib import Path
+
+import klayout.db as db
+
+from . import kit as kit_module
+from . import lef, netlist, params, schedule, template
+from .stage import RoomError, Stage
+
+STAGES = {"adl_invn": "n", "adl_invp": "p"}
+
+
+def build_stage(kit, name, values, gds_folder, lef_folder):
+    numbers = params.check_stage(kit, values)
+    layout = db.Layout()
+    layout.dbu = 0.001
+    stage = Stage(kit, STAGES[name], numbers, name)
+    stage.create_layout(layout)
+    gds_folder.mkdir(parents=True, exist_ok=True)
+    layout.write(str(gds_folder / f"{name}.gds"))
+    if lef_folder is not None:
+        lef_folder.mkdir(parents=True, exist_ok=True)
+        lef.write(lef_folder / f"{name}.lef", name, stage.pitch, stage.height, stage.canvas.metal)
+    return stage
+
+
+def command_build(arguments):
+    kit = kit_module.load()
+    out = Path(arguments.out)
+    for name in STAGES:
+        stage = build_stage(kit, name, dict(template.DEFAULTS), out / "gds", out / "lef")
+        print(f"{name}: {stage.pitch:.2f} x {stage.height:.2f} um, "
+              f"clock to output metal {stage.clock_to_output_um():.3f} um")
+
+
+def command_cell(arguments):
+    kit = kit_module.load()
+    values = {name: getattr(arguments, name) for name in template.DEFAULTS}
+    stage = build_stage(kit, arguments.name, values, Path(arguments.out) / "gds", None)
+    print(f"{arguments.name}: clock to output metal {stage.clock_to_output_um():.3f} um")
+
+
+def command_netlist(arguments):
+    kit = kit_module.load()
+    values = {name: getattr(arguments, name) for name in template.DEFAULTS}
+    sys.stdout.write(netlist.stage(kit, STAGES[arguments.name], values, arguments.name))
+
+
+def command_vectors(arguments):
+    for vector in schedule.lone_stage_vectors(STAGES[arguments.name]):
+        print(vector)
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python -m adlgen")
+    commands = parser.add_subparsers(dest="command", required=True)
+
+    build = commands.add_parser("build", help="every cell on the default parameters")
+    build.add_argument("--out", default="build")
+    build.set_defaults(run=command_build)
+
+    for verb, run, about in (("cell", command_cell, "one variant into OUT/gds"),
+                             ("netlist", command_netlist, "the schematic of one variant")):
+        one = commands.add_parser(verb, help=about)
+        one.add_argument("name", choices=sorted(STAGES))
+        one.add_argument("--out", default="build")
+        for name, default in template.DEFAULTS.items():
+            one.add_argument(f"--{name}", default=default)
+        one.set_defaults(run=run)
+
+    vectors = commands.add_parser("vectors", help="signoff logic vectors of a lone stage")
+    vectors.add_argument("name", choices=sorted(STAGES))
+    vectors.set_defaults(run=command_vectors)
+
+    arguments = parser.parse_args(argv)
+    try:
+        arguments.run(arguments)
+    except (params.ParameterError, RoomError, kit_module.KitError) as error:
+        print(f"adlgen: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,71 @@
+import klayout.db as db
+
+DBU = 0.001
+METALS = ("Metal1", "Metal2", "Metal3")
+CUTS = {"Via1": ("Metal1", "Metal2"), "Via2": ("Metal2", "Metal3")}
+DRAWN = ("Activ", "GatPoly", "Cont", "Metal1", "Via1", "Metal2", "Via2", "Metal3", "pSD", "NWell")
+
+
+def nm(value):
+    return int(round(value / DBU))
+
+
+class Canvas:
+    """One cell being drawn, in um, with every metal shape tagged by its net."""
+
+    def __init__(self, kit, layout, cell):
+        self.kit = kit
+        self.layout = layout
+        self.cell = cell
+        self.index = {}
+        for name in DRAWN:
+            self.index[name] = layout.layer(*kit.layer(name, "drawing"))
+        for name in METALS:
+            self.index[name + ".text"] = layout.layer(*kit.layer(name, "text"))
+        self.index["prBoundary"] = layout.layer(*kit.layer("prBoundary", "boundary"))
+        self.metal = []
+
+    def box(self, layer, x1, y1, x2, y2, net=None):
+        shape = db.Box(nm(min(x1, x2)), nm(min(y1, y2)), nm(max(x1, x2)), nm(max(y1, y2)))
+        if shape.empty() or shape.width() == 0 or shape.height() == 0:
+            raise ValueError(f"empty {layer} box at ({x1}, {y1}, {x2}, {y2})")
+        self.cell.shapes(self.index[layer]).insert(shape)
+        if layer in METALS:
+            self.metal.append((layer, shape, net))
+        return shape
+
+    def centred(self, layer, x, y, width, height, net=None):
+        return self.box(layer, x - width / 2, y - height / 2, x + width / 2, y + height / 2, net)
+
+    def label(self, layer, x, y, text):
+        self.cell.shapes(self.index[layer + ".text"]).insert(db.Text(text, db.Trans(nm(x), nm(y))))
+
+    def boundary(self, width, height):
+        self.cell.shapes(self.index["prBoundary"]).insert(db.Box(0, 0, nm(width), nm(height)))
+
+    def shapes_of(self, net):
+        return [(layer, shape) for layer, shape, owner in self.metal if owner == net]
+
+    def least_distance(self, nets_a, nets_b):
+        """Least edge distance, seen from above, between metal of two groups of nets, in um."""
+        first = db.Region([shape for _, shape, net in self.metal if net in nets_a])
+        second = db.Region([shape for _, shape, net in self.metal if net in nets_b])
+        if first.is_empty() or second.is_empty():
+            raise ValueError(f"no metal on {sorted(nets_a)} or {sorted(nets_b)}")
+        if not (first & second).is_empty():
+            return 0.0
+        least = None
+        for edge_a in first.merged().edges().each():
+            for edge_b in second.merged().edges().each():
+                distance = edge_distance(edge_a, edge_b)
+                least = distance if least is None else min(least, distance)
+        return least * DBU
+
+
+def edge_distance(edge_a, edge_b):
+    if edge_a.intersects(edge_b):
+        return 0
+    return min(
+        edge_a.euclidian_distance(edge_b.p1), edge_a.euclidian_distance(edge_b.p2),
+        edge_b.euclidian_distance(edge_a.p1), edge_b.euclidian_distance(edge_a.p2),
+    )

@@ -1,0 +1,34 @@
+from .params import check_stage
+
+PORTS = "A Y PH VDD VSS"
+
+
+def length(value):
+    return f"{value:g}u"
+
+
+def stage(kit, kind, values, name=None):
+    """SPICE subcircuit of a stage, written from its parameters and never from a layout."""
+    numbers = check_stage(kit, values)
+    name = name or f"adl_inv{kind}"
+    input_model, diode_model = ("sg13_lv_nmos", "sg13_lv_pmos") if kind == "n" else ("sg13_lv_pmos", "sg13_lv_nmos")
+    input_body, diode_body = ("VSS", "VDD") if kind == "n" else ("VDD", "VSS")
+    input_w = numbers["w"] * (1 if kind == "n" else 2)
+    diode_w = numbers["diode_w"] * (2 if kind == "n" else 1)
+    gate_l = kit.rule("Gat_a")
+    stack = numbers["stack"]
+    fingers = numbers["fingers"]
+
+    lines = [f".subckt {name} {PORTS}"]
+    device = 0
+    for finger in range(fingers):
+        nodes = ["Y"] + [f"n{finger}_{index}" for index in range(1, stack)] + ["PH"]
+        for upper, lower in zip(nodes, nodes[1:]):
+            device += 1
+            lines.append(f"XM{device} {upper} A {lower} {input_body} {input_model} "
+                         f"w={length(input_w)} l={length(gate_l)} ng=1 m=1")
+    device += 1
+    lines.append(f"XM{device} Y Y PH {diode_body} {diode_model} "
+                 f"w={length(diode_w)} l={length(numbers['diode_l'])} ng=1 m=1")
+    lines.append(".ends")
+    return "\n".join(lines) + "\n"

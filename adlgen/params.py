@@ -1,0 +1,78 @@
+import re
+
+from . import template
+
+GRID = 0.005
+
+_LENGTH = re.compile(r"^\s*([0-9]*\.?[0-9]+)\s*([un])\s*$")
+_COUNT = re.compile(r"^\s*([0-9]+)\s*$")
+
+
+class ParameterError(ValueError):
+    pass
+
+
+def parse_length(name, text):
+    """A length written as the kit's PCells take it ('0.6u', '600n'), in um."""
+    if not isinstance(text, str):
+        raise ParameterError(f"{name}: expected a string with a unit such as '0.6u', got {text!r}")
+    match = _LENGTH.match(text)
+    if not match:
+        raise ParameterError(f"{name}: '{text}' is not a number with a unit (u or n)")
+    value = float(match.group(1)) * (1e-3 if match.group(2) == "n" else 1.0)
+    steps = value / GRID
+    if abs(steps - round(steps)) > 1e-6:
+        raise ParameterError(f"{name}: {text} is off the {GRID} um grid")
+    return round(steps) * GRID
+
+
+def parse_count(name, text):
+    if not isinstance(text, str):
+        raise ParameterError(f"{name}: expected a string such as '2', got {text!r}")
+    match = _COUNT.match(text)
+    if not match:
+        raise ParameterError(f"{name}: '{text}' is not a whole number")
+    return int(match.group(1))
+
+
+def limits(kit):
+    """Least and greatest value of each stage parameter, in um or as a count."""
+    contacted = kit.rule("Cnt_a") + 2 * kit.rule("Cnt_c")
+    least_space = max(kit.rule("M1_b"), kit.rule("Mn_b"))
+    room = template.ROOM
+    return {
+        "ring": (contacted, room["ring"]),
+        "spacing": (least_space, room["spacing"]),
+        "w": (contacted, room["w"]),
+        "fingers": (1, room["fingers"]),
+        "stack": (1, room["stack"]),
+        "diode_w": (contacted, room["diode_w"]),
+        "diode_l": (kit.rule("Gat_a"), room["diode_l"]),
+    }
+
+
+COUNTS = ("fingers", "stack")
+
+
+def check_stage(kit, values):
+    """Parse and range-check the string parameters of a stage; returns numbers."""
+    bounds = limits(kit)
+    missing = [name for name in bounds if name not in values]
+    if missing:
+        raise ParameterError(f"missing parameter: {', '.join(missing)}")
+    unknown = [name for name in values if name not in bounds]
+    if unknown:
+        raise ParameterError(f"unknown parameter: {', '.join(unknown)}")
+
+    parsed = {}
+    for name, (least, greatest) in bounds.items():
+        if name in COUNTS:
+            value = parse_count(name, values[name])
+        else:
+            value = parse_length(name, values[name])
+        if value < least - 1e-9:
+            raise ParameterError(f"{name}: {values[name]} is below the least value {least:g}")
+        if value > greatest + 1e-9:
+            raise ParameterError(f"{name}: {values[name]} is above the template's room {greatest:g}")
+        parsed[name] = value
+    return parsed

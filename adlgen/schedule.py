@@ -1,0 +1,101 @@
+from dataclasses import dataclass, field
+
+PHASES = ("PH1", "PH2", "PH3", "PH4")
+SLOTS = 8
+
+# quarter-Vdd level of a phase, counted in slots from its own bottom slot
+STAIRCASE = (0, 1, 2, 3, 4, 3, 2, 1)
+
+# each stage's phase leads the previous stage's phase by two slots (DR1), so the
+# peaks come in the order PH1, PH4, PH3, PH2
+BOTTOM_SLOT = {"PH1": 0, "PH2": 6, "PH3": 4, "PH4": 2}
+
+# a bit slice is N P N P on PH1 PH2 PH3 PH4
+STAGE_KINDS = ("n", "p", "n", "p")
+
+
+@dataclass
+class Schedule:
+    vdd: float = 1.2
+    period_ns: float = 20.0
+    slot_shares: tuple = field(default_factory=lambda: (1,) * SLOTS)
+    edge_ns: float = 0.2
+
+    def __post_init__(self):
+        if len(self.slot_shares) != SLOTS:
+            raise ValueError(f"slot_shares: {SLOTS} slot lengths expected, got {len(self.slot_shares)}")
+        if any(share <= 0 for share in self.slot_shares):
+            raise ValueError("slot_shares: every slot must be longer than zero")
+        if self.period_ns <= 0:
+            raise ValueError("period_ns: must be above zero")
+        shortest = min(self.slot_lengths_ns())
+        if not 0 < self.edge_ns < shortest:
+            raise ValueError(f"edge_ns: {self.edge_ns} must lie between 0 and the shortest slot, {shortest:g} ns")
+
+    def slot_lengths_ns(self):
+        total = sum(self.slot_shares)
+        return [self.period_ns * share / total for share in self.slot_shares]
+
+    def slot_starts_ns(self, periods=1):
+        starts = []
+        time = 0.0
+        lengths = self.slot_lengths_ns()
+        for _ in range(periods):
+            for length in lengths:
+                starts.append(time)
+                time += length
+        return starts
+
+    def quarter(self, phase, slot):
+        """Level of a phase in slot number slot, in quarters of vdd."""
+        return STAIRCASE[(slot - BOTTOM_SLOT[phase]) % SLOTS]
+
+    def level(self, phase, slot):
+        return self.vdd * self.quarter(phase, slot) / 4
+
+    def pwl(self, phase, periods):
+        """Piecewise-linear points (ns, V) of a phase; each step starts at its slot boundary."""
+        starts = self.slot_starts_ns(periods)
+        points = [(0.0, self.level(phase, 0))]
+        for slot in range(1, len(starts)):
+            before = self.level(phase, slot - 1)
+            after = self.level(phase, slot)
+            points.append((starts[slot], before))
+            points.append((starts[slot] + self.edge_ns, after))
+        return points
+
+    def stage_phase(self, stage):
+        """Phase of stage number stage (0 first) in a chain of slices."""
+        return PHASES[stage % len(PHASES)]
+
+    def evaluate_slot(self, kind, phase):
+        """Slot in which a stage sits at its evaluating rail: the bottom for N, the top for P."""
+        target = 0 if kind == "n" else 4
+        for slot in range(SLOTS):
+            if self.quarter(phase, slot) == target:
+                return slot
+        raise ValueError(f"no slot of {phase} reaches quarter {target}")
+
+    def precharge_slot(self, kind, phase):
+        target = 4 if kind == "n" else 0
+        for slot in range(SLOTS):
+            if self.quarter(phase, slot) == target:
+                return slot
+        raise ValueError(f"no slot of {phase} reaches quarter {target}")
+
+    def sample_ns(self, kind, phase, period):
+        """Sampling time of a stage: the end of its evaluating slot in the given period."""
+        slot = self.evaluate_slot(kind, phase)
+        starts = self.slot_starts_ns(period + 1)
+        lengths = self.slot_lengths_ns()
+        return starts[period * SLOTS + slot] + lengths[slot]
+
+
+def lone_stage_vectors(kind, data=(0, 1, 1, 0)):
+    """Vectors for signoff's logic check of one stage: precharge with A set, then evaluate."""
+    precharge, evaluate = ("1", "0") if kind == "n" else ("0", "1")
+    vectors = []
+    for value in data:
+        vectors.append(f"PH={precharge} A={value}")
+        vectors.append(f"PH={evaluate}")
+    return vectors

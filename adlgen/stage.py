@@ -1,0 +1,337 @@
+import math
+
+from . import template
+from .canvas import Canvas
+
+GRID = 0.005
+
+
+def snap(value):
+    return round(math.floor(value / GRID + 1e-6) * GRID, 4)
+
+
+class Rules:
+    """The kit's rule values that the stage drawing uses, in um."""
+
+    def __init__(self, kit):
+        rule = kit.rule
+        self.cont = rule("Cnt_a")
+        self.cont_space = rule("Cnt_b")
+        self.activ_over_cont = rule("Cnt_c")
+        self.poly_over_cont = rule("Cnt_d")
+        self.poly_cont_to_activ = rule("Cnt_e")
+        self.cont_to_gate = rule("Cnt_f")
+        self.gate_space = rule("Gat_b")
+        self.gate_endcap = rule("Gat_c")
+        self.poly_to_activ = rule("Gat_d")
+        self.activ_space = rule("Act_b")
+        self.psd_over_ptap = rule("pSD_c1")
+        self.psd_over_pactiv = rule("pSD_c")
+        self.psd_to_ntap = rule("pSD_d1")
+        self.psd_over_pgate = rule("pSD_i")
+        self.psd_to_ngate = rule("pSD_j")
+        self.well_over_ntap = rule("NW_e")
+        self.well_to_ptap = rule("NW_f")
+        self.m1_space = rule("M1_b")
+        self.m1_wide_space = rule("M1_e")
+        self.m1_endcap = rule("M1_c1")
+        self.via = rule("V1_a")
+        self.via2 = rule("Vn_a")
+        self.m2_space = rule("Mn_b")
+        self.gate_length = rule("Gat_a")
+
+        self.pad = template.STRAP_WIDTH
+        self.cont_pitch = self.cont + self.cont_space
+        self.column_to_strip_end = self.cont / 2 + self.activ_over_cont
+        self.column_to_gate = self.cont / 2 + self.cont_to_gate
+        self.gate_bar = self.cont + 2 * self.poly_over_cont
+        # strip edge to the far side of a gate bar and its contact pad
+        self.bar_reach = self.gate_endcap + self.gate_bar
+        # ring Activ to the gate end of a strip: pSD of the ring or of the strip must clear the gate
+        self.ring_to_gate_end = max(self.psd_to_ngate + self.psd_over_ptap, self.psd_over_pgate + self.psd_to_ntap)
+        # ring to a strip with a gate bar and its Metal1 pad on that side
+        self.ring_to_bar_side = self.bar_reach + max(self.m1_wide_space, self.poly_to_activ)
+        self.ring_to_column = self.column_to_strip_end + max(self.activ_space, self.m1_wide_space)
+
+
+class Stage:
+    """One ADL stage: an input stack from Y to PH and a diode-connected precharge device.
+
+    kind 'n' is adl_invn (NMOS input, PMOS diode), kind 'p' is adl_invp.
+    Widths are given as NMOS widths; every PMOS of the stage is twice as wide.
+    """
+
+    def __init__(self, kit, kind, values, name=None):
+        self.kit = kit
+        self.kind = kind
+        self.name = name or f"adl_inv{kind}"
+        self.rules = Rules(kit)
+        self.ring = values["ring"]
+        self.spacing = values["spacing"]
+        self.w = values["w"]
+        self.fingers = values["fingers"]
+        self.stack = values["stack"]
+        self.diode_w = values["diode_w"]
+        self.diode_l = values["diode_l"]
+        self.pitch = template.STAGE_PITCH
+        self.height = template.HEIGHT
+
+    def create_layout(self, layout):
+        return self.draw(layout, layout.create_cell(self.name))
+
+    def draw(self, layout, cell):
+        self.canvas = Canvas(self.kit, layout, cell)
+        self.place_columns()
+        self.place_strips()
+        self.check_room()
+        self.add_rings()
+        self.add_input_device()
+        self.add_diode()
+        self.add_straps()
+        self.add_labels()
+        self.canvas.boundary(self.pitch, self.height)
+        return cell
+
+    # columns
+
+    def column_distance(self):
+        rules = self.rules
+        input_span = 2 * rules.column_to_gate + self.stack * rules.gate_length + (self.stack - 1) * rules.gate_space
+        diode_span = 2 * rules.column_to_gate + self.diode_l
+        return snap_up(max(self.spacing + rules.pad, input_span, diode_span))
+
+    def place_columns(self):
+        rules = self.rules
+        self.x_a = self.ring / 2 + rules.m1_space + rules.pad / 2
+        distance = self.column_distance()
+
+        # an odd finger count starts with PH, an even one with Y, so that Y is rightmost
+        names = []
+        for index in range(self.fingers + 1):
+            starts_with_ph = self.fingers % 2 == 1
+            names.append("PH" if (index % 2 == 0) == starts_with_ph else "Y")
+        if names[0] == "PH":
+            first = self.x_a + rules.pad + self.spacing
+        else:
+            first = self.x_a + rules.pad + rules.m2_space
+        self.columns = [(name, snap_up(first + index * distance)) for index, name in enumerate(names)]
+        self.diode_columns = self.columns[-2:]
+
+    # strips
+
+    def place_strips(self):
+        rules = self.rules
+        input_in_nmos = self.kind == "n"
+        nmos_width = self.w if input_in_nmos else self.diode_w
+        pmos_width = 2 * (self.diode_w if input_in_nmos else self.w)
+
+        below = rules.ring_to_bar_side if input_in_nmos else rules.ring_to_gate_end
+        nmos_bottom = self.ring / 2 + below
+        if self.fingers > 1:
+            # the joined Y stub runs under a PH column here
+            nmos_bottom = max(nmos_bottom, template.DATA_Y + rules.pad / 2 + self.spacing)
+        self.nmos = (snap_up(nmos_bottom), nmos_width)
+
+        below = rules.ring_to_gate_end if input_in_nmos else rules.ring_to_bar_side
+        pmos_bottom = template.PMOS_RING_BOTTOM_Y + self.ring / 2 + below
+        self.pmos = (snap_up(pmos_bottom), pmos_width)
+
+    def check_room(self):
+        rules = self.rules
+        input_in_nmos = self.kind == "n"
+        nmos_bottom, nmos_width = self.nmos
+        above = rules.ring_to_gate_end if input_in_nmos else rules.ring_to_bar_side
+        nmos_need = nmos_bottom + nmos_width + above
+        if nmos_need > template.NMOS_RING_TOP_Y - self.ring / 2 + 1e-6:
+            raise RoomError(f"{self.name}: the NMOS region needs {nmos_need:.3f} um, "
+                            f"the ring leaves {template.NMOS_RING_TOP_Y - self.ring / 2:.3f}")
+
+        pmos_bottom, pmos_width = self.pmos
+        top = pmos_bottom + pmos_width + (0 if not input_in_nmos else rules.bar_reach)
+        band = template.track_band_bottom()
+        if top + self.spacing > band + 1e-6:
+            raise RoomError(f"{self.name}: the PMOS region reaches {top:.3f} um, "
+                            f"less than spacing below the phase tracks at {band:.3f}")
+
+        last = self.columns[-1][1]
+        right = last + rules.ring_to_column
+        if right > self.pitch - self.ring / 2 + 1e-6:
+            raise RoomError(f"{self.name}: the devices reach {right:.3f} um, "
+                            f"the ring leaves {self.pitch - self.ring / 2:.3f}")
+
+    # rings
+
+    def add_rings(self):
+        ring = self.ring
+        half = ring / 2
+        rules = self.rules
+        canvas = self.canvas
+
+        nmos_bars = self.ring_bars(template.VSS_RAIL_Y, template.NMOS_RING_TOP_Y)
+        for bar in nmos_bars:
+            canvas.box("Activ", *bar)
+            canvas.box("Metal1", *bar, net="VSS")
+            grown = rules.psd_over_ptap
+            canvas.box("pSD", bar[0] - grown, bar[1] - grown, bar[2] + grown, bar[3] + grown)
+        self.ring_contacts(template.VSS_RAIL_Y, template.NMOS_RING_TOP_Y)
+
+        pmos_bars = self.ring_bars(template.PMOS_RING_BOTTOM_Y, template.VDD_RAIL_Y)
+        for bar in pmos_bars:
+            canvas.box("Activ", *bar)
+            canvas.box("Metal1", *bar, net="VDD")
+        self.ring_contacts(template.PMOS_RING_BOTTOM_Y, template.VDD_RAIL_Y)
+
+        well = half + rules.well_over_ntap
+        canvas.box("NWell", -well, template.NWELL_EDGE_Y, self.pitch + well, template.VDD_RAIL_Y + well)
+
+    def ring_bars(self, bottom, top):
+        half = self.ring / 2
+        return [
+            (-half, bottom - half, self.pitch + half, bottom + half),
+            (-half, top - half, self.pitch + half, top + half),
+            (-half, bottom - half, half, top + half),
+            (self.pitch - half, bottom - half, self.pitch + half, top + half),
+        ]
+
+    def ring_contacts(self, bottom, top):
+        # contacts sit on one grid in every cell, so abutted bars overlap contact for contact
+        pitch = template.TAP_PITCH
+        reach = self.ring / 2 - self.rules.activ_over_cont - self.rules.cont / 2
+        places = set()
+        count = int(round(self.pitch / pitch))
+        for index in range(count + 1):
+            x = index * pitch
+            places.add((x, bottom))
+            places.add((x, top))
+        rows = int(round((top - bottom) / pitch))
+        for index in range(rows + 1):
+            y = bottom + index * pitch
+            places.add((0.0, y))
+            places.add((self.pitch, y))
+        for x, y in sorted(places):
+            if -reach - 1e-6 <= x <= self.pitch + reach + 1e-6:
+                self.canvas.centred("Cont", x, y, self.rules.cont, self.rules.cont)
+
+    # devices
+
+    def strip(self, bottom, width, x_first, x_last, pmos):
+        rules = self.rules
+        left = x_first - rules.column_to_strip_end
+        right = x_last + rules.column_to_strip_end
+        self.canvas.box("Activ", left, bottom, right, bottom + width)
+        if pmos:
+            grown_x = rules.psd_over_pactiv
+            grown_y = rules.psd_over_pgate
+            self.canvas.box("pSD", left - grown_x, bottom - grown_y, right + grown_x, bottom + width + grown_y)
+
+    def column_contacts(self, x, bottom, width, net):
+        rules = self.rules
+        inner = width - 2 * rules.activ_over_cont
+        count = max(1, int((inner + rules.cont_space) / rules.cont_pitch + 1e-6))
+        used = count * rules.cont + (count - 1) * rules.cont_space
+        start = snap(bottom + rules.activ_over_cont + (inner - used) / 2)
+        for index in range(count):
+            y = start + index * rules.cont_pitch
+            self.canvas.box("Cont", x - rules.cont / 2, y, x + rules.cont / 2, y + rules.cont)
+        self.canvas.box("Metal1", x - rules.pad / 2, bottom, x + rules.pad / 2, bottom + width, net=net)
+        self.canvas.centred("Via1", x, bottom + width / 2, rules.via, rules.via)
+
+    def poly_contact(self, x, y, net):
+        rules = self.rules
+        self.canvas.centred("GatPoly", x, y, rules.gate_bar, rules.gate_bar)
+        self.canvas.centred("Cont", x, y, rules.cont, rules.cont)
+        self.canvas.centred("Metal1", x, y, rules.pad, rules.pad, net=net)
+
+    def add_input_device(self):
+        rules = self.rules
+        bottom, width = self.nmos if self.kind == "n" else self.pmos
+        x_first = self.columns[0][1]
+        x_last = self.columns[-1][1]
+        self.strip(bottom, width, x_first, x_last, pmos=self.kind == "p")
+        for name, x in self.columns:
+            self.column_contacts(x, bottom, width, name)
+
+        length = rules.gate_length
+        group = self.stack * length + (self.stack - 1) * rules.gate_space
+        bar_bottom = bottom - rules.bar_reach
+        bar_top = bottom - rules.gate_endcap
+        rightmost = None
+        for (_, left_x), (_, right_x) in zip(self.columns, self.columns[1:]):
+            start = snap((left_x + right_x) / 2 - group / 2)
+            for index in range(self.stack):
+                x = start + index * (length + rules.gate_space)
+                self.canvas.box("GatPoly", x, bar_bottom, x + length, bottom + width + rules.gate_endcap)
+                rightmost = x + length
+        self.canvas.box("GatPoly", self.x_a - rules.gate_bar / 2, bar_bottom, rightmost, bar_top)
+        self.a_contact_y = (bar_bottom + bar_top) / 2
+        self.poly_contact(self.x_a, self.a_contact_y, "A")
+        self.canvas.centred("Via1", self.x_a, self.a_contact_y, rules.via, rules.via)
+
+    def add_diode(self):
+        rules = self.rules
+        bottom, width = self.pmos if self.kind == "n" else self.nmos
+        (_, x_ph), (_, x_y) = self.diode_columns
+        self.strip(bottom, width, x_ph, x_y, pmos=self.kind == "n")
+        self.column_contacts(x_ph, bottom, width, "PH")
+        self.column_contacts(x_y, bottom, width, "Y")
+
+        top = bottom + width
+        gate = snap((x_ph + x_y) / 2 - self.diode_l / 2)
+        bar_bottom = top + rules.gate_endcap
+        bar_top = top + rules.bar_reach
+        self.canvas.box("GatPoly", gate, bottom - rules.gate_endcap, gate + self.diode_l, bar_top)
+        self.canvas.box("GatPoly", gate, bar_bottom, x_y + rules.gate_bar / 2, bar_top)
+        self.poly_contact(x_y, (bar_bottom + bar_top) / 2, "Y")
+        self.diode_gate_top = bar_top
+
+        # gate-drain link of the precharge diode
+        self.canvas.box("Metal1", x_y - rules.pad / 2, top - rules.m1_endcap, x_y + rules.pad / 2,
+                        bar_bottom + rules.m1_endcap, net="Y")
+
+    # wiring
+
+    def add_straps(self):
+        rules = self.rules
+        half = rules.pad / 2
+        data_low = template.DATA_Y - half
+        data_high = template.DATA_Y + half
+        nmos_bottom, nmos_width = self.nmos
+        pmos_bottom, pmos_width = self.pmos
+        input_bottom, input_width = self.nmos if self.kind == "n" else self.pmos
+        canvas = self.canvas
+
+        canvas.box("Metal2", 0, data_low, self.x_a + half, data_high, net="A")
+        canvas.box("Metal2", self.x_a - half, data_low, self.x_a + half, self.a_contact_y + half, net="A")
+
+        y_columns = [x for name, x in self.columns if name == "Y"]
+        canvas.box("Metal2", y_columns[0] - half, data_low, self.pitch, data_high, net="Y")
+        diode_y = self.diode_columns[1][1]
+        for x in y_columns:
+            reach = max(nmos_bottom + nmos_width, pmos_bottom + pmos_width) if x == diode_y \
+                else input_bottom + input_width
+            canvas.box("Metal2", x - half, data_low, x + half, reach, net="Y")
+
+        track_top = template.track_y(template.TRACKS[0]) + half
+        for name, x in self.columns:
+            if name == "PH":
+                canvas.box("Metal2", x - half, nmos_bottom, x + half, track_top, net="PH")
+        self.ph_columns = [x for name, x in self.columns if name == "PH"]
+
+    def add_labels(self):
+        half = self.rules.pad / 2
+        self.canvas.label("Metal2", self.x_a, template.DATA_Y, "A")
+        self.canvas.label("Metal2", self.pitch - half, template.DATA_Y, "Y")
+        self.canvas.label("Metal2", self.ph_columns[0], template.track_y(template.TRACKS[0]), "PH")
+        self.canvas.label("Metal1", self.pitch / 2, template.VSS_RAIL_Y, "VSS")
+        self.canvas.label("Metal1", self.pitch / 2, template.VDD_RAIL_Y, "VDD")
+
+    def clock_to_output_um(self):
+        return self.canvas.least_distance({"PH"}, {"A", "Y"})
+
+
+class RoomError(ValueError):
+    pass
+
+
+def snap_up(value):
+    return round(math.ceil(value / GRID - 1e-6) * GRID, 4)

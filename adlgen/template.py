@@ -1,0 +1,79 @@
+from .kit import KitError, load
+
+# adl block frame, um; doc/template.rst gives the reason for each number
+STAGE_PITCH = 5.6
+STAGES_PER_SLICE = 4
+SLICE_PITCH = STAGE_PITCH * STAGES_PER_SLICE
+HEIGHT = 12.8
+
+VSS_RAIL_Y = 0.0
+NMOS_RING_TOP_Y = 4.0
+NWELL_EDGE_Y = 4.8
+PMOS_RING_BOTTOM_Y = 5.6
+VDD_RAIL_Y = HEIGHT
+
+TAP_PITCH = 0.4
+STRAP_WIDTH = 0.3
+DATA_Y = 0.5
+
+TRACK_WIDTH = 0.5
+TRACK_PITCH = 0.8
+TRACKS = ("PH1", "PH2", "PH3", "PH4")
+
+# greatest parameter values that the frame holds, all at once
+ROOM = {
+    "ring": 1.0,
+    "spacing": 1.2,
+    "w": 0.8,
+    "fingers": 2,
+    "stack": 3,
+    "diode_w": 0.8,
+    "diode_l": 1.0,
+}
+
+DEFAULTS = {
+    "ring": "0.6u",
+    "spacing": "0.8u",
+    "w": "0.3u",
+    "fingers": "1",
+    "stack": "2",
+    "diode_w": "0.3u",
+    "diode_l": "0.5u",
+}
+
+
+def track_y(name):
+    """Centre line of a phase track, counted down from the VDD rail."""
+    index = TRACKS.index(name)
+    return HEIGHT - (index + 0.5) * TRACK_PITCH
+
+
+def track_band_bottom():
+    return track_y(TRACKS[-1]) - TRACK_WIDTH / 2
+
+
+# row cells, on the kit's own site and well line
+ROW_SITE = "CoreSite"
+ROW_RAIL_WIDTH = 0.44
+ROW_WELL_Y = 1.75
+ROW_NMOS_TOP = 1.44
+ROW_PMOS_BOTTOM = 2.06
+
+
+def row_site(kit_name="ihp-sg13g2"):
+    """Width and height of the kit's CoreSite, read from its cell LEF."""
+    kit = load(kit_name)
+    path = kit.root / "libs.ref/sg13g2_stdcell/lef/sg13g2_stdcell.lef"
+    if not path.is_file():
+        raise KitError(f"cell LEF missing: {path}")
+    inside = False
+    for line in path.read_text().splitlines():
+        words = line.split()
+        if words[:2] == ["SITE", ROW_SITE]:
+            inside = True
+        elif inside and words[:1] == ["SIZE"]:
+            try:
+                return float(words[1]), float(words[3])
+            except (IndexError, ValueError):
+                raise KitError(f"cell LEF unreadable: {path}: {line.strip()}") from None
+    raise KitError(f"site {ROW_SITE} not in {path}")
