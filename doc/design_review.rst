@@ -1,0 +1,117 @@
+Design review
+=============
+
+The plan was reviewed twice by reviewers who had only the request and the plan. The first round (DR1 to DR12) worked cases with short ngspice and DRC runs on the kit. The second round (SR1 to SR5) read the plan and the specification and simulated nothing. Each finding is kept here with its fix and the test or run that covers it. A finding is open while that test belongs to a part not built yet, and then it is listed in signoff/pending.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 10 28 16 6
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - test or run
+     - status
+   * - DR1
+     - With PH2 two slots after PH1, stage 2 reads the precharged value and the zero is lost.
+     - blocks use case 1
+     - Each stage's phase leads the previous one by two slots (peaks PH1, PH4, PH3, PH2), defined once in the schedule.
+     - schedule tests (order and lead); chain bench in both orders
+     - open: chain bench
+   * - DR2
+     - A stage that passes on a trapezoid loses the zero at stage 2 on the driver's staircase.
+     - blocks use case 1
+     - The stage is designed on the staircase from the shared schedule, over diode size, stack, load, slots, edge and rate.
+     - chain bench on extracted stages at tt and ss
+     - open: the default stage fails signoff's lone-stage logic at the stated swing
+   * - DR3
+     - The threshold margin has a ceiling of about 80 mV, so a 100 mV margin is out of reach.
+     - blocks a spec row
+     - The row bounds the largest lift of a floating precharged output (100 mV), which also sets fmax.
+     - adl_chain.false_lift_mv at tt and ss
+     - open
+   * - DR4
+     - x4 and x16 chains on all 18 switches cost 2.34 pJ a period against a 0.20 pJ saving on one array.
+     - wrong result
+     - Chains sized back from each gate, phase and gate energy printed apart, break-even load reported, design load above it.
+     - register energy bench, 20 C_gate Vdd^2 checked against a hand calculation
+     - open
+   * - DR5
+     - The stack adds devices that netgen does not merge, and size variants fail LVS against a fixed schematic.
+     - blocks LVS
+     - Schematics carry the stack; size variants are study runs whose schematic the netlister writes from the parameters.
+     - signoff lvs of adl_invn and adl_invp (3 devices each); netlister default equal to the committed schematics
+     - closed for the stages, open for adl_slice
+   * - DR6
+     - Cells with no logic (driver, balance capacitor, end cap, tap) cannot pass the logic check.
+     - blocks SIGNOFF PASS
+     - They take ``bench`` and ``reason = "it has no logic"``, with their binding rows standing in.
+     - signoff logic on adl.toml
+     - open: cells not built
+   * - DR7
+     - Half-width ring bars fail DRC on a lone slice and at seams.
+     - blocks DRC
+     - Side bars drawn whole and centred on the cell edge, contacts on the edge line, NWell and pSD carried past it.
+     - DRC of adl_slice alone and of adl_array16 at the least, default and widest ring
+     - open: the stages are drawn this way and are clean alone; slice and array not built
+   * - DR8
+     - Tanks started at 0 V or only 10 C give 1.5 to 7.7 times the 1/N figure.
+     - blocks use case 2
+     - Tanks preset at k Vdd/N with .ic, at least 100 C, measured after a settled period.
+     - ideal-switch bench at N = 1, 2, 4, 8, with the tanks-at-0-V negative case
+     - open
+   * - DR9
+     - Per stage, a bit of four ADL stages is compared with one latch instead of two.
+     - wrong result
+     - Compare per bit per cycle, keep per stage as a column, give c2mos_sr 16 bits.
+     - unit test of the per-bit and per-stage factors
+     - open
+   * - DR10
+     - A 4/0.5 um Vdd/2 shunt's channel charge moves the meeting level by 107 mV.
+     - blocks use case 2
+     - The shunt stays at least length; levels are read after it opens; ss at -40 C is a study corner.
+     - crossing bench at the design load, with the long shunt as a negative case
+     - open
+   * - DR11
+     - The energy searches alone would take 32 minutes of CI on 2 cores.
+     - blocks the 60-minute CI
+     - CI runs each energy row once per corner; searches and the full sweep are ``make study``; CI prints each step's time.
+     - .ci/run prints step times
+     - open: benches not built
+   * - DR12
+     - An evaluating stage adds about 8% to its phase load, so the balance bound depends on the data.
+     - wrong result
+     - Mismatch bounded at all-ones data, spread over three patterns reported.
+     - balance bench at three patterns in both orders
+     - open
+   * - SR1
+     - The chain row runs on ideal sources and the driver is judged only on meeting levels, so both can pass while the driven register loses the zero; 8 periods move the zero through only 8 of 16 slices.
+     - wrong result
+     - A binding row for errors and false lift on the extracted adl_array16 clocked by the extracted adl_driver at the design load, run until the zero leaves the last slice.
+     - driven-register bench at tt and ss
+     - open: driver and array not built
+   * - SR2
+     - The stage passes only inside a clock window (30 to 100 MHz at tt), yet the sweep prints energy at every point and vmin names no rate.
+     - wrong result
+     - Report fmin beside fmax per corner, state the rate of vmin, and print no energy at a point where errors or false lift fail.
+     - sweep and energy table
+     - open: sweep not built
+   * - SR3
+     - The 5 fF output load that the staircase window needs is in no cell, so a bench that adds it passes a circuit the layout lacks.
+     - blocks use case 1
+     - The load becomes a stage parameter drawn in the layout and the schematic, allowed for in the slice pitch and the phase load; no bench adds capacitors to internal outputs.
+     - chain bench on extracted stages, which have no added capacitors
+     - open: part of the stage sizing
+   * - SR4
+     - Activity 1 switches every ADL output with all-ones data but no C2MOS data node, so one pattern for both sides is wrong by a factor of two.
+     - wrong result
+     - All ones for ADL and alternating data for C2MOS, checked by counting output transitions, plus one comparison on the same alternating data.
+     - energy benches with a transition count
+     - open: energy benches not built
+   * - SR5
+     - Non-overlap is set at the ideal sources and never checked at the switch gates, where chains of different depth may overlap.
+     - wrong result
+     - The gate chains are laid out with the driver as one extracted block, used for crossings and energy, with the least non-overlap at the switch gates bounded.
+     - crossing and energy benches on the driver block at tt and ss
+     - open: driver not built

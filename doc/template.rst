@@ -1,0 +1,137 @@
+Template
+========
+
+Every ADL block is drawn in one frame so that stages, slices, taps, end caps and balance capacitors abut along a row. A stage is a column of that frame. The NMOS devices sit in a p+ guard ring in the lower part, the PMOS devices in an n+ guard ring inside the NWell in the upper part, and the four phase tracks run across the top on Metal3. Data enters each stage on Metal2 at its left edge and leaves at its right edge, so stages chain by abutment. The numbers below are held in ``adlgen/template.py`` and nowhere else. Rule values are read from the kit at run time.
+
+Frame
+-----
+
+All values are in um, with the origin at the lower left corner of the prBoundary.
+
+.. list-table::
+   :header-rows: 1
+
+   * - item
+     - value
+     - set by
+   * - stage pitch
+     - 5.6
+     - the widest variant (ring 1.0, spacing 1.2, two fingers, diode length 1.0) needs 5.21, rounded up to a whole number of tap pitches
+   * - slice pitch
+     - 22.4
+     - four stages
+   * - height
+     - 12.8
+     - the tallest variant needs 12.76 (adl_invn with ring 1.0, spacing 1.2, both widths 0.8), rounded up to a whole number of tap pitches
+   * - VSS rail
+     - y = 0
+     - bottom bar of the NMOS ring, Metal1 over the ring's Activ, as wide as the ring
+   * - NMOS ring top bar
+     - y = 4.0
+     - room for the NMOS region of the tallest variant, on the tap grid
+   * - NWell lower edge
+     - y = 4.8
+     - NW.f: 0.24 above the widest p+ ring bar (4.5)
+   * - PMOS ring bottom bar
+     - y = 5.6
+     - NW.e: the widest n+ ring bar (from 5.1) lies 0.24 inside the NWell, on the tap grid
+   * - VDD rail
+     - y = 12.8
+     - top bar of the PMOS ring
+   * - ring bars
+     - centred on the frame's edges
+     - each side bar is drawn whole, so abutted cells overlap identical bars, and a lone cell is still closed
+   * - tap pitch
+     - 0.4
+     - ring contacts lie on one grid in every cell, so abutted bars overlap contact for contact (Cnt.b 0.18 with 0.16 contacts needs 0.34)
+   * - strap width
+     - 0.3
+     - Via1 (0.19) with its 0.05 Metal1 and Metal2 end caps
+   * - data track
+     - Metal2, y = 0.5
+     - A stub from the left edge and Y stub to the right edge
+   * - phase tracks
+     - Metal3, 0.5 wide, pitch 0.8, PH1 to PH4 at y = 12.4, 11.6, 10.8, 10.0
+     - low resistance along a 64-stage row, with a 0.3 space above Mn.e (0.24 between wide lines)
+
+Each stage is cut into columns of 0.3 Metal2 straps: the A strap next to the left ring bar, then PH and Y straps alternating, with Y rightmost. Every PH strap is at least ``spacing`` from every A and Y strap, and the device strips are lengthened where the gates alone would bring a PH contact closer than that to a Y contact. With more than one finger the Y columns are joined on the data track, which runs at least ``spacing`` below the lowest PH metal. A and Y metal ends at least ``spacing`` below the lowest phase track. The least distance from PH metal to A or Y metal is measured on the drawn shapes and printed by ``python -m adlgen build``.
+
+Parameters
+----------
+
+Each parameter is a string with a unit. The least value is the kit's rule for the shape it sets, and the greatest is the template's room, which holds all greatest values at once.
+
+.. list-table::
+   :header-rows: 1
+
+   * - parameter
+     - meaning
+     - default
+     - least
+     - greatest
+   * - ring
+     - guard-ring Activ width
+     - 0.6u
+     - 0.30 (Cnt.a + 2 Cnt.c)
+     - 1.0
+   * - spacing
+     - least distance from PH metal to A or Y metal
+     - 0.8u
+     - 0.21 (M2.b)
+     - 1.2
+   * - w
+     - input width, given as the NMOS width (a PMOS is twice it)
+     - 0.3u
+     - 0.30 (a contact column)
+     - 0.8
+   * - fingers
+     - input fingers
+     - 1
+     - 1
+     - 2
+   * - stack
+     - input devices in series in each finger
+     - 2
+     - 1
+     - 3
+   * - diode_w
+     - precharge diode width, given as the NMOS width
+     - 0.3u
+     - 0.30 (a contact column)
+     - 0.8
+   * - diode_l
+     - precharge diode length
+     - 0.5u
+     - 0.13 (Gat.a)
+     - 1.0
+
+The input devices are drawn at the kit's least length, 0.13 um. At the least spacing the stack's own length sets the column distance, so the measured distance exceeds the parameter (0.277 um in adl_invn, whose A strap ends below the NMOS strip).
+
+Rules near the rings
+--------------------
+
+The clearances that set the regions follow from the kit's rules. A probe that ran the kit's two KLayout decks (the main deck and the maximal deck) on the least, default and greatest variants of both stages, and on two fingers, found no violation. CI checks the default variants only, until the DRC runs of DR7 in the design review are added.
+
+.. list-table::
+   :header-rows: 1
+
+   * - clearance
+     - value
+     - rules
+   * - ring Activ to the gate end of a strip
+     - 0.33
+     - pSD.j (0.30) plus pSD.c1 (0.03) for NMOS, pSD.i (0.30) plus pSD.d1 (0.03) for PMOS
+   * - ring Activ to a strip with a gate bar on that side
+     - 0.70
+     - Gat.c (0.18), the 0.30 bar that holds a contact, and M1.e (0.22) from its pad to the ring's Metal1
+   * - last contact column to the ring Activ
+     - 0.37
+     - half the strip end (0.15) and M1.e (0.22)
+   * - A strap to the ring Activ
+     - 0.33
+     - M1.b (0.18) from the A pad to the ring's Metal1, and half the pad
+
+Row cells
+---------
+
+Row cells use the kit's CoreSite (0.48 by 3.78), whose size is read from the kit's cell LEF. Their Metal1 rails are 0.44 wide and centred on the row edges, and they keep to the kit's well line so that they abut the kit's cells: NWell and pSD from y = 1.75, NMOS Activ top at most 1.44 and PMOS Activ bottom at least 2.06. The well line was read from sg13g2_inv_1, sg13g2_nand2_1 and sg13g2_dfrbp_1 (NWell from 1.74 to 1.75, NMOS Activ up to 1.415, PMOS Activ from 2.06).
