@@ -1,7 +1,9 @@
 PYTHON ?= python3
 SIGNOFF ?= signoff
 
-.PHONY: all cells signoff test clean
+VARIANTS = least greatest fingers2
+
+.PHONY: all cells signoff variants test clean
 
 all: cells signoff
 
@@ -10,6 +12,10 @@ cells:
 
 signoff: cells
 	$(SIGNOFF) run signoff/adl.toml
+
+variants:
+	$(PYTHON) -m adlgen variants --out build/variants
+	for variant in $(VARIANTS); do $(SIGNOFF) run signoff/variants.toml -D variant=$$variant --only drc,lvs || exit 1; done
 
 test:
 	$(PYTHON) -m pytest -q tests

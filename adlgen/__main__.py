@@ -41,6 +41,28 @@ def command_cell(arguments):
     print(f"{arguments.name}: clock to output metal {stage.clock_to_output_um():.3f} um")
 
 
+def variants(kit):
+    """The least, the greatest and a two-finger variant, each as PCell strings."""
+    def strings(pick):
+        return {name: str(pick(bounds)) if name in params.COUNTS else f"{pick(bounds):.3f}u"
+                for name, bounds in params.limits(kit).items()}
+
+    fingers = dict(template.DEFAULTS, fingers="2", stack="3")
+    return {"least": strings(lambda bounds: bounds[0]), "greatest": strings(lambda bounds: bounds[1]),
+            "fingers2": fingers}
+
+
+def command_variants(arguments):
+    kit = kit_module.load()
+    for variant, values in variants(kit).items():
+        folder = Path(arguments.out) / variant
+        (folder / "cells").mkdir(parents=True, exist_ok=True)
+        for name, kind in STAGES.items():
+            stage = build_stage(kit, name, values, folder / "gds", None)
+            (folder / "cells" / f"{name}.spice").write_text(netlist.stage(kit, kind, values, name))
+            print(f"{variant} {name}: clock to output metal {stage.clock_to_output_um():.3f} um")
+
+
 def command_netlist(arguments):
     kit = kit_module.load()
     values = {name: getattr(arguments, name) for name in template.DEFAULTS}
@@ -68,6 +90,10 @@ def main(argv=None):
         for name, default in template.DEFAULTS.items():
             one.add_argument(f"--{name}", default=default)
         one.set_defaults(run=run)
+
+    extremes = commands.add_parser("variants", help="the least, greatest and two-finger variants, with schematics")
+    extremes.add_argument("--out", default="build/variants")
+    extremes.set_defaults(run=command_variants)
 
     vectors = commands.add_parser("vectors", help="signoff logic vectors of a lone stage")
     vectors.add_argument("name", choices=sorted(STAGES))

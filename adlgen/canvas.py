@@ -43,9 +43,6 @@ class Canvas:
     def boundary(self, width, height):
         self.cell.shapes(self.index["prBoundary"]).insert(db.Box(0, 0, nm(width), nm(height)))
 
-    def shapes_of(self, net):
-        return [(layer, shape) for layer, shape, owner in self.metal if owner == net]
-
     def least_distance(self, nets_a, nets_b):
         """Least edge distance, seen from above, between metal of two groups of nets, in um."""
         first = db.Region([shape for _, shape, net in self.metal if net in nets_a])

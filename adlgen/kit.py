@@ -82,13 +82,13 @@ class Kit:
             raise KitError(f"rule {key} not in {self.rules_path}")
         value = self.rules[key]
         if isinstance(value, str):
-            value = parse_length(value, key)
+            value = rule_length(value, key)
         if not isinstance(value, (int, float)):
             raise KitError(f"rule {key} in {self.rules_path} is not a number: {value!r}")
         return float(value)
 
 
-def parse_length(text, key):
+def rule_length(text, key):
     # the kit writes lengths such as '0.15u' in its tech file
     scale = {"u": 1.0, "n": 1e-3, "m": 1e3}
     text = text.strip()

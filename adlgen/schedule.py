@@ -76,13 +76,6 @@ class Schedule:
                 return slot
         raise ValueError(f"no slot of {phase} reaches quarter {target}")
 
-    def precharge_slot(self, kind, phase):
-        target = 4 if kind == "n" else 0
-        for slot in range(SLOTS):
-            if self.quarter(phase, slot) == target:
-                return slot
-        raise ValueError(f"no slot of {phase} reaches quarter {target}")
-
     def sample_ns(self, kind, phase, period):
         """Sampling time of a stage: the end of its evaluating slot in the given period."""
         slot = self.evaluate_slot(kind, phase)

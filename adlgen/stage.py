@@ -106,10 +106,8 @@ class Stage:
         distance = self.column_distance()
 
         # an odd finger count starts with PH, an even one with Y, so that Y is rightmost
-        names = []
-        for index in range(self.fingers + 1):
-            starts_with_ph = self.fingers % 2 == 1
-            names.append("PH" if (index % 2 == 0) == starts_with_ph else "Y")
+        starts_with_ph = self.fingers % 2 == 1
+        names = ["PH" if (index % 2 == 0) == starts_with_ph else "Y" for index in range(self.fingers + 1)]
         if names[0] == "PH":
             first = self.x_a + rules.pad + self.spacing
         else:
@@ -162,8 +160,6 @@ class Stage:
     # rings
 
     def add_rings(self):
-        ring = self.ring
-        half = ring / 2
         rules = self.rules
         canvas = self.canvas
 
@@ -181,7 +177,7 @@ class Stage:
             canvas.box("Metal1", *bar, net="VDD")
         self.ring_contacts(template.PMOS_RING_BOTTOM_Y, template.VDD_RAIL_Y)
 
-        well = half + rules.well_over_ntap
+        well = self.ring / 2 + rules.well_over_ntap
         canvas.box("NWell", -well, template.NWELL_EDGE_Y, self.pitch + well, template.VDD_RAIL_Y + well)
 
     def ring_bars(self, bottom, top):
@@ -282,7 +278,6 @@ class Stage:
         self.canvas.box("GatPoly", gate, bottom - rules.gate_endcap, gate + self.diode_l, bar_top)
         self.canvas.box("GatPoly", gate, bar_bottom, x_y + rules.gate_bar / 2, bar_top)
         self.poly_contact(x_y, (bar_bottom + bar_top) / 2, "Y")
-        self.diode_gate_top = bar_top
 
         # gate-drain link of the precharge diode
         self.canvas.box("Metal1", x_y - rules.pad / 2, top - rules.m1_endcap, x_y + rules.pad / 2,

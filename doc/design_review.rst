@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed twice by reviewers who had only the request and the plan. The first round (DR1 to DR12) worked cases with short ngspice and DRC runs on the kit. The second round (SR1 to SR5) read the plan and the specification and simulated nothing. Each finding is kept here with its fix and the test or run that covers it. A finding is open while that test belongs to a part not built yet, and then it is listed in signoff/pending.
+Two reviews of the plan are kept here. The first (DR1 to DR12) was made by reviewers who had only the request and the plan, and worked cases with short ngspice and DRC runs on the kit. The second (SR1 to SR5) read the plan and the specification and simulated nothing, and its cases were entered here from that reading. Each finding is kept here with its fix and the test or run that covers it. A finding is open while that test belongs to a part not built yet, and then it is listed in signoff/pending.
 
 .. list-table::
    :header-rows: 1

@@ -110,7 +110,7 @@ The input devices are drawn at the kit's least length, 0.13 um. At the least spa
 Rules near the rings
 --------------------
 
-The clearances that set the regions follow from the kit's rules. A probe that ran the kit's two KLayout decks (the main deck and the maximal deck) on the least, default and greatest variants of both stages, and on two fingers, found no violation. CI checks the default variants only, until the DRC runs of DR7 in the design review are added.
+The clearances that set the regions follow from the kit's rules. CI holds them over the parameter range: ``make variants`` builds both stages with every parameter at its least value, with every parameter at its greatest, and with two fingers of a stack of three, writes their schematics with the netlister, and runs signoff's drc and lvs on each (signoff/variants.toml).
 
 .. list-table::
    :header-rows: 1

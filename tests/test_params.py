@@ -102,3 +102,14 @@ def test_defaults_are_taken(kit):
     numbers = check_stage(kit, dict(template.DEFAULTS))
     assert numbers == {"ring": 0.6, "spacing": 0.8, "w": 0.3, "fingers": 1, "stack": 2,
                        "diode_w": 0.3, "diode_l": 0.5}
+
+
+def test_variants_sit_on_the_limits(kit):
+    from adlgen.__main__ import variants
+
+    named = variants(kit)
+    bounds = params.limits(kit)
+    for variant, pick in (("least", 0), ("greatest", 1)):
+        numbers = check_stage(kit, named[variant])
+        assert all(numbers[name] == pytest.approx(bounds[name][pick]) for name in bounds)
+    assert check_stage(kit, named["fingers2"])["fingers"] == 2

@@ -16,7 +16,7 @@ make test PYTHON=.venv/bin/python     # the project's own tests
 
 `signoff` is the project's sign-off tool. It is installed on the machine and is not part of this repository. Only a run whose last line is `SIGNOFF PASS` is signed off. A run that ends in `SIGNOFF OPEN` has every failing item listed in signoff/pending, with its reason.
 
-CI runs `.ci/run`, which installs the Python packages into a fresh virtual environment, runs the tests, builds the cells, runs `signoff run signoff/adl.toml` whole, and prints the open items and the time of each step.
+CI runs `.ci/run`, which installs the Python packages into a fresh virtual environment, runs the tests, builds the cells, runs `signoff run signoff/adl.toml` whole, runs `make variants` (signoff's drc and lvs on the stages at the edges of their parameter range), and prints the open items and the time of each step.
 
 ## Generator
 
