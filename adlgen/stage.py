@@ -2,8 +2,7 @@ import math
 
 from . import template
 from .canvas import Canvas
-
-GRID = 0.005
+from .params import GRID
 
 
 def snap(value):
@@ -36,7 +35,6 @@ class Rules:
         self.m1_wide_space = rule("M1_e")
         self.m1_endcap = rule("M1_c1")
         self.via = rule("V1_a")
-        self.via2 = rule("Vn_a")
         self.m2_space = rule("Mn_b")
         self.gate_length = rule("Gat_a")
 
@@ -50,7 +48,8 @@ class Rules:
         # ring Activ to the gate end of a strip: pSD of the ring or of the strip must clear the gate
         self.ring_to_gate_end = max(self.psd_to_ngate + self.psd_over_ptap, self.psd_over_pgate + self.psd_to_ntap)
         # ring to a strip with a gate bar and its Metal1 pad on that side
-        self.ring_to_bar_side = self.bar_reach + max(self.m1_wide_space, self.poly_to_activ)
+        self.ring_to_bar_side = self.bar_reach + max(self.m1_wide_space, self.poly_to_activ,
+                                                     self.poly_cont_to_activ - self.poly_over_cont)
         self.ring_to_column = self.column_to_strip_end + max(self.activ_space, self.m1_wide_space)
 
 
@@ -136,6 +135,11 @@ class Stage:
 
     def check_room(self):
         rules = self.rules
+        half = self.ring / 2
+        if template.NWELL_EDGE_Y - (template.NMOS_RING_TOP_Y + half) < rules.well_to_ptap - 1e-6 or \
+                template.PMOS_RING_BOTTOM_Y - half - template.NWELL_EDGE_Y < rules.well_over_ntap - 1e-6:
+            raise RoomError(f"{self.name}: a {self.ring:g} um ring leaves too little room at the NWell edge")
+
         input_in_nmos = self.kind == "n"
         nmos_bottom, nmos_width = self.nmos
         above = rules.ring_to_gate_end if input_in_nmos else rules.ring_to_bar_side
