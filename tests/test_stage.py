@@ -71,20 +71,16 @@ def test_room_error_names_the_region(kit, layout, defaults, monkeypatch):
         build(kit, layout, "n", defaults)
 
 
-@pytest.mark.parametrize("edge", [4.735, 4.865])
-def test_well_edge_one_step_too_near_a_ring_fails(kit, layout, defaults, monkeypatch, edge):
+@pytest.mark.parametrize("edge, fits", [(4.735, False), (4.74, True), (4.86, True), (4.865, False)])
+def test_well_edge_against_the_widest_rings(kit, layout, defaults, monkeypatch, edge, fits):
     # the widest rings end at 4.5 and 5.1; NW.f and NW.e ask 0.24 from each
     monkeypatch.setattr(template, "NWELL_EDGE_Y", edge)
     defaults["ring"] = "1.0u"
-    with pytest.raises(RoomError, match="NWell edge"):
+    if fits:
         build(kit, layout, "n", defaults)
-
-
-@pytest.mark.parametrize("edge", [4.74, 4.86])
-def test_well_edge_at_the_rule_is_taken(kit, layout, defaults, monkeypatch, edge):
-    monkeypatch.setattr(template, "NWELL_EDGE_Y", edge)
-    defaults["ring"] = "1.0u"
-    build(kit, layout, "n", defaults)
+    else:
+        with pytest.raises(RoomError, match="NWell edge"):
+            build(kit, layout, "n", defaults)
 
 
 @pytest.mark.parametrize("kind", "np")
