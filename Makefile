@@ -1,8 +1,6 @@
 PYTHON ?= python3
 SIGNOFF ?= signoff
 
-VARIANTS = least greatest fingers2
-
 .PHONY: all cells signoff variants test clean
 
 all: cells signoff
@@ -14,8 +12,10 @@ signoff: cells
 	$(SIGNOFF) run signoff/adl.toml
 
 variants:
+	rm -rf build/variants
 	$(PYTHON) -m adlgen variants --out build/variants
-	for variant in $(VARIANTS); do $(SIGNOFF) run signoff/variants.toml -D variant=$$variant --only drc,lvs || exit 1; done
+	test -n "$$(ls build/variants)"
+	for variant in $$(ls build/variants); do $(SIGNOFF) run signoff/variants.toml -D variant=$$variant --only drc,lvs || exit 1; done
 
 test:
 	$(PYTHON) -m pytest -q tests

@@ -41,20 +41,9 @@ def command_cell(arguments):
     print(f"{arguments.name}: clock to output metal {stage.clock_to_output_um():.3f} um")
 
 
-def variants(kit):
-    """The least, the greatest and a two-finger variant, each as PCell strings."""
-    def strings(pick):
-        return {name: str(pick(bounds)) if name in params.COUNTS else f"{pick(bounds):.3f}u"
-                for name, bounds in params.limits(kit).items()}
-
-    fingers = dict(template.DEFAULTS, fingers="2", stack="3")
-    return {"least": strings(lambda bounds: bounds[0]), "greatest": strings(lambda bounds: bounds[1]),
-            "fingers2": fingers}
-
-
 def command_variants(arguments):
     kit = kit_module.load()
-    for variant, values in variants(kit).items():
+    for variant, values in params.variants(kit).items():
         folder = Path(arguments.out) / variant
         (folder / "cells").mkdir(parents=True, exist_ok=True)
         for name, kind in STAGES.items():

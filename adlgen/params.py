@@ -54,6 +54,17 @@ def limits(kit):
 COUNTS = ("fingers", "stack")
 
 
+def variants(kit):
+    """The least, the greatest and a two-finger variant, each as PCell strings."""
+    def strings(pick):
+        return {name: str(pick(bounds)) if name in COUNTS else f"{pick(bounds):.3f}u"
+                for name, bounds in limits(kit).items()}
+
+    fingers = dict(template.DEFAULTS, fingers="2", stack="3")
+    return {"least": strings(lambda bounds: bounds[0]), "greatest": strings(lambda bounds: bounds[1]),
+            "fingers2": fingers}
+
+
 def check_stage(kit, values):
     """Parse and range-check the string parameters of a stage; returns numbers."""
     bounds = limits(kit)

@@ -105,9 +105,7 @@ def test_defaults_are_taken(kit):
 
 
 def test_variants_sit_on_the_limits(kit):
-    from adlgen.__main__ import variants
-
-    named = variants(kit)
+    named = params.variants(kit)
     bounds = params.limits(kit)
     for variant, pick in (("least", 0), ("greatest", 1)):
         numbers = check_stage(kit, named[variant])
