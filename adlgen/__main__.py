@@ -43,7 +43,22 @@ def command_cell(arguments):
 
 def command_variants(arguments):
     kit = kit_module.load()
-    for variant, values in params.variants(kit).items():
+    chosen = list(params.variants(kit).items())
+    for path in arguments.cases:
+        for variant, values, refused in params.parameter_sets(path):
+            if refused is None:
+                chosen.append((variant, values))
+                continue
+            try:
+                params.check_stage(kit, values)
+            except params.ParameterError as error:
+                if str(error).startswith(refused):
+                    print(f"{variant}: refused as expected ({error})")
+                    continue
+                raise params.ParameterError(f"{variant}: refused with '{error}', expected '{refused}'") from None
+            raise params.ParameterError(f"{variant}: accepted, expected to be refused with '{refused}'")
+
+    for variant, values in chosen:
         folder = Path(arguments.out) / variant
         (folder / "cells").mkdir(parents=True, exist_ok=True)
         for name, kind in STAGES.items():
@@ -82,6 +97,8 @@ def main(argv=None):
 
     extremes = commands.add_parser("variants", help="the least, greatest and two-finger variants, with schematics")
     extremes.add_argument("--out", default="build/variants")
+    extremes.add_argument("--cases", action="append", default=[], metavar="FILE",
+                          help="further parameter sets, as tests/cases/stage_sets.toml holds them")
     extremes.set_defaults(run=command_variants)
 
     vectors = commands.add_parser("vectors", help="signoff logic vectors of a lone stage")

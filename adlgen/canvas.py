@@ -23,10 +23,17 @@ class Canvas:
         for name in METALS:
             self.index[name + ".text"] = layout.layer(*kit.layer(name, "text"))
         self.index["prBoundary"] = layout.layer(*kit.layer("prBoundary", "boundary"))
+        self.grid = nm(kit.rule("grid"))
         self.metal = []
 
     def box(self, layer, x1, y1, x2, y2, net=None):
         shape = db.Box(nm(min(x1, x2)), nm(min(y1, y2)), nm(max(x1, x2)), nm(max(y1, y2)))
+        # a coordinate off the grid would be rounded by the writer, and the rounding takes a
+        # nanometre off a width or an enclosure, so it is refused here instead
+        for value in (x1, y1, x2, y2):
+            if abs(value / DBU - nm(value)) > 1e-6 or nm(value) % self.grid:
+                raise ValueError(f"{layer} box at ({x1:g}, {y1:g}, {x2:g}, {y2:g}) is off the "
+                                 f"{self.grid * DBU:g} um grid")
         if shape.empty() or shape.width() == 0 or shape.height() == 0:
             raise ValueError(f"empty {layer} box at ({x1}, {y1}, {x2}, {y2})")
         self.cell.shapes(self.index[layer]).insert(shape)

@@ -1,4 +1,7 @@
+import math
 import re
+import tomllib
+from pathlib import Path
 
 from . import template
 
@@ -40,8 +43,9 @@ def limits(kit):
     contacted = kit.rule("Cnt_a") + 2 * kit.rule("Cnt_c")
     least_space = max(kit.rule("M1_b"), kit.rule("Mn_b"))
     room = template.ROOM
+    ring_step, _ = STEPS["ring"]
     return {
-        "ring": (contacted, room["ring"]),
+        "ring": (math.ceil(contacted / ring_step - 1e-6) * ring_step, room["ring"]),
         "spacing": (least_space, room["spacing"]),
         "w": (contacted, room["w"]),
         "fingers": (1, room["fingers"]),
@@ -52,6 +56,9 @@ def limits(kit):
 
 
 COUNTS = ("fingers", "stack")
+
+# a ring bar is centred on the cell edge, so half the ring width must lie on the grid
+STEPS = {"ring": (2 * GRID, "its bars are centred on the cell edge")}
 
 
 def variants(kit):
@@ -85,5 +92,35 @@ def check_stage(kit, values):
             raise ParameterError(f"{name}: {values[name]} is below the least value {least:g}")
         if value > greatest + 1e-9:
             raise ParameterError(f"{name}: {values[name]} is above the template's room {greatest:g}")
+        if name in STEPS:
+            step, reason = STEPS[name]
+            if abs(value / step - round(value / step)) > 1e-6:
+                raise ParameterError(f"{name}: {values[name]} is off its {step:g} um step, because {reason}")
         parsed[name] = value
     return parsed
+
+
+def parameter_sets(path):
+    """Named stage parameter sets from a TOML file, each with the message it must be refused with, if any."""
+    path = Path(path)
+    if not path.is_file():
+        raise ParameterError(f"parameter sets missing: {path}")
+    try:
+        entries = tomllib.loads(path.read_text()).get("set")
+    except tomllib.TOMLDecodeError as error:
+        raise ParameterError(f"parameter sets unreadable: {path}: {error}") from None
+    if not isinstance(entries, list) or not entries:
+        raise ParameterError(f"parameter sets unreadable: {path}: no [[set]] entries")
+
+    sets = []
+    seen = set()
+    for entry in entries:
+        unknown = set(entry) - {"name", "values", "refused"}
+        name = entry.get("name")
+        if unknown or not isinstance(name, str) or not isinstance(entry.get("values"), dict):
+            raise ParameterError(f"parameter sets unreadable: {path}: bad entry {entry!r}")
+        if name in seen or not name.isidentifier():
+            raise ParameterError(f"parameter sets unreadable: {path}: bad or repeated name {name!r}")
+        seen.add(name)
+        sets.append((name, dict(entry["values"]), entry.get("refused")))
+    return sets

@@ -234,7 +234,7 @@ class Stage:
             y = start + index * rules.cont_pitch
             self.canvas.box("Cont", x - rules.cont / 2, y, x + rules.cont / 2, y + rules.cont)
         self.canvas.box("Metal1", x - rules.pad / 2, bottom, x + rules.pad / 2, bottom + width, net=net)
-        self.canvas.centred("Via1", x, bottom + width / 2, rules.via, rules.via)
+        self.canvas.centred("Via1", x, snap(bottom + width / 2), rules.via, rules.via)
 
     def poly_contact(self, x, y, net):
         rules = self.rules

@@ -59,7 +59,7 @@ Each stage is cut into columns of 0.3 Metal2 straps: the A strap next to the lef
 Parameters
 ----------
 
-Each parameter is a string with a unit. The least value is the kit's rule for the shape it sets, and the greatest is the template's room, which holds all greatest values at once.
+Each parameter is a string with a unit. The least value is the kit's rule for the shape it sets, and the greatest is the template's room, which holds all greatest values at once. A length must also lie on its step.
 
 .. list-table::
    :header-rows: 1
@@ -69,48 +69,58 @@ Each parameter is a string with a unit. The least value is the kit's rule for th
      - default
      - least
      - greatest
+     - step
    * - ring
      - guard-ring Activ width
      - 0.6u
      - 0.30 (Cnt.a + 2 Cnt.c)
      - 1.0
+     - 0.01
    * - spacing
      - least distance from PH metal to A or Y metal
      - 0.8u
      - 0.21 (M2.b)
      - 1.2
+     - 0.005
    * - w
      - input width, given as the NMOS width (a PMOS is twice it)
      - 0.3u
      - 0.30 (a contact column)
      - 0.8
+     - 0.005
    * - fingers
      - input fingers
      - 1
      - 1
      - 2
+     - 1
    * - stack
      - input devices in series in each finger
      - 2
      - 1
      - 3
+     - 1
    * - diode_w
      - precharge diode width, given as the NMOS width
      - 0.3u
      - 0.30 (a contact column)
      - 0.8
+     - 0.005
    * - diode_l
      - precharge diode length
      - 0.5u
      - 0.13 (Gat.a)
      - 1.0
+     - 0.005
 
 The input devices are drawn at the kit's least length, 0.13 um. At the least spacing the stack's own length sets the column distance, so the measured distance exceeds the parameter (0.277 um in adl_invn, whose A strap ends below the NMOS strip).
+
+The ring takes a 0.01 um step because each ring bar is centred on the frame's edge, and half of an odd multiple of 0.005 um would put both of its edges off the kit's 0.005 um grid. The other lengths take the grid itself. Where a derived coordinate falls between grid points it is snapped in the direction that keeps its rule: device strips and columns move away from the ring, and the Via1 in a contact column of odd width moves down by half a grid step, which its Metal1 and Metal2 end caps allow. The canvas refuses any shape off the grid, so a drawing error stops the build instead of being rounded by the writer, which would take a nanometre off a width or an enclosure.
 
 Rules near the rings
 --------------------
 
-The clearances that set the regions follow from the kit's rules. CI holds them over the parameter range: ``make variants`` builds both stages with every parameter at its least value, with every parameter at its greatest, and with two fingers of a stack of three, writes their schematics with the netlister, and runs signoff's drc and lvs on each (signoff/variants.toml).
+The clearances that set the regions follow from the kit's rules. CI holds them over the parameter range: ``make variants`` builds both stages with every parameter at its least value, with every parameter at its greatest, with two fingers of a stack of three, and with each accepted set of tests/cases/stage_sets.toml, writes their schematics with the netlister, and runs signoff's drc and lvs on each (signoff/variants.toml). That file holds eight sets drawn at random inside the range, which drew off-grid shapes before the ring step and the via snap, and each of the six with a ring off its step again with the ring taken up to it. A set off a step is checked to be refused with its message.
 
 .. list-table::
    :header-rows: 1
