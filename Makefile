@@ -1,23 +1,32 @@
-PYTHON ?= python3
+VENV := .venv
+PYTHON ?= $(VENV)/bin/python
 SIGNOFF ?= signoff
+
+# the environment is made on first use, unless another PYTHON is given
+SETUP := $(if $(filter $(VENV)/bin/python,$(PYTHON)),$(VENV)/installed)
 
 .PHONY: all cells signoff variants test clean
 
 all: cells signoff
 
-cells:
+$(VENV)/installed: requirements.txt
+	python3 -m venv $(VENV)
+	$(VENV)/bin/pip install -q --disable-pip-version-check -r requirements.txt
+	touch $@
+
+cells: $(SETUP)
 	$(PYTHON) -m adlgen build --out build
 
 signoff: cells
 	$(SIGNOFF) run signoff/adl.toml
 
-variants:
+variants: $(SETUP)
 	rm -rf build/variants
-	$(PYTHON) -m adlgen variants --out build/variants
+	$(PYTHON) -m adlgen variants --out build/variants --cases tests/cases/stage_sets.toml
 	test -n "$$(ls build/variants)"
 	for variant in $$(ls build/variants); do $(SIGNOFF) run signoff/variants.toml -D variant=$$variant --only drc,lvs || exit 1; done
 
-test:
+test: $(SETUP)
 	$(PYTHON) -m pytest -q tests
 
 clean:
