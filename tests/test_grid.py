@@ -11,8 +11,8 @@ from conftest import ROOT
 CASES = ROOT / "tests" / "cases" / "stage_sets.toml"
 GRID_NM = 5
 
-# values one grid step past the least value, past a step of their own, and inside
-# the range on an odd multiple of the grid
+# one step above the least value, one inside the range (an odd multiple of the grid
+# where the step allows), and one step below the greatest
 LENGTH_VALUES = {
     "ring": ["0.31u", "0.61u", "0.99u"],
     "spacing": ["0.215u", "0.805u", "1.195u"],
