@@ -45,18 +45,7 @@ def command_variants(arguments):
     kit = kit_module.load()
     chosen = list(params.variants(kit).items())
     for path in arguments.cases:
-        for variant, values, refused in params.parameter_sets(path):
-            if refused is None:
-                chosen.append((variant, values))
-                continue
-            try:
-                params.check_stage(kit, values)
-            except params.ParameterError as error:
-                if str(error).startswith(refused):
-                    print(f"{variant}: refused as expected ({error})")
-                    continue
-                raise params.ParameterError(f"{variant}: refused with '{error}', expected '{refused}'") from None
-            raise params.ParameterError(f"{variant}: accepted, expected to be refused with '{refused}'")
+        chosen += params.accepted_sets(kit, path)
 
     for variant, values in chosen:
         folder = Path(arguments.out) / variant

@@ -124,3 +124,20 @@ def parameter_sets(path):
         seen.add(name)
         sets.append((name, dict(entry["values"]), entry.get("refused")))
     return sets
+
+
+def accepted_sets(kit, path):
+    """The sets of a file that must draw; a set marked refused must fail with its message."""
+    accepted = []
+    for name, values, refused in parameter_sets(path):
+        if refused is None:
+            accepted.append((name, values))
+            continue
+        try:
+            check_stage(kit, values)
+        except ParameterError as error:
+            if not str(error).startswith(refused):
+                raise ParameterError(f"{name}: refused with '{error}', expected '{refused}'") from None
+            continue
+        raise ParameterError(f"{name}: accepted, expected to be refused with '{refused}'")
+    return accepted

@@ -100,12 +100,32 @@ def test_canvas_takes_a_box_on_the_grid(kit, layout):
 # the parameter sets that make variants signs off
 
 def test_refused_sets_are_refused_with_their_message(kit):
-    refused = [(name, values, message) for name, values, message in params.parameter_sets(CASES) if message]
-    assert len(refused) == 6
-    for name, values, message in refused:
-        with pytest.raises(ParameterError) as caught:
-            check_stage(kit, values)
-        assert str(caught.value).startswith(message), name
+    every = params.parameter_sets(CASES)
+    accepted = params.accepted_sets(kit, CASES)
+    assert len(every) == 14 and [name for name, _ in accepted] == \
+        [name for name, _, message in every if not message]
+    assert len(accepted) == 8
+
+
+@pytest.mark.parametrize("refused, message", [
+    ("ring: 0.665u is off its 0.01 um step", None),
+    ("ring: 0.665u is below", "refused with 'ring: 0.665u is off"),
+])
+def test_a_refusal_with_another_message_fails(kit, tmp_path, defaults, refused, message):
+    defaults["ring"] = "0.665u"
+    path = write_sets(tmp_path, defaults, refused)
+    if message is None:
+        assert params.accepted_sets(kit, path) == []
+    else:
+        with pytest.raises(ParameterError, match=message):
+            params.accepted_sets(kit, path)
+
+
+def write_sets(tmp_path, values, refused):
+    path = tmp_path / "sets.toml"
+    text = ", ".join(f'{name} = "{value}"' for name, value in values.items())
+    path.write_text(f'[[set]]\nname = "one"\nvalues = {{{text}}}\nrefused = "{refused}"\n')
+    return path
 
 
 @pytest.mark.parametrize("kind", "np")
@@ -137,8 +157,7 @@ def test_garbled_parameter_sets_fail(tmp_path, text, message):
         params.parameter_sets(path)
 
 
-def test_variants_command_fails_when_a_refused_set_is_taken(tmp_path, defaults):
-    path = tmp_path / "sets.toml"
-    values = ", ".join(f'{name} = "{text}"' for name, text in defaults.items())
-    path.write_text(f'[[set]]\nname = "taken"\nvalues = {{{values}}}\nrefused = "ring: "\n')
+def test_variants_command_fails_when_a_refused_set_is_taken(tmp_path, defaults, capsys):
+    path = write_sets(tmp_path, defaults, "ring: ")
     assert main(["variants", "--out", str(tmp_path / "out"), "--cases", str(path)]) == 1
+    assert "one: accepted, expected to be refused" in capsys.readouterr().err

@@ -1,7 +1,7 @@
 # stage parameter sets that make variants signs off with drc and lvs; a set with
 # `refused` must be turned away by the generator with that message instead
 
-# eight sets drawn at random inside the documented range, each of which drew
+# eight sets drawn at random inside the documented range; all but drawn7 drew
 # off-grid shapes or broke a rule before the ring step and the via snap
 [[set]]
 name = "drawn1"
