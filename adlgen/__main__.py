@@ -5,7 +5,7 @@ from pathlib import Path
 import klayout.db as db
 
 from . import kit as kit_module
-from . import lef, netlist, params, schedule, template
+from . import chain, lef, netlist, params, schedule, template
 from .stage import RoomError, Stage
 
 STAGES = {"adl_invn": "n", "adl_invp": "p"}
@@ -32,6 +32,8 @@ def command_build(arguments):
         stage = build_stage(kit, name, dict(template.DEFAULTS), out / "gds", out / "lef")
         print(f"{name}: {stage.pitch:.2f} x {stage.height:.2f} um, "
               f"clock to output metal {stage.clock_to_output_um():.3f} um")
+    bench = chain.write_bench(out / "benches")
+    print(f"{chain.BENCH}: stimulus in {out / 'benches'} ({bench.describe()})")
 
 
 def command_cell(arguments):
@@ -48,12 +50,18 @@ def command_variants(arguments):
         chosen += params.accepted_sets(kit, path)
 
     for variant, values in chosen:
-        folder = Path(arguments.out) / variant
-        (folder / "cells").mkdir(parents=True, exist_ok=True)
-        for name, kind in STAGES.items():
-            stage = build_stage(kit, name, values, folder / "gds", None)
-            (folder / "cells" / f"{name}.spice").write_text(netlist.stage(kit, kind, values, name))
+        for name, stage in write_variant(kit, Path(arguments.out) / variant, values).items():
             print(f"{variant} {name}: clock to output metal {stage.clock_to_output_um():.3f} um")
+
+
+def write_variant(kit, folder, values):
+    """Both stages of one parameter set: GDS in folder/gds and the netlister's schematics in folder/cells."""
+    (folder / "cells").mkdir(parents=True, exist_ok=True)
+    stages = {}
+    for name, kind in STAGES.items():
+        stages[name] = build_stage(kit, name, values, folder / "gds", None)
+        (folder / "cells" / f"{name}.spice").write_text(netlist.stage(kit, kind, values, name))
+    return stages
 
 
 def command_netlist(arguments):

@@ -1,4 +1,5 @@
-from .params import check_stage
+from . import template
+from .params import check_stage, load_length
 
 PORTS = "A Y PH VDD VSS"
 
@@ -30,5 +31,11 @@ def stage(kit, kind, values, name=None):
     device += 1
     lines.append(f"XM{device} Y Y PH {diode_body} {diode_model} "
                  f"w={length(diode_w)} l={length(numbers['diode_l'])} ng=1 m=1")
+    load_l = load_length(numbers["load"])
+    if load_l:
+        # the load capacitor: gate on Y, diffusion and body on the rail of the input's type
+        device += 1
+        lines.append(f"XM{device} {input_body} Y {input_body} {input_body} {input_model} "
+                     f"w={length(template.LOAD_W)} l={length(load_l)} ng=1 m=1")
     lines.append(".ends")
     return "\n".join(lines) + "\n"

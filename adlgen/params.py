@@ -9,6 +9,7 @@ GRID = 0.005
 
 _LENGTH = re.compile(r"^\s*([0-9]*\.?[0-9]+)\s*([un])\s*$")
 _COUNT = re.compile(r"^\s*([0-9]+)\s*$")
+_CAPACITANCE = re.compile(r"^\s*([0-9]*\.?[0-9]+)\s*f\s*$")
 
 
 class ParameterError(ValueError):
@@ -38,6 +39,28 @@ def parse_count(name, text):
     return int(match.group(1))
 
 
+def parse_capacitance(name, text):
+    """A capacitance written with its unit ('7.5f'), in fF."""
+    if not isinstance(text, str):
+        raise ParameterError(f"{name}: expected a string with a unit such as '7.5f', got {text!r}")
+    match = _CAPACITANCE.match(text)
+    if not match:
+        raise ParameterError(f"{name}: '{text}' is not a number with the unit f (fF)")
+    return float(match.group(1))
+
+
+def load_length(load_ff):
+    """Gate length of the load capacitor that draws a load, in um, on the grid; 0 for none."""
+    if load_ff == 0:
+        return 0.0
+    return round(round(load_ff / (template.LOAD_FF_PER_UM2 * template.LOAD_W) / GRID) * GRID, 4)
+
+
+def least_load(kit):
+    """The least load that one gate of the kit's least length draws, in fF."""
+    return round(kit.rule("Gat_a") * template.LOAD_W * template.LOAD_FF_PER_UM2, 4)
+
+
 def limits(kit):
     """Least and greatest value of each stage parameter, in um or as a count."""
     contacted = kit.rule("Cnt_a") + 2 * kit.rule("Cnt_c")
@@ -52,10 +75,23 @@ def limits(kit):
         "stack": (1, room["stack"]),
         "diode_w": (contacted, room["diode_w"]),
         "diode_l": (kit.rule("Gat_a"), room["diode_l"]),
+        "load": (least_load(kit), room["load"]),
     }
 
 
 COUNTS = ("fingers", "stack")
+CAPACITANCES = ("load",)
+# a load of 0f draws no load capacitor
+NONE_ALLOWED = ("load",)
+
+
+def format_value(name, value):
+    """A number as the PCell string of its parameter."""
+    if name in COUNTS:
+        return str(int(value))
+    if name in CAPACITANCES:
+        return f"{value:g}f"
+    return f"{value:.3f}u"
 
 # a ring bar is centred on the cell edge, so half the ring width must lie on the grid
 STEPS = {"ring": (2 * GRID, "its bars are centred on the cell edge")}
@@ -64,12 +100,11 @@ STEPS = {"ring": (2 * GRID, "its bars are centred on the cell edge")}
 def variants(kit):
     """The least, the greatest and a two-finger variant, each as PCell strings."""
     def strings(pick):
-        return {name: str(pick(bounds)) if name in COUNTS else f"{pick(bounds):.3f}u"
-                for name, bounds in limits(kit).items()}
+        return {name: format_value(name, pick(bounds)) for name, bounds in limits(kit).items()}
 
     fingers = dict(template.DEFAULTS, fingers="2", stack="3")
     return {"least": strings(lambda bounds: bounds[0]), "greatest": strings(lambda bounds: bounds[1]),
-            "fingers2": fingers}
+            "fingers2": fingers, "unloaded": dict(template.DEFAULTS, load="0f")}
 
 
 def check_stage(kit, values):
@@ -86,8 +121,16 @@ def check_stage(kit, values):
     for name, (least, greatest) in bounds.items():
         if name in COUNTS:
             value = parse_count(name, values[name])
+        elif name in CAPACITANCES:
+            value = parse_capacitance(name, values[name])
         else:
             value = parse_length(name, values[name])
+        if name in NONE_ALLOWED and value == 0:
+            parsed[name] = value
+            continue
+        if name in NONE_ALLOWED and value < least - 1e-9:
+            raise ParameterError(f"{name}: {values[name]} is below the least value {least:g}, which one gate "
+                                 f"of the least length draws; 0f draws none")
         if value < least - 1e-9:
             raise ParameterError(f"{name}: {values[name]} is below the least value {least:g}")
         if value > greatest + 1e-9:
@@ -122,7 +165,8 @@ def parameter_sets(path):
         if name in seen or not name.isidentifier():
             raise ParameterError(f"parameter sets unreadable: {path}: bad or repeated name {name!r}")
         seen.add(name)
-        sets.append((name, dict(entry["values"]), entry.get("refused")))
+        # a set gives the values that it changes; the others are the defaults
+        sets.append((name, dict(template.DEFAULTS) | dict(entry["values"]), entry.get("refused")))
     return sets
 
 

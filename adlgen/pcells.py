@@ -20,9 +20,10 @@ class StagePCell(db.PCellDeclarationHelper):
         self.param("stack", self.TypeString, "input devices in series", default=template.DEFAULTS["stack"])
         self.param("diode_w", self.TypeString, "precharge diode width, as NMOS", default=template.DEFAULTS["diode_w"])
         self.param("diode_l", self.TypeString, "precharge diode length", default=template.DEFAULTS["diode_l"])
+        self.param("load", self.TypeString, "output load capacitance (0f for none)", default=template.DEFAULTS["load"])
 
     def display_text_impl(self):
-        return f"{self.about}(w={self.w}, stack={self.stack}, ring={self.ring}, spacing={self.spacing})"
+        return f"{self.about}(w={self.w}, stack={self.stack}, load={self.load}, ring={self.ring}, spacing={self.spacing})"
 
     def values(self):
         return {name: getattr(self, name) for name in template.DEFAULTS}

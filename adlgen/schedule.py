@@ -10,6 +10,16 @@ STAIRCASE = (0, 1, 2, 3, 4, 3, 2, 1)
 # peaks come in the order PH1, PH4, PH3, PH2
 BOTTOM_SLOT = {"PH1": 0, "PH2": 6, "PH3": 4, "PH4": 2}
 
+# the usual numbering, each phase two slots after the previous one; it loses the zero (DR1)
+# and is kept only as a negative case of the chain bench
+REVERSED_BOTTOM_SLOT = {"PH1": 0, "PH2": 2, "PH3": 4, "PH4": 6}
+
+SHAPES = ("staircase", "trapezoid")
+
+# slot lengths of the design: slots 0 and 4, where the N phases (PH1, PH3) sit at their tops and
+# precharge, are twice as long as the others; chosen by the stage design study (doc/stage.rst)
+DESIGN_SLOT_SHARES = (2, 1, 1, 1, 2, 1, 1, 1)
+
 # a bit slice is N P N P on PH1 PH2 PH3 PH4
 STAGE_KINDS = ("n", "p", "n", "p")
 
@@ -18,10 +28,17 @@ STAGE_KINDS = ("n", "p", "n", "p")
 class Schedule:
     vdd: float = 1.2
     period_ns: float = 20.0
-    slot_shares: tuple = field(default_factory=lambda: (1,) * SLOTS)
+    slot_shares: tuple = DESIGN_SLOT_SHARES
     edge_ns: float = 0.2
+    bottom_slot: dict = field(default_factory=lambda: dict(BOTTOM_SLOT))
+    # the trapezoid, flat for a quarter period at each rail, is a reference clock only (DR2)
+    shape: str = "staircase"
 
     def __post_init__(self):
+        if sorted(self.bottom_slot) != sorted(PHASES) or sorted(self.bottom_slot.values()) != [0, 2, 4, 6]:
+            raise ValueError(f"bottom_slot: each of {', '.join(PHASES)} needs its own even slot, got {self.bottom_slot}")
+        if self.shape not in SHAPES:
+            raise ValueError(f"shape: one of {', '.join(SHAPES)}, got {self.shape!r}")
         if len(self.slot_shares) != SLOTS:
             raise ValueError(f"slot_shares: {SLOTS} slot lengths expected, got {len(self.slot_shares)}")
         if any(share <= 0 for share in self.slot_shares):
@@ -48,13 +65,15 @@ class Schedule:
 
     def quarter(self, phase, slot):
         """Level of a phase in slot number slot, in quarters of vdd."""
-        return STAIRCASE[(slot - BOTTOM_SLOT[phase]) % SLOTS]
+        return STAIRCASE[(slot - self.bottom_slot[phase]) % SLOTS]
 
     def level(self, phase, slot):
         return self.vdd * self.quarter(phase, slot) / 4
 
     def pwl(self, phase, periods):
         """Piecewise-linear points (ns, V) of a phase; each step starts at its slot boundary."""
+        if self.shape == "trapezoid":
+            return self._trapezoid(phase, periods)
         starts = self.slot_starts_ns(periods)
         points = [(0.0, self.level(phase, 0))]
         for slot in range(1, len(starts)):
@@ -63,6 +82,32 @@ class Schedule:
             points.append((starts[slot], before))
             points.append((starts[slot] + self.edge_ns, after))
         return points
+
+    def _trapezoid(self, phase, periods):
+        """Flat at 0 and at vdd for two slots each, centred on the staircase's bottom and top slots,
+        with linear ramps of two slots between them."""
+        bottom = self.bottom_slot[phase]
+        # corners in slots, relative to the bottom slot's start, with their level in quarters
+        corners = [(-0.5, 0), (1.5, 0), (3.5, 4), (5.5, 4), (7.5, 0)]
+        points = []
+        for period in range(-1, periods + 1):
+            for offset, quarter in corners:
+                points.append((self._time_at_slot(period * SLOTS + bottom + offset), self.vdd * quarter / 4))
+        end = self.period_ns * periods
+        kept = []
+        for time, level in points:
+            if 0 <= time <= end and not (kept and abs(kept[-1][0] - time) < 1e-9):
+                kept.append((time, level))
+        inside = [_level_at(points, 0.0)] if kept[0][0] > 0 else []
+        return [(0.0, inside[0])] * bool(inside) + kept
+
+    def _time_at_slot(self, slot):
+        """Time of a point given in slots (fractions allowed), on this schedule's slot lengths."""
+        whole = int(slot // 1)
+        lengths = self.slot_lengths_ns()
+        period, index = divmod(whole, SLOTS)
+        time = period * self.period_ns + sum(lengths[:index])
+        return time + (slot - whole) * lengths[index]
 
     def stage_phase(self, stage):
         """Phase of stage number stage (0 first) in a chain of slices."""
@@ -82,6 +127,13 @@ class Schedule:
         starts = self.slot_starts_ns(period + 1)
         lengths = self.slot_lengths_ns()
         return starts[period * SLOTS + slot] + lengths[slot]
+
+
+def _level_at(points, time):
+    for (t0, v0), (t1, v1) in zip(points, points[1:]):
+        if t0 <= time <= t1:
+            return v0 if t1 == t0 else v0 + (v1 - v0) * (time - t0) / (t1 - t0)
+    raise ValueError(f"{time} ns lies outside the points")
 
 
 def lone_stage_vectors(kind, data=(0, 1, 1, 0)):

@@ -2,7 +2,7 @@ import math
 
 from . import template
 from .canvas import Canvas
-from .params import GRID
+from .params import GRID, load_length
 
 
 def snap(value):
@@ -51,13 +51,21 @@ class Rules:
         self.ring_to_bar_side = self.bar_reach + max(self.m1_wide_space, self.poly_to_activ,
                                                      self.poly_cont_to_activ - self.poly_over_cont)
         self.ring_to_column = self.column_to_strip_end + max(self.activ_space, self.m1_wide_space)
+        # input strip top to the load's gate bar: the input gates' end caps and poly space, the
+        # Metal1 of the input columns, and the bar's contact to the input Activ
+        self.strip_to_load_bar = max(self.gate_endcap + self.gate_space, self.m1_wide_space, self.poly_to_activ,
+                                     self.poly_cont_to_activ - self.poly_over_cont)
 
 
 class Stage:
-    """One ADL stage: an input stack from Y to PH and a diode-connected precharge device.
+    """One ADL stage: an input stack from Y to PH, a diode-connected precharge device, and an
+    output load capacitor.
 
     kind 'n' is adl_invn (NMOS input, PMOS diode), kind 'p' is adl_invp.
-    Widths are given as NMOS widths; every PMOS of the stage is twice as wide.
+    Widths are given as NMOS widths; every PMOS of the stage is twice as wide, except the load,
+    which is one gate across a strip of template.LOAD_W, with its gate on Y and its diffusion on
+    the rail of the input device's type (an NMOS to VSS in adl_invn, a PMOS to VDD in adl_invp),
+    so that it is in inversion while the output holds its precharged level.
     """
 
     def __init__(self, kit, kind, values, name=None):
@@ -72,6 +80,7 @@ class Stage:
         self.stack = values["stack"]
         self.diode_w = values["diode_w"]
         self.diode_l = values["diode_l"]
+        self.load_l = load_length(values["load"])
         self.pitch = template.STAGE_PITCH
         self.height = template.HEIGHT
 
@@ -82,10 +91,12 @@ class Stage:
         self.canvas = Canvas(self.kit, layout, cell)
         self.place_columns()
         self.place_strips()
+        self.place_load()
         self.check_room()
         self.add_rings()
         self.add_input_device()
         self.add_diode()
+        self.add_load()
         self.add_straps()
         self.add_labels()
         self.canvas.boundary(self.pitch, self.height)
@@ -133,6 +144,21 @@ class Stage:
         pmos_bottom = template.PMOS_RING_BOTTOM_Y + self.ring / 2 + below
         self.pmos = (snap_up(pmos_bottom), pmos_width)
 
+    def place_load(self):
+        """The load sits above the input strip: its gate bar, then its strip, in the input's region."""
+        self.load = None
+        if not self.load_l:
+            return
+        rules = self.rules
+        bottom, width = self.nmos if self.kind == "n" else self.pmos
+        bar_bottom = snap_up(bottom + width + rules.strip_to_load_bar)
+        strip_bottom = round(bar_bottom + rules.bar_reach, 4)
+        x_left = snap_up(self.ring / 2 + rules.ring_to_column)
+        gate_left = snap_up(x_left + rules.column_to_gate)
+        x_right = snap_up(gate_left + self.load_l + rules.column_to_gate)
+        self.load = {"bar_bottom": bar_bottom, "strip": (strip_bottom, template.LOAD_W),
+                     "columns": (x_left, x_right), "gate": (gate_left, round(gate_left + self.load_l, 4))}
+
     def check_room(self):
         rules = self.rules
         half = self.ring / 2
@@ -151,9 +177,23 @@ class Stage:
         pmos_bottom, pmos_width = self.pmos
         top = pmos_bottom + pmos_width + (0 if not input_in_nmos else rules.bar_reach)
         band = template.track_band_bottom()
+        if self.load and not input_in_nmos:
+            # the load's gate contact is Y metal
+            top = max(top, self.load["bar_bottom"] + rules.gate_bar)
         if top + self.spacing > band + 1e-6:
             raise RoomError(f"{self.name}: the PMOS region reaches {top:.3f} um, "
                             f"less than spacing below the phase tracks at {band:.3f}")
+
+        if self.load:
+            strip_bottom, strip_width = self.load["strip"]
+            need = strip_bottom + strip_width + rules.ring_to_gate_end
+            ring_edge = (template.NMOS_RING_TOP_Y if input_in_nmos else template.VDD_RAIL_Y) - self.ring / 2
+            if need > ring_edge + 1e-6:
+                raise RoomError(f"{self.name}: the load needs {need:.3f} um, the ring leaves {ring_edge:.3f}")
+            right = self.load["columns"][1] + rules.ring_to_column
+            if right > self.pitch - self.ring / 2 + 1e-6:
+                raise RoomError(f"{self.name}: the load reaches {right:.3f} um, "
+                                f"the ring leaves {self.pitch - self.ring / 2:.3f}")
 
         last = self.columns[-1][1]
         right = last + rules.ring_to_column
@@ -224,7 +264,7 @@ class Stage:
             grown_y = rules.psd_over_pgate
             self.canvas.box("pSD", left - grown_x, bottom - grown_y, right + grown_x, bottom + width + grown_y)
 
-    def column_contacts(self, x, bottom, width, net):
+    def column_contacts(self, x, bottom, width, net, via=True):
         rules = self.rules
         inner = width - 2 * rules.activ_over_cont
         count = max(1, int((inner + rules.cont_space) / rules.cont_pitch + 1e-6))
@@ -234,7 +274,8 @@ class Stage:
             y = start + index * rules.cont_pitch
             self.canvas.box("Cont", x - rules.cont / 2, y, x + rules.cont / 2, y + rules.cont)
         self.canvas.box("Metal1", x - rules.pad / 2, bottom, x + rules.pad / 2, bottom + width, net=net)
-        self.canvas.centred("Via1", x, snap(bottom + width / 2), rules.via, rules.via)
+        if via:
+            self.canvas.centred("Via1", x, snap(bottom + width / 2), rules.via, rules.via)
 
     def poly_contact(self, x, y, net):
         rules = self.rules
@@ -287,6 +328,39 @@ class Stage:
         self.canvas.box("Metal1", x_y - rules.pad / 2, top - rules.m1_endcap, x_y + rules.pad / 2,
                         bar_bottom + rules.m1_endcap, net="Y")
 
+    def add_load(self):
+        if not self.load:
+            return
+        rules = self.rules
+        load = self.load
+        rail, rail_y = ("VSS", template.NMOS_RING_TOP_Y) if self.kind == "n" else ("VDD", template.VDD_RAIL_Y)
+        strip_bottom, strip_width = load["strip"]
+        x_left, x_right = load["columns"]
+        self.strip(strip_bottom, strip_width, x_left, x_right, pmos=self.kind == "p")
+        if self.kind == "p":
+            # join the load's pSD to the input strip's, which would otherwise be closer than pSD.b
+            input_bottom, input_width = self.pmos
+            reach = rules.column_to_strip_end + rules.psd_over_pactiv
+            left = min(self.columns[0][1], x_left) - reach
+            right = max(self.columns[-1][1], x_right) + reach
+            self.canvas.box("pSD", left, input_bottom + input_width, right, strip_bottom)
+        for x in (x_left, x_right):
+            self.column_contacts(x, strip_bottom, strip_width, rail, via=False)
+            # strap up into the ring bar on the rail
+            self.canvas.box("Metal1", x - rules.pad / 2, strip_bottom, x + rules.pad / 2, rail_y, net=rail)
+
+        gate_left, gate_right = load["gate"]
+        bar_bottom = load["bar_bottom"]
+        bar_top = bar_bottom + rules.gate_bar
+        x_y = self.diode_columns[1][1]
+        self.canvas.box("GatPoly", gate_left, bar_bottom, gate_right,
+                        strip_bottom + strip_width + rules.gate_endcap)
+        self.canvas.box("GatPoly", min(gate_left, x_y - rules.gate_bar / 2), bar_bottom,
+                        max(gate_right, x_y + rules.gate_bar / 2), bar_top)
+        self.load_contact_y = round((bar_bottom + bar_top) / 2, 4)
+        self.poly_contact(x_y, self.load_contact_y, "Y")
+        self.canvas.centred("Via1", x_y, self.load_contact_y, rules.via, rules.via)
+
     # wiring
 
     def add_straps(self):
@@ -308,6 +382,8 @@ class Stage:
         for x in y_columns:
             reach = max(nmos_bottom + nmos_width, pmos_bottom + pmos_width) if x == diode_y \
                 else input_bottom + input_width
+            if self.load and x == diode_y:
+                reach = max(reach, self.load_contact_y + half)
             canvas.box("Metal2", x - half, data_low, x + half, reach, net="Y")
 
         track_top = template.track_y(template.TRACKS[0]) + half

@@ -4,12 +4,12 @@ from .kit import KitError, load
 STAGE_PITCH = 5.6
 STAGES_PER_SLICE = 4
 SLICE_PITCH = STAGE_PITCH * STAGES_PER_SLICE
-HEIGHT = 12.8
+HEIGHT = 15.2
 
 VSS_RAIL_Y = 0.0
-NMOS_RING_TOP_Y = 4.0
-NWELL_EDGE_Y = 4.8
-PMOS_RING_BOTTOM_Y = 5.6
+NMOS_RING_TOP_Y = 5.6
+NWELL_EDGE_Y = 6.4
+PMOS_RING_BOTTOM_Y = 7.2
 VDD_RAIL_Y = HEIGHT
 
 TAP_PITCH = 0.4
@@ -29,17 +29,25 @@ ROOM = {
     "stack": 3,
     "diode_w": 0.8,
     "diode_l": 1.0,
+    "load": 15.0,
 }
 
 DEFAULTS = {
     "ring": "0.6u",
-    "spacing": "0.8u",
+    "spacing": "1.2u",
     "w": "0.3u",
     "fingers": "1",
-    "stack": "2",
+    "stack": "3",
     "diode_w": "0.3u",
     "diode_l": "0.5u",
+    "load": "15f",
 }
+
+# the output load is a thin-oxide MOS capacitor from Y to the rail of its input device's type, one
+# gate across a strip of this width (um); its gate length is the load over this capacitance per
+# gate area (fF/um2), the kit's thin oxide in inversion at the held levels (doc/stage.rst)
+LOAD_W = 1.0
+LOAD_FF_PER_UM2 = 12.0
 
 
 def track_y(name):

@@ -1,6 +1,9 @@
-* adl_invp: ADL P-block stage, input stack from Y to PH and a diode-connected NMOS precharge device
+* adl_invp: ADL P-block stage, input stack from Y to PH, a diode-connected NMOS precharge device,
+* and a PMOS load capacitor from Y to VDD
 .subckt adl_invp A Y PH VDD VSS
 XM1 Y A n0_1 VDD sg13_lv_pmos w=0.6u l=0.13u ng=1 m=1
-XM2 n0_1 A PH VDD sg13_lv_pmos w=0.6u l=0.13u ng=1 m=1
-XM3 Y Y PH VSS sg13_lv_nmos w=0.3u l=0.5u ng=1 m=1
+XM2 n0_1 A n0_2 VDD sg13_lv_pmos w=0.6u l=0.13u ng=1 m=1
+XM3 n0_2 A PH VDD sg13_lv_pmos w=0.6u l=0.13u ng=1 m=1
+XM4 Y Y PH VSS sg13_lv_nmos w=0.3u l=0.5u ng=1 m=1
+XM5 VDD Y VDD VDD sg13_lv_pmos w=1u l=1.25u ng=1 m=1
 .ends

@@ -1,7 +1,7 @@
 Template
 ========
 
-Every ADL block is drawn in one frame so that stages, slices, taps, end caps and balance capacitors abut along a row. A stage is a column of that frame. The NMOS devices sit in a p+ guard ring in the lower part, the PMOS devices in an n+ guard ring inside the NWell in the upper part, and the four phase tracks run across the top on Metal3. Data enters each stage on Metal2 at its left edge and leaves at its right edge, so stages chain by abutment. The numbers below are held in ``adlgen/template.py`` and nowhere else. Rule values are read from the kit at run time.
+Every ADL block is drawn in one frame so that stages, slices, taps, end caps and balance capacitors abut along a row. A stage is a column of that frame. The NMOS devices sit in a p+ guard ring in the lower part, the PMOS devices in an n+ guard ring inside the NWell in the upper part, and the four phase tracks run across the top on Metal3. Each stage's output load, a MOS capacitor, sits above its input stack in the input's region. Data enters each stage on Metal2 at its left edge and leaves at its right edge, so stages chain by abutment. The numbers below are held in ``adlgen/template.py`` and nowhere else. Rule values are read from the kit at run time.
 
 Frame
 -----
@@ -21,22 +21,22 @@ All values are in um, with the origin at the lower left corner of the prBoundary
      - 22.4
      - four stages
    * - height
-     - 12.8
-     - the tallest variant needs 12.76 (adl_invn with ring 1.0, spacing 1.2, both widths 0.8), rounded up to a whole number of tap pitches
+     - 15.2
+     - the tallest variant, adl_invp with ring 1.0, spacing 1.2, both widths 0.8 and the greatest load, has its load's Y contact pad up to 10.66, and spacing (1.2) below the lowest phase track's edge asks a height of 14.91, rounded up to a whole number of tap pitches
    * - VSS rail
      - y = 0
      - bottom bar of the NMOS ring, Metal1 over the ring's Activ, as wide as the ring
    * - NMOS ring top bar
-     - y = 4.0
-     - room for the NMOS region of the tallest variant, on the tap grid
-   * - NWell lower edge
-     - y = 4.8
-     - NW.f: 0.24 above the widest p+ ring bar (4.5)
-   * - PMOS ring bottom bar
      - y = 5.6
-     - NW.e: the widest n+ ring bar (from 5.1) lies 0.24 inside the NWell, on the tap grid
+     - room for the NMOS region of the tallest variant, on the tap grid: in adl_invn with every parameter at its greatest the load's gate ends need 4.82 inside a 0.5 half ring
+   * - NWell lower edge
+     - y = 6.4
+     - NW.f: 0.24 above the widest p+ ring bar (6.1)
+   * - PMOS ring bottom bar
+     - y = 7.2
+     - NW.e: the widest n+ ring bar (from 6.7) lies 0.24 inside the NWell, on the tap grid
    * - VDD rail
-     - y = 12.8
+     - y = 15.2
      - top bar of the PMOS ring
    * - ring bars
      - centred on the frame's edges
@@ -51,7 +51,7 @@ All values are in um, with the origin at the lower left corner of the prBoundary
      - Metal2, y = 0.5
      - A stub from the left edge and Y stub to the right edge
    * - phase tracks
-     - Metal3, 0.5 wide, pitch 0.8, PH1 to PH4 at y = 12.4, 11.6, 10.8, 10.0
+     - Metal3, 0.5 wide, pitch 0.8, PH1 to PH4 at y = 14.8, 14.0, 13.2, 12.4
      - low resistance along a 64-stage row, with a 0.3 space above Mn.e (0.24 between wide lines)
 
 Each stage is cut into columns of 0.3 Metal2 straps: the A strap next to the left ring bar, then PH and Y straps alternating, with Y rightmost. Every PH strap is at least ``spacing`` from every A and Y strap, and the device strips are lengthened where the gates alone would bring a PH contact closer than that to a Y contact. With more than one finger the Y columns are joined on the data track, which runs at least ``spacing`` below the lowest PH metal. A and Y metal ends at least ``spacing`` below the lowest phase track. The least distance from PH metal to A or Y metal is measured on the drawn shapes and printed by ``python -m adlgen build``.
@@ -112,10 +112,21 @@ Each parameter is a string with a unit. The least value is the kit's rule for th
      - 0.13 (Gat.a)
      - 1.0
      - 0.005
+   * - load
+     - output load capacitance, drawn as a MOS capacitor; 0f draws none
+     - 7.5f
+     - 1.56 (one gate of 0.13 um, Gat.a)
+     - 15
+     - any value; its gate length is rounded to the 0.005 um grid
 
 The input devices are drawn at the kit's least length, 0.13 um. At the least spacing the stack's own length sets the column distance, so the measured distance exceeds the parameter (0.277 um in adl_invn, whose A strap ends below the NMOS strip).
 
 The ring takes a 0.01 um step because each ring bar is centred on the frame's edge, and half of an odd multiple of 0.005 um would put both of its edges off the kit's 0.005 um grid. The other lengths take the grid itself. Where a derived coordinate falls between grid points it is snapped in the direction that keeps its rule: device strips and columns move away from the ring, and the Via1 in a contact column of odd width moves down by half a grid step, which its Metal1 and Metal2 end caps allow. The canvas refuses any shape off the grid, so a drawing error stops the build instead of being rounded by the writer, which would take a nanometre off a width or an enclosure.
+
+The output load
+---------------
+
+The output load of the staircase window (doc/stage.rst) is drawn in the stage and written in its schematic, so that no bench adds a capacitor to an inner output. It is a thin-oxide MOS capacitor with its gate on Y and its source, drain and body on the rail of the input device's type: an sg13_lv_nmos to VSS in adl_invn and an sg13_lv_pmos to VDD in adl_invp. Each is in inversion while its output holds the precharged level that must not move (an N output high, a P output low). It is one gate across an Activ strip 1.0 um wide, whose length is the load over 12 fF per um2, rounded to the grid: 0.625 um for 7.5f. That figure is the gate capacitance per area of a 1 by 1 um device in inversion at tt (12.6 fF/um2 for the NMOS with its gate at 0.8 V, 12.3 for the PMOS with its gate at 0.3 V), and tests/test_load.py checks the schematic's load of the default stage by a second simulation at the held level (0.75 V and 0.35 V) to within 10%. In the layout it lies above the input strip: its gate bar, with the Y contact under the diode's Y column and a Via1 to it, then its strip, whose two contact columns are strapped on Metal1 into the ring bar of their rail. In adl_invp its pSD is joined to the input strip's, which would otherwise lie closer than pSD.b. The device is compared by LVS with its width and length.
 
 Rules near the rings
 --------------------

@@ -100,8 +100,8 @@ def test_unknown_parameter_fails(kit, defaults):
 
 def test_defaults_are_taken(kit):
     numbers = check_stage(kit, dict(template.DEFAULTS))
-    assert numbers == {"ring": 0.6, "spacing": 0.8, "w": 0.3, "fingers": 1, "stack": 2,
-                       "diode_w": 0.3, "diode_l": 0.5}
+    assert numbers == {"ring": 0.6, "spacing": 1.2, "w": 0.3, "fingers": 1, "stack": 3,
+                       "diode_w": 0.3, "diode_l": 0.5, "load": 15.0}
 
 
 def test_variants_sit_on_the_limits(kit):
@@ -111,3 +111,38 @@ def test_variants_sit_on_the_limits(kit):
         numbers = check_stage(kit, named[variant])
         assert all(numbers[name] == pytest.approx(bounds[name][pick]) for name in bounds)
     assert check_stage(kit, named["fingers2"])["fingers"] == 2
+
+
+# the output load, a capacitance drawn as a MOS capacitor
+
+def test_load_at_both_limits_and_none_is_taken(kit, defaults):
+    least, greatest = params.limits(kit)["load"]
+    # one gate of the least length, 0.13 um, across the 1 um strip at 12 fF/um2
+    assert least == pytest.approx(1.56)
+    for text, value in (("1.56f", 1.56), (f"{greatest:g}f", greatest), ("0f", 0.0)):
+        defaults["load"] = text
+        assert check_stage(kit, defaults)["load"] == pytest.approx(value)
+
+
+@pytest.mark.parametrize("text, message", [
+    ("1.55f", "below the least value 1.56, which one gate of the least length draws; 0f draws none"),
+    ("0.01f", "below the least value"),
+    ("15.01f", "above the template's room 15"),
+])
+def test_load_just_past_each_limit_fails(kit, defaults, text, message):
+    defaults["load"] = text
+    with pytest.raises(ParameterError, match=f"^load: {text} is {message}"):
+        check_stage(kit, defaults)
+
+
+@pytest.mark.parametrize("text", ["7.5", "7.5u", "7.5ff", "f", "-5f", "7,5f", 7.5])
+def test_garbled_load_fails(kit, defaults, text):
+    defaults["load"] = text
+    with pytest.raises(ParameterError, match="^load: "):
+        check_stage(kit, defaults)
+
+
+@pytest.mark.parametrize("load, length", [("0f", 0.0), ("1.56f", 0.13), ("7.5f", 0.625), ("12.5f", 1.04), ("15f", 1.25)])
+def test_load_gate_length_is_the_load_over_the_gate_capacitance(load, length):
+    # 12 fF/um2 across a 1 um strip: the gate length in um is the load in fF over 12, on the grid
+    assert params.load_length(params.parse_capacitance("load", load)) == pytest.approx(length)

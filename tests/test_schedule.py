@@ -53,7 +53,7 @@ def test_slice_kinds_alternate():
 
 
 def test_pwl_has_steps_at_slot_boundaries():
-    schedule = Schedule(vdd=1.2, period_ns=8.0, edge_ns=0.1)
+    schedule = Schedule(vdd=1.2, period_ns=8.0, edge_ns=0.1, slot_shares=(1,) * SLOTS)
     points = schedule.pwl("PH1", 1)
     assert points[0] == (0.0, 0.0)
     assert points[1] == (1.0, 0.0)
@@ -68,7 +68,7 @@ def test_unequal_slots_are_kept():
 
 
 def test_sampling_time_is_the_end_of_the_evaluating_slot():
-    schedule = Schedule(period_ns=8.0)
+    schedule = Schedule(period_ns=8.0, slot_shares=(1,) * SLOTS)
     # PH1 is at 0 in slot 0 and at vdd in slot 4
     assert schedule.sample_ns("n", "PH1", 0) == pytest.approx(1.0)
     assert schedule.sample_ns("p", "PH1", 0) == pytest.approx(5.0)

@@ -13,28 +13,28 @@ def build(kit, layout, kind, values):
 
 
 def greatest(kit):
-    return {name: (str(high) if name in params.COUNTS else f"{high}u")
-            for name, (_, high) in params.limits(kit).items()}
+    return {name: params.format_value(name, high) for name, (_, high) in params.limits(kit).items()}
 
 
 def least(kit):
-    return {name: (str(low) if name in params.COUNTS else f"{low:.3f}u")
-            for name, (low, _) in params.limits(kit).items()}
+    return {name: params.format_value(name, low) for name, (low, _) in params.limits(kit).items()}
 
 
 @pytest.mark.parametrize("kind", "np")
 def test_default_columns_match_a_hand_calculation(kit, layout, defaults, kind):
     stage = build(kit, layout, kind, defaults)
-    # A strap: ring/2 + M1.b + strap/2 = 0.3 + 0.18 + 0.15; PH one strap and one spacing further;
-    # Y one column distance further, the larger of spacing + strap (1.1) and the stack's span (0.87)
+    # A strap: ring/2 + M1.b + strap/2 = 0.3 + 0.18 + 0.15; PH one strap and one spacing (1.2)
+    # further; Y one column distance further, the larger of spacing + strap (1.5) and the span of
+    # the stack of three (2 x 0.19 + 3 x 0.13 + 2 x 0.18 = 1.13)
     assert stage.x_a == pytest.approx(0.63)
-    assert stage.columns == [("PH", pytest.approx(1.73)), ("Y", pytest.approx(2.83))]
+    assert stage.columns == [("PH", pytest.approx(2.13)), ("Y", pytest.approx(3.63))]
 
 
 @pytest.mark.parametrize("kind", "np")
 @pytest.mark.parametrize("spacing", ["0.8u", "1.2u"])
 def test_clock_to_output_metal_equals_the_spacing_parameter(kit, layout, defaults, kind, spacing):
-    defaults["spacing"] = spacing
+    # with a stack of two the spacing, not the stack, sets the column distance
+    defaults.update(spacing=spacing, stack="2")
     stage = build(kit, layout, kind, defaults)
     assert stage.clock_to_output_um() == pytest.approx(params.parse_length("spacing", spacing))
 
@@ -71,9 +71,9 @@ def test_room_error_names_the_region(kit, layout, defaults, monkeypatch):
         build(kit, layout, "n", defaults)
 
 
-@pytest.mark.parametrize("edge, fits", [(4.735, False), (4.74, True), (4.86, True), (4.865, False)])
+@pytest.mark.parametrize("edge, fits", [(6.335, False), (6.34, True), (6.46, True), (6.465, False)])
 def test_well_edge_against_the_widest_rings(kit, layout, defaults, monkeypatch, edge, fits):
-    # the widest rings end at 4.5 and 5.1; NW.f and NW.e ask 0.24 from each
+    # the widest rings end at 6.1 and 6.7; NW.f and NW.e ask 0.24 from each
     monkeypatch.setattr(template, "NWELL_EDGE_Y", edge)
     defaults["ring"] = "1.0u"
     if fits:

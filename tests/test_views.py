@@ -19,11 +19,19 @@ def test_netlister_default_equals_the_committed_schematic(kit, defaults, name):
 
 
 def test_netlister_writes_every_finger_and_stack_device(kit, defaults):
-    defaults.update(fingers="2", stack="3")
+    defaults.update(fingers="2", stack="3", load="12f")
     lines = netlist.stage(kit, "p", defaults).splitlines()
     devices = [line for line in lines if line.startswith("XM")]
-    assert len(devices) == 2 * 3 + 1
-    assert devices[-1] == "XM7 Y Y PH VSS sg13_lv_nmos w=0.3u l=0.5u ng=1 m=1"
+    assert len(devices) == 2 * 3 + 2
+    assert devices[-2] == "XM7 Y Y PH VSS sg13_lv_nmos w=0.3u l=0.5u ng=1 m=1"
+    # the load: 12 fF at 12 fF/um2 is 1 um2, one gate 1 um long across the 1 um strip
+    assert devices[-1] == "XM8 VDD Y VDD VDD sg13_lv_pmos w=1u l=1u ng=1 m=1"
+
+
+def test_netlister_writes_no_load_for_0f(kit, defaults):
+    defaults.update(load="0f")
+    devices = [line for line in netlist.stage(kit, "n", defaults).splitlines() if line.startswith("XM")]
+    assert len(devices) == int(defaults["stack"]) + 1 and devices[-1].startswith(f"XM{len(devices)} Y Y PH VDD")
 
 
 def test_netlister_refuses_bad_parameters(kit, defaults):

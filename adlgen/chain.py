@@ -1,0 +1,353 @@
+"""The chain bench: a single 0 in a stream of 1s through N P N P ... stages on the schedule's clock.
+
+Its stimulus (the four phases and the input) and its sampling times both come from the schedule,
+and the figures are read from the waveforms that the deck writes with wrdata:
+
+    errors          stages whose sampled value is wrong in at least one judged data item
+    false_lift_mv   the largest move of a floating precharged output towards the value it must not
+                    take, from the end of its precharge to the start of its next precharge
+    diode_drop_n_mv, diode_drop_p_mv
+                    the held level's distance from the phase rail at the end of precharge
+    held_high_v, held_low_v
+                    the lowest held high of an N stage and the highest held low of a P stage, at
+                    their sampling times
+
+Only the single 0 makes an N stage hold its precharged high and a P stage hold its precharged low,
+so the last four figures come from that data item.
+"""
+
+import argparse
+import json
+import math
+import sys
+from dataclasses import asdict, dataclass, field
+from pathlib import Path
+
+from .schedule import PHASES, SLOTS, Schedule
+
+BENCH = "adl_chain"
+DATA_FILE = "chain.dat"
+
+# the quarter of vdd at which a stage evaluates, and the one at which it precharges
+EVALUATE_QUARTER = {"n": 0, "p": 4}
+PRECHARGE_QUARTER = {"n": 4, "p": 0}
+# the value that a stage holds when it does not evaluate
+PRECHARGED_VALUE = {"n": 1, "p": 0}
+
+
+class ChainError(ValueError):
+    pass
+
+
+@dataclass
+class Chain:
+    schedule: Schedule = field(default_factory=lambda: Schedule(period_ns=20.0))
+    stages: int = 8
+    items: int = 12
+    zero_item: int = 4
+    warm_items: int = 2
+    step_ns: float = 0.02
+
+    def __post_init__(self):
+        if self.stages < 2:
+            raise ChainError(f"stages: at least 2, got {self.stages}")
+        if not 0 <= self.warm_items < self.zero_item < self.items:
+            raise ChainError(f"zero_item: must lie after the {self.warm_items} warm-up items and "
+                             f"before item {self.items}, got {self.zero_item}")
+        if not self.judged_items():
+            raise ChainError("no data item passes the whole chain inside the run")
+
+    # the chain
+
+    def kind(self, stage):
+        return "n" if stage % 2 == 0 else "p"
+
+    def phase(self, stage):
+        return self.schedule.stage_phase(stage)
+
+    def data(self, item):
+        return 0 if item == self.zero_item else 1
+
+    def expected(self, stage, item):
+        """Every stage inverts, so stage k (0 first) holds its input data inverted k + 1 times."""
+        return self.data(item) ^ ((stage + 1) % 2)
+
+    # times, all from the schedule
+
+    def _slots_at(self, phase, quarter, first, last):
+        return [slot for slot in range(first, last + 1) if self.schedule.quarter(phase, slot % SLOTS) == quarter]
+
+    def evaluation_slot(self, stage, item):
+        """Absolute slot in which a stage evaluates a data item: stage 0 in the item's first
+        evaluating slot of its phase, each later stage in the first one after the stage before it."""
+        slot = self._slots_at(self.phase(0), EVALUATE_QUARTER[self.kind(0)], item * SLOTS, item * SLOTS + SLOTS - 1)[0]
+        for later in range(1, stage + 1):
+            slot = self._slots_at(self.phase(later), EVALUATE_QUARTER[self.kind(later)], slot + 1, slot + SLOTS)[0]
+        return slot
+
+    def precharge_slot(self, stage, item):
+        """The last precharging slot of a stage before it evaluates the item."""
+        evaluation = self.evaluation_slot(stage, item)
+        return self._slots_at(self.phase(stage), PRECHARGE_QUARTER[self.kind(stage)], evaluation - SLOTS, evaluation - 1)[-1]
+
+    def next_precharge_slot(self, stage, item):
+        evaluation = self.evaluation_slot(stage, item)
+        return self._slots_at(self.phase(stage), PRECHARGE_QUARTER[self.kind(stage)], evaluation + 1, evaluation + SLOTS)[0]
+
+    def slot_start_ns(self, slot):
+        period, index = divmod(slot, SLOTS)
+        lengths = self.schedule.slot_lengths_ns()
+        return period * self.schedule.period_ns + sum(lengths[:index])
+
+    def slot_end_ns(self, slot):
+        return self.slot_start_ns(slot + 1)
+
+    def slot_middle_ns(self, slot):
+        return (self.slot_start_ns(slot) + self.slot_end_ns(slot)) / 2
+
+    def sample_ns(self, stage, item):
+        return self.slot_end_ns(self.evaluation_slot(stage, item))
+
+    def stop_ns(self):
+        """The run ends one period after the last item has entered the chain."""
+        return self.schedule.period_ns * (self.items + 1)
+
+    def judged_items(self):
+        """Items after the warm-up whose whole hold, at every stage, ends inside the run."""
+        last = self.stages - 1
+        return [item for item in range(self.warm_items, self.items)
+                if self.slot_start_ns(self.next_precharge_slot(last, item)) <= self.stop_ns()]
+
+    # stimulus
+
+    def input_phase(self):
+        """The phase of the stage that would come before stage 0; the input follows it."""
+        return PHASES[(PHASES.index(self.phase(0)) - 1) % len(PHASES)]
+
+    def input_window_ns(self, item):
+        """The input's window for an item: from the middle of the bottom slot of the input's phase
+        before its top that precedes stage 0's evaluating slot, to the middle of the next bottom slot,
+        where the phase is flat at 0 V."""
+        phase, evaluation = self.input_phase(), self.evaluation_slot(0, item)
+        top = self._slots_at(phase, 4, evaluation - SLOTS, evaluation - 1)[-1]
+        start = self._slots_at(phase, 0, top - SLOTS, top - 1)[-1]
+        end = self._slots_at(phase, 0, top + 1, top + SLOTS)[0]
+        return self.slot_middle_ns(start), self.slot_middle_ns(end)
+
+    def input_item(self, time_ns):
+        """The item that the input carries at a time, or None outside every item's window."""
+        for item in range(self.items):
+            start, end = self.input_window_ns(item)
+            if start <= time_ns < end:
+                return item
+        return None
+
+    def input_pwl(self):
+        """The input as an evaluated P output for a 1 (it follows its phase) and 0 V for a 0."""
+        points = []
+        for time, level in self.schedule.pwl(self.input_phase(), self.items + 1):
+            item = self.input_item(time)
+            points.append((time, level if item is not None and self.data(item) else 0.0))
+        return points
+
+    def nodes(self):
+        return ["din"] + [f"y{stage + 1}" for stage in range(self.stages)] + [phase.lower() for phase in PHASES]
+
+    def stimulus(self):
+        """ngspice lines: the four phase sources, the input source and the run."""
+        vdd = self.schedule.vdd
+        lines = [f"* generated by python -m adlgen build from the schedule ({self.describe()}); do not edit"]
+
+        def source(name, node, points):
+            text = " ".join(f"{time:.6g}n {{vdd*{level / vdd:.6g}}}" for time, level in points)
+            lines.append(f"{name} {node} 0 pwl({text})")
+
+        for phase in PHASES:
+            source(f"v{phase.lower()}", phase.lower(), self.schedule.pwl(phase, self.items + 1))
+        source("vdin", "din", self.input_pwl())
+        lines += [".control",
+                  "set wr_singlescale", "set wr_vecnames",
+                  f"tran {self.step_ns:g}n {self.stop_ns():g}n 0 {self.step_ns:g}n",
+                  f"wrdata {DATA_FILE} " + " ".join(f"v({node})" for node in self.nodes()),
+                  ".endc"]
+        return "\n".join(lines) + "\n"
+
+    def describe(self):
+        schedule = self.schedule
+        return (f"{schedule.shape}, {1e3 / schedule.period_ns:g} MHz, edge {schedule.edge_ns:g} ns, "
+                f"slots {':'.join(f'{share:g}' for share in schedule.slot_shares)}, {self.stages} stages")
+
+    # saved form, so that the measurement reads what was simulated
+
+    def to_json(self):
+        return json.dumps(asdict(self), indent=1, sort_keys=True)
+
+    @classmethod
+    def from_json(cls, text):
+        try:
+            values = json.loads(text)
+            values["schedule"] = Schedule(**{**values["schedule"], "slot_shares": tuple(values["schedule"]["slot_shares"])})
+            return cls(**values)
+        except (json.JSONDecodeError, KeyError, TypeError) as error:
+            raise ChainError(f"the chain description is garbled: {error}") from None
+
+
+def write_bench(folder, chain=None):
+    """The stimulus that benches/adl_chain.sp includes, and the description that its post reads."""
+    chain = chain or Chain()
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / f"{BENCH}_stimulus.inc").write_text(chain.stimulus())
+    (folder / f"{BENCH}.json").write_text(chain.to_json() + "\n")
+    return chain
+
+
+# the waveforms
+
+def read_waveforms(path, nodes):
+    """{node: (times in ns, volts)} from a wrdata file with one time column and a header line."""
+    path = Path(path)
+    if not path.is_file():
+        raise ChainError(f"{path}: no waveform file; the simulation did not write one")
+    lines = path.read_text().split("\n")
+    header = lines[0].split()
+    wanted = [f"v({node})" for node in nodes]
+    if not header or header[0] != "time" or [name.lower() for name in header[1:]] != wanted:
+        raise ChainError(f"{path}: the header is {' '.join(header[:4])}..., not time and {' '.join(wanted)}")
+    times, columns = [], [[] for _ in nodes]
+    for number, line in enumerate(lines[1:], start=2):
+        words = line.split()
+        if not words:
+            continue
+        if len(words) != len(header):
+            raise ChainError(f"{path}, line {number}: {len(words)} columns, not {len(header)}")
+        try:
+            row = [float(word) for word in words]
+        except ValueError:
+            raise ChainError(f"{path}, line {number}: not a number: {line.strip()[:60]}") from None
+        if not all(math.isfinite(value) for value in row):
+            raise ChainError(f"{path}, line {number}: a value is not finite")
+        if times and row[0] * 1e9 < times[-1]:
+            raise ChainError(f"{path}, line {number}: time goes backwards")
+        times.append(row[0] * 1e9)
+        for column, value in zip(columns, row[1:]):
+            column.append(value)
+    if len(times) < 2:
+        raise ChainError(f"{path}: fewer than two time points")
+    return {node: (times, column) for node, column in zip(nodes, columns)}
+
+
+def value_at(wave, time_ns):
+    times, volts = wave
+    if not times[0] <= time_ns <= times[-1]:
+        raise ChainError(f"{time_ns:g} ns lies outside the run, which ends at {times[-1]:g} ns")
+    low, high = 0, len(times) - 1
+    while high - low > 1:
+        middle = (low + high) // 2
+        if times[middle] <= time_ns:
+            low = middle
+        else:
+            high = middle
+    t0, t1 = times[low], times[high]
+    if t1 == t0:
+        return volts[high]
+    return volts[low] + (volts[high] - volts[low]) * (time_ns - t0) / (t1 - t0)
+
+
+def extreme(wave, start_ns, end_ns, pick):
+    """The least or greatest value in a window, the window's ends included."""
+    times, volts = wave
+    inside = [volt for time, volt in zip(times, volts) if start_ns < time < end_ns]
+    return pick([value_at(wave, start_ns), value_at(wave, end_ns), *inside])
+
+
+@dataclass
+class Held:
+    stage: int
+    item: int
+    kind: str
+    precharged_v: float
+    sampled_v: float
+    lift_mv: float
+
+    def drop_mv(self, vdd):
+        return 1e3 * (vdd - self.precharged_v if self.kind == "n" else self.precharged_v)
+
+
+def measure(chain, waves, vdd):
+    """The bench's figures from waveforms: {name: value}."""
+    for phase in PHASES:
+        top = max(waves[phase.lower()][1])
+        if abs(top - vdd) > 0.01 * vdd:
+            raise ChainError(f"{phase} peaks at {top:.3f} V, not at the vdd of {vdd:g} V that was asked for")
+    end = waves["din"][0][-1]
+    if end < chain.stop_ns() * (1 - 1e-6):
+        raise ChainError(f"the waveforms end at {end:g} ns, before the run's end at {chain.stop_ns():g} ns: truncated")
+
+    wrong_stages, held = set(), []
+    for item in chain.judged_items():
+        for stage in range(chain.stages):
+            wave = waves[f"y{stage + 1}"]
+            kind = chain.kind(stage)
+            sampled = value_at(wave, chain.sample_ns(stage, item))
+            if (sampled > vdd / 2) != bool(chain.expected(stage, item)):
+                wrong_stages.add(stage)
+            if chain.expected(stage, item) != PRECHARGED_VALUE[kind]:
+                continue
+            start = chain.slot_end_ns(chain.precharge_slot(stage, item))
+            end = chain.slot_start_ns(chain.next_precharge_slot(stage, item))
+            precharged = value_at(wave, start)
+            if kind == "n":
+                lift = precharged - extreme(wave, start, end, min)
+            else:
+                lift = extreme(wave, start, end, max) - precharged
+            held.append(Held(stage, item, kind, precharged, sampled, 1e3 * lift))
+
+    kinds = {held_one.kind for held_one in held}
+    if kinds != {"n", "p"}:
+        raise ChainError("the run holds no precharged output of an N and a P stage; no lift or drop can be read")
+    of = {kind: [one for one in held if one.kind == kind] for kind in ("n", "p")}
+    return {
+        "errors": len(wrong_stages),
+        "false_lift_mv": max(one.lift_mv for one in held),
+        "diode_drop_n_mv": max(one.drop_mv(vdd) for one in of["n"]),
+        "diode_drop_p_mv": max(one.drop_mv(vdd) for one in of["p"]),
+        "held_high_v": min(one.sampled_v for one in of["n"]),
+        "held_low_v": max(one.sampled_v for one in of["p"]),
+    }
+
+
+def format_figures(figures):
+    lines = []
+    for name, value in figures.items():
+        lines.append(f"{name} = {value}" if isinstance(value, int) else f"{name} = {value:.6g}")
+    return "\n".join(lines) + "\n"
+
+
+def command_measure(arguments):
+    chain = Chain.from_json(Path(arguments.chain).read_text()) if Path(arguments.chain).is_file() else None
+    if chain is None:
+        raise ChainError(f"{arguments.chain}: no chain description; run python -m adlgen stimulus first")
+    waves = read_waveforms(arguments.data, chain.nodes())
+    sys.stdout.write(format_figures(measure(chain, waves, float(arguments.vdd))))
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python3 -m adlgen.chain")
+    commands = parser.add_subparsers(dest="command", required=True)
+    one = commands.add_parser("measure", help="print the chain bench's figures from its waveforms")
+    one.add_argument("data", help=f"the {DATA_FILE} that the deck wrote")
+    one.add_argument("--chain", required=True, help="the chain description written beside the stimulus")
+    one.add_argument("--vdd", required=True)
+    one.set_defaults(run=command_measure)
+    arguments = parser.parse_args(argv)
+    try:
+        arguments.run(arguments)
+    except ChainError as error:
+        print(f"adl_chain: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,199 @@
+import re
+import tomllib
+
+import pytest
+
+from adlgen import netlist, sim
+from adlgen.chain import Chain, ChainError, main, measure, read_waveforms
+from adlgen.schedule import REVERSED_BOTTOM_SLOT, SLOTS, Schedule
+from conftest import ROOT
+
+CASES = ROOT / "tests" / "cases"
+
+
+def spec_bound(name):
+    rows = tomllib.loads((ROOT / "signoff" / "adl.toml").read_text())["spec"]
+    return next(row["max"] for row in rows if row["name"] == name)
+
+
+def figures(case, chain=None):
+    chain = chain or Chain()
+    return measure(chain, read_waveforms(CASES / f"{case}.dat", chain.nodes()), 1.2)
+
+
+# times, from the schedule
+
+def test_sampling_and_hold_times_come_from_the_schedule():
+    chain = Chain(schedule=Schedule(period_ns=20.0, slot_shares=(1,) * SLOTS))
+    # PH1 is at 0 in slot 0 and the phases lead by two slots each, so stage k evaluates item 4
+    # in slot 32 + 2k; an N stage precharges in its phase's top slot four slots earlier
+    assert [chain.evaluation_slot(stage, 4) for stage in range(8)] == [32, 34, 36, 38, 40, 42, 44, 46]
+    assert chain.sample_ns(0, 4) == pytest.approx(82.5)
+    assert chain.precharge_slot(0, 4) == 28 and chain.next_precharge_slot(0, 4) == 36
+    assert chain.precharge_slot(1, 4) == 30
+
+
+def test_sampling_times_follow_unequal_slots():
+    # the design's slots: 0 and 4 twice as long, so a 20 ns period has 4 ns and 2 ns slots
+    chain = Chain(schedule=Schedule(period_ns=20.0, slot_shares=(2, 1, 1, 1, 2, 1, 1, 1)))
+    assert chain.slot_start_ns(32) == pytest.approx(80.0) and chain.sample_ns(0, 4) == pytest.approx(84.0)
+    assert chain.sample_ns(1, 4) == pytest.approx(80.0 + 4 + 2 + 2)
+
+
+def test_the_input_carries_the_zero_in_its_own_window():
+    chain = Chain()
+    start, end = chain.input_window_ns(chain.zero_item)
+    # slots of 4, 2, 2, 2, 4, 2, 2, 2 ns: PH4's bottom slot 2 spans 6 to 8 ns of a period, and the
+    # window runs between its middles in periods 3 and 4, around PH4's top in slot 6 of period 3,
+    # before stage 0 evaluates the zero in slot 0 of period 4
+    assert (start, end) == pytest.approx((67.0, 87.0))
+    inside = [level for time, level in chain.input_pwl() if start <= time < end]
+    assert inside and max(inside) == 0.0
+    assert max(level for time, level in chain.input_pwl() if end <= time < end + 20) == pytest.approx(1.2)
+
+
+def test_reversed_order_samples_elsewhere():
+    chain = Chain(schedule=Schedule(bottom_slot=dict(REVERSED_BOTTOM_SLOT)))
+    assert [chain.evaluation_slot(stage, 4) for stage in range(4)] == [32, 38, 44, 50]
+
+
+def test_the_description_reads_back_and_a_garbled_one_fails():
+    chain = Chain(schedule=Schedule(period_ns=10.0, slot_shares=(2, 1, 1, 1, 2, 1, 1, 1)))
+    assert Chain.from_json(chain.to_json()) == chain
+    with pytest.raises(ChainError, match="garbled"):
+        Chain.from_json('{"schedule": {}')
+
+
+# the measurement, on waveform cases written by tests/cases/chain_waves.py
+
+def test_a_lift_just_past_the_bound_is_reported_past_it():
+    bound = spec_bound("no_false_trigger")
+    found = figures("chain_lift_101mv")
+    assert found["false_lift_mv"] == pytest.approx(101.0, abs=0.01)
+    assert found["false_lift_mv"] > bound
+    assert found["errors"] == 0
+
+
+def test_a_lift_just_under_the_bound_is_reported_under_it():
+    found = figures("chain_lift_99mv")
+    assert found["false_lift_mv"] == pytest.approx(99.0, abs=0.01)
+    assert found["false_lift_mv"] <= spec_bound("no_false_trigger")
+
+
+@pytest.mark.parametrize("case", ["chain_lifts_80_120", "chain_lifts_120_80"])
+def test_the_larger_of_two_lifts_is_reported_in_either_order(case):
+    assert figures(case)["false_lift_mv"] == pytest.approx(120.0, abs=0.01)
+
+
+def test_diode_drops_and_held_levels_of_the_case():
+    # the case precharges N outputs to 1.2 - 0.35 V and P outputs to 0.25 V, and the largest
+    # lift of each kind sits at its sampling time
+    found = figures("chain_lifts_80_120")
+    assert found["diode_drop_n_mv"] == pytest.approx(350.0, abs=0.01)
+    assert found["diode_drop_p_mv"] == pytest.approx(250.0, abs=0.01)
+    assert found["held_high_v"] == pytest.approx(0.85 - 0.080, abs=1e-4)
+    assert found["held_low_v"] == pytest.approx(0.25 + 0.120, abs=1e-4)
+
+
+def test_a_wrong_value_is_counted(tmp_path):
+    # the case with y1 cut to 0 V for the whole run: stage 0 holds a wrong value at the zero
+    lines = (CASES / "chain_lift_99mv.dat").read_text().splitlines()
+    header = lines[0].split()
+    column = header.index("v(y1)")
+    changed = [lines[0]] + [" ".join("0.0" if index == column else word for index, word in enumerate(line.split()))
+                            for line in lines[1:]]
+    path = tmp_path / "chain.dat"
+    path.write_text("\n".join(changed) + "\n")
+    chain = Chain()
+    assert measure(chain, read_waveforms(path, chain.nodes()), 1.2)["errors"] == 1
+
+
+def test_a_missing_file_fails(tmp_path):
+    with pytest.raises(ChainError, match="no waveform file"):
+        read_waveforms(tmp_path / "chain.dat", Chain().nodes())
+
+
+def test_a_truncated_file_fails(tmp_path):
+    lines = (CASES / "chain_lift_99mv.dat").read_text().splitlines()
+    path = tmp_path / "chain.dat"
+    path.write_text("\n".join(lines[: len(lines) // 2]) + "\n")
+    chain = Chain()
+    with pytest.raises(ChainError, match="truncated"):
+        measure(chain, read_waveforms(path, chain.nodes()), 1.2)
+
+
+@pytest.mark.parametrize("change, message", [
+    (lambda lines: lines[:5] + [lines[5].replace(lines[5].split()[3], "x")] + lines[6:], "not a number"),
+    (lambda lines: lines[:5] + [" ".join(lines[5].split()[:-1])] + lines[6:], "columns"),
+    (lambda lines: [lines[0].replace("v(y3)", "v(y9)")] + lines[1:], "header"),
+    (lambda lines: lines[:1], "fewer than two"),
+    (lambda lines: lines[:5] + [lines[3]] + lines[6:], "backwards"),
+])
+def test_a_garbled_file_fails(tmp_path, change, message):
+    lines = (CASES / "chain_lift_99mv.dat").read_text().splitlines()
+    path = tmp_path / "chain.dat"
+    path.write_text("\n".join(change(lines)) + "\n")
+    with pytest.raises(ChainError, match=message):
+        read_waveforms(path, Chain().nodes())
+
+
+def test_another_supply_than_was_asked_fails():
+    chain = Chain()
+    with pytest.raises(ChainError, match="peaks at"):
+        measure(chain, read_waveforms(CASES / "chain_lift_99mv.dat", chain.nodes()), 1.0)
+
+
+def test_the_post_command_prints_figures_and_fails_without_data(tmp_path, capsys):
+    described = tmp_path / "adl_chain.json"
+    described.write_text(Chain().to_json())
+    assert main(["measure", str(CASES / "chain_lift_99mv.dat"), "--chain", str(described), "--vdd", "1.2"]) == 0
+    printed = capsys.readouterr().out
+    assert re.search(r"(?m)^errors = 0$", printed) and re.search(r"(?m)^false_lift_mv = 99", printed)
+    assert main(["measure", str(tmp_path / "none.dat"), "--chain", str(described), "--vdd", "1.2"]) == 1
+    assert main(["measure", str(CASES / "chain_lift_99mv.dat"), "--chain", str(tmp_path / "x.json"), "--vdd", "1.2"]) == 1
+
+
+# simulations of the schematic chain: the negative cases, and a second reading of one figure
+
+
+
+def schematic_cells(kit, values):
+    return "".join(netlist.stage(kit, kind, values, f"adl_inv{kind}") for kind in "np")
+
+
+@pytest.fixture(scope="module")
+def reversed_run(kit, tmp_path_factory):
+    from adlgen import template
+    chain = Chain(schedule=Schedule(bottom_slot=dict(REVERSED_BOTTOM_SLOT)))
+    folder = tmp_path_factory.mktemp("reversed")
+    return sim.run_chain(folder, schematic_cells(kit, dict(template.DEFAULTS)), chain, sim.CORNERS["tt"])[0]
+
+
+def test_reversed_phase_order_loses_the_zero(reversed_run):
+    # DR1: with each phase two slots after the previous one, stages read precharged values
+    assert reversed_run["errors"] > 0
+
+
+def test_the_papers_sizing_loses_the_zero_on_the_staircase(kit, tmp_path):
+    from adlgen import template
+    paper = dict(template.DEFAULTS, stack="1", diode_l="0.13u", load="0f")
+    found = sim.run_chain(tmp_path, schematic_cells(kit, paper), Chain(), sim.CORNERS["tt"])[0]
+    assert found["errors"] > 0
+
+
+def test_diode_drop_agrees_with_a_second_simulation(kit, defaults, tmp_path):
+    """The post's drop against ngspice's own reading of the held highs, on a run with half the
+    time step: vdd less v(y) at the end of each N stage's precharge slot before the zero."""
+    chain = Chain()
+    finer = Chain(step_ns=chain.step_ns / 2)
+    cells = schematic_cells(kit, defaults)
+    found, _ = sim.run_chain(tmp_path / "first", cells, chain, sim.CORNERS["tt"])
+    times = {stage: chain.slot_end_ns(chain.precharge_slot(stage, chain.zero_item)) for stage in range(0, 8, 2)}
+    reads = "".join(f".meas tran held{stage} find v(y{stage + 1}) at={time:g}n\n" for stage, time in times.items())
+    _, log = sim.run_chain(tmp_path / "second", cells, finer, sim.CORNERS["tt"], extra=reads)
+    held = {name: float(value) for name, value in re.findall(r"(?m)^(held\d+)\s*=\s*(\S+)", log)}
+    assert len(held) == 4
+    second = 1e3 * (1.2 - min(held.values()))
+    assert found["diode_drop_n_mv"] == pytest.approx(second, abs=5.0)
+    # a drop read one slot early or late, or on the P stages, would differ by far more
+    assert 150 < found["diode_drop_n_mv"] < 600
