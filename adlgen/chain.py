@@ -210,6 +210,11 @@ def read_waveforms(path, nodes):
     if not path.is_file():
         raise ChainError(f"{path}: no waveform file; the simulation did not write one")
     lines = path.read_text().split("\n")
+    # wrdata writes no comments; the project's own waveform cases open with one that names their generator
+    while lines and lines[0].startswith("#"):
+        lines.pop(0)
+    if not "".join(lines).strip():
+        raise ChainError(f"{path}: empty")
     header = lines[0].split()
     wanted = [f"v({node})" for node in nodes]
     if not header or header[0] != "time" or [name.lower() for name in header[1:]] != wanted:

@@ -4,7 +4,7 @@ Cells
 ADL stages
 ----------
 
-An ADL stage is an input stack between its output Y and its clock phase PH, and a diode-connected precharge device of the opposite type from PH to Y. While its phase sits at the precharging rail the output is pulled towards the phase through the diode and stops one diode drop short of it. When the phase moves to the evaluating rail the input stack either follows it (the output takes the phase's level) or stays off (the output floats at its precharged level).
+An ADL stage is an input stack between its output Y and its clock phase PH, a diode-connected precharge device of the opposite type from PH to Y, and a load capacitor on Y. While its phase sits at the precharging rail the output is pulled towards the phase through the diode and stops one diode drop short of it. When the phase moves to the evaluating rail the input stack either follows it (the output takes the phase's level) or stays off (the output floats at its precharged level). The load keeps a floating output still while the phases step (doc/stage.rst).
 
 .. list-table::
    :header-rows: 1
@@ -12,18 +12,21 @@ An ADL stage is an input stack between its output Y and its clock phase PH, and 
    * - cell
      - input stack
      - precharge diode
+     - load
      - precharged output
      - evaluates when
      - Verilog
    * - adl_invn
      - sg13_lv_nmos, w, L = 0.13
      - sg13_lv_pmos, 2 diode_w by diode_l, gate and drain on Y
+     - sg13_lv_nmos, 1.0 by load / 12 fF/um2, gate on Y, the rest on VSS
      - high, PH less the diode drop
      - PH falls and A is high
      - Y = PH | ~A
    * - adl_invp
      - sg13_lv_pmos, 2 w, L = 0.13
      - sg13_lv_nmos, diode_w by diode_l, gate and drain on Y
+     - sg13_lv_pmos, 1.0 by load / 12 fF/um2, gate on Y, the rest on VDD
      - low, PH plus the diode drop
      - PH rises and A is low
      - Y = PH & ~A
@@ -60,12 +63,12 @@ Both stages have the same ports, in this order in the schematic, the LEF and the
 
 VDD and VSS carry no logic current. They bias the NWell and the substrate through the rings.
 
-The committed schematics in cells/ hold the default variant: w = 0.3u, one finger, a stack of two, diode_w = 0.3u and diode_l = 0.5u. This is the plan's starting design and is not yet sized for the driver's staircase. ``python -m adlgen netlist`` writes the schematic of any other variant from the same parameters, and a test holds its default output equal to the committed file.
+The committed schematics in cells/ hold the default variant, the design that the stage study chose on the staircase (doc/stage.rst): w = 0.3u, one finger, a stack of three, diode_w = 0.3u, diode_l = 0.5u, load = 15f (a 1.0 by 1.25 um capacitor) and spacing = 1.2u. Each stage has stack + 2 devices, five at the default. ``python -m adlgen netlist`` writes the schematic of any other variant from the same parameters, and a test holds its default output equal to the committed file.
 
 Sign-off figures
 ----------------
 
-From ``signoff run signoff/adl.toml`` on the default variants (the run that CI makes).
+From ``signoff run signoff/adl.toml`` on the default variants (the run that CI makes), on the stage design's commit.
 
 .. list-table::
    :header-rows: 1
@@ -76,17 +79,17 @@ From ``signoff run signoff/adl.toml`` on the default variants (the run that CI m
      - wiring (fF)
      - PH to A or Y metal (um)
    * - adl_invn
-     - 5.6 by 12.8
-     - 91.3
-     - 4.07
-     - 0.80
+     - 5.6 by 15.2
+     - 107.3
+     - 5.10
+     - 1.20
    * - adl_invp
-     - 5.6 by 12.8
-     - 91.3
-     - 4.68
-     - 0.80
+     - 5.6 by 15.2
+     - 107.3
+     - 5.77
+     - 1.20
 
-The drawn area is signoff's, the bounding box of all layers, with the half ring bars and the NWell beyond the frame. The largest coupling in the extracted adl_invn is PH to Y, 0.38 fF.
+The drawn area is signoff's, the bounding box of all layers, with the half ring bars and the NWell beyond the frame. The largest coupling to Y in the extracted stages is from PH, 0.35 fF in adl_invn and 0.39 fF in adl_invp; at the former 0.8 um spacing it was 0.47 and 0.53 fF.
 
 Logic of a lone stage
 ---------------------
@@ -112,4 +115,4 @@ signoff judges each stage on its own against the Verilog model, with the phase a
      - 1.1 V
      - A comes from an N-block; Y must hold the next NMOS input off
 
-The default design misses both bounds: at tt adl_invn's held high falls to 0.68 V and adl_invp's held low rises to 0.81 V within 5.4 ns. Both items stay open in signoff/pending until the stage is sized on the staircase.
+The chosen design meets both bounds at tt and ss. The plan's starting design (a stack of two and no load) missed both in the signoff run of the template issue's last commit: at tt adl_invn's held high fell to 0.68 V and adl_invp's held low rose to 0.81 V within 5.4 ns.

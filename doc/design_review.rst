@@ -17,20 +17,20 @@ Two reviews of the plan are kept here. The first (DR1 to DR12) was made by revie
      - With PH2 two slots after PH1, stage 2 reads the precharged value and the zero is lost.
      - blocks use case 1
      - Each stage's phase leads the previous one by two slots (peaks PH1, PH4, PH3, PH2), defined once in the schedule.
-     - schedule tests (order and lead); chain bench in both orders
-     - open: chain bench
+     - schedule tests (order and lead); the chain bench's errors row in signoff (extracted, tt and ss) in the schedule's order, and the reversed order on the schematic chain in tests/test_chain.py, which must lose the zero
+     - closed for the chain of stages; the arrays' rows come with adl_slice
    * - DR2
      - A stage that passes on a trapezoid loses the zero at stage 2 on the driver's staircase.
      - blocks use case 1
      - The stage is designed on the staircase from the shared schedule, over diode size, stack, load, slots, edge and rate.
-     - chain bench on extracted stages at tt and ss
-     - open: the default stage fails signoff's lone-stage logic at the stated swing
+     - chain bench on extracted stages at tt and ss, with the trapezoid as a reference column of the stage study (doc/stage.rst)
+     - closed for the chain of stages: errors 0 and the lift within 100 mV at tt and ss; the arrays' rows come with adl_slice
    * - DR3
      - The threshold margin has a ceiling of about 80 mV, so a 100 mV margin is out of reach.
      - blocks a spec row
      - The row bounds the largest lift of a floating precharged output (100 mV), which also sets fmax.
      - adl_chain.false_lift_mv at tt and ss
-     - open
+     - closed for the chain: the row runs in CI at the design rate, and the stage study gives it at 25, 50 and 100 MHz; fmax of the driven register comes with the driver
    * - DR4
      - x4 and x16 chains on all 18 switches cost 2.34 pJ a period against a 0.20 pJ saving on one array.
      - wrong result
@@ -41,7 +41,7 @@ Two reviews of the plan are kept here. The first (DR1 to DR12) was made by revie
      - The stack adds devices that netgen does not merge, and size variants fail LVS against a fixed schematic.
      - blocks LVS
      - Schematics carry the stack; size variants are study runs whose schematic the netlister writes from the parameters.
-     - signoff lvs of adl_invn and adl_invp (3 devices each); netlister default equal to the committed schematics
+     - signoff lvs of adl_invn and adl_invp (5 devices each at the default stack of three with the load); netlister default equal to the committed schematics
      - closed for the stages, open for adl_slice
    * - DR6
      - Cells with no logic (driver, balance capacitor, end cap, tap) cannot pass the logic check.
@@ -102,7 +102,7 @@ Two reviews of the plan are kept here. The first (DR1 to DR12) was made by revie
      - blocks use case 1
      - The load becomes a stage parameter drawn in the layout and the schematic, allowed for in the slice pitch and the phase load; no bench adds capacitors to internal outputs.
      - chain bench on extracted stages, which have no added capacitors
-     - open: part of the stage sizing
+     - closed for the stages: the load parameter is drawn and written in the schematic; open for its share of the slice pitch and the phase load (plan:review:stage_load)
    * - SR4
      - Activity 1 switches every ADL output with all-ones data but no C2MOS data node, so one pattern for both sides is wrong by a factor of two.
      - wrong result

@@ -97,7 +97,7 @@ def test_diode_drops_and_held_levels_of_the_case():
 
 def test_a_wrong_value_is_counted(tmp_path):
     # the case with y1 cut to 0 V for the whole run: stage 0 holds a wrong value at the zero
-    lines = (CASES / "chain_lift_99mv.dat").read_text().splitlines()
+    lines = (CASES / "chain_lift_99mv.dat").read_text().splitlines()[1:]
     header = lines[0].split()
     column = header.index("v(y1)")
     changed = [lines[0]] + [" ".join("0.0" if index == column else word for index, word in enumerate(line.split()))
@@ -123,13 +123,15 @@ def test_a_truncated_file_fails(tmp_path):
 
 
 @pytest.mark.parametrize("change, message", [
+    (lambda lines: [lines[0]], "empty"),
     (lambda lines: lines[:5] + [lines[5].replace(lines[5].split()[3], "x")] + lines[6:], "not a number"),
     (lambda lines: lines[:5] + [" ".join(lines[5].split()[:-1])] + lines[6:], "columns"),
-    (lambda lines: [lines[0].replace("v(y3)", "v(y9)")] + lines[1:], "header"),
-    (lambda lines: lines[:1], "fewer than two"),
+    (lambda lines: lines[:1] + [lines[1].replace("v(y3)", "v(y9)")] + lines[2:], "header"),
+    (lambda lines: lines[:2], "fewer than two"),
     (lambda lines: lines[:5] + [lines[3]] + lines[6:], "backwards"),
 ])
 def test_a_garbled_file_fails(tmp_path, change, message):
+    # the first line is the case's comment, the second the header
     lines = (CASES / "chain_lift_99mv.dat").read_text().splitlines()
     path = tmp_path / "chain.dat"
     path.write_text("\n".join(change(lines)) + "\n")

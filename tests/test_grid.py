@@ -1,7 +1,7 @@
 import klayout.db as db
 import pytest
 
-from adlgen import params
+from adlgen import params, template
 from adlgen.__main__ import main
 from adlgen.canvas import Canvas
 from adlgen.params import ParameterError, check_stage
@@ -161,3 +161,10 @@ def test_variants_command_fails_when_a_refused_set_is_taken(tmp_path, defaults, 
     path = write_sets(tmp_path, defaults, "ring: ")
     assert main(["variants", "--out", str(tmp_path / "out"), "--cases", str(path)]) == 1
     assert "one: accepted, expected to be refused" in capsys.readouterr().err
+
+
+def test_a_set_takes_the_defaults_for_what_it_leaves_out(tmp_path):
+    path = tmp_path / "sets.toml"
+    path.write_text('[[set]]\nname = "one"\nvalues = {ring = "0.5u"}\n')
+    (name, values, refused), = params.parameter_sets(path)
+    assert values == dict(template.DEFAULTS, ring="0.5u") and refused is None

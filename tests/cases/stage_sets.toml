@@ -1,5 +1,7 @@
 # stage parameter sets that make variants signs off with drc and lvs; a set with
 # `refused` must be turned away by the generator with that message instead
+# a set gives the values that it changes and takes the defaults for the others, so
+# these sets, written before the load parameter, draw the default load
 
 # eight sets drawn at random inside the documented range; all but drawn7 drew
 # off-grid shapes or broke a rule before the ring step and the via snap
