@@ -16,13 +16,19 @@ class ParameterError(ValueError):
     pass
 
 
+def _match(name, text, pattern, example, what):
+    """The match of a parameter string against its pattern, or an error that names the parameter."""
+    if not isinstance(text, str):
+        raise ParameterError(f"{name}: expected a string such as '{example}', got {text!r}")
+    match = pattern.match(text)
+    if not match:
+        raise ParameterError(f"{name}: '{text}' is not {what}")
+    return match
+
+
 def parse_length(name, text):
     """A length written as the kit's PCells take it ('0.6u', '600n'), in um."""
-    if not isinstance(text, str):
-        raise ParameterError(f"{name}: expected a string with a unit such as '0.6u', got {text!r}")
-    match = _LENGTH.match(text)
-    if not match:
-        raise ParameterError(f"{name}: '{text}' is not a number with a unit (u or n)")
+    match = _match(name, text, _LENGTH, "0.6u", "a number with a unit (u or n)")
     value = float(match.group(1)) * (1e-3 if match.group(2) == "n" else 1.0)
     steps = value / GRID
     if abs(steps - round(steps)) > 1e-6:
@@ -31,22 +37,12 @@ def parse_length(name, text):
 
 
 def parse_count(name, text):
-    if not isinstance(text, str):
-        raise ParameterError(f"{name}: expected a string such as '2', got {text!r}")
-    match = _COUNT.match(text)
-    if not match:
-        raise ParameterError(f"{name}: '{text}' is not a whole number")
-    return int(match.group(1))
+    return int(_match(name, text, _COUNT, "2", "a whole number").group(1))
 
 
 def parse_capacitance(name, text):
     """A capacitance written with its unit ('7.5f'), in fF."""
-    if not isinstance(text, str):
-        raise ParameterError(f"{name}: expected a string with a unit such as '7.5f', got {text!r}")
-    match = _CAPACITANCE.match(text)
-    if not match:
-        raise ParameterError(f"{name}: '{text}' is not a number with the unit f (fF)")
-    return float(match.group(1))
+    return float(_match(name, text, _CAPACITANCE, "7.5f", "a number with the unit f (fF)").group(1))
 
 
 def load_length(load_ff):
