@@ -95,9 +95,7 @@ class Chain:
         return self._slots_at(self.phase(stage), PRECHARGE_QUARTER[self.kind(stage)], evaluation + 1, evaluation + SLOTS)[0]
 
     def slot_start_ns(self, slot):
-        period, index = divmod(slot, SLOTS)
-        lengths = self.schedule.slot_lengths_ns()
-        return period * self.schedule.period_ns + sum(lengths[:index])
+        return self.schedule.time_at_slot(slot)
 
     def slot_end_ns(self, slot):
         return self.slot_start_ns(slot + 1)

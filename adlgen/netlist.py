@@ -39,3 +39,8 @@ def stage(kit, kind, values, name=None):
                      f"w={length(template.LOAD_W)} l={length(load_l)} ng=1 m=1")
     lines.append(".ends")
     return "\n".join(lines) + "\n"
+
+
+def stages(kit, values):
+    """Both stages' subcircuits from one parameter set, as a bench includes them."""
+    return "".join(stage(kit, kind, values, f"adl_inv{kind}") for kind in "np")

@@ -92,16 +92,16 @@ class Schedule:
         points = []
         for period in range(-1, periods + 1):
             for offset, quarter in corners:
-                points.append((self._time_at_slot(period * SLOTS + bottom + offset), self.vdd * quarter / 4))
+                points.append((self.time_at_slot(period * SLOTS + bottom + offset), self.vdd * quarter / 4))
         end = self.period_ns * periods
         kept = []
         for time, level in points:
             if 0 <= time <= end and not (kept and abs(kept[-1][0] - time) < 1e-9):
                 kept.append((time, level))
-        inside = [_level_at(points, 0.0)] if kept[0][0] > 0 else []
+        inside = [level_at(points, 0.0)] if kept[0][0] > 0 else []
         return [(0.0, inside[0])] * bool(inside) + kept
 
-    def _time_at_slot(self, slot):
+    def time_at_slot(self, slot):
         """Time of a point given in slots (fractions allowed), on this schedule's slot lengths."""
         whole = int(slot // 1)
         lengths = self.slot_lengths_ns()
@@ -129,11 +129,14 @@ class Schedule:
         return starts[period * SLOTS + slot] + lengths[slot]
 
 
-def _level_at(points, time):
+def level_at(points, time):
+    """The level of piecewise-linear points at a time; after the last point it holds, as a PWL source does."""
+    if time < points[0][0]:
+        raise ValueError(f"{time} ns lies before the first point")
     for (t0, v0), (t1, v1) in zip(points, points[1:]):
         if t0 <= time <= t1:
             return v0 if t1 == t0 else v0 + (v1 - v0) * (time - t0) / (t1 - t0)
-    raise ValueError(f"{time} ns lies outside the points")
+    return points[-1][1]
 
 
 def lone_stage_vectors(kind, data=(0, 1, 1, 0)):

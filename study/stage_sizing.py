@@ -128,8 +128,7 @@ def runs_of(design, netlist_kind):
 
 
 def schematic_cells(design):
-    kit = kit_module.load()
-    return "".join(netlist.stage(kit, kind, design.values(), name) for name, kind in STAGES.items())
+    return netlist.stages(kit_module.load(), design.values())
 
 
 def extracted_cells(design):

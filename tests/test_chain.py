@@ -159,16 +159,12 @@ def test_the_post_command_prints_figures_and_fails_without_data(tmp_path, capsys
 
 
 
-def schematic_cells(kit, values):
-    return "".join(netlist.stage(kit, kind, values, f"adl_inv{kind}") for kind in "np")
-
-
 @pytest.fixture(scope="module")
 def reversed_run(kit, tmp_path_factory):
     from adlgen import template
     chain = Chain(schedule=Schedule(bottom_slot=dict(REVERSED_BOTTOM_SLOT)))
     folder = tmp_path_factory.mktemp("reversed")
-    return sim.run_chain(folder, schematic_cells(kit, dict(template.DEFAULTS)), chain, sim.CORNERS["tt"])[0]
+    return sim.run_chain(folder, netlist.stages(kit, dict(template.DEFAULTS)), chain, sim.CORNERS["tt"])[0]
 
 
 def test_reversed_phase_order_loses_the_zero(reversed_run):
@@ -179,7 +175,7 @@ def test_reversed_phase_order_loses_the_zero(reversed_run):
 def test_the_papers_sizing_loses_the_zero_on_the_staircase(kit, tmp_path):
     from adlgen import template
     paper = dict(template.DEFAULTS, stack="1", diode_l="0.13u", load="0f")
-    found = sim.run_chain(tmp_path, schematic_cells(kit, paper), Chain(), sim.CORNERS["tt"])[0]
+    found = sim.run_chain(tmp_path, netlist.stages(kit, paper), Chain(), sim.CORNERS["tt"])[0]
     assert found["errors"] > 0
 
 
@@ -188,7 +184,7 @@ def test_diode_drop_agrees_with_a_second_simulation(kit, defaults, tmp_path):
     time step: vdd less v(y) at the end of each N stage's precharge slot before the zero."""
     chain = Chain()
     finer = Chain(step_ns=chain.step_ns / 2)
-    cells = schematic_cells(kit, defaults)
+    cells = netlist.stages(kit, defaults)
     found, _ = sim.run_chain(tmp_path / "first", cells, chain, sim.CORNERS["tt"])
     times = {stage: chain.slot_end_ns(chain.precharge_slot(stage, chain.zero_item)) for stage in range(0, 8, 2)}
     reads = "".join(f".meas tran held{stage} find v(y{stage + 1}) at={time:g}n\n" for stage, time in times.items())

@@ -90,3 +90,19 @@ def test_bad_schedule_fails(arguments, message):
 def test_lone_stage_vectors_precharge_then_evaluate():
     assert lone_stage_vectors("n", (1, 0)) == ["PH=1 A=1", "PH=0", "PH=1 A=0", "PH=0"]
     assert lone_stage_vectors("p", (1,)) == ["PH=0 A=1", "PH=1"]
+
+
+def test_level_between_points_and_after_the_last():
+    from adlgen.schedule import level_at
+    points = [(0.0, 0.0), (1.0, 0.3), (2.0, 0.3)]
+    assert level_at(points, 0.5) == pytest.approx(0.15)
+    assert level_at(points, 5.0) == pytest.approx(0.3)
+    with pytest.raises(ValueError, match="before the first point"):
+        level_at(points, -0.1)
+
+
+def test_time_at_slot_follows_unequal_slots():
+    schedule = Schedule(period_ns=10.0, slot_shares=(2, 1, 1, 1, 2, 1, 1, 1))
+    assert schedule.time_at_slot(5) == pytest.approx(7.0)
+    assert schedule.time_at_slot(8 + 4.5) == pytest.approx(10.0 + 5.0 + 1.0)
+    assert schedule.time_at_slot(-3) == pytest.approx(-3.0)

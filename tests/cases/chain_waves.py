@@ -15,7 +15,7 @@ HERE = Path(__file__).resolve().parent
 sys.path.insert(0, str(HERE.parent.parent))
 
 from adlgen.chain import PRECHARGED_VALUE, Chain  # noqa: E402
-from adlgen.schedule import SLOTS  # noqa: E402
+from adlgen.schedule import SLOTS, level_at  # noqa: E402
 
 DROP_N = 0.350
 DROP_P = 0.250
@@ -61,12 +61,6 @@ def write_case(path, lifts, chain=None):
     inputs = chain.input_pwl()
     phases = {node: chain.schedule.pwl(node.upper(), chain.items + 1) for node in nodes if node.startswith("ph")}
 
-    def pwl_at(points, time):
-        for (t0, v0), (t1, v1) in zip(points, points[1:]):
-            if t0 <= time <= t1:
-                return v0 if t1 == t0 else v0 + (v1 - v0) * (time - t0) / (t1 - t0)
-        return points[-1][1]
-
     # three points a slot: after its step, in its middle and at its end, where the outputs take
     # the slot's level; an output's step thus spans one edge, as the phases' steps do
     points = [(0.0, 0)]
@@ -79,9 +73,9 @@ def write_case(path, lifts, chain=None):
         row = []
         for node in nodes:
             if node == "din":
-                row.append(pwl_at(inputs, time))
+                row.append(level_at(inputs, time))
             elif node in phases:
-                row.append(pwl_at(phases[node], time))
+                row.append(level_at(phases[node], time))
             else:
                 row.append(outputs[node][slot])
         lines.append(f"{time * 1e-9:.6e} " + " ".join(f"{value:.6f}" for value in row))
