@@ -5,7 +5,8 @@ from pathlib import Path
 import klayout.db as db
 
 from . import kit as kit_module
-from . import chain, lef, netlist, params, schedule, template
+from . import chain, lef, netlist, params, picture, schedule, template
+from .slice import Array, Slice
 from .stage import RoomError, Stage
 
 STAGES = {"adl_invn": "n", "adl_invp": "p"}
@@ -25,15 +26,51 @@ def build_stage(kit, name, values, gds_folder, lef_folder):
     return stage
 
 
+def build_slice(kit, values, gds_folder, lef_folder):
+    numbers = params.check_stage(kit, values)
+    layout = db.Layout()
+    layout.dbu = 0.001
+    part = Slice(kit, numbers)
+    part.create_layout(layout)
+    gds_folder.mkdir(parents=True, exist_ok=True)
+    layout.write(str(gds_folder / f"{part.name}.gds"))
+    if lef_folder is not None:
+        lef_folder.mkdir(parents=True, exist_ok=True)
+        lef.write(lef_folder / f"{part.name}.lef", part.name, part.pitch, part.height, part.canvas.metal)
+    return part
+
+
+def build_array(kit, name, values, bits, gds_folder, lef_folder):
+    numbers = params.check_stage(kit, values)
+    layout = db.Layout()
+    layout.dbu = 0.001
+    array = Array(kit, numbers, params.check_bits(bits), name)
+    array.create_layout(layout)
+    gds_folder.mkdir(parents=True, exist_ok=True)
+    layout.write(str(gds_folder / f"{name}.gds"))
+    if lef_folder is not None:
+        lef_folder.mkdir(parents=True, exist_ok=True)
+        lef.write(lef_folder / f"{name}.lef", name, array.pitch, array.height, array.metal())
+    return array
+
+
 def command_build(arguments):
     kit = kit_module.load()
     out = Path(arguments.out)
+    values = dict(template.DEFAULTS)
     for name in STAGES:
-        stage = build_stage(kit, name, dict(template.DEFAULTS), out / "gds", out / "lef")
+        stage = build_stage(kit, name, values, out / "gds", out / "lef")
         print(f"{name}: {stage.pitch:.2f} x {stage.height:.2f} um, "
               f"clock to output metal {stage.clock_to_output_um():.3f} um")
-    bench = chain.write_bench(out / "benches")
-    print(f"{chain.BENCH}: stimulus in {out / 'benches'} ({bench.describe()})")
+    part = build_slice(kit, values, out / "gds", out / "lef")
+    print(f"{part.name}: {part.pitch:.2f} x {part.height:.2f} um, "
+          f"clock to output metal {part.clock_to_output_um():.3f} um")
+    for name, bits in template.ARRAYS.items():
+        array = build_array(kit, name, values, bits, out / "gds", out / "lef")
+        print(f"{name}: {array.bits} slices, {array.pitch:.2f} x {array.height:.2f} um")
+    for name in chain.BENCHES:
+        bench = chain.write_bench(out / "benches", name=name)
+        print(f"{name}: stimulus in {out / 'benches'} ({bench.describe()})")
 
 
 def command_cell(arguments):
@@ -50,18 +87,43 @@ def command_variants(arguments):
         chosen += params.accepted_sets(kit, path)
 
     for variant, values in chosen:
-        for name, stage in write_variant(kit, Path(arguments.out) / variant, values).items():
-            print(f"{variant} {name}: clock to output metal {stage.clock_to_output_um():.3f} um")
+        for name, part in write_variant(kit, Path(arguments.out) / variant, values).items():
+            print(f"{variant} {name}: clock to output metal {part.clock_to_output_um():.3f} um")
+
+
+# the array that every variant draws, beside the stages and the slice (DR7: the array's open ends
+# and its seams at each ring and spacing)
+VARIANT_ARRAY = "adl_array16"
 
 
 def write_variant(kit, folder, values):
-    """Both stages of one parameter set: GDS in folder/gds and the netlister's schematics in folder/cells."""
+    """Both stages, the slice and the 16-bit array of one parameter set: GDS in folder/gds and the
+    netlister's schematics in folder/cells."""
     (folder / "cells").mkdir(parents=True, exist_ok=True)
-    stages = {}
+    parts = {}
     for name, kind in STAGES.items():
-        stages[name] = build_stage(kit, name, values, folder / "gds", None)
+        parts[name] = build_stage(kit, name, values, folder / "gds", None)
         (folder / "cells" / f"{name}.spice").write_text(netlist.stage(kit, kind, values, name))
-    return stages
+    parts["adl_slice"] = build_slice(kit, values, folder / "gds", None)
+    (folder / "cells" / "adl_slice.spice").write_text(netlist.slice_cell())
+    bits = template.ARRAYS[VARIANT_ARRAY]
+    build_array(kit, VARIANT_ARRAY, values, bits, folder / "gds", None)
+    (folder / "cells" / f"{VARIANT_ARRAY}.spice").write_text(netlist.array_cell(int(bits)))
+    return parts
+
+
+def command_bits(arguments):
+    """Arrays at the least and the greatest bits on the default parameters, each schematic whole."""
+    kit = kit_module.load()
+    folder = Path(arguments.out)
+    (folder / "cells").mkdir(parents=True, exist_ok=True)
+    values = dict(template.DEFAULTS)
+    for bits in template.BITS:
+        name = f"adl_array{bits}"
+        array = build_array(kit, name, values, str(bits), folder / "gds", None)
+        whole = netlist.stages(kit, values) + netlist.slice_cell() + netlist.array_cell(bits)
+        (folder / "cells" / f"{name}.spice").write_text(whole)
+        print(f"{name}: {array.bits} slices, {array.pitch:.2f} x {array.height:.2f} um")
 
 
 def command_netlist(arguments):
@@ -70,9 +132,23 @@ def command_netlist(arguments):
     sys.stdout.write(netlist.stage(kit, STAGES[arguments.name], values, arguments.name))
 
 
+# slices in each cell that a chain of slices makes
+SLICES = {"adl_slice": 1, **{name: int(bits) for name, bits in template.ARRAYS.items()}}
+
+
 def command_vectors(arguments):
-    for vector in schedule.lone_stage_vectors(STAGES[arguments.name]):
+    if arguments.name in STAGES:
+        vectors = schedule.lone_stage_vectors(STAGES[arguments.name])
+    else:
+        vectors = schedule.slice_logic_vectors(SLICES[arguments.name])
+    for vector in vectors:
         print(vector)
+
+
+def command_picture(arguments):
+    kit = kit_module.load()
+    png = picture.render(kit, Path(arguments.gds) / f"{arguments.name}.gds", arguments.out, arguments.width)
+    print(f"{arguments.name}: {png}")
 
 
 def main(argv=None):
@@ -98,9 +174,20 @@ def main(argv=None):
                           help="further parameter sets, as tests/cases/stage_sets.toml holds them")
     extremes.set_defaults(run=command_variants)
 
+    ends = commands.add_parser("bits", help="arrays at the least and greatest bits, with whole schematics")
+    ends.add_argument("--out", default="build/bits")
+    ends.set_defaults(run=command_bits)
+
     vectors = commands.add_parser("vectors", help="signoff logic vectors of a lone stage")
-    vectors.add_argument("name", choices=sorted(STAGES))
+    vectors.add_argument("name", choices=sorted(STAGES) + sorted(SLICES))
     vectors.set_defaults(run=command_vectors)
+
+    image = commands.add_parser("picture", help="a PNG of a built cell, rendered by KLayout")
+    image.add_argument("name")
+    image.add_argument("--gds", default="build/gds", help="the folder of built layouts")
+    image.add_argument("--out", required=True)
+    image.add_argument("--width", type=int, default=1400)
+    image.set_defaults(run=command_picture)
 
     arguments = parser.parse_args(argv)
     try:

@@ -17,6 +17,10 @@ class Canvas:
         self.kit = kit
         self.layout = layout
         self.cell = cell
+        # a part drawn into a larger cell, such as a stage in a slice, sits at an x offset and
+        # has its nets renamed to the larger cell's
+        self.x0 = 0.0
+        self.nets = {}
         self.index = {}
         for name in DRAWN:
             self.index[name] = layout.layer(*kit.layer(name, "drawing"))
@@ -26,7 +30,14 @@ class Canvas:
         self.grid = nm(kit.rule("grid"))
         self.metal = []
 
+    def place(self, x0, nets):
+        """Draw what follows at x offset x0 (um), with its nets renamed by the map nets."""
+        self.x0 = x0
+        self.nets = dict(nets)
+
     def box(self, layer, x1, y1, x2, y2, net=None):
+        x1, x2 = round(x1 + self.x0, 4), round(x2 + self.x0, 4)
+        net = self.nets.get(net, net)
         shape = db.Box(nm(min(x1, x2)), nm(min(y1, y2)), nm(max(x1, x2)), nm(max(y1, y2)))
         # a coordinate off the grid would be rounded by the writer, and the rounding takes a
         # nanometre off a width or an enclosure, so it is refused here instead
@@ -45,10 +56,10 @@ class Canvas:
         return self.box(layer, x - width / 2, y - height / 2, x + width / 2, y + height / 2, net)
 
     def label(self, layer, x, y, text):
-        self.cell.shapes(self.index[layer + ".text"]).insert(db.Text(text, db.Trans(nm(x), nm(y))))
+        self.cell.shapes(self.index[layer + ".text"]).insert(db.Text(text, db.Trans(nm(x + self.x0), nm(y))))
 
     def boundary(self, width, height):
-        self.cell.shapes(self.index["prBoundary"]).insert(db.Box(0, 0, nm(width), nm(height)))
+        self.cell.shapes(self.index["prBoundary"]).insert(db.Box(nm(self.x0), 0, nm(self.x0 + width), nm(height)))
 
     def least_distance(self, nets_a, nets_b):
         """Least edge distance, seen from above, between metal of two groups of nets, in um."""

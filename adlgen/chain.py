@@ -47,10 +47,17 @@ class Chain:
     zero_item: int = 4
     warm_items: int = 2
     step_ns: float = 0.02
+    # the node of each stage's output in the deck: y1, y2 ... for a chain of lone stages, and an
+    # array's inner nets as its schematic names them (array_probes)
+    probes: list = None
 
     def __post_init__(self):
         if self.stages < 2:
             raise ChainError(f"stages: at least 2, got {self.stages}")
+        if self.probes is None:
+            self.probes = [f"y{stage + 1}" for stage in range(self.stages)]
+        if len(self.probes) != self.stages or len(set(self.probes)) != self.stages:
+            raise ChainError(f"probes: {self.stages} different nodes expected, got {len(self.probes)}")
         if not 0 <= self.warm_items < self.zero_item < self.items:
             raise ChainError(f"zero_item: must lie after the {self.warm_items} warm-up items and "
                              f"before item {self.items}, got {self.zero_item}")
@@ -149,7 +156,7 @@ class Chain:
         return points
 
     def nodes(self):
-        return ["din"] + [f"y{stage + 1}" for stage in range(self.stages)] + [phase.lower() for phase in PHASES]
+        return ["din"] + list(self.probes) + [phase.lower() for phase in PHASES]
 
     def stimulus(self):
         """ngspice lines: the four phase sources, the input source and the run."""
@@ -190,13 +197,31 @@ class Chain:
             raise ChainError(f"the chain description is garbled: {error}") from None
 
 
-def write_bench(folder, chain=None):
-    """The stimulus that benches/adl_chain.sp includes, and the description that its post reads."""
-    chain = chain or Chain()
+def array_probes(instance, output, bits):
+    """Each stage's output in an array instance, by the array's and the slice's schematic names:
+    x<bit>.n1 to n3 inside a slice, b<bit> between slices, and the bench's own net at Q."""
+    probes = []
+    for bit in range(bits):
+        probes += [f"{instance}.x{bit + 1}.n{index}" for index in range(1, 4)]
+        probes.append(f"{instance}.b{bit + 1}" if bit < bits - 1 else output)
+    return probes
+
+
+# the chain benches: eight lone stages, and the two arrays with the zero through every stage
+BENCHES = {
+    BENCH: lambda: Chain(),
+    "adl_array4_chain": lambda: Chain(stages=16, items=12, probes=array_probes("xarr", "q", 4)),
+    "adl_array16_chain": lambda: Chain(stages=64, items=24, probes=array_probes("xarr", "q", 16)),
+}
+
+
+def write_bench(folder, chain=None, name=BENCH):
+    """The stimulus that benches/NAME.sp includes, and the description that its post reads."""
+    chain = chain or BENCHES[name]()
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
-    (folder / f"{BENCH}_stimulus.inc").write_text(chain.stimulus())
-    (folder / f"{BENCH}.json").write_text(chain.to_json() + "\n")
+    (folder / f"{name}_stimulus.inc").write_text(chain.stimulus())
+    (folder / f"{name}.json").write_text(chain.to_json() + "\n")
     return chain
 
 
@@ -215,7 +240,12 @@ def read_waveforms(path, nodes):
         raise ChainError(f"{path}: empty")
     header = lines[0].split()
     wanted = [f"v({node})" for node in nodes]
-    if not header or header[0] != "time" or [name.lower() for name in header[1:]] != wanted:
+    # an inner net of an extracted (flat) netlist is named with its path joined by '_', so a probe of
+    # xarr.x1.n1 is written as xarr.x1_n1 there
+    flat = [f"v({flat_name(node)})" for node in nodes]
+    names = [name.lower() for name in header[1:]]
+    if not header or header[0] != "time" or not all(name in (mine, theirs) for name, mine, theirs
+                                                      in zip(names, wanted, flat)) or len(names) != len(wanted):
         raise ChainError(f"{path}: the header is {' '.join(header[:4])}..., not time and {' '.join(wanted)}")
     times, columns = [], [[] for _ in nodes]
     for number, line in enumerate(lines[1:], start=2):
@@ -238,6 +268,12 @@ def read_waveforms(path, nodes):
     if len(times) < 2:
         raise ChainError(f"{path}: fewer than two time points")
     return {node: (times, column) for node, column in zip(nodes, columns)}
+
+
+def flat_name(node):
+    """A probe's name in a flat extracted netlist: the instance, then the rest of the path joined by '_'."""
+    instance, _, rest = node.partition(".")
+    return f"{instance}.{rest.replace('.', '_')}" if rest else node
 
 
 def value_at(wave, time_ns):
@@ -290,7 +326,7 @@ def measure(chain, waves, vdd):
     wrong_stages, held = set(), []
     for item in chain.judged_items():
         for stage in range(chain.stages):
-            wave = waves[f"y{stage + 1}"]
+            wave = waves[chain.probes[stage]]
             kind = chain.kind(stage)
             sampled = value_at(wave, chain.sample_ns(stage, item))
             if (sampled > vdd / 2) != bool(chain.expected(stage, item)):

@@ -1,10 +1,13 @@
+import klayout.db as db
+
 from .canvas import DBU
 
-PORTS = {
-    "adl_invn": (("A", "INPUT", "SIGNAL"), ("Y", "OUTPUT", "SIGNAL"), ("PH", "INPUT", "CLOCK"),
-                 ("VDD", "INOUT", "POWER"), ("VSS", "INOUT", "GROUND")),
-}
-PORTS["adl_invp"] = PORTS["adl_invn"]
+POWER = (("VDD", "INOUT", "POWER"), ("VSS", "INOUT", "GROUND"))
+STAGE_PORTS = (("A", "INPUT", "SIGNAL"), ("Y", "OUTPUT", "SIGNAL"), ("PH", "INPUT", "CLOCK")) + POWER
+SLICE_PORTS = ((("D", "INPUT", "SIGNAL"), ("Q", "OUTPUT", "SIGNAL"))
+               + tuple((phase, "INPUT", "CLOCK") for phase in ("PH1", "PH2", "PH3", "PH4")) + POWER)
+PORTS = {"adl_invn": STAGE_PORTS, "adl_invp": STAGE_PORTS, "adl_slice": SLICE_PORTS,
+         "adl_array4": SLICE_PORTS, "adl_array16": SLICE_PORTS}
 
 
 def number(value):
@@ -43,10 +46,18 @@ def macro(name, width, height, metal):
 
 
 def rects(shapes, indent):
+    """The shapes of each layer, overlapping ones merged, as the rectangles that cover them."""
     lines = []
     for layer in sorted({layer for layer, _ in shapes}):
         lines.append(f"{indent}LAYER {layer} ;")
-        for box in sorted(box for owner, box in shapes if owner == layer):
+        region = db.Region([box for owner, box in shapes if owner == layer]).merged()
+        boxes = []
+        for polygon in region.each():
+            for piece in polygon.decompose_trapezoids(db.Polygon.TD_htrapezoids):
+                if not piece.is_box():
+                    raise ValueError(f"{layer}: a merged shape is not made of rectangles")
+                boxes.append(piece.bbox())
+        for box in sorted(boxes, key=lambda box: (box.left, box.bottom, box.right, box.top)):
             lines.append(f"{indent}  RECT {number(box.left)} {number(box.bottom)} {number(box.right)} {number(box.top)} ;")
     return lines
 

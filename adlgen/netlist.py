@@ -1,5 +1,7 @@
 from . import template
 from .params import check_stage, load_length
+from .schedule import STAGE_KINDS
+from .slice import bit_nets, stage_nets
 
 PORTS = "A Y PH VDD VSS"
 
@@ -44,3 +46,28 @@ def stage(kit, kind, values, name=None):
 def stages(kit, values):
     """Both stages' subcircuits from one parameter set, as a bench includes them."""
     return "".join(stage(kit, kind, values, f"adl_inv{kind}") for kind in "np")
+
+
+SLICE_PORTS = "D Q PH1 PH2 PH3 PH4 VDD VSS"
+
+
+def slice_cell(name="adl_slice"):
+    """SPICE subcircuit of the slice: the four stages, N P N P on PH1 to PH4, in the schedule's
+    order; the stages' own subcircuits come from their schematics."""
+    lines = [f".subckt {name} {SLICE_PORTS}"]
+    for index, kind in enumerate(STAGE_KINDS):
+        nets = stage_nets(index)
+        lines.append(f"x{index + 1} {nets['A']} {nets['Y']} {nets['PH']} VDD VSS adl_inv{kind}")
+    lines.append(".ends")
+    return "\n".join(lines) + "\n"
+
+
+def array_cell(bits, name=None):
+    """SPICE subcircuit of an array of bits slices, each one's Q on the next one's D."""
+    name = name or f"adl_array{bits}"
+    lines = [f".subckt {name} {SLICE_PORTS}"]
+    for bit in range(bits):
+        nets = bit_nets(bit, bits)
+        lines.append(f"x{bit + 1} {nets['D']} {nets['Q']} PH1 PH2 PH3 PH4 VDD VSS adl_slice")
+    lines.append(".ends")
+    return "\n".join(lines) + "\n"

@@ -98,9 +98,15 @@ def variants(kit):
     def strings(pick):
         return {name: format_value(name, pick(bounds)) for name, bounds in limits(kit).items()}
 
+    bounds = limits(kit)
     fingers = dict(template.DEFAULTS, fingers="2", stack="3")
-    return {"least": strings(lambda bounds: bounds[0]), "greatest": strings(lambda bounds: bounds[1]),
-            "fingers2": fingers, "unloaded": dict(template.DEFAULTS, load="0f")}
+    chosen = {"least": strings(lambda bounds: bounds[0]), "greatest": strings(lambda bounds: bounds[1]),
+              "fingers2": fingers, "unloaded": dict(template.DEFAULTS, load="0f")}
+    # the ring and the spacing alone at each end, the rest at the defaults: the slice's seams and
+    # open ends (DR7); the default spacing is the widest
+    for name, end, label in (("ring", 0, "least"), ("ring", 1, "widest"), ("spacing", 0, "least")):
+        chosen[f"{name}_{label}"] = dict(template.DEFAULTS, **{name: format_value(name, bounds[name][end])})
+    return chosen
 
 
 def check_stage(kit, values):
@@ -137,6 +143,17 @@ def check_stage(kit, values):
                 raise ParameterError(f"{name}: {values[name]} is off its {step:g} um step, because {reason}")
         parsed[name] = value
     return parsed
+
+
+def check_bits(text):
+    """The bits parameter of an array: a whole number of slices within the template's range."""
+    bits = parse_count("bits", text)
+    least, greatest = template.BITS
+    if bits < least:
+        raise ParameterError(f"bits: {text} is below the least value {least}")
+    if bits > greatest:
+        raise ParameterError(f"bits: {text} is above the greatest value {greatest}")
+    return bits
 
 
 def parameter_sets(path):

@@ -2,6 +2,7 @@ import klayout.db as db
 
 from . import kit as kit_module
 from . import params, template
+from .slice import Array, Slice
 from .stage import Stage
 
 LIBRARY = "ADL"
@@ -44,7 +45,39 @@ class AdlInvp(StagePCell):
     about = "adl_invp"
 
 
-PCELLS = {"adl_invn": AdlInvn, "adl_invp": AdlInvp}
+class AdlSlice(StagePCell):
+    """One bit: four stages on PH1 to PH4, with the phase tracks; the stage parameters pass through."""
+    about = "adl_slice"
+
+    def produce_impl(self):
+        kit = kit_module.load()
+        numbers = params.check_stage(kit, self.values())
+        Slice(kit, numbers).draw(self.layout, self.cell)
+
+
+class AdlArray(StagePCell):
+    """bits abutted slices, placed as instances of the slice PCell with the same stage parameters."""
+    about = "adl_array"
+
+    def __init__(self):
+        super().__init__()
+        self.param("bits", self.TypeString, "slices in the array", default="16")
+
+    def display_text_impl(self):
+        return f"adl_array(bits={self.bits}, w={self.w}, stack={self.stack}, load={self.load})"
+
+    def produce_impl(self):
+        kit = kit_module.load()
+        numbers = params.check_stage(kit, self.values())
+        bits = params.check_bits(self.bits)
+        slice_id = self.layout.pcell_id("adl_slice")
+        if slice_id is None:
+            raise params.ParameterError("adl_array: the slice PCell is not registered in this layout's library")
+        slice_cell = self.layout.cell(self.layout.add_pcell_variant(slice_id, self.values()))
+        Array(kit, numbers, bits, self.cell.name).draw(self.layout, self.cell, slice_cell)
+
+
+PCELLS = {"adl_invn": AdlInvn, "adl_invp": AdlInvp, "adl_slice": AdlSlice, "adl_array": AdlArray}
 
 
 class AdlLibrary(db.Library):

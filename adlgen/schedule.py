@@ -110,8 +110,7 @@ class Schedule:
         return time + (slot - whole) * lengths[index]
 
     def stage_phase(self, stage):
-        """Phase of stage number stage (0 first) in a chain of slices."""
-        return PHASES[stage % len(PHASES)]
+        return stage_phase(stage)
 
     def evaluate_slot(self, kind, phase):
         """Slot in which a stage sits at its evaluating rail: the bottom for N, the top for P."""
@@ -127,6 +126,12 @@ class Schedule:
         starts = self.slot_starts_ns(period + 1)
         lengths = self.slot_lengths_ns()
         return starts[period * SLOTS + slot] + lengths[slot]
+
+
+def stage_phase(stage):
+    """Phase of stage number stage (0 first) in a chain of slices: the slice's stages take PH1 to
+    PH4 in turn, and the bottom slots above make each lead the one before by two slots."""
+    return PHASES[stage % len(PHASES)]
 
 
 def level_at(points, time):
@@ -147,3 +152,53 @@ def lone_stage_vectors(kind, data=(0, 1, 1, 0)):
         vectors.append(f"PH={precharge} A={value}")
         vectors.append(f"PH={evaluate}")
     return vectors
+
+
+def digital_phases(schedule=None):
+    """Each phase as a logic value at the even slots of a period, where every phase sits at a rail
+    or half way: 1 at its top, 0 at its bottom, and half way the value of the rail that it left.
+
+    Read this way, a stage is precharging or evaluating from the slot in which its phase reaches a
+    rail until the slot in which it reaches the other one, which is how signoff's logic check, whose
+    vectors step every phase from rail to rail, sees the staircase.
+    """
+    schedule = schedule or Schedule()
+    values = {}
+    for phase in PHASES:
+        row = []
+        for slot in range(0, SLOTS, 2):
+            back = slot
+            while schedule.quarter(phase, back % SLOTS) not in (0, 4):
+                back -= 1
+            row.append(1 if schedule.quarter(phase, back % SLOTS) == 4 else 0)
+        values[phase] = row
+    return values
+
+
+def register_vectors(stages, data, judged_from, schedule=None):
+    """Vectors for signoff's logic check of a chain of stages (a slice or an array): four a period,
+    one at each even slot, with D carrying one data item a period while the phase before stage 1's
+    sits at its top, as an evaluated P output would, and 0 otherwise. Vectors before the period
+    judged_from are marked '?' (not judged), while the chain fills."""
+    phases = digital_phases(schedule)
+    before = PHASES[(PHASES.index(stage_phase(0)) - 1) % len(PHASES)]
+    if stages % len(PHASES):
+        raise ValueError(f"stages: a whole number of slices is needed, got {stages}")
+    vectors = []
+    for period, value in enumerate(data):
+        for index in range(SLOTS // 2):
+            # the input's P stage evaluates at its top, two slots before stage 1's bottom; the item
+            # that it carries at the end of a period belongs to the next period
+            carried = data[period + 1] if index == SLOTS // 2 - 1 and period + 1 < len(data) else value
+            d = carried if phases[before][index] else 0
+            words = [f"{phase}={phases[phase][index]}" for phase in PHASES] + [f"D={d}"]
+            mark = "? " if period < judged_from else ""
+            vectors.append(mark + " ".join(words))
+    return vectors
+
+
+def slice_logic_vectors(bits):
+    """The configured logic vectors of a slice or an array of bits slices: ones while the chain
+    fills, then 0 1 1 0 0 1, then ones until the last of those has reached Q."""
+    data = [1] * (bits + 1) + [0, 1, 1, 0, 0, 1] + [1] * bits
+    return register_vectors(4 * bits, data, judged_from=bits + 1)

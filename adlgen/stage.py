@@ -87,8 +87,11 @@ class Stage:
     def create_layout(self, layout):
         return self.draw(layout, layout.create_cell(self.name))
 
-    def draw(self, layout, cell):
-        self.canvas = Canvas(self.kit, layout, cell)
+    def draw(self, layout, cell, canvas=None, track=template.TRACKS[0]):
+        """Draw the stage into cell, alone with its labels and boundary, or as part of a larger
+        cell on that cell's canvas, with its PH column ending on the phase track named track."""
+        lone = canvas is None
+        self.canvas = Canvas(self.kit, layout, cell) if lone else canvas
         self.place_columns()
         self.place_strips()
         self.place_load()
@@ -97,9 +100,10 @@ class Stage:
         self.add_input_device()
         self.add_diode()
         self.add_load()
-        self.add_straps()
-        self.add_labels()
-        self.canvas.boundary(self.pitch, self.height)
+        self.add_straps(track)
+        if lone:
+            self.add_labels()
+            self.canvas.boundary(self.pitch, self.height)
         return cell
 
     # columns
@@ -213,13 +217,13 @@ class Stage:
             canvas.box("Metal1", *bar, net="VSS")
             grown = rules.psd_over_ptap
             canvas.box("pSD", bar[0] - grown, bar[1] - grown, bar[2] + grown, bar[3] + grown)
-        self.ring_contacts(template.VSS_RAIL_Y, template.NMOS_RING_TOP_Y)
+        self.ring_contacts(template.VSS_RAIL_Y, template.NMOS_RING_TOP_Y, template.NMOS_ROW_PITCH)
 
         pmos_bars = self.ring_bars(template.PMOS_RING_BOTTOM_Y, template.VDD_RAIL_Y)
         for bar in pmos_bars:
             canvas.box("Activ", *bar)
             canvas.box("Metal1", *bar, net="VDD")
-        self.ring_contacts(template.PMOS_RING_BOTTOM_Y, template.VDD_RAIL_Y)
+        self.ring_contacts(template.PMOS_RING_BOTTOM_Y, template.VDD_RAIL_Y, template.PMOS_ROW_PITCH)
 
         well = self.ring / 2 + rules.well_over_ntap
         canvas.box("NWell", -well, template.NWELL_EDGE_Y, self.pitch + well, template.VDD_RAIL_Y + well)
@@ -233,19 +237,19 @@ class Stage:
             (self.pitch - half, bottom - half, self.pitch + half, top + half),
         ]
 
-    def ring_contacts(self, bottom, top):
+    def ring_contacts(self, bottom, top, row_pitch):
         # contacts sit on one grid in every cell, so abutted bars overlap contact for contact
         pitch = template.TAP_PITCH
         reach = self.ring / 2 - self.rules.activ_over_cont - self.rules.cont / 2
         places = set()
         count = int(round(self.pitch / pitch))
         for index in range(count + 1):
-            x = index * pitch
+            x = round(index * pitch, 4)
             places.add((x, bottom))
             places.add((x, top))
-        rows = int(round((top - bottom) / pitch))
+        rows = int(round((top - bottom) / row_pitch))
         for index in range(rows + 1):
-            y = bottom + index * pitch
+            y = round(bottom + index * row_pitch, 4)
             places.add((0.0, y))
             places.add((self.pitch, y))
         for x, y in sorted(places):
@@ -363,7 +367,7 @@ class Stage:
 
     # wiring
 
-    def add_straps(self):
+    def add_straps(self, track):
         rules = self.rules
         half = rules.pad / 2
         data_low = template.DATA_Y - half
@@ -386,7 +390,8 @@ class Stage:
                 reach = max(reach, self.load_contact_y + half)
             canvas.box("Metal2", x - half, data_low, x + half, reach, net="Y")
 
-        track_top = template.track_y(template.TRACKS[0]) + half
+        self.track = track
+        track_top = template.track_y(track) + half
         for name, x in self.columns:
             if name == "PH":
                 canvas.box("Metal2", x - half, nmos_bottom, x + half, track_top, net="PH")

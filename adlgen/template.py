@@ -1,10 +1,11 @@
 from .kit import KitError, load
 
-# adl block frame, um; doc/template.rst gives the reason for each number
-STAGE_PITCH = 5.6
+# adl block frame, um; doc/template.rst gives the reason for each number. The slice pitch and the
+# height are whole multiples of the kit's 0.48 um Metal2 pitch (its tech LEF; a test reads it)
+STAGE_PITCH = 5.28
 STAGES_PER_SLICE = 4
-SLICE_PITCH = STAGE_PITCH * STAGES_PER_SLICE
-HEIGHT = 15.2
+SLICE_PITCH = round(STAGE_PITCH * STAGES_PER_SLICE, 4)
+HEIGHT = 15.36
 
 VSS_RAIL_Y = 0.0
 NMOS_RING_TOP_Y = 5.6
@@ -12,7 +13,12 @@ NWELL_EDGE_Y = 6.4
 PMOS_RING_BOTTOM_Y = 7.2
 VDD_RAIL_Y = HEIGHT
 
-TAP_PITCH = 0.4
+# ring contacts: along the top and bottom bars at TAP_PITCH, which divides the stage pitch, so that
+# abutted bars overlap contact for contact; up the side bars of each ring at a pitch that divides
+# that ring's height
+TAP_PITCH = 0.44
+NMOS_ROW_PITCH = 0.4
+PMOS_ROW_PITCH = 0.48
 STRAP_WIDTH = 0.3
 DATA_Y = 0.5
 
@@ -31,6 +37,10 @@ ROOM = {
     "diode_l": 1.0,
     "load": 15.0,
 }
+
+# slices in an array: one, up to 64 (256 stages)
+BITS = (1, 64)
+ARRAYS = {"adl_array4": "4", "adl_array16": "16"}
 
 DEFAULTS = {
     "ring": "0.6u",
@@ -53,11 +63,11 @@ LOAD_FF_PER_UM2 = 12.0
 def track_y(name):
     """Centre line of a phase track, counted down from the VDD rail."""
     index = TRACKS.index(name)
-    return HEIGHT - (index + 0.5) * TRACK_PITCH
+    return round(HEIGHT - (index + 0.5) * TRACK_PITCH, 4)
 
 
 def track_band_bottom():
-    return track_y(TRACKS[-1]) - TRACK_WIDTH / 2
+    return round(track_y(TRACKS[-1]) - TRACK_WIDTH / 2, 4)
 
 
 # row cells, on the kit's own site and well line

@@ -22,14 +22,16 @@ An ADL stage is an input stack between its output Y and its clock phase PH, a di
      - sg13_lv_nmos, 1.0 by load / 12 fF/um2, gate on Y, the rest on VSS
      - high, PH less the diode drop
      - PH falls and A is high
-     - Y = PH | ~A
+     - Y set while PH, cleared while !PH and A, else held
    * - adl_invp
      - sg13_lv_pmos, 2 w, L = 0.13
      - sg13_lv_nmos, diode_w by diode_l, gate and drain on Y
      - sg13_lv_pmos, 1.0 by load / 12 fF/um2, gate on Y, the rest on VDD
      - low, PH plus the diode drop
      - PH rises and A is low
-     - Y = PH & ~A
+     - Y cleared while !PH, set while PH and !A, else held
+
+The Verilog models hold a floating output at its last value, as the stage does, so that a chain of them in a slice or an array behaves as the layout does while a stage's input returns to its precharged level before the stage itself precharges.
 
 Both stages have the same ports, in this order in the schematic, the LEF and the layout's labels.
 
@@ -65,10 +67,15 @@ VDD and VSS carry no logic current. They bias the NWell and the substrate throug
 
 The committed schematics in cells/ hold the default variant, the design that the stage study chose on the staircase (doc/stage.rst): w = 0.3u, one finger, a stack of three, diode_w = 0.3u, diode_l = 0.5u, load = 15f (a 1.0 by 1.25 um capacitor) and spacing = 1.2u. Each stage has stack + 2 devices, five at the default. ``python -m adlgen netlist`` writes the schematic of any other variant from the same parameters, and a test holds its default output equal to the committed file.
 
+Slice and arrays
+----------------
+
+adl_slice is four stages, N P N P on PH1 to PH4, and adl_array4 and adl_array16 are four and sixteen abutted slices; doc/slice.rst describes them.
+
 Sign-off figures
 ----------------
 
-From ``signoff run signoff/adl.toml`` on the default variants (the run that CI makes), on the stage design's commit.
+From ``signoff run signoff/adl.toml`` on the default variants (the run that CI makes), in the slice issue, on the 5.28 by 15.36 frame.
 
 .. list-table::
    :header-rows: 1
@@ -79,17 +86,17 @@ From ``signoff run signoff/adl.toml`` on the default variants (the run that CI m
      - wiring (fF)
      - PH to A or Y metal (um)
    * - adl_invn
-     - 5.6 by 15.2
-     - 107.3
-     - 5.10
+     - 5.28 by 15.36
+     - 103.2
+     - 5.08
      - 1.20
    * - adl_invp
-     - 5.6 by 15.2
-     - 107.3
-     - 5.77
+     - 5.28 by 15.36
+     - 103.2
+     - 5.75
      - 1.20
 
-The drawn area is signoff's, the bounding box of all layers, with the half ring bars and the NWell beyond the frame. The largest coupling to Y in the extracted stages is from PH, 0.35 fF in adl_invn and 0.39 fF in adl_invp; at the former 0.8 um spacing it was 0.47 and 0.53 fF.
+The drawn area is signoff's, the bounding box of all layers, with the half ring bars and the NWell beyond the frame. Of the nets that move, PH couples most to Y in the extracted stages, 0.35 fF in adl_invn and 0.39 fF in adl_invp (the rails, which hold still, add more: VSS 1.28 and 0.96 fF, VDD 0.46 and 0.81 fF, in adl_invn and adl_invp); at the former 0.8 um spacing it was 0.47 and 0.53 fF. The slice's and the arrays' figures are in doc/slice.rst.
 
 Logic of a lone stage
 ---------------------

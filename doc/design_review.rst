@@ -17,14 +17,14 @@ Two reviews of the plan are kept here. The first (DR1 to DR12) was made by revie
      - With PH2 two slots after PH1, stage 2 reads the precharged value and the zero is lost.
      - blocks use case 1
      - Each stage's phase leads the previous one by two slots (peaks PH1, PH4, PH3, PH2), defined once in the schedule.
-     - schedule tests (order and lead); the chain bench's errors row in signoff (extracted, tt and ss) in the schedule's order, and the reversed order on the schematic chain in tests/test_chain.py, which must lose the zero
-     - closed for the chain of stages; the arrays' rows come with adl_slice
+     - schedule tests (order and lead); the chain bench's errors row in signoff (extracted, tt and ss) in the schedule's order, on eight stages and on adl_array4 and adl_array16; the slice's taps against the schedule in tests/test_slice.py; the reversed order on the schematic chain in tests/test_chain.py, which must lose the zero
+     - closed for the stages and the arrays; the driver's sequence comes with adl_driver
    * - DR2
      - A stage that passes on a trapezoid loses the zero at stage 2 on the driver's staircase.
      - blocks use case 1
      - The stage is designed on the staircase from the shared schedule, over diode size, stack, load, slots, edge and rate.
      - chain bench on extracted stages at tt and ss, with the trapezoid as a reference column of the stage study (doc/stage.rst)
-     - closed for the chain of stages: errors 0 and the lift within 100 mV at tt and ss; the arrays' rows come with adl_slice
+     - closed for the chain of stages and for the extracted adl_array4 and adl_array16 on ideal staircase sources (doc/slice.rst); the staircase that the real driver makes comes with the driven register
    * - DR3
      - The threshold margin has a ceiling of about 80 mV, so a 100 mV margin is out of reach.
      - blocks a spec row
@@ -41,8 +41,8 @@ Two reviews of the plan are kept here. The first (DR1 to DR12) was made by revie
      - The stack adds devices that netgen does not merge, and size variants fail LVS against a fixed schematic.
      - blocks LVS
      - Schematics carry the stack; size variants are study runs whose schematic the netlister writes from the parameters.
-     - signoff lvs of adl_invn and adl_invp (5 devices each at the default stack of three with the load); netlister default equal to the committed schematics
-     - closed for the stages, open for adl_slice
+     - signoff lvs of adl_invn and adl_invp (5 devices each at the default stack of three with the load), adl_slice (20), adl_array4 (80) and adl_array16 (320); netlister default equal to the committed schematics
+     - closed
    * - DR6
      - Cells with no logic (driver, balance capacitor, end cap, tap) cannot pass the logic check.
      - blocks SIGNOFF PASS
@@ -53,8 +53,8 @@ Two reviews of the plan are kept here. The first (DR1 to DR12) was made by revie
      - Half-width ring bars fail DRC on a lone slice and at seams.
      - blocks DRC
      - Side bars drawn whole and centred on the cell edge, contacts on the edge line, NWell and pSD carried past it.
-     - DRC of adl_slice alone and of adl_array16 at the least, default and widest ring
-     - open: the stages are drawn this way and are clean alone; slice and array not built
+     - DRC of adl_slice alone and of adl_array16 without end caps at the least, default and widest ring and at the narrowest and widest spacing (``make variants``: ring_least, ring_widest, spacing_least and the default in signoff/adl.toml)
+     - closed
    * - DR8
      - Tanks started at 0 V or only 10 C give 1.5 to 7.7 times the 1/N figure.
      - blocks use case 2
@@ -102,7 +102,7 @@ Two reviews of the plan are kept here. The first (DR1 to DR12) was made by revie
      - blocks use case 1
      - The load becomes a stage parameter drawn in the layout and the schematic, allowed for in the slice pitch and the phase load; no bench adds capacitors to internal outputs.
      - chain bench on extracted stages, which have no added capacitors
-     - closed for the stages: the load parameter is drawn and written in the schematic; open for its share of the slice pitch and the phase load (plan:review:stage_load)
+     - closed for the stages and the slice: the load is drawn in each stage, inside the stage pitch (doc/template.rst gives the frame's growth for it); open for its share of the phase load, which comes with the driver (plan:review:stage_load)
    * - SR4
      - Activity 1 switches every ADL output with all-ones data but no C2MOS data node, so one pattern for both sides is wrong by a factor of two.
      - wrong result

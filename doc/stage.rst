@@ -71,7 +71,7 @@ What the study found, at 50 MHz unless a rate is named:
 The chosen design
 -----------------
 
-The chosen design is the one that passed at tt and ss on extracted cells with the largest false-lift margin: a stack of three 0.3/0.13 um NMOS (0.6/0.13 um PMOS) input devices, 0.3/0.5 um NMOS and 0.6/0.5 um PMOS diodes, the greatest load (15 fF, a 1.0 by 1.25 um capacitor), the widest spacing (1.2 um), and a schedule whose slots 0 and 4 (the N phases' tops) are twice as long as the others, at 50 MHz. These are the PCells' defaults, the committed schematics and the schedule's default. Its figures on the extracted cells, from ``signoff run signoff/adl.toml`` on commit a070edb (the run that CI makes), are the same, to four digits, as the study's own run of its extracted cells:
+The chosen design is the one that passed at tt and ss on extracted cells with the largest false-lift margin: a stack of three 0.3/0.13 um NMOS (0.6/0.13 um PMOS) input devices, 0.3/0.5 um NMOS and 0.6/0.5 um PMOS diodes, the greatest load (15 fF, a 1.0 by 1.25 um capacitor), the widest spacing (1.2 um), and a schedule whose slots 0 and 4 (the N phases' tops) are twice as long as the others, at 50 MHz. These are the PCells' defaults, the committed schematics and the schedule's default. The study ran on the frame of that time, 5.6 by 15.2 um; the slice issue put the frame on the kit's Metal2 pitch, 5.28 by 15.36 um (doc/template.rst). Its figures on the extracted cells, from ``signoff run signoff/adl.toml`` on the new frame in the slice issue (the run that CI makes), are below. The run on the former frame at commit a070edb, and the study's own run of its extracted cells, gave the same errors and lifts to 0.1 mV, drops 0.1 mV higher and a held high 1 mV lower at tt.
 
 .. list-table::
    :header-rows: 1
@@ -89,21 +89,23 @@ The chosen design is the one that passed at tt and ss on extracted cells with th
      - 61.7
      - at most 100
    * - diode drop N (mV)
-     - 429.8
-     - 430.1
+     - 429.7
+     - 430.0
      - reported
    * - diode drop P (mV)
-     - 361.6
-     - 384.7
+     - 361.5
+     - 384.6
      - reported
    * - held high (V)
-     - 0.724
+     - 0.725
      - 0.717
      - reported
    * - held low (V)
      - 0.417
      - 0.446
      - reported
+
+The same bench on the extracted adl_array4 and adl_array16, with the zero through all 16 and 64 stages, is in doc/slice.rst.
 
 It sits at the greatest load and spacing that the frame holds, and the lift still fell with both, so a larger frame is the next lever if the register's margin is too small. The held low at ss, 0.446 V, lies above the N input device's threshold at its own length (0.42 V), and the stack of three is what keeps the next stage from evaluating. The driver must keep the N-top slots long: the schedule's default carries them, and every part that takes its timing from the schedule takes them too.
 

@@ -15,14 +15,14 @@ All values are in um, with the origin at the lower left corner of the prBoundary
      - value
      - set by
    * - stage pitch
-     - 5.6
-     - the widest variant (ring 1.0, spacing 1.2, two fingers, diode length 1.0) needs 5.21, rounded up to a whole number of tap pitches
+     - 5.28
+     - the widest variant (ring 1.0, spacing 1.2, two fingers, diode length 1.0) needs 5.21, rounded up to a multiple of 0.12, so that a slice of four is a whole number of the kit's 0.48 Metal2 pitches (the pitch of its tech LEF)
    * - slice pitch
-     - 22.4
-     - four stages
+     - 21.12
+     - four stages, N P N P, abutted (doc/slice.rst): 44 Metal2 pitches
    * - height
-     - 15.2
-     - the tallest variant, adl_invp with ring 1.0, spacing 1.2, both widths 0.8 and the greatest load, has its load's Y contact pad up to 10.66, and spacing (1.2) below the lowest phase track's edge asks a height of 14.91, rounded up to a whole number of tap pitches
+     - 15.36
+     - the tallest variant, adl_invp with ring 1.0, spacing 1.2, both widths 0.8 and the greatest load, has its load's Y contact pad up to 10.66, and spacing (1.2) below the lowest phase track's edge asks a height of 14.91, rounded up to a whole number of Metal2 pitches (32). The load made the frame taller: without it the stage issue's frame was 12.8
    * - VSS rail
      - y = 0
      - bottom bar of the NMOS ring, Metal1 over the ring's Activ, as wide as the ring
@@ -36,14 +36,14 @@ All values are in um, with the origin at the lower left corner of the prBoundary
      - y = 7.2
      - NW.e: the widest n+ ring bar (from 6.7) lies 0.24 inside the NWell, on the tap grid
    * - VDD rail
-     - y = 15.2
+     - y = 15.36
      - top bar of the PMOS ring
    * - ring bars
      - centred on the frame's edges
      - each side bar is drawn whole, so abutted cells overlap identical bars, and a lone cell is still closed
    * - tap pitch
-     - 0.4
-     - ring contacts lie on one grid in every cell, so abutted bars overlap contact for contact (Cnt.b 0.18 with 0.16 contacts needs 0.34)
+     - 0.44 along the top and bottom bars; 0.4 up the NMOS ring's side bars and 0.48 up the PMOS ring's
+     - ring contacts lie on one grid in every cell, so abutted bars overlap contact for contact (Cnt.b 0.18 with 0.16 contacts needs 0.34); 0.44 divides the stage pitch (12 a stage), and each side pitch divides its ring's height (5.6 and 8.16)
    * - strap width
      - 0.3
      - Via1 (0.19) with its 0.05 Metal1 and Metal2 end caps
@@ -51,8 +51,11 @@ All values are in um, with the origin at the lower left corner of the prBoundary
      - Metal2, y = 0.5
      - A stub from the left edge and Y stub to the right edge
    * - phase tracks
-     - Metal3, 0.5 wide, pitch 0.8, PH1 to PH4 at y = 14.8, 14.0, 13.2, 12.4
-     - low resistance along a 64-stage row, with a 0.3 space above Mn.e (0.24 between wide lines)
+     - Metal3, 0.5 wide, pitch 0.8, PH1 to PH4 at y = 14.96, 14.16, 13.36, 12.56
+     - low resistance along a 64-stage row, with a 0.3 space above Mn.e (0.24 between wide lines); drawn whole across every slice, so that abutted slices continue them
+   * - phase taps
+     - a Via2 (0.19) at the top of each stage's PH strap
+     - each stage's PH strap ends on its own track, 0.15 above the track's centre line (the Via2's 0.05 Metal2 end cap); stage k of a slice takes PH k, the schedule's order
 
 Each stage is cut into columns of 0.3 Metal2 straps: the A strap next to the left ring bar, then PH and Y straps alternating, with Y rightmost. Every PH strap is at least ``spacing`` from every A and Y strap, and the device strips are lengthened where the gates alone would bring a PH contact closer than that to a Y contact. With more than one finger the Y columns are joined on the data track, which runs at least ``spacing`` below the lowest PH metal. A and Y metal ends at least ``spacing`` below the lowest phase track. The least distance from PH metal to A or Y metal is measured on the drawn shapes and printed by ``python -m adlgen build``.
 
@@ -78,7 +81,7 @@ Each parameter is a string with a unit. The least value is the kit's rule for th
      - 0.01
    * - spacing
      - least distance from PH metal to A or Y metal
-     - 0.8u
+     - 1.2u
      - 0.21 (M2.b)
      - 1.2
      - 0.005
@@ -96,7 +99,7 @@ Each parameter is a string with a unit. The least value is the kit's rule for th
      - 1
    * - stack
      - input devices in series in each finger
-     - 2
+     - 3
      - 1
      - 3
      - 1
@@ -114,7 +117,7 @@ Each parameter is a string with a unit. The least value is the kit's rule for th
      - 0.005
    * - load
      - output load capacitance, drawn as a MOS capacitor; 0f draws none
-     - 7.5f
+     - 15f
      - 1.56 (one gate of 0.13 um, Gat.a)
      - 15
      - any value; its gate length is rounded to the 0.005 um grid
@@ -126,12 +129,12 @@ The ring takes a 0.01 um step because each ring bar is centred on the frame's ed
 The output load
 ---------------
 
-The output load of the staircase window (doc/stage.rst) is drawn in the stage and written in its schematic, so that no bench adds a capacitor to an inner output. It is a thin-oxide MOS capacitor with its gate on Y and its source, drain and body on the rail of the input device's type: an sg13_lv_nmos to VSS in adl_invn and an sg13_lv_pmos to VDD in adl_invp. Each is in inversion while its output holds the precharged level that must not move (an N output high, a P output low). It is one gate across an Activ strip 1.0 um wide, whose length is the load over 12 fF per um2, rounded to the grid: 0.625 um for 7.5f. That figure is the gate capacitance per area of a 1 by 1 um device in inversion at tt (12.6 fF/um2 for the NMOS with its gate at 0.8 V, 12.3 for the PMOS with its gate at 0.3 V), and tests/test_load.py checks the schematic's load of the default stage by a second simulation at the held level (0.75 V and 0.35 V) to within 10%. In the layout it lies above the input strip: its gate bar, with the Y contact under the diode's Y column and a Via1 to it, then its strip, whose two contact columns are strapped on Metal1 into the ring bar of their rail. In adl_invp its pSD is joined to the input strip's, which would otherwise lie closer than pSD.b. The device is compared by LVS with its width and length.
+The output load of the staircase window (doc/stage.rst) is drawn in the stage and written in its schematic, so that no bench adds a capacitor to an inner output. It is a thin-oxide MOS capacitor with its gate on Y and its source, drain and body on the rail of the input device's type: an sg13_lv_nmos to VSS in adl_invn and an sg13_lv_pmos to VDD in adl_invp. Each is in inversion while its output holds the precharged level that must not move (an N output high, a P output low). It is one gate across an Activ strip 1.0 um wide, whose length is the load over 12 fF per um2, rounded to the grid: 1.25 um for the default 15f. That figure is the gate capacitance per area of a 1 by 1 um device in inversion at tt (12.6 fF/um2 for the NMOS with its gate at 0.8 V, 12.3 for the PMOS with its gate at 0.3 V), and tests/test_load.py checks the schematic's load of the default stage by a second simulation at the held level (0.75 V and 0.35 V) to within 10%. In the layout it lies above the input strip: its gate bar, with the Y contact under the diode's Y column and a Via1 to it, then its strip, whose two contact columns are strapped on Metal1 into the ring bar of their rail. In adl_invp its pSD is joined to the input strip's, which would otherwise lie closer than pSD.b. The device is compared by LVS with its width and length.
 
 Rules near the rings
 --------------------
 
-The clearances that set the regions follow from the kit's rules. CI holds them over the parameter range: ``make variants`` builds both stages with every parameter at its least value, with every parameter at its greatest, with two fingers of a stack of three, with the defaults but no load (0f), and with each accepted set of tests/cases/stage_sets.toml, writes their schematics with the netlister, and runs signoff's drc and lvs on each (signoff/variants.toml). That file holds eight sets drawn at random inside the range, seven of which failed the kit's DRC before the ring step and the via snap, and each of the six with a ring off its step again with the ring taken up to it. A set off a step is checked to be refused with its message.
+The clearances that set the regions follow from the kit's rules. CI holds them over the parameter range: ``make variants`` builds both stages, the slice and adl_array16 with every parameter at its least value, with every parameter at its greatest, with two fingers of a stack of three, with the defaults but no load (0f), with the ring at its least and at its widest and with the least spacing (each alone, the rest at the defaults, for DR7), and with each accepted set of tests/cases/stage_sets.toml, writes their schematics with the netlister, and runs signoff's drc and lvs on each (signoff/variants.toml). It then builds the arrays of the least and greatest ``bits``, 1 and 64, and runs drc and lvs on them (signoff/bits.toml). That file holds eight sets drawn at random inside the range, seven of which failed the kit's DRC before the ring step and the via snap, and each of the six with a ring off its step again with the ring taken up to it. A set off a step is checked to be refused with its message.
 
 .. list-table::
    :header-rows: 1

@@ -4,7 +4,7 @@ import tomllib
 import pytest
 
 from adlgen import netlist, sim
-from adlgen.chain import Chain, ChainError, main, measure, read_waveforms
+from adlgen.chain import BENCHES, Chain, ChainError, array_probes, flat_name, main, measure, read_waveforms
 from adlgen.schedule import REVERSED_BOTTOM_SLOT, SLOTS, Schedule
 from conftest import ROOT
 
@@ -106,6 +106,55 @@ def test_a_wrong_value_is_counted(tmp_path):
     path.write_text("\n".join(changed) + "\n")
     chain = Chain()
     assert measure(chain, read_waveforms(path, chain.nodes()), 1.2)["errors"] == 1
+
+
+# the arrays' benches: the same measurement, each stage's output probed by its schematic name
+
+def test_array_probes_by_hand():
+    assert array_probes("xarr", "q", 2) == ["xarr.x1.n1", "xarr.x1.n2", "xarr.x1.n3", "xarr.b1",
+                                            "xarr.x2.n1", "xarr.x2.n2", "xarr.x2.n3", "q"]
+    assert flat_name("xarr.x2.n3") == "xarr.x2_n3" and flat_name("xarr.b1") == "xarr.b1" and flat_name("q") == "q"
+
+
+@pytest.mark.parametrize("name, stages", [("adl_array4_chain", 16), ("adl_array16_chain", 64)])
+def test_the_zero_passes_every_stage_of_each_array_inside_the_run(name, stages):
+    chain = BENCHES[name]()
+    assert chain.stages == stages and chain.zero_item in chain.judged_items()
+    # the zero's hold at the last stage ends inside the run
+    last = chain.next_precharge_slot(stages - 1, chain.zero_item)
+    assert chain.slot_start_ns(last) <= chain.stop_ns()
+
+
+def test_probes_of_the_wrong_count_or_repeated_are_refused():
+    with pytest.raises(ChainError, match="probes"):
+        Chain(stages=8, probes=["y1"] * 8)
+    with pytest.raises(ChainError, match="probes"):
+        Chain(stages=8, probes=[f"y{stage}" for stage in range(7)])
+
+
+def array_case(tmp_path, rename):
+    """The 99 mV case with its outputs renamed to an array's probes, in the flat or the schematic form."""
+    probes = array_probes("xarr", "q", 2)
+    lines = (CASES / "chain_lift_99mv.dat").read_text().splitlines()[1:]
+    header = lines[0]
+    for stage, probe in enumerate(probes):
+        header = header.replace(f"v(y{stage + 1})", f"v({rename(probe)})")
+    path = tmp_path / "chain.dat"
+    path.write_text("\n".join([header] + lines[1:]) + "\n")
+    return path, Chain(probes=probes)
+
+
+@pytest.mark.parametrize("rename", [flat_name, lambda probe: probe])
+def test_an_arrays_waveforms_are_read_by_either_name(tmp_path, rename):
+    path, chain = array_case(tmp_path, rename)
+    found = measure(chain, read_waveforms(path, chain.nodes()), 1.2)
+    assert found == figures("chain_lift_99mv")
+
+
+def test_an_arrays_waveforms_with_another_inner_net_fail(tmp_path):
+    path, chain = array_case(tmp_path, lambda probe: flat_name(probe).replace("x1_n2", "x2_n2"))
+    with pytest.raises(ChainError, match="header"):
+        read_waveforms(path, chain.nodes())
 
 
 def test_a_missing_file_fails(tmp_path):

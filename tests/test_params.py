@@ -111,6 +111,13 @@ def test_variants_sit_on_the_limits(kit):
         numbers = check_stage(kit, named[variant])
         assert all(numbers[name] == pytest.approx(bounds[name][pick]) for name in bounds)
     assert check_stage(kit, named["fingers2"])["fingers"] == 2
+    # DR7: the ring at each end and the least spacing, each alone; the default spacing is the widest
+    for variant, name, pick in (("ring_least", "ring", 0), ("ring_widest", "ring", 1), ("spacing_least", "spacing", 0)):
+        numbers = check_stage(kit, named[variant])
+        assert numbers[name] == pytest.approx(bounds[name][pick])
+        assert all(numbers[other] == value for other, value in check_stage(kit, dict(template.DEFAULTS)).items()
+                   if other != name)
+    assert check_stage(kit, dict(template.DEFAULTS))["spacing"] == bounds["spacing"][1]
 
 
 # the output load, a capacitance drawn as a MOS capacitor

@@ -1,0 +1,12 @@
+// one bit: four stages, N P N P on PH1 PH2 PH3 PH4, modelled in adl_chain.vh
+`include "adl_chain.vh"
+module adl_slice (
+    input  D,
+    input  PH1,
+    input  PH2,
+    input  PH3,
+    input  PH4,
+    output Q
+);
+    adl_chain #(.STAGES(4)) chain (.D(D), .PH1(PH1), .PH2(PH2), .PH3(PH3), .PH4(PH4), .Q(Q));
+endmodule
