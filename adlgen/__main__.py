@@ -12,46 +12,33 @@ from .stage import RoomError, Stage
 STAGES = {"adl_invn": "n", "adl_invp": "p"}
 
 
-def build_stage(kit, name, values, gds_folder, lef_folder):
-    numbers = params.check_stage(kit, values)
+def write_part(part, gds_folder, lef_folder, metal):
+    """Draw a stage, slice or array into its own layout, write its GDS, and its LEF from the
+    metal that metal() lists, when a LEF folder is given."""
     layout = db.Layout()
     layout.dbu = 0.001
-    stage = Stage(kit, STAGES[name], numbers, name)
-    stage.create_layout(layout)
-    gds_folder.mkdir(parents=True, exist_ok=True)
-    layout.write(str(gds_folder / f"{name}.gds"))
-    if lef_folder is not None:
-        lef_folder.mkdir(parents=True, exist_ok=True)
-        lef.write(lef_folder / f"{name}.lef", name, stage.pitch, stage.height, stage.canvas.metal)
-    return stage
-
-
-def build_slice(kit, values, gds_folder, lef_folder):
-    numbers = params.check_stage(kit, values)
-    layout = db.Layout()
-    layout.dbu = 0.001
-    part = Slice(kit, numbers)
     part.create_layout(layout)
     gds_folder.mkdir(parents=True, exist_ok=True)
     layout.write(str(gds_folder / f"{part.name}.gds"))
     if lef_folder is not None:
         lef_folder.mkdir(parents=True, exist_ok=True)
-        lef.write(lef_folder / f"{part.name}.lef", part.name, part.pitch, part.height, part.canvas.metal)
+        lef.write(lef_folder / f"{part.name}.lef", part.name, part.pitch, part.height, metal())
     return part
 
 
+def build_stage(kit, name, values, gds_folder, lef_folder):
+    stage = Stage(kit, STAGES[name], params.check_stage(kit, values), name)
+    return write_part(stage, gds_folder, lef_folder, lambda: stage.canvas.metal)
+
+
+def build_slice(kit, values, gds_folder, lef_folder):
+    part = Slice(kit, params.check_stage(kit, values))
+    return write_part(part, gds_folder, lef_folder, lambda: part.canvas.metal)
+
+
 def build_array(kit, name, values, bits, gds_folder, lef_folder):
-    numbers = params.check_stage(kit, values)
-    layout = db.Layout()
-    layout.dbu = 0.001
-    array = Array(kit, numbers, params.check_bits(bits), name)
-    array.create_layout(layout)
-    gds_folder.mkdir(parents=True, exist_ok=True)
-    layout.write(str(gds_folder / f"{name}.gds"))
-    if lef_folder is not None:
-        lef_folder.mkdir(parents=True, exist_ok=True)
-        lef.write(lef_folder / f"{name}.lef", name, array.pitch, array.height, array.metal())
-    return array
+    array = Array(kit, params.check_stage(kit, values), params.check_bits(bits), name)
+    return write_part(array, gds_folder, lef_folder, array.metal)
 
 
 def command_build(arguments):

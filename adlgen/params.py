@@ -95,12 +95,13 @@ STEPS = {"ring": (2 * GRID, "its bars are centred on the cell edge")}
 
 def variants(kit):
     """The least, the greatest and a two-finger variant, each as PCell strings."""
-    def strings(pick):
-        return {name: format_value(name, pick(bounds)) for name, bounds in limits(kit).items()}
-
     bounds = limits(kit)
+
+    def strings(end):
+        return {name: format_value(name, pair[end]) for name, pair in bounds.items()}
+
     fingers = dict(template.DEFAULTS, fingers="2", stack="3")
-    chosen = {"least": strings(lambda bounds: bounds[0]), "greatest": strings(lambda bounds: bounds[1]),
+    chosen = {"least": strings(0), "greatest": strings(1),
               "fingers2": fingers, "unloaded": dict(template.DEFAULTS, load="0f")}
     # the ring and the spacing alone at each end, the rest at the defaults: the slice's seams and
     # open ends (DR7); the default spacing is the widest

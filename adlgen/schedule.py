@@ -175,15 +175,14 @@ def digital_phases(schedule=None):
     return values
 
 
-def register_vectors(stages, data, judged_from, schedule=None):
-    """Vectors for signoff's logic check of a chain of stages (a slice or an array): four a period,
+def register_vectors(data, judged_from, schedule=None):
+    """Vectors for signoff's logic check of a chain of slices (a slice or an array): four a period,
     one at each even slot, with D carrying one data item a period while the phase before stage 1's
-    sits at its top, as an evaluated P output would, and 0 otherwise. Vectors before the period
-    judged_from are marked '?' (not judged), while the chain fills."""
+    sits at its top, as an evaluated P output would, and 0 otherwise. They are the same for any
+    number of slices. Vectors before the period judged_from are marked '?' (not judged), while the
+    chain fills."""
     phases = digital_phases(schedule)
     before = PHASES[(PHASES.index(stage_phase(0)) - 1) % len(PHASES)]
-    if stages % len(PHASES):
-        raise ValueError(f"stages: a whole number of slices is needed, got {stages}")
     vectors = []
     for period, value in enumerate(data):
         for index in range(SLOTS // 2):
@@ -201,4 +200,4 @@ def slice_logic_vectors(bits):
     """The configured logic vectors of a slice or an array of bits slices: ones while the chain
     fills, then 0 1 1 0 0 1, then ones until the last of those has reached Q."""
     data = [1] * (bits + 1) + [0, 1, 1, 0, 0, 1] + [1] * bits
-    return register_vectors(4 * bits, data, judged_from=bits + 1)
+    return register_vectors(data, judged_from=bits + 1)

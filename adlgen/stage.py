@@ -390,7 +390,6 @@ class Stage:
                 reach = max(reach, self.load_contact_y + half)
             canvas.box("Metal2", x - half, data_low, x + half, reach, net="Y")
 
-        self.track = track
         track_top = template.track_y(track) + half
         for name, x in self.columns:
             if name == "PH":

@@ -188,9 +188,13 @@ def test_digital_phases_by_hand():
                                          "PH3": [1, 1, 0, 0], "PH4": [1, 0, 0, 1]}
 
 
-def test_register_vectors_refuse_a_part_slice():
-    with pytest.raises(ValueError, match="whole number of slices"):
-        schedule.register_vectors(6, [1, 0], 0)
+def test_register_vectors_carry_each_item_while_ph4_is_high():
+    # PH4 is high in the first and last vectors of a period; the last one already carries the
+    # next period's item, as the P stage before stage 1 evaluates it two slots ahead
+    vectors = schedule.register_vectors([1, 0, 1], judged_from=1)
+    d = [vector.split()[-1] for vector in vectors]
+    assert d == ["D=1", "D=0", "D=0", "D=0", "D=0", "D=0", "D=0", "D=1", "D=1", "D=0", "D=0", "D=1"]
+    assert all(vector.startswith("? ") for vector in vectors[:4]) and not vectors[4].startswith("?")
 
 
 @pytest.mark.skipif(shutil.which("iverilog") is None, reason="iverilog is needed; .ci/run requires it")
@@ -199,7 +203,7 @@ def test_verilog_model_carries_data_through_the_schedules_vectors(tmp_path, name
     """Q at the last vector of a period shows the item that entered bits - 1 periods earlier,
     counted by hand: each stage evaluates two slots after the one before it."""
     data = [1, 0, 1, 1, 0, 0, 1, 0] + [1] * bits
-    vectors = schedule.register_vectors(4 * bits, data, 0)
+    vectors = schedule.register_vectors(data, 0)
     lines = ["`timescale 1ns/1ps", "module bench;", "reg D, PH1, PH2, PH3, PH4; wire Q;",
              f"{name} dut(.D(D), .PH1(PH1), .PH2(PH2), .PH3(PH3), .PH4(PH4), .Q(Q));", "initial begin"]
     for vector in vectors:
