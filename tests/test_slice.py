@@ -1,7 +1,6 @@
 """The slice and the array assembly: the bits parameter, the phase tracks and their taps, the
 PCells against the build, and the views."""
 
-import shutil
 import subprocess
 import tomllib
 
@@ -197,7 +196,6 @@ def test_register_vectors_carry_each_item_while_ph4_is_high():
     assert all(vector.startswith("? ") for vector in vectors[:4]) and not vectors[4].startswith("?")
 
 
-@pytest.mark.skipif(shutil.which("iverilog") is None, reason="iverilog is needed; .ci/run requires it")
 @pytest.mark.parametrize("name, bits", [("adl_slice", 1), ("adl_array4", 4), ("adl_array16", 16)])
 def test_verilog_model_carries_data_through_the_schedules_vectors(tmp_path, name, bits):
     """Q at the last vector of a period shows the item that entered bits - 1 periods earlier,
