@@ -149,7 +149,7 @@ Figures of ``signoff run signoff/adl.toml`` (the run that CI makes, on extracted
 
 The arrays lift the floating outputs 0.2 to 0.4 mV more than the chain of lone stages. In a slice a stage's output lies next to its neighbours' metal across the shared ring bar and runs under the phase tracks of the other stages, which the lone stages lack; the measured difference is that small. adl_array16 gives adl_array4's figures to 0.1 mV: the sixteen slices see the same phases from ideal sources, so nothing along the row differs yet. The driver's own phases, with their resistance and the array's load, come with the driven register (plan:review:driven_register).
 
-In signoff's run on 8 cores the adl_array16 bench took about five and a half minutes a corner, 24 periods of 20 ns with a 0.02 ns step.
+The adl_array16 bench runs 24 periods of 20 ns with a 0.02 ns step. ``signoff sim`` of it alone at ss took 5 min 24 s (one ngspice run, one thread), on the former 5.6 by 15.2 um frame, and in the clean-clone CI run of commit 888ed3f on 2 cores signoff's spec group, the three chain benches at both corners, took 808 s and its logic group 651 s.
 
 DR7
 ---

@@ -62,16 +62,16 @@ What the study found, at 50 MHz unless a rate is named:
 - With a 7.5 fF load, one input device loses the zero everywhere, two pass at 25 and 50 MHz with lifts up to 100 mV on the schematic, and three keep the lift near 60 mV.
 - The load is the strongest lever. On the schematic the lift of a stack of three falls from 333 mV without a load to 76 mV at 5 fF and 58 mV at 7.5 fF, and hardly further from 10 to 15 fF. On extracted cells it keeps falling: 119, 106, 100 and 95 mV at tt for 7.5, 10, 12.5 and 15 fF.
 - Extraction adds about 0.5 fF from PH to Y in each stage at the 0.8 um spacing. Each quarter-Vdd step couples into the floating output through it, and the extracted lift is 20 to 60 mV above the schematic's. The widest spacing, 1.2 um, takes 10 to 19 mV off the extracted lift.
-- Twice as long N-top slots (slots 0 and 4) let the N stages precharge further, and take 28 to 39 mV off the extracted lift. Twice as long rail slots for every phase take off only 7 to 9 mV.
+- Twice as long N-top slots (slots 0 and 4) let the N stages precharge further, and take 28 to 38 mV off the extracted lift. Twice as long rail slots for every phase take off only 7 to 9 mV.
 - A 0.3 um diode drops less than a 0.5 um one, but with the greatest load it lost the zero at ss. A 0.8 um diode lifts more. Wider diodes or input devices lift more.
-- A 1 ns step edge takes about 5 mV off the lift. The edge is the driver's, so the bench keeps the 0.2 ns edge of a fast switch.
+- A 1 ns step edge takes about 5 mV off the lift on the schematic, and 13 to 14 mV on the extracted cells (12.5 fF, long N tops). The edge is the driver's, so the bench keeps the 0.2 ns edge of a fast switch.
 - At 100 MHz every design with a load of 10 fF or more loses the zero, on the schematic and on extracted cells, because the precharge does not finish. At 7.5 fF only tt passes there, and at 5 fF both corners pass on the schematic. The chosen design's window therefore tops out between 50 and 100 MHz. It passes at 25 MHz, so its bottom lies lower.
 - With a load, the trapezoid lifts 4 to 66 mV less than the staircase on the same cells. It kept the zero in every run where the staircase lost it at 50 MHz, except for the paper's sizing and a single input device: a stage judged on a trapezoid passes where it fails on the driver's clock (DR2).
 
 The chosen design
 -----------------
 
-The chosen design is the one that passed at tt and ss on extracted cells with the largest false-lift margin: a stack of three 0.3/0.13 um NMOS (0.6/0.13 um PMOS) input devices, 0.3/0.5 um NMOS and 0.6/0.5 um PMOS diodes, the greatest load (15 fF, a 1.0 by 1.25 um capacitor), the widest spacing (1.2 um), and a schedule whose slots 0 and 4 (the N phases' tops) are twice as long as the others, at 50 MHz. These are the PCells' defaults, the committed schematics and the schedule's default. The study ran on the frame of that time, 5.6 by 15.2 um; the slice issue put the frame on the kit's Metal2 pitch, 5.28 by 15.36 um (doc/template.rst). Its figures on the extracted cells, from ``signoff run signoff/adl.toml`` on the new frame in the slice issue (the run that CI makes), are below. The run on the former frame at commit a070edb, and the study's own run of its extracted cells, gave the same errors and lifts to 0.1 mV, drops 0.1 mV higher and a held high 1 mV lower at tt.
+The chosen design is the one that passed at tt and ss on extracted cells with the largest false-lift margin: a stack of three 0.3/0.13 um NMOS (0.6/0.13 um PMOS) input devices, 0.3/0.5 um NMOS and 0.6/0.5 um PMOS diodes, the greatest load (15 fF, a 1.0 by 1.25 um capacitor), the widest spacing (1.2 um), and a schedule whose slots 0 and 4 (the N phases' tops) are twice as long as the others, at 50 MHz. These are the PCells' defaults, the committed schematics and the schedule's default. The table above is from the study's run at 450d42d (304 runs in 975 s on 6 workers), on the frame that the slice issue put on the kit's Metal2 pitch, 5.28 by 15.36 um (doc/template.rst). The study's first run, at a070edb on the former 5.6 by 15.2 um frame, chose the same design; its lifts and drops differ from this run's by at most 1 mV, and the error counts of two failing runs by one. The chosen design's figures on the extracted cells, from ``signoff run signoff/adl.toml`` in the slice issue (the run that CI makes), are below; the study's own run of the same extracted cells gives the same figures, rounded to 1 mV. The run of the stage issue on the former frame at a070edb gave the same errors and lifts to 0.1 mV, drops 0.1 mV higher and a held high 1 mV lower at tt.
 
 .. list-table::
    :header-rows: 1
