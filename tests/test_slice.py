@@ -65,9 +65,9 @@ def test_array_pcell_draws_nothing_for_bits_past_its_limit():
 
 # tracks and taps
 
-def test_every_slice_has_the_templates_track_heights(array16):
+def test_every_slice_has_the_templates_track_heights(kit, array16):
     layout, top, array = array16
-    tracks = flat_region(layout, top, (30, 0)).merged()
+    tracks = flat_region(layout, top, kit.layer("Metal3", "drawing")).merged()
     # one track per phase across all sixteen slices, at the template's height and width
     assert tracks.count() == len(template.TRACKS)
     half = template.TRACK_WIDTH / 2
@@ -84,9 +84,9 @@ def test_every_slice_has_the_templates_track_heights(array16):
         assert heights == sorted((box[1], box[3]) for box in expected)
 
 
-def test_tap_phase_order_is_the_schedules(array16):
+def test_tap_phase_order_is_the_schedules(kit, array16):
     layout, top, array = array16
-    vias = flat_region(layout, top, (29, 0))
+    vias = flat_region(layout, top, kit.layer("Via2", "drawing"))
     pitch = round(template.STAGE_PITCH * 1000)
     by_height = {round(template.track_y(phase) * 1000): phase for phase in template.TRACKS}
     taps = {}
@@ -126,9 +126,9 @@ def test_slice_clock_to_output_metal_equals_spacing(kit, layout, defaults, spaci
     assert part.clock_to_output_um() == pytest.approx(params.parse_length("spacing", spacing), abs=1e-6)
 
 
-def test_array_is_bits_times_the_slice_pitch(array16):
+def test_array_is_bits_times_the_slice_pitch(kit, array16):
     _, top, array = array16
-    boundary = top.bbox_per_layer(top.layout().layer(189, 4))
+    boundary = top.bbox_per_layer(top.layout().layer(*kit.layer("prBoundary", "boundary")))
     assert (boundary.width(), boundary.height()) == (round(16 * template.SLICE_PITCH * 1000), round(template.HEIGHT * 1000))
 
 
