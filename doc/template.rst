@@ -22,7 +22,7 @@ All values are in um, with the origin at the lower left corner of the prBoundary
      - four stages, N P N P, abutted (doc/slice.rst): 44 Metal2 pitches
    * - height
      - 15.36
-     - the tallest variant, adl_invp with ring 1.0, spacing 1.2, both widths 0.8 and the greatest load, has its load's Y contact pad up to 10.66, and spacing (1.2) below the lowest phase track's edge asks a height of 14.91, rounded up to a whole number of Metal2 pitches (32). The load made the frame taller: without it the stage issue's frame was 12.8
+     - the tallest variant, adl_invp with ring 1.0, spacing 1.2, both widths 0.8 and the greatest load, has its load's Y contact pad up to 10.66, and spacing (1.2) below the lowest phase track's edge asks a height of 14.91, rounded up to a whole number of Metal2 pitches (32). The load made the frame taller: before it was drawn in the stage, the frame was 12.8 high
    * - VSS rail
      - y = 0
      - bottom bar of the NMOS ring, Metal1 over the ring's Activ, as wide as the ring
