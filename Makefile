@@ -5,7 +5,7 @@ SIGNOFF ?= signoff
 # the environment is made on first use, unless another PYTHON is given
 SETUP := $(if $(filter $(VENV)/bin/python,$(PYTHON)),$(VENV)/installed)
 
-.PHONY: all cells signoff variants pictures study test clean
+.PHONY: all cells signoff variants pictures tables study test clean
 
 all: cells signoff
 
@@ -25,6 +25,10 @@ variants: $(SETUP)
 	$(PYTHON) -m adlgen variants --out build/variants --cases tests/cases/stage_sets.toml
 	test -n "$$(ls build/variants)"
 	for variant in $$(ls build/variants); do $(SIGNOFF) run signoff/variants.toml -D variant=$$variant --only drc,lvs || exit 1; done
+	rm -rf build/driver_variants
+	$(PYTHON) -m adlgen driver-variants --out build/driver_variants --cases tests/cases/driver_sets.toml
+	test -n "$$(ls build/driver_variants)"
+	for variant in $$(ls build/driver_variants); do $(SIGNOFF) run signoff/driver_variants.toml -D variant=$$variant --only drc,lvs || exit 1; done
 	rm -rf build/bits
 	$(PYTHON) -m adlgen bits --out build/bits
 	$(SIGNOFF) run signoff/bits.toml --only drc,lvs
@@ -32,11 +36,17 @@ variants: $(SETUP)
 # the layout pictures that the documents show, rendered by KLayout from the built cells
 pictures: cells
 	$(PYTHON) -m adlgen picture adl_slice --out doc/adl_slice.png --width 1200
+	$(PYTHON) -m adlgen picture adl_driver --out doc/adl_driver.png --width 1600
 
-# the stage design study on the staircase (not CI): minutes on 8 cores; it rewrites the table
-# that doc/stage.rst includes
+# the switch table that doc/driver.rst includes
+tables: $(SETUP)
+	$(PYTHON) -m adlgen driver --out build/driver --table doc/driver_switches.rst
+
+# the stage design study on the staircase and the driver's switch ratios (not CI): minutes on
+# 8 cores; they rewrite the tables that doc/stage.rst and doc/driver.rst include
 study: $(SETUP)
 	$(PYTHON) study/stage_sizing.py --table doc/stage_study.rst
+	$(PYTHON) study/driver_switches.py --table doc/driver_ratios.rst
 
 test: $(SETUP)
 	$(PYTHON) -m pytest -q tests

@@ -5,16 +5,16 @@ from pathlib import Path
 import klayout.db as db
 
 from . import kit as kit_module
-from . import chain, lef, netlist, params, picture, schedule, template
+from . import chain, driver, lef, netlist, params, picture, schedule, stepwise, template
 from .slice import Array, Slice
 from .stage import RoomError, Stage
 
 STAGES = {"adl_invn": "n", "adl_invp": "p"}
 
 
-def write_part(part, gds_folder, lef_folder, metal):
-    """Draw a stage, slice or array into its own layout, write its GDS, and its LEF from the
-    metal that metal() lists, when a LEF folder is given."""
+def write_part(part, gds_folder, lef_folder, metal, ports=None):
+    """Draw a stage, slice, array or driver into its own layout, write its GDS, and its LEF from
+    the metal that metal() lists, when a LEF folder is given."""
     layout = db.Layout()
     layout.dbu = 0.001
     part.create_layout(layout)
@@ -22,7 +22,7 @@ def write_part(part, gds_folder, lef_folder, metal):
     layout.write(str(gds_folder / f"{part.name}.gds"))
     if lef_folder is not None:
         lef_folder.mkdir(parents=True, exist_ok=True)
-        lef.write(lef_folder / f"{part.name}.lef", part.name, part.pitch, part.height, metal())
+        lef.write(lef_folder / f"{part.name}.lef", part.name, part.pitch, part.height, metal(), ports)
     return part
 
 
@@ -41,6 +41,17 @@ def build_array(kit, name, values, bits, gds_folder, lef_folder):
     return write_part(array, gds_folder, lef_folder, array.metal)
 
 
+def build_driver(kit, values, gds_folder, lef_folder, name="adl_driver"):
+    part = driver.Driver(kit, params.check_driver(kit, values), name)
+    return write_part(part, gds_folder, lef_folder, part.metal, lef.driver_ports(driver.ports()[:-6]))
+
+
+def describe_driver(part):
+    width = max(sized.width for sized in part.sized)
+    return (f"{part.name}: {part.pitch:.2f} x {part.height:.2f} um, {len(part.sized)} switches, "
+            f"{part.device_count()} transistor fingers, widest switch {width:g} um")
+
+
 def command_build(arguments):
     kit = kit_module.load()
     out = Path(arguments.out)
@@ -55,9 +66,12 @@ def command_build(arguments):
     for name, bits in template.ARRAYS.items():
         array = build_array(kit, name, values, bits, out / "gds", out / "lef")
         print(f"{name}: {array.bits} slices, {array.pitch:.2f} x {array.height:.2f} um")
+    print(describe_driver(build_driver(kit, dict(template.DRIVER_DEFAULTS), out / "gds", out / "lef")))
     for name in chain.BENCHES:
         bench = chain.write_bench(out / "benches", name=name)
         print(f"{name}: stimulus in {out / 'benches'} ({bench.describe()})")
+    bench = stepwise.write_bench(out / "benches")
+    print(f"{stepwise.BENCH}: stimulus in {out / 'benches'} ({bench.describe()})")
 
 
 def command_cell(arguments):
@@ -65,6 +79,38 @@ def command_cell(arguments):
     values = {name: getattr(arguments, name) for name in template.DEFAULTS}
     stage = build_stage(kit, arguments.name, values, Path(arguments.out) / "gds", None)
     print(f"{arguments.name}: clock to output metal {stage.clock_to_output_um():.3f} um")
+
+
+def command_driver(arguments):
+    """One driver variant: its layout, its schematic from the netlister, and its switch table."""
+    kit = kit_module.load()
+    values = {"ring": arguments.ring, "w": arguments.w}
+    out = Path(arguments.out)
+    part = build_driver(kit, values, out / "gds", None, arguments.name)
+    (out / "cells").mkdir(parents=True, exist_ok=True)
+    (out / "cells" / f"{arguments.name}.spice").write_text(netlist.driver(kit, values, arguments.name))
+    print(describe_driver(part))
+    if arguments.table:
+        Path(arguments.table).write_text(driver.table(part.sized, kit.rule("Gat_a")))
+    for sized in part.sized:
+        switch = sized.switch
+        print(f"{switch.name:4} {switch.device}mos {sized.fingers} x {sized.finger_w:g} um  "
+              f"{' - '.join(switch.nets):10} chain {':'.join(map(str, sized.chain)):7} "
+              f"closed while {switch.control} is {'high' if sized.active_high else 'low'}")
+
+
+def command_driver_variants(arguments):
+    """The driver at the ends of its parameters and on further sets, each with its schematic."""
+    kit = kit_module.load()
+    chosen = list(params.driver_variants(kit).items())
+    for path in arguments.cases:
+        chosen += params.accepted_sets(kit, path, params.check_driver, template.DRIVER_DEFAULTS)
+    for variant, values in chosen:
+        folder = Path(arguments.out) / variant
+        part = build_driver(kit, values, folder / "gds", None)
+        (folder / "cells").mkdir(parents=True, exist_ok=True)
+        (folder / "cells" / "adl_driver.spice").write_text(netlist.driver(kit, values))
+        print(f"{variant} {describe_driver(part)}")
 
 
 def command_variants(arguments):
@@ -100,7 +146,8 @@ def write_variant(kit, folder, values):
 
 
 def command_bits(arguments):
-    """Arrays at the least and the greatest bits on the default parameters, each schematic whole."""
+    """Arrays at the least and the greatest bits on the default parameters, each schematic whole,
+    and the least array abutted to the driver's right edge."""
     kit = kit_module.load()
     folder = Path(arguments.out)
     (folder / "cells").mkdir(parents=True, exist_ok=True)
@@ -111,6 +158,22 @@ def command_bits(arguments):
         whole = netlist.stages(kit, values) + netlist.slice_cell() + netlist.array_cell(bits)
         (folder / "cells" / f"{name}.spice").write_text(whole)
         print(f"{name}: {array.bits} slices, {array.pitch:.2f} x {array.height:.2f} um")
+
+    bits = template.BITS[0]
+    layout = db.Layout()
+    layout.dbu = 0.001
+    part = driver.Driver(kit, params.check_driver(kit, dict(template.DRIVER_DEFAULTS)))
+    array = Array(kit, params.check_stage(kit, values), bits)
+    top = driver.abut(kit, layout, part, array, DRIVEN)
+    layout.write(str(folder / "gds" / f"{DRIVEN}.gds"))
+    whole = (netlist.stages(kit, values) + netlist.slice_cell() + netlist.array_cell(bits)
+             + netlist.driver(kit, dict(template.DRIVER_DEFAULTS)) + netlist.driven(bits, DRIVEN))
+    (folder / "cells" / f"{DRIVEN}.spice").write_text(whole)
+    print(f"{DRIVEN}: {top.dbbox().width():.2f} x {template.HEIGHT:.2f} um")
+
+
+# the driver with the least array at its right edge, for drc and lvs of the abutment
+DRIVEN = f"adl_driver_array{template.BITS[0]}"
 
 
 def command_netlist(arguments):
@@ -155,11 +218,25 @@ def main(argv=None):
             one.add_argument(f"--{name}", default=default)
         one.set_defaults(run=run)
 
+    one = commands.add_parser("driver", help="one driver variant, with its schematic and switch table")
+    one.add_argument("--name", default="adl_driver")
+    one.add_argument("--table", help="write the switch table, in reStructuredText, to this file")
+    one.add_argument("--out", default="build")
+    for name, default in template.DRIVER_DEFAULTS.items():
+        one.add_argument(f"--{name}", default=default)
+    one.set_defaults(run=command_driver)
+
     extremes = commands.add_parser("variants", help="the least, greatest and two-finger variants, with schematics")
     extremes.add_argument("--out", default="build/variants")
     extremes.add_argument("--cases", action="append", default=[], metavar="FILE",
                           help="further parameter sets, as tests/cases/stage_sets.toml holds them")
     extremes.set_defaults(run=command_variants)
+
+    drivers = commands.add_parser("driver-variants", help="the driver at the ends of its parameters, with schematics")
+    drivers.add_argument("--out", default="build/driver_variants")
+    drivers.add_argument("--cases", action="append", default=[], metavar="FILE",
+                         help="further parameter sets, as tests/cases/driver_sets.toml holds them")
+    drivers.set_defaults(run=command_driver_variants)
 
     ends = commands.add_parser("bits", help="arrays at the least and greatest bits, with whole schematics")
     ends.add_argument("--out", default="build/bits")

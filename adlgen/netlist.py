@@ -1,5 +1,5 @@
 from . import template
-from .params import check_stage, load_length
+from .params import check_driver, check_stage, load_length
 from .schedule import STAGE_KINDS
 from .slice import bit_nets, stage_nets
 
@@ -70,4 +70,46 @@ def array_cell(bits, name=None):
         nets = bit_nets(bit, bits)
         lines.append(f"x{bit + 1} {nets['D']} {nets['Q']} PH1 PH2 PH3 PH4 VDD VSS adl_slice")
     lines.append(".ends")
+    return "\n".join(lines) + "\n"
+
+
+def driver(kit, values, name="adl_driver"):
+    """SPICE subcircuit of the driver: each switch after its gate chain, written from the
+    parameters and never from a layout. A finger count is written as m."""
+    from .driver import UNIT_NMOS_W, UNIT_PMOS_W, chain_net, ports, sizes
+    from .stage import Rules
+
+    numbers = check_driver(kit, values)
+    gate_l = length(kit.rule("Gat_a"))
+    models = {"n": ("sg13_lv_nmos", "VSS"), "p": ("sg13_lv_pmos", "VDD")}
+    lines = [f".subckt {name} {' '.join(ports())}"]
+    device = 0
+    for sized in sizes(Rules(kit), numbers["w"]):
+        switch = sized.switch
+        net_in = switch.control
+        for stage, size in enumerate(sized.chain):
+            net_out = chain_net(switch, stage, len(sized.chain))
+            for kind, unit in (("n", UNIT_NMOS_W), ("p", UNIT_PMOS_W)):
+                model, rail = models[kind]
+                device += 1
+                lines.append(f"XM{device} {net_out} {net_in} {rail} {rail} {model} "
+                             f"w={length(unit)} l={gate_l} ng=1 m={size}")
+            net_in = net_out
+        model, body = models[switch.device]
+        device += 1
+        lines.append(f"XM{device} {switch.nets[0]} {switch.gate} {switch.nets[1]} {body} {model} "
+                     f"w={length(sized.finger_w)} l={gate_l} ng=1 m={sized.fingers}")
+    lines.append(".ends")
+    return "\n".join(lines) + "\n"
+
+
+def driven(bits, name):
+    """SPICE subcircuit of the driver with an array of bits slices abutted to it: the two share the
+    phase tracks and the rails."""
+    from .driver import ports
+    controls = [port for port in ports() if port.startswith("C_")]
+    lines = [f".subckt {name} {' '.join(controls)} {SLICE_PORTS}",
+             f"xdriver {' '.join(controls)} PH1 PH2 PH3 PH4 VDD VSS adl_driver",
+             f"xarray {SLICE_PORTS} adl_array{bits}",
+             ".ends"]
     return "\n".join(lines) + "\n"

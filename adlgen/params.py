@@ -110,9 +110,34 @@ def variants(kit):
     return chosen
 
 
+def driver_variants(kit):
+    """Each end of the driver's ring and width, together and crossed, as PCell strings."""
+    bounds = driver_limits(kit)
+    chosen = {}
+    for ring_end, ring_label in ((0, "ring_least"), (1, "ring_widest")):
+        for w_end, w_label in ((0, "w_least"), (1, "w_greatest")):
+            chosen[f"{ring_label}_{w_label}"] = {"ring": format_value("ring", bounds["ring"][ring_end]),
+                                                 "w": format_value("w", bounds["w"][w_end])}
+    return chosen
+
+
 def check_stage(kit, values):
     """Parse and range-check the string parameters of a stage; returns numbers."""
-    bounds = limits(kit)
+    return check(values, limits(kit))
+
+
+def driver_limits(kit):
+    """Least and greatest ring and Vdd/4 switch width of the driver, in um."""
+    contacted = kit.rule("Cnt_a") + 2 * kit.rule("Cnt_c")
+    return {"ring": limits(kit)["ring"], "w": (contacted, template.DRIVER_ROOM["w"])}
+
+
+def check_driver(kit, values):
+    """Parse and range-check the string parameters of the driver; returns numbers."""
+    return check(values, driver_limits(kit))
+
+
+def check(values, bounds):
     missing = [name for name in bounds if name not in values]
     if missing:
         raise ParameterError(f"missing parameter: {', '.join(missing)}")
@@ -157,7 +182,7 @@ def check_bits(text):
     return bits
 
 
-def parameter_sets(path):
+def parameter_sets(path, defaults=None):
     """Named stage parameter sets from a TOML file, each with the message it must be refused with, if any."""
     path = Path(path)
     if not path.is_file():
@@ -180,19 +205,19 @@ def parameter_sets(path):
             raise ParameterError(f"parameter sets unreadable: {path}: bad or repeated name {name!r}")
         seen.add(name)
         # a set gives the values that it changes; the others are the defaults
-        sets.append((name, dict(template.DEFAULTS) | dict(entry["values"]), entry.get("refused")))
+        sets.append((name, dict(defaults or template.DEFAULTS) | dict(entry["values"]), entry.get("refused")))
     return sets
 
 
-def accepted_sets(kit, path):
+def accepted_sets(kit, path, check_set=check_stage, defaults=None):
     """The sets of a file that must draw; a set marked refused must fail with its message."""
     accepted = []
-    for name, values, refused in parameter_sets(path):
+    for name, values, refused in parameter_sets(path, defaults):
         if refused is None:
             accepted.append((name, values))
             continue
         try:
-            check_stage(kit, values)
+            check_set(kit, values)
         except ParameterError as error:
             if not str(error).startswith(refused):
                 raise ParameterError(f"{name}: refused with '{error}', expected '{refused}'") from None

@@ -2,6 +2,7 @@ import klayout.db as db
 
 from . import kit as kit_module
 from . import params, template
+from .driver import Driver
 from .slice import Array, Slice
 from .stage import Stage
 
@@ -77,7 +78,25 @@ class AdlArray(StagePCell):
         Array(kit, numbers, bits, self.cell.name).draw(self.layout, self.cell, slice_cell)
 
 
-PCELLS = {"adl_invn": AdlInvn, "adl_invp": AdlInvp, "adl_slice": AdlSlice, "adl_array": AdlArray}
+class AdlDriver(db.PCellDeclarationHelper):
+    """The stepwise clock driver; every switch width scales with w, the Vdd/4 NMOS's."""
+
+    def __init__(self):
+        super().__init__()
+        self.param("ring", self.TypeString, "guard-ring Activ width", default=template.DRIVER_DEFAULTS["ring"])
+        self.param("w", self.TypeString, "Vdd/4 NMOS switch width", default=template.DRIVER_DEFAULTS["w"])
+
+    def display_text_impl(self):
+        return f"adl_driver(w={self.w}, ring={self.ring})"
+
+    def produce_impl(self):
+        kit = kit_module.load()
+        numbers = params.check_driver(kit, {"ring": self.ring, "w": self.w})
+        Driver(kit, numbers, self.cell.name).draw(self.layout, self.cell)
+
+
+PCELLS = {"adl_invn": AdlInvn, "adl_invp": AdlInvp, "adl_slice": AdlSlice, "adl_array": AdlArray,
+          "adl_driver": AdlDriver}
 
 
 class AdlLibrary(db.Library):

@@ -201,3 +201,26 @@ def slice_logic_vectors(bits):
     fills, then 0 1 1 0 0 1, then ones until the last of those has reached Q."""
     data = [1] * (bits + 1) + [0, 1, 1, 0, 0, 1] + [1] * bits
     return register_vectors(data, judged_from=bits + 1)
+
+
+def meetings(schedule=None):
+    """The steps at the boundary into each slot of a period: {slot: {quarter: phases}}, the level
+    in quarters of vdd that each phase reaches there, with the phases that reach it. Two phases
+    that reach the same level from opposite sides meet there through one switch; a phase that
+    reaches a rail does so alone."""
+    schedule = schedule or Schedule()
+    steps = {}
+    for slot in range(SLOTS):
+        reached = {}
+        for phase in PHASES:
+            before = schedule.quarter(phase, (slot - 1) % SLOTS)
+            after = schedule.quarter(phase, slot)
+            if abs(after - before) != 1:
+                raise ValueError(f"{phase} steps from {before} to {after} quarters into slot {slot}")
+            reached.setdefault(after, []).append(phase)
+        for quarter, phases in reached.items():
+            alone = quarter in (0, 4)
+            if len(phases) != (1 if alone else 2):
+                raise ValueError(f"slot {slot}: {', '.join(phases)} reach {quarter} quarters together")
+        steps[slot] = {quarter: tuple(phases) for quarter, phases in sorted(reached.items())}
+    return steps

@@ -1,12 +1,7 @@
-import math
-
-from . import template
+from . import devices, frame, template
 from .canvas import Canvas
-from .params import GRID, load_length
-
-
-def snap(value):
-    return round(math.floor(value / GRID + 1e-6) * GRID, 4)
+from .devices import snap, snap_up
+from .params import load_length
 
 
 class Rules:
@@ -208,84 +203,18 @@ class Stage:
     # rings
 
     def add_rings(self):
-        rules = self.rules
-        canvas = self.canvas
-
-        nmos_bars = self.ring_bars(template.VSS_RAIL_Y, template.NMOS_RING_TOP_Y)
-        for bar in nmos_bars:
-            canvas.box("Activ", *bar)
-            canvas.box("Metal1", *bar, net="VSS")
-            grown = rules.psd_over_ptap
-            canvas.box("pSD", bar[0] - grown, bar[1] - grown, bar[2] + grown, bar[3] + grown)
-        self.ring_contacts(template.VSS_RAIL_Y, template.NMOS_RING_TOP_Y, template.NMOS_ROW_PITCH)
-
-        pmos_bars = self.ring_bars(template.PMOS_RING_BOTTOM_Y, template.VDD_RAIL_Y)
-        for bar in pmos_bars:
-            canvas.box("Activ", *bar)
-            canvas.box("Metal1", *bar, net="VDD")
-        self.ring_contacts(template.PMOS_RING_BOTTOM_Y, template.VDD_RAIL_Y, template.PMOS_ROW_PITCH)
-
-        well = self.ring / 2 + rules.well_over_ntap
-        canvas.box("NWell", -well, template.NWELL_EDGE_Y, self.pitch + well, template.VDD_RAIL_Y + well)
-
-    def ring_bars(self, bottom, top):
-        half = self.ring / 2
-        return [
-            (-half, bottom - half, self.pitch + half, bottom + half),
-            (-half, top - half, self.pitch + half, top + half),
-            (-half, bottom - half, half, top + half),
-            (self.pitch - half, bottom - half, self.pitch + half, top + half),
-        ]
-
-    def ring_contacts(self, bottom, top, row_pitch):
-        # contacts sit on one grid in every cell, so abutted bars overlap contact for contact
-        pitch = template.TAP_PITCH
-        reach = self.ring / 2 - self.rules.activ_over_cont - self.rules.cont / 2
-        places = set()
-        count = int(round(self.pitch / pitch))
-        for index in range(count + 1):
-            x = round(index * pitch, 4)
-            places.add((x, bottom))
-            places.add((x, top))
-        rows = int(round((top - bottom) / row_pitch))
-        for index in range(rows + 1):
-            y = round(bottom + index * row_pitch, 4)
-            places.add((0.0, y))
-            places.add((self.pitch, y))
-        for x, y in sorted(places):
-            if -reach - 1e-6 <= x <= self.pitch + reach + 1e-6:
-                self.canvas.centred("Cont", x, y, self.rules.cont, self.rules.cont)
+        frame.rings(self.canvas, self.rules, self.ring, self.pitch)
 
     # devices
 
     def strip(self, bottom, width, x_first, x_last, pmos):
-        rules = self.rules
-        left = x_first - rules.column_to_strip_end
-        right = x_last + rules.column_to_strip_end
-        self.canvas.box("Activ", left, bottom, right, bottom + width)
-        if pmos:
-            grown_x = rules.psd_over_pactiv
-            grown_y = rules.psd_over_pgate
-            self.canvas.box("pSD", left - grown_x, bottom - grown_y, right + grown_x, bottom + width + grown_y)
+        devices.strip(self.canvas, self.rules, bottom, width, x_first, x_last, pmos)
 
     def column_contacts(self, x, bottom, width, net, via=True):
-        rules = self.rules
-        inner = width - 2 * rules.activ_over_cont
-        count = max(1, int((inner + rules.cont_space) / rules.cont_pitch + 1e-6))
-        used = count * rules.cont + (count - 1) * rules.cont_space
-        start = snap(bottom + rules.activ_over_cont + (inner - used) / 2)
-        for index in range(count):
-            y = start + index * rules.cont_pitch
-            self.canvas.box("Cont", x - rules.cont / 2, y, x + rules.cont / 2, y + rules.cont)
-        self.canvas.box("Metal1", x - rules.pad / 2, bottom, x + rules.pad / 2, bottom + width, net=net)
-        if via:
-            self.canvas.centred("Via1", x, snap(bottom + width / 2), rules.via, rules.via)
+        devices.column_contacts(self.canvas, self.rules, x, bottom, width, net, via)
 
     def poly_contact(self, x, y, net):
-        rules = self.rules
-        self.canvas.centred("GatPoly", x, y, rules.gate_bar, rules.gate_bar)
-        self.canvas.centred("Cont", x, y, rules.cont, rules.cont)
-        self.canvas.centred("Metal1", x, y, rules.pad, rules.pad, net=net)
+        devices.poly_contact(self.canvas, self.rules, x, y, net)
 
     def add_input_device(self):
         rules = self.rules
@@ -410,7 +339,3 @@ class Stage:
 
 class RoomError(ValueError):
     pass
-
-
-def snap_up(value):
-    return round(math.ceil(value / GRID - 1e-6) * GRID, 4)

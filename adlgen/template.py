@@ -53,6 +53,11 @@ DEFAULTS = {
     "load": "15f",
 }
 
+# the driver: its guard ring and the width of its Vdd/4 NMOS switch, which scales every other
+# switch; the greatest width keeps the widest switch's gate chain within three stages
+DRIVER_DEFAULTS = {"ring": "0.6u", "w": "4u"}
+DRIVER_ROOM = {"w": 12.0}
+
 # the output load is a thin-oxide MOS capacitor from Y to the rail of its input device's type, one
 # gate across a strip of this width (um); its gate length is the load over this capacitance per
 # gate area (fF/um2), the kit's thin oxide in inversion at the held levels (doc/stage.rst)

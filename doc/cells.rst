@@ -72,6 +72,11 @@ Slice and arrays
 
 adl_slice is four stages, N P N P on PH1 to PH4, and adl_array4 and adl_array16 are four and sixteen abutted slices; doc/slice.rst describes them.
 
+Driver
+------
+
+adl_driver makes the four phases as staircases from VDD and VSS with eighteen switches, each driven by its own tapered inverter chain from a control input. It has the slice's height and phase tracks, so an array abuts its right edge. doc/driver.rst describes it.
+
 Sign-off figures
 ----------------
 

@@ -1,7 +1,7 @@
 Design review
 =============
 
-Two reviews of the plan are kept here. The first (DR1 to DR12) was made by reviewers who had only the request and the plan, and worked cases with short ngspice and DRC runs on the kit. The second (SR1 to SR5) read the plan and the specification and simulated nothing, and its cases were entered here from that reading. Each finding is kept here with its fix and the test or run that covers it. A finding is open while that test belongs to a part not built yet, and then it is listed in signoff/pending.
+Three reviews of the plan are kept here. The first (DR1 to DR12) was made by reviewers who had only the request and the plan, and worked cases with short ngspice and DRC runs on the kit. The second (SR1 to SR5) read the plan and the specification and simulated nothing, and its cases were entered here from that reading. The third (DR13 to DR15) reviewed the revised driver plan, with the gate chains inside adl_driver, on schematic ngspice probes with ideal 1 kOhm switches. Each finding is kept here with its fix and the test or run that covers it. A finding is open while that test belongs to a part not built yet, and then it is listed in signoff/pending.
 
 .. list-table::
    :header-rows: 1
@@ -17,8 +17,8 @@ Two reviews of the plan are kept here. The first (DR1 to DR12) was made by revie
      - With PH2 two slots after PH1, stage 2 reads the precharged value and the zero is lost.
      - blocks use case 1
      - Each stage's phase leads the previous one by two slots (peaks PH1, PH4, PH3, PH2), defined once in the schedule.
-     - schedule tests (order and lead); the chain bench's errors row in signoff (extracted, tt and ss) in the schedule's order, on eight stages and on adl_array4 and adl_array16; the slice's taps against the schedule in tests/test_slice.py; the reversed order on the schematic chain in tests/test_chain.py, which must lose the zero
-     - closed for the stages and the arrays; the driver's sequence comes with adl_driver
+     - schedule tests (order and lead); the chain bench's errors row in signoff (extracted, tt and ss) in the schedule's order, on eight stages and on adl_array4 and adl_array16; the slice's taps against the schedule in tests/test_slice.py; the reversed order on the schematic chain in tests/test_chain.py, which must lose the zero; the driver's switch closings against the schedule in tests/test_driver.py
+     - closed
    * - DR2
      - A stage that passes on a trapezoid loses the zero at stage 2 on the driver's staircase.
      - blocks use case 1
@@ -36,7 +36,7 @@ Two reviews of the plan are kept here. The first (DR1 to DR12) was made by revie
      - wrong result
      - Chains sized back from each gate, phase and gate energy printed apart, break-even load reported, design load above it.
      - register energy bench, 20 C_gate Vdd^2 checked against a hand calculation
-     - open
+     - open: the chains are sized back from each gate at a fan-out of four in adl_driver (one unit inverter for every switch under 12 um, doc/driver.rst); the energy bench and the break-even load come with the extracted driver
    * - DR5
      - The stack adds devices that netgen does not merge, and size variants fail LVS against a fixed schematic.
      - blocks LVS
@@ -48,7 +48,7 @@ Two reviews of the plan are kept here. The first (DR1 to DR12) was made by revie
      - blocks SIGNOFF PASS
      - They take ``bench`` and ``reason = "it has no logic"``, with their binding rows standing in.
      - signoff logic on adl.toml
-     - open: cells not built
+     - open: adl_driver takes ``bench`` and the reason in signoff/adl.toml, but its bench, driver_ideal, simulates no cell, so signoff gives it no value (signoff/pending) until the crossing bench of the extracted driver stands in; adl_balcap, adl_endcap and adl_tap are not built
    * - DR7
      - Half-width ring bars fail DRC on a lone slice and at seams.
      - blocks DRC
@@ -60,7 +60,7 @@ Two reviews of the plan are kept here. The first (DR1 to DR12) was made by revie
      - blocks use case 2
      - Tanks preset at k Vdd/N with .ic, at least 100 C, measured after a settled period.
      - ideal-switch bench at N = 1, 2, 4, 8, with the tanks-at-0-V negative case
-     - open
+     - closed in tests/test_stepwise.py, which runs the bench's deck in ngspice: 0.004 to 0.88% at every N, and 99 to 696% with the tanks at 0 V (doc/driver.rst); signoff cannot run a bench of ideal elements, so its rows are 'tool:' rows in signoff/pending
    * - DR9
      - Per stage, a bit of four ADL stages is compared with one latch instead of two.
      - wrong result
@@ -72,7 +72,7 @@ Two reviews of the plan are kept here. The first (DR1 to DR12) was made by revie
      - blocks use case 2
      - The shunt stays at least length; levels are read after it opens; ss at -40 C is a study corner.
      - crossing bench at the design load, with the long shunt as a negative case
-     - open
+     - open: the Vdd/2 shunts of adl_driver are at 0.13 um; the crossing bench comes with the extracted driver
    * - DR11
      - The energy searches alone would take 32 minutes of CI on 2 cores.
      - blocks the 60-minute CI
@@ -114,4 +114,22 @@ Two reviews of the plan are kept here. The first (DR1 to DR12) was made by revie
      - wrong result
      - The gate chains are laid out with the driver as one extracted block, used for crossings and energy, with the least non-overlap at the switch gates bounded.
      - crossing and energy benches on the driver block at tt and ss
-     - open: driver not built
+     - open: the chains are drawn in adl_driver and extracted with it, and each switch gate is labelled on metal; the non-overlap bench comes with the extracted driver
+   * - DR13
+     - On one adl_array16 the stages load the phases unequally by the direction of each step, so with ideal switches the adjacent meeting levels sit 0.45 to 0.47 V against 0.30 V and 0.70 to 0.73 V against 0.90 V, about 200 mV off, and a healthy driver shows the Vdd/2 fault's own figures.
+     - blocks use case 2
+     - The crossing row and the Vdd/2 fault use a linear load of the design load's phase capacitance; the register load's levels are reported and compared once with a charge-sharing calculation that takes the rising and falling loads apart.
+     - crossing bench on the linear load at tt and ss with the fault; register levels against the hand calculation
+     - open: benches not built (plan:review:register_load)
+   * - DR14
+     - fmin and fmax need about 16 driven-register runs of 1.5 to 4 minutes on 2 cores, 24 to 64 minutes against a 20-minute budget for all own benches.
+     - blocks the 60-minute CI
+     - The clock window is searched by ``make study``; CI runs the driven register at the design rate only; a load of several arrays is one instance with m, checked once against separate instances.
+     - .ci/run prints each step's time on 2 cores
+     - open: the driven register is not built (plan:review:ci_design_rate)
+   * - DR15
+     - Under the Vdd/2 contact fault, LVS of adl_driver fails and a bench that reads the switch-gate nets finds none, crashes, and counts as a failed fault check on every landing.
+     - blocks SIGNOFF PASS
+     - Non-overlap is measured in a bench of its own, and the probed gate nets are labelled on metal in the driver's top cell.
+     - the crossing bench's fault run completes and fails the crossing row
+     - open: the gate nets G_<switch> are labelled on Metal2 in adl_driver (tests/test_driver.py); the benches are not built (plan:review:gate_nets_under_fault)

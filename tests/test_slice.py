@@ -285,9 +285,11 @@ def test_a_variant_folder_holds_every_cell_that_variants_toml_checks(kit, tmp_pa
 def test_the_bits_folder_holds_every_cell_that_bits_toml_checks(tmp_path):
     assert main(["bits", "--out", str(tmp_path)]) == 0
     config = tomllib.loads((ROOT / "signoff" / "bits.toml").read_text())
-    assert config["library"]["cells"] == [f"adl_array{bits}" for bits in template.BITS]
+    arrays = [f"adl_array{bits}" for bits in template.BITS]
+    assert config["library"]["cells"] == arrays + [f"adl_driver_array{template.BITS[0]}"]
     for name in config["library"]["cells"]:
         schematic = (tmp_path / "cells" / f"{name}.spice").read_text()
-        # whole: the stages, the slice and the array
-        assert all(f".subckt {part} " in schematic for part in ("adl_invn", "adl_invp", "adl_slice", name))
+        # whole: the stages, the slice and the array, and the driver beside the least array
+        parts = ("adl_invn", "adl_invp", "adl_slice", name) if name in arrays else ("adl_driver", arrays[0], name)
+        assert all(f".subckt {part} " in schematic for part in parts)
         assert (tmp_path / "gds" / f"{name}.gds").is_file()
