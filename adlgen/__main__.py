@@ -43,7 +43,7 @@ def build_array(kit, name, values, bits, gds_folder, lef_folder):
 
 def build_driver(kit, values, gds_folder, lef_folder, name="adl_driver"):
     part = driver.Driver(kit, params.check_driver(kit, values), name)
-    return write_part(part, gds_folder, lef_folder, part.metal, lef.driver_ports(driver.ports()[:-6]))
+    return write_part(part, gds_folder, lef_folder, part.metal, lef.driver_ports(driver.controls()))
 
 
 def describe_driver(part):

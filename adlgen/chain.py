@@ -18,11 +18,11 @@ so the last four figures come from that data item.
 
 import argparse
 import json
-import math
 import sys
 from dataclasses import asdict, dataclass, field
 from pathlib import Path
 
+from . import waves
 from .schedule import PHASES, SLOTS, Schedule
 
 BENCH = "adl_chain"
@@ -229,44 +229,11 @@ def write_bench(folder, chain=None, name=BENCH):
 
 def read_waveforms(path, nodes):
     """{node: (times in ns, volts)} from a wrdata file with one time column and a header line."""
-    path = Path(path)
-    if not path.is_file():
-        raise ChainError(f"{path}: no waveform file; the simulation did not write one")
-    lines = path.read_text().split("\n")
-    # wrdata writes no comments; the project's own waveform cases open with one that names their generator
-    while lines and lines[0].startswith("#"):
-        lines.pop(0)
-    if not "".join(lines).strip():
-        raise ChainError(f"{path}: empty")
-    header = lines[0].split()
     wanted = [f"v({node})" for node in nodes]
     # an inner net of an extracted (flat) netlist is named with its path joined by '_', so a probe of
     # xarr.x1.n1 is written as xarr.x1_n1 there
     flat = [f"v({flat_name(node)})" for node in nodes]
-    names = [name.lower() for name in header[1:]]
-    if not header or header[0] != "time" or not all(name in (mine, theirs) for name, mine, theirs
-                                                      in zip(names, wanted, flat)) or len(names) != len(wanted):
-        raise ChainError(f"{path}: the header is {' '.join(header[:4])}..., not time and {' '.join(wanted)}")
-    times, columns = [], [[] for _ in nodes]
-    for number, line in enumerate(lines[1:], start=2):
-        words = line.split()
-        if not words:
-            continue
-        if len(words) != len(header):
-            raise ChainError(f"{path}, line {number}: {len(words)} columns, not {len(header)}")
-        try:
-            row = [float(word) for word in words]
-        except ValueError:
-            raise ChainError(f"{path}, line {number}: not a number: {line.strip()[:60]}") from None
-        if not all(math.isfinite(value) for value in row):
-            raise ChainError(f"{path}, line {number}: a value is not finite")
-        if times and row[0] * 1e9 < times[-1]:
-            raise ChainError(f"{path}, line {number}: time goes backwards")
-        times.append(row[0] * 1e9)
-        for column, value in zip(columns, row[1:]):
-            column.append(value)
-    if len(times) < 2:
-        raise ChainError(f"{path}: fewer than two time points")
+    times, columns = waves.read(path, wanted, ChainError, flat)
     return {node: (times, column) for node, column in zip(nodes, columns)}
 
 

@@ -183,8 +183,12 @@ def table(sized, length, schedule=None):
     return "\n".join(lines) + "\n"
 
 
+def controls(schedule=None):
+    return tuple(switch.control for switch in switches(schedule))
+
+
 def ports(schedule=None):
-    return tuple(switch.control for switch in switches(schedule)) + PORTS_AFTER
+    return controls(schedule) + PORTS_AFTER
 
 
 # layout

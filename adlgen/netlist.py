@@ -106,10 +106,10 @@ def driver(kit, values, name="adl_driver"):
 def driven(bits, name):
     """SPICE subcircuit of the driver with an array of bits slices abutted to it: the two share the
     phase tracks and the rails."""
-    from .driver import ports
-    controls = [port for port in ports() if port.startswith("C_")]
-    lines = [f".subckt {name} {' '.join(controls)} {SLICE_PORTS}",
-             f"xdriver {' '.join(controls)} PH1 PH2 PH3 PH4 VDD VSS adl_driver",
+    from .driver import controls
+    inputs = " ".join(controls())
+    lines = [f".subckt {name} {inputs} {SLICE_PORTS}",
+             f"xdriver {inputs} PH1 PH2 PH3 PH4 VDD VSS adl_driver",
              f"xarray {SLICE_PORTS} adl_array{bits}",
              ".ends"]
     return "\n".join(lines) + "\n"

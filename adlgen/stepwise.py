@@ -10,11 +10,12 @@ energy stored in the load and the tanks, which holds for settled and for cold ta
 
 import argparse
 import json
-import math
 import re
 import sys
 from dataclasses import asdict, dataclass
 from pathlib import Path
+
+from . import waves
 
 BENCH = "driver_ideal"
 DATA_FILE = "driver_ideal.dat"
@@ -202,40 +203,7 @@ def write_bench(folder, bench=None):
 
 def read_waveforms(path, columns):
     """(times in ns, {column: values}) from a wrdata file with one time column and a header line."""
-    path = Path(path)
-    if not path.is_file():
-        raise StepwiseError(f"{path}: no waveform file; the simulation did not write one")
-    lines = path.read_text().split("\n")
-    # wrdata writes no comments; the project's own waveform cases open with one that names their generator
-    comments = 0
-    while comments < len(lines) and lines[comments].startswith("#"):
-        comments += 1
-    lines = lines[comments:]
-    if not "".join(lines).strip():
-        raise StepwiseError(f"{path}: empty")
-    header = lines[0].split()
-    if [name.lower() for name in header] != ["time", *columns]:
-        raise StepwiseError(f"{path}: the header is {' '.join(header[:4])}..., not time and {' '.join(columns[:3])}...")
-    times, values = [], [[] for _ in columns]
-    for number, line in enumerate(lines[1:], start=comments + 2):
-        words = line.split()
-        if not words:
-            continue
-        if len(words) != len(header):
-            raise StepwiseError(f"{path}, line {number}: {len(words)} columns, not {len(header)}")
-        try:
-            row = [float(word) for word in words]
-        except ValueError:
-            raise StepwiseError(f"{path}, line {number}: not a number: {line.strip()[:60]}") from None
-        if not all(math.isfinite(value) for value in row):
-            raise StepwiseError(f"{path}, line {number}: a value is not finite")
-        if times and row[0] * 1e9 < times[-1]:
-            raise StepwiseError(f"{path}, line {number}: time goes backwards")
-        times.append(row[0] * 1e9)
-        for column, value in zip(values, row[1:]):
-            column.append(value)
-    if len(times) < 2:
-        raise StepwiseError(f"{path}: fewer than two time points")
+    times, values = waves.read(path, columns, StepwiseError)
     return times, dict(zip(columns, values))
 
 
@@ -329,8 +297,8 @@ def simulate(folder, bench, corner, extra=""):
     """One ngspice run of the bench; returns (figures, log)."""
     from . import sim
     log = sim.run(folder, BENCH, deck_body(bench) + extra, corner)
-    waves = read_waveforms(Path(folder) / DATA_FILE, bench.all_columns())
-    return measure(bench, waves, corner.vdd), log
+    data = read_waveforms(Path(folder) / DATA_FILE, bench.all_columns())
+    return measure(bench, data, corner.vdd), log
 
 
 # commands

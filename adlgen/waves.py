@@ -1,0 +1,48 @@
+import math
+from pathlib import Path
+
+
+def read(path, columns, error, others=None):
+    """(times in ns, the values of each column) from a wrdata file with one time column and a
+    header line. others, if given, holds a second name that each column may have; any fault in
+    the file raises error."""
+    path = Path(path)
+    if not path.is_file():
+        raise error(f"{path}: no waveform file; the simulation did not write one")
+    lines = path.read_text().split("\n")
+    # wrdata writes no comments; the project's own waveform cases open with one that names their generator
+    comments = 0
+    while comments < len(lines) and lines[comments].startswith("#"):
+        comments += 1
+    lines = lines[comments:]
+    if not "".join(lines).strip():
+        raise error(f"{path}: empty")
+
+    header = lines[0].split()
+    names = [name.lower() for name in header[1:]]
+    others = others or columns
+    if header[:1] != ["time"] or len(names) != len(columns) or not all(
+            name in (mine, theirs) for name, mine, theirs in zip(names, columns, others)):
+        raise error(f"{path}: the header is {' '.join(header[:4])}..., not time and {' '.join(columns[:3])}...")
+
+    times, values = [], [[] for _ in columns]
+    for number, line in enumerate(lines[1:], start=comments + 2):
+        words = line.split()
+        if not words:
+            continue
+        if len(words) != len(header):
+            raise error(f"{path}, line {number}: {len(words)} columns, not {len(header)}")
+        try:
+            row = [float(word) for word in words]
+        except ValueError:
+            raise error(f"{path}, line {number}: not a number: {line.strip()[:60]}") from None
+        if not all(math.isfinite(value) for value in row):
+            raise error(f"{path}, line {number}: a value is not finite")
+        if times and row[0] * 1e9 < times[-1]:
+            raise error(f"{path}, line {number}: time goes backwards")
+        times.append(row[0] * 1e9)
+        for column, value in zip(values, row[1:]):
+            column.append(value)
+    if len(times) < 2:
+        raise error(f"{path}: fewer than two time points")
+    return times, values
