@@ -124,7 +124,7 @@ Each unit, a chain and then its switch, is laid out on columns at the contact pi
 
 The greatest ``w`` gives a 78 um Vdd/2 shunt in 22 fingers, a 3-stage chain (1, 4, 16) and a 184.8 um wide driver, and is the largest that ``make variants`` signs off. A string that is not a number with a unit, a value off its step or outside the range fails with a message that names the parameter, and no layout is written. ``make variants`` runs signoff's drc and lvs on the driver at the four corners of the (ring, w) range and on six further sets drawn at random inside it (tests/cases/driver_sets.toml), each with its schematic written by the netlister from the same parameters.
 
-At the default parameters the driver is 89.76 by 15.36 um with 132 transistor fingers: 18 switches and 24 chain stages, 66 devices in the schematic, where a finger count is written as m. The widest switch is M13 and M24, 26 um each. signoff's drawn area, which includes the ring bars and the NWell past the frame, is 1474.3 um2, and the extracted wiring capacitance is 296.6 fF, in ``signoff run signoff/adl.toml`` on the working tree of the driver issue.
+At the default parameters the driver is 89.76 by 15.36 um with 132 transistor fingers: 18 switches and 24 chain stages, 66 devices in the schematic, where a finger count is written as m. The widest switch is M13 and M24, 26 um each. signoff's drawn area, which includes the ring bars and the NWell past the frame, is 1474.3 um2, and the extracted wiring capacitance is 296.6 fF, in ``signoff run signoff/adl.toml`` in CI on commit e89d7f9.
 
 Schematic and views
 -------------------
@@ -165,7 +165,7 @@ benches/driver_ideal.sp checks the 1/N law of stepwise charging on ideal element
      - 0.88
      - 696
 
-The figures come from ``python3 -m adlgen.stepwise run --bench build/benches/driver_ideal.json --vdd 1.2`` on the working tree of the driver issue. A settled tank of r times the load sits 1/(2r + 1) off its level, which for r = 100 predicts 0.50% for N = 2, as measured. tests/test_stepwise.py runs the same deck and holds each error_pct under the bound and each cold_error_pct over it. It also compares the N = 2 dissipation with ngspice's own integral of the supply's charge. signoff cannot judge these rows. A deck must instantiate one of the configured cells and a command must read the extracted netlist, and this bench has neither, so its rows stand in signoff/pending with a 'tool:' reason. The bench runs in signoff as a command (``python3 -m adlgen.stepwise run``).
+The figures come from ``python3 -m adlgen.stepwise run --bench build/benches/driver_ideal.json --vdd 1.2`` on commit e89d7f9, whose deck and measurement are unchanged since. A settled tank of r times the load sits 1/(2r + 1) off its level, which for r = 100 predicts 0.50% for N = 2, as measured. tests/test_stepwise.py runs the same deck and holds each error_pct under the bound and each cold_error_pct over it. It also compares the N = 2 dissipation with ngspice's own integral of the supply's charge. signoff cannot judge these rows. A deck must instantiate one of the configured cells and a command must read the extracted netlist, and this bench has neither, so its rows stand in signoff/pending with a 'tool:' reason. The bench runs in signoff as a command (``python3 -m adlgen.stepwise run``).
 
 Verification
 ------------
@@ -185,4 +185,4 @@ Verification
      - cells/adl_driver.spice
      - lvs of adl_driver
 
-Both were caught in ``signoff run signoff/adl.toml`` on the working tree of the driver issue. The crossings on the extracted driver, the non-overlap at the switch gates and the driven register come next. Until then they are open in signoff/pending, and so is the driver's stand-in bench for logic.
+Both were caught in ``signoff run signoff/adl.toml`` in CI on commit e89d7f9. The crossings on the extracted driver, the non-overlap at the switch gates and the driven register come next. Until then they are open in signoff/pending, and so is the driver's stand-in bench for logic.
