@@ -165,7 +165,7 @@ benches/driver_ideal.sp checks the 1/N law of stepwise charging on ideal element
      - 0.88
      - 696
 
-The figures come from ``python3 -m adlgen.stepwise run --bench build/benches/driver_ideal.json --vdd 1.2`` on commit e89d7f9, whose deck and measurement are unchanged since. A settled tank of r times the load sits 1/(2r + 1) off its level, which for r = 100 predicts 0.50% for N = 2, as measured. tests/test_stepwise.py runs the same deck and holds each error_pct under the bound and each cold_error_pct over it. It also compares the N = 2 dissipation with ngspice's own integral of the supply's charge. signoff cannot judge these rows. A deck must instantiate one of the configured cells and a command must read the extracted netlist, and this bench has neither, so its rows stand in signoff/pending with a 'tool:' reason. The bench runs in signoff as a command (``python3 -m adlgen.stepwise run``).
+The figures come from ``python3 -m adlgen.stepwise run --bench build/benches/driver_ideal.json --vdd 1.2`` on commit e89d7f9, and with the same figures again on 59f601b, after the waveform reader was shared with the chain bench. A settled tank of r times the load sits 1/(2r + 1) off its level, which for r = 100 predicts 0.50% for N = 2, as measured. tests/test_stepwise.py runs the same deck and holds each error_pct under the bound and each cold_error_pct over it. It also compares the N = 2 dissipation with ngspice's own integral of the supply's charge. signoff cannot judge these rows. A deck must instantiate one of the configured cells and a command must read the extracted netlist, and this bench has neither, so its rows stand in signoff/pending with a 'tool:' reason. The bench runs in signoff as a command (``python3 -m adlgen.stepwise run``).
 
 Verification
 ------------
