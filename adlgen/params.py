@@ -183,7 +183,8 @@ def check_bits(text):
 
 
 def parameter_sets(path, defaults=None):
-    """Named stage parameter sets from a TOML file, each with the message it must be refused with, if any."""
+    """Named parameter sets from a TOML file, each with the message it must be refused with, if any;
+    a set takes the defaults for what it leaves out."""
     path = Path(path)
     if not path.is_file():
         raise ParameterError(f"parameter sets missing: {path}")
