@@ -81,14 +81,18 @@ def command_cell(arguments):
     print(f"{arguments.name}: clock to output metal {stage.clock_to_output_um():.3f} um")
 
 
+def write_driver(kit, values, folder, name="adl_driver"):
+    """A driver variant's layout in folder/gds and its schematic, from the netlister, in folder/cells."""
+    part = build_driver(kit, values, folder / "gds", None, name)
+    (folder / "cells").mkdir(parents=True, exist_ok=True)
+    (folder / "cells" / f"{name}.spice").write_text(netlist.driver(kit, values, name))
+    return part
+
+
 def command_driver(arguments):
     """One driver variant: its layout, its schematic from the netlister, and its switch table."""
     kit = kit_module.load()
-    values = {"ring": arguments.ring, "w": arguments.w}
-    out = Path(arguments.out)
-    part = build_driver(kit, values, out / "gds", None, arguments.name)
-    (out / "cells").mkdir(parents=True, exist_ok=True)
-    (out / "cells" / f"{arguments.name}.spice").write_text(netlist.driver(kit, values, arguments.name))
+    part = write_driver(kit, {"ring": arguments.ring, "w": arguments.w}, Path(arguments.out), arguments.name)
     print(describe_driver(part))
     if arguments.table:
         Path(arguments.table).write_text(driver.table(part.sized, kit.rule("Gat_a")))
@@ -106,11 +110,7 @@ def command_driver_variants(arguments):
     for path in arguments.cases:
         chosen += params.accepted_sets(kit, path, params.check_driver, template.DRIVER_DEFAULTS)
     for variant, values in chosen:
-        folder = Path(arguments.out) / variant
-        part = build_driver(kit, values, folder / "gds", None)
-        (folder / "cells").mkdir(parents=True, exist_ok=True)
-        (folder / "cells" / "adl_driver.spice").write_text(netlist.driver(kit, values))
-        print(f"{variant} {describe_driver(part)}")
+        print(f"{variant} {describe_driver(write_driver(kit, values, Path(arguments.out) / variant))}")
 
 
 def command_variants(arguments):

@@ -2,7 +2,7 @@
 a poly bar, and inverters built of one NMOS and one PMOS strip.
 
 The stages draw their strips and contacts with the functions here; the driver's switches and gate
-chains, and the gate-drive row cells, draw whole devices with Mos and Inverter.
+chains draw whole devices with Mos and Inverter.
 """
 
 import math

@@ -12,6 +12,7 @@ from . import frame, template
 from .canvas import Canvas
 from .devices import Inverter, Mos, column_pitch, snap, snap_up
 from .schedule import PHASES, SLOTS, Schedule, meetings
+from .slice import port_labels
 from .stage import RoomError, Rules
 
 PORTS_AFTER = ("PH1", "PH2", "PH3", "PH4", "VDD", "VSS")
@@ -289,15 +290,20 @@ class Driver:
 
     def add_labels(self):
         canvas = self.canvas
-        half = self.rules.pad / 2
+        self.control_labels(canvas)
         for unit in self.units:
-            switch = unit["sized"].switch
-            canvas.label("Metal2", unit["control_x"], template.VSS_RAIL_Y + half, switch.control)
-            canvas.label("Metal2", unit["gate_x"], self.joiner_y, switch.gate)
+            canvas.label("Metal2", unit["gate_x"], self.joiner_y, unit["sized"].switch.gate)
         for phase in template.TRACKS:
             canvas.label("Metal3", self.pitch / 2, template.track_y(phase), phase)
         canvas.label("Metal1", self.pitch / 2, template.VSS_RAIL_Y, "VSS")
         canvas.label("Metal1", self.pitch / 2, template.VDD_RAIL_Y, "VDD")
+
+    def control_labels(self, canvas):
+        """The control inputs, labelled at the foot of their straps, in the driver's cell or in a cell
+        that places the driver at its origin."""
+        half = self.rules.pad / 2
+        for unit in self.units:
+            canvas.label("Metal2", unit["control_x"], template.VSS_RAIL_Y + half, unit["sized"].switch.control)
 
     def metal(self):
         return self.canvas.metal
@@ -310,17 +316,13 @@ def abut(kit, layout, part, array, name):
     """A cell with the driver at the origin and an array at the driver's right edge, each a child
     cell, and the ports of both labelled in it: the driver's controls, the array's D and Q, and the
     shared tracks and rails."""
-    from .slice import port_labels
-
     top = layout.create_cell(name)
     driver_cell = part.create_layout(layout)
     array_cell = array.create_layout(layout)
     top.insert(db.CellInstArray(driver_cell.cell_index(), db.Trans()))
     top.insert(db.CellInstArray(array_cell.cell_index(), db.Trans(db.Vector(round(part.pitch * 1000), 0))))
     canvas = Canvas(kit, layout, top)
-    half = part.rules.pad / 2
-    for unit in part.units:
-        canvas.label("Metal2", unit["control_x"], template.VSS_RAIL_Y + half, unit["sized"].switch.control)
+    part.control_labels(canvas)
     first = array.slice.stages[0]
     canvas.place(part.pitch, {})
     port_labels(canvas, first.x_a, array.pitch, first.rules.pad)

@@ -1,7 +1,9 @@
 from . import template
+from .driver import UNIT_NMOS_W, UNIT_PMOS_W, chain_net, controls, ports, sizes
 from .params import check_driver, check_stage, load_length
 from .schedule import STAGE_KINDS
 from .slice import bit_nets, stage_nets
+from .stage import Rules
 
 PORTS = "A Y PH VDD VSS"
 
@@ -76,9 +78,6 @@ def array_cell(bits, name=None):
 def driver(kit, values, name="adl_driver"):
     """SPICE subcircuit of the driver: each switch after its gate chain, written from the
     parameters and never from a layout. A finger count is written as m."""
-    from .driver import UNIT_NMOS_W, UNIT_PMOS_W, chain_net, ports, sizes
-    from .stage import Rules
-
     numbers = check_driver(kit, values)
     gate_l = length(kit.rule("Gat_a"))
     models = {"n": ("sg13_lv_nmos", "VSS"), "p": ("sg13_lv_pmos", "VDD")}
@@ -106,7 +105,6 @@ def driver(kit, values, name="adl_driver"):
 def driven(bits, name):
     """SPICE subcircuit of the driver with an array of bits slices abutted to it: the two share the
     phase tracks and the rails."""
-    from .driver import controls
     inputs = " ".join(controls())
     lines = [f".subckt {name} {inputs} {SLICE_PORTS}",
              f"xdriver {inputs} PH1 PH2 PH3 PH4 VDD VSS adl_driver",
