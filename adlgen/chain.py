@@ -1,4 +1,5 @@
-"""The chain bench: a single 0 in a stream of 1s through N P N P ... stages on the schedule's clock.
+"""The chain bench: N P N P ... stages on the schedule's clock, fed a single 0 in a stream of 1s and
+then a pseudo-random pattern.
 
 Its stimulus (the four phases and the input) and its sampling times both come from the schedule,
 and the figures are read from the waveforms that the deck writes with wrdata:
@@ -7,13 +8,20 @@ and the figures are read from the waveforms that the deck writes with wrdata:
     false_lift_mv   the largest move of a floating precharged output towards the value it must not
                     take, from the end of its precharge to the start of its next precharge
     diode_drop_n_mv, diode_drop_p_mv
-                    the held level's distance from the phase rail at the end of precharge
+                    the held level's greatest distance from the phase rail at the end of precharge
     held_high_v, held_low_v
                     the lowest held high of an N stage and the highest held low of a P stage, at
                     their sampling times
+    input_high_v, input_low_v
+                    the lowest 1 and the highest 0 that a P stage gives the N stage after it, at the
+                    end of that N stage's evaluating slot
 
-Only the single 0 makes an N stage hold its precharged high and a P stage hold its precharged low,
-so the last four figures come from that data item.
+Each figure is the worst over every judged data item: the single 0, the pattern's runs of up to
+five 1s and four 0s, and the first item after each run.
+
+The input stands for one of two sources (doc/slice.rst, the D input): "cmos", static CMOS logic
+that holds Vdd or 0 V over each item's window, which the benches use, and "follow", the stress case,
+which follows PH4 for a 1 as a P stage's output would if it had no diode drop.
 """
 
 import argparse
@@ -23,7 +31,7 @@ from dataclasses import asdict, dataclass, field
 from pathlib import Path
 
 from . import waves
-from .schedule import PHASES, SLOTS, Schedule
+from .schedule import PHASES, SLOTS, Schedule, pattern
 
 BENCH = "adl_chain"
 DATA_FILE = "chain.dat"
@@ -33,6 +41,7 @@ EVALUATE_QUARTER = {"n": 0, "p": 4}
 PRECHARGE_QUARTER = {"n": 4, "p": 0}
 # the value that a stage holds when it does not evaluate
 PRECHARGED_VALUE = {"n": 1, "p": 0}
+SOURCES = ("cmos", "follow")
 
 
 class ChainError(ValueError):
@@ -43,9 +52,14 @@ class ChainError(ValueError):
 class Chain:
     schedule: Schedule = field(default_factory=lambda: Schedule(period_ns=20.0))
     stages: int = 8
-    items: int = 12
+    # the data items in the run; None takes the least number in which the last data item passes
+    # the whole chain
+    items: int = None
     zero_item: int = 4
     warm_items: int = 2
+    # the bits that follow the single 0, item by item; every later item is a 1
+    pattern: list = field(default_factory=pattern)
+    source: str = "cmos"
     step_ns: float = 0.02
     # the node of each stage's output in the deck: y1, y2 ... for a chain of lone stages, and an
     # array's inner nets as its schematic names them (array_probes)
@@ -54,15 +68,24 @@ class Chain:
     def __post_init__(self):
         if self.stages < 2:
             raise ChainError(f"stages: at least 2, got {self.stages}")
+        if self.source not in SOURCES:
+            raise ChainError(f"source: one of {', '.join(SOURCES)}, got {self.source!r}")
+        if any(bit not in (0, 1) for bit in self.pattern):
+            raise ChainError(f"pattern: bits of 0 and 1 expected, got {self.pattern}")
+        self.pattern = list(self.pattern)
         if self.probes is None:
             self.probes = [f"y{stage + 1}" for stage in range(self.stages)]
         if len(self.probes) != self.stages or len(set(self.probes)) != self.stages:
             raise ChainError(f"probes: {self.stages} different nodes expected, got {len(self.probes)}")
-        if not 0 <= self.warm_items < self.zero_item < self.items:
-            raise ChainError(f"zero_item: must lie after the {self.warm_items} warm-up items and "
-                             f"before item {self.items}, got {self.zero_item}")
-        if not self.judged_items():
-            raise ChainError("no data item passes the whole chain inside the run")
+        if not 0 <= self.warm_items < self.zero_item:
+            raise ChainError(f"zero_item: must lie after the {self.warm_items} warm-up items, got {self.zero_item}")
+        if self.items is None:
+            self.items = self.last_data_item() + 1
+            while self.last_data_item() not in self.judged_items():
+                self.items += 1
+        if self.last_data_item() not in self.judged_items():
+            raise ChainError(f"items: item {self.last_data_item()}, the last of the single 0 and the pattern, "
+                             f"does not pass the whole chain in a run of {self.items} items")
 
     # the chain
 
@@ -72,8 +95,15 @@ class Chain:
     def phase(self, stage):
         return self.schedule.stage_phase(stage)
 
+    def last_data_item(self):
+        return self.zero_item + len(self.pattern)
+
     def data(self, item):
-        return 0 if item == self.zero_item else 1
+        if item == self.zero_item:
+            return 0
+        if self.zero_item < item <= self.last_data_item():
+            return self.pattern[item - self.zero_item - 1]
+        return 1
 
     def expected(self, stage, item):
         """Every stage inverts, so stage k (0 first) holds its input data inverted k + 1 times."""
@@ -148,7 +178,24 @@ class Chain:
         return None
 
     def input_pwl(self):
-        """The input as an evaluated P output for a 1 (it follows its phase) and 0 V for a 0."""
+        return self._cmos_pwl() if self.source == "cmos" else self._follow_pwl()
+
+    def _cmos_pwl(self):
+        """Static CMOS logic: Vdd for a 1 and 0 V for a 0, held over each item's window, with a
+        step of the schedule's edge where the value changes. Before the first window the input holds
+        the first item and after the last window the last."""
+        vdd, edge = self.schedule.vdd, self.schedule.edge_ns
+        starts = [self.input_window_ns(item)[0] for item in range(self.items)]
+        first = max(item for item, start in enumerate(starts) if start <= 0 or item == 0)
+        points = [(0.0, vdd * self.data(first))]
+        for item in range(first + 1, self.items):
+            before, after = vdd * self.data(item - 1), vdd * self.data(item)
+            if after != before:
+                points += [(starts[item], before), (starts[item] + edge, after)]
+        return points
+
+    def _follow_pwl(self):
+        """The stress case: an evaluated P output for a 1 (it follows its phase) and 0 V for a 0."""
         points = []
         for time, level in self.schedule.pwl(self.input_phase(), self.items + 1):
             item = self.input_item(time)
@@ -180,7 +227,8 @@ class Chain:
     def describe(self):
         schedule = self.schedule
         return (f"{schedule.shape}, {1e3 / schedule.period_ns:g} MHz, edge {schedule.edge_ns:g} ns, "
-                f"slots {':'.join(f'{share:g}' for share in schedule.slot_shares)}, {self.stages} stages")
+                f"slots {':'.join(f'{share:g}' for share in schedule.slot_shares)}, {self.stages} stages, "
+                f"{self.source} input, data {''.join(str(self.data(item)) for item in range(self.items))}")
 
     # saved form, so that the measurement reads what was simulated
 
@@ -207,11 +255,14 @@ def array_probes(instance, output, bits):
     return probes
 
 
-# the chain benches: eight lone stages, and the two arrays with the zero through every stage
+# the chain benches: eight lone stages, and the two arrays with the single 0 and the pattern through
+# every stage, all fed by static CMOS logic
 BENCHES = {
     BENCH: lambda: Chain(),
-    "adl_array4_chain": lambda: Chain(stages=16, items=12, probes=array_probes("xarr", "q", 4)),
-    "adl_array16_chain": lambda: Chain(stages=64, items=24, probes=array_probes("xarr", "q", 16)),
+    "adl_array4_chain": lambda: Chain(stages=16, probes=array_probes("xarr", "q", 4)),
+    "adl_array16_chain": lambda: Chain(stages=64, probes=array_probes("xarr", "q", 16)),
+    # the stress case: the input follows PH4 for a 1
+    "adl_chain_follow": lambda: Chain(source="follow"),
 }
 
 
@@ -280,6 +331,13 @@ class Held:
         return 1e3 * (vdd - self.precharged_v if self.kind == "n" else self.precharged_v)
 
 
+def sampled_levels(chain, waves):
+    """Each stage's sampled level at each judged item: [(item, data, [volts by stage])]."""
+    return [(item, chain.data(item), [value_at(waves[chain.probes[stage]], chain.sample_ns(stage, item))
+                                      for stage in range(chain.stages)])
+            for item in chain.judged_items()]
+
+
 def measure(chain, waves, vdd):
     """The bench's figures from waveforms: {name: value}."""
     for phase in PHASES:
@@ -290,14 +348,17 @@ def measure(chain, waves, vdd):
     if end < chain.stop_ns() * (1 - 1e-6):
         raise ChainError(f"the waveforms end at {end:g} ns, before the run's end at {chain.stop_ns():g} ns: truncated")
 
-    wrong_stages, held = set(), []
-    for item in chain.judged_items():
-        for stage in range(chain.stages):
+    wrong_stages, held, given = set(), [], {0: [], 1: []}
+    for item, _, levels in sampled_levels(chain, waves):
+        for stage, sampled in enumerate(levels):
             wave = waves[chain.probes[stage]]
             kind = chain.kind(stage)
-            sampled = value_at(wave, chain.sample_ns(stage, item))
             if (sampled > vdd / 2) != bool(chain.expected(stage, item)):
                 wrong_stages.add(stage)
+            if kind == "n" and stage > 0:
+                # what the P stage before gives this N stage, when this one has evaluated
+                value = chain.expected(stage - 1, item)
+                given[value].append(value_at(waves[chain.probes[stage - 1]], chain.sample_ns(stage, item)))
             if chain.expected(stage, item) != PRECHARGED_VALUE[kind]:
                 continue
             start = chain.slot_end_ns(chain.precharge_slot(stage, item))
@@ -312,6 +373,8 @@ def measure(chain, waves, vdd):
     kinds = {held_one.kind for held_one in held}
     if kinds != {"n", "p"}:
         raise ChainError("the run holds no precharged output of an N and a P stage; no lift or drop can be read")
+    if not given[0] or not given[1]:
+        raise ChainError("no P stage gives the N stage after it both a 0 and a 1 in the judged items")
     of = {kind: [one for one in held if one.kind == kind] for kind in ("n", "p")}
     return {
         "errors": len(wrong_stages),
@@ -320,6 +383,8 @@ def measure(chain, waves, vdd):
         "diode_drop_p_mv": max(one.drop_mv(vdd) for one in of["p"]),
         "held_high_v": min(one.sampled_v for one in of["n"]),
         "held_low_v": max(one.sampled_v for one in of["p"]),
+        "input_high_v": min(given[1]),
+        "input_low_v": max(given[0]),
     }
 
 
@@ -330,11 +395,31 @@ def format_figures(figures):
     return "\n".join(lines) + "\n"
 
 
-def command_measure(arguments):
+def format_levels(chain, levels, vdd):
+    """A table of the sampled levels, one line an item; a level on the wrong side of vdd / 2 is starred."""
+    lines = ["item data " + " ".join(f"{probe:>8}" for probe in chain.probes)]
+    for item, data, volts in levels:
+        marks = ["*" if (volt > vdd / 2) != bool(chain.expected(stage, item)) else " "
+                 for stage, volt in enumerate(volts)]
+        lines.append(f"{item:4d} {data:4d} " + " ".join(f"{volt:7.3f}{mark}" for volt, mark in zip(volts, marks)))
+    return "\n".join(lines) + "\n"
+
+
+def load(arguments):
     chain = Chain.from_json(Path(arguments.chain).read_text()) if Path(arguments.chain).is_file() else None
     if chain is None:
-        raise ChainError(f"{arguments.chain}: no chain description; run python -m adlgen stimulus first")
-    waves = read_waveforms(arguments.data, chain.nodes())
+        raise ChainError(f"{arguments.chain}: no chain description; run python -m adlgen build first")
+    return chain, read_waveforms(arguments.data, chain.nodes())
+
+
+def command_levels(arguments):
+    chain, waves = load(arguments)
+    measure(chain, waves, float(arguments.vdd))
+    sys.stdout.write(format_levels(chain, sampled_levels(chain, waves), float(arguments.vdd)))
+
+
+def command_measure(arguments):
+    chain, waves = load(arguments)
     sys.stdout.write(format_figures(measure(chain, waves, float(arguments.vdd))))
 
 
@@ -346,6 +431,11 @@ def main(argv=None):
     one.add_argument("--chain", required=True, help="the chain description written beside the stimulus")
     one.add_argument("--vdd", required=True)
     one.set_defaults(run=command_measure)
+    table = commands.add_parser("levels", help="print each stage's sampled level at each judged item")
+    table.add_argument("data", help=f"the {DATA_FILE} that the deck wrote")
+    table.add_argument("--chain", required=True, help="the chain description written beside the stimulus")
+    table.add_argument("--vdd", required=True)
+    table.set_defaults(run=command_levels)
     arguments = parser.parse_args(argv)
     try:
         arguments.run(arguments)

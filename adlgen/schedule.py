@@ -23,6 +23,14 @@ DESIGN_SLOT_SHARES = (2, 1, 1, 1, 2, 1, 1, 1)
 # a bit slice is N P N P on PH1 PH2 PH3 PH4
 STAGE_KINDS = ("n", "p", "n", "p")
 
+# the chain benches' pseudo-random data: the maximal-length sequence of x^5 + x^3 + 1 (period 31),
+# a(n + 5) = a(n + 3) xor a(n), started from the state 11111 and cut after its run of four 0s and
+# the 1 that follows it; the 19 bits hold the sequence's longest runs, five 1s and four 0s
+PATTERN_DEGREE = 5
+PATTERN_TAPS = (0, 3)
+PATTERN_SEED = 0b11111
+PATTERN_LENGTH = 19
+
 
 @dataclass
 class Schedule:
@@ -142,6 +150,34 @@ def level_at(points, time):
         if t0 <= time <= t1:
             return v0 if t1 == t0 else v0 + (v1 - v0) * (time - t0) / (t1 - t0)
     return points[-1][1]
+
+
+def pattern(length=PATTERN_LENGTH, seed=PATTERN_SEED, degree=PATTERN_DEGREE, taps=PATTERN_TAPS):
+    """The first length bits of a linear recurring sequence: bit n + degree is the exclusive or of
+    the bits n + tap, and the seed's bits, least significant first, are bits 0 to degree - 1. With
+    the taps of a primitive polynomial the sequence is of maximal length, 2^degree - 1."""
+    if not 0 < seed < 1 << degree:
+        raise ValueError(f"seed: a state of {degree} bits other than 0 is needed, got {seed}")
+    if not taps or any(not 0 <= tap < degree for tap in taps) or 0 not in taps:
+        raise ValueError(f"taps: each between 0 and {degree - 1}, with 0 among them, got {taps}")
+    if length < 0:
+        raise ValueError(f"length: at least 0, got {length}")
+    bits = [(seed >> index) & 1 for index in range(degree)]
+    while len(bits) < length:
+        start = len(bits) - degree
+        bits.append(sum(bits[start + tap] for tap in taps) % 2)
+    return bits[:length]
+
+
+def runs(bits):
+    """The runs of a bit sequence, in order, as (value, length)."""
+    found = []
+    for bit in bits:
+        if found and found[-1][0] == bit:
+            found[-1] = (bit, found[-1][1] + 1)
+        else:
+            found.append((bit, 1))
+    return found
 
 
 def lone_stage_vectors(kind, data=(0, 1, 1, 0)):

@@ -6,18 +6,19 @@ The stage is designed on the clock that the driver makes: four phases that step 
 The chain bench
 ---------------
 
-``benches/adl_chain.sp`` is a [[bench]] of ``signoff/adl.toml``. It chains eight stages, adl_invn and adl_invp in turn (N P N P N P N P) on PH1, PH2, PH3, PH4, PH1 and so on, and signoff runs it on the extracted cells at tt and ss at 1.2 V. Nothing but the cells loads a stage output.
+``benches/adl_chain.sp`` is a [[bench]] of ``signoff/adl.toml``. It chains eight stages, adl_invn and adl_invp in turn (N P N P N P N P) on PH1, PH2, PH3, PH4, PH1 and so on, and signoff runs it on the extracted cells at tt and ss at 1.2 V, and again in 30 mismatch samples at tt for the two binding rows. A row with samples judges the samples alone, so each binding row has a twin with ``_mismatch`` in its name and the original keeps the nominal corners; the fault diode_link_cut_chain, which cuts the stages' diode link, is judged on the nominal row. Nothing but the cells loads a stage output.
 
 Everything that depends on time comes from the schedule (``adlgen/schedule.py``), which the driver, the slices and signoff's vectors share:
 
 - The phase sources and the input source are written by ``python -m adlgen build`` into ``build/benches/adl_chain_stimulus.inc``, which the deck includes. Each phase is the schedule's staircase, 0, Vdd/4, Vdd/2, 3Vdd/4, Vdd and back in eight slots, with each step a linear edge of ``edge_ns`` (0.2 ns) from its slot boundary, as a driver switch gives it.
-- The input stands for the P stage before stage 0, whose phase is PH4. For a 1 it follows PH4 (an evaluated P output follows its phase) and for a 0 it stays at 0 V. Each data item holds from the middle of one PH4 bottom slot to the middle of the next, where PH4 is flat at 0 V.
-- The data are twelve items, all 1 but item 4, which is 0. The run lasts thirteen periods.
+- The input is static CMOS logic, the first of the two sources of a register's D input (doc/slice.rst, the D input): Vdd for a 1 and 0 V for a 0, held over each data item's window, with a step of 0.2 ns where the value changes. Each window runs from the middle of one PH4 bottom slot to the middle of the next, so the input changes once a period, while stage 0's phase, PH1, rises.
+- The data are a single 0 in a stream of 1s and then a pseudo-random pattern: items 0 to 3 are 1, item 4 is 0, items 5 to 23 are the first 19 bits of the maximal-length sequence of x^5 + x^3 + 1 (period 31, a(n + 5) = a(n + 3) xor a(n)) started from the state 11111, 1111100110100100001, and every later item is 1. The 19 bits hold the sequence's longest runs, five 1s and four 0s, and end with the first 1 after the run of 0s. ``adlgen/schedule.py`` writes the sequence (``pattern``).
+- The run holds the least number of items in which item 23 passes the whole chain: 25 items and 26 periods for eight stages.
 - Stage 0 evaluates item j in the first slot of period j in which its phase sits at its evaluating rail (0 V for an N stage, Vdd for a P stage), and every later stage in the first such slot of its own phase after the stage before it. A stage's value is read at the end of that slot, as 1 above Vdd/2.
 - A stage precharges in the last slot before it evaluates in which its phase sits at the other rail, and its hold runs from the end of that slot to the start of its next precharging slot.
-- Items 2 to 10 are judged, the first two being the warm-up. Every stage's hold of item 10 ends inside the run.
+- Items 2 to 23 are judged, the first two being the warm-up: every stage at every judged item.
 
-The deck writes the outputs, the input and the phases with ngspice's ``wrdata``, and its post script, ``python3 -m adlgen.chain measure``, prints the figures from them. The post reads the chain's description (``build/benches/adl_chain.json``, written with the stimulus), so its sampling times are those of the stimulus that was run. A missing, garbled or truncated waveform file, a phase that does not peak at the corner's Vdd, or a run without a held output of each kind fails the bench.
+The deck writes the outputs, the input and the phases with ngspice's ``wrdata``, and its post script, ``python3 -m adlgen.chain measure``, prints the figures from them. The post reads the chain's description (``build/benches/adl_chain.json``, written with the stimulus), so its sampling times and data are those of the stimulus that was run. A missing, garbled or truncated waveform file, a phase that does not peak at the corner's Vdd, or a run without a held output of each kind, or without a 0 and a 1 given by a P stage to an N stage, fails the bench.
 
 .. list-table::
    :header-rows: 1
@@ -27,20 +28,61 @@ The deck writes the outputs, the input and the phases with ngspice's ``wrdata``,
      - row
    * - adl_chain.errors
      - stages whose value was wrong in at least one judged item
-     - zero_propagates: 0 at tt and ss
+     - zero_propagates: 0 at tt and ss; zero_propagates_mismatch: 0 in 30 mismatch samples at tt
    * - adl_chain.false_lift_mv
      - the largest move of a floating precharged output towards the value it must not take, from the end of its precharge to the start of its next precharge: the precharged level less the least level for an N stage, the greatest level less the precharged level for a P stage
-     - no_false_trigger: at most 100 mV at tt and ss
+     - no_false_trigger: at most 100 mV at tt and ss; no_false_trigger_mismatch: at most 100 mV in 30 mismatch samples at tt
    * - adl_chain.diode_drop_n_mv, adl_chain.diode_drop_p_mv
      - the held level's distance from the phase rail at the end of precharge: Vdd less an N stage's level, a P stage's level, the largest of each kind
      - reported
    * - adl_chain.held_high_v, adl_chain.held_low_v
      - the lowest N held high and the highest P held low, at their sampling times
      - reported
+   * - adl_chain.input_high_v, adl_chain.input_low_v
+     - the lowest 1 and the highest 0 that a P stage gives the N stage after it, read at the end of that N stage's evaluating slot; stage 0's input, the bench's own, is left out
+     - reported
 
-With a stream of 1s every N stage evaluates low and every P stage evaluates high, so only the single 0 makes each stage hold its precharged value once. The lift, the drops and the held levels all come from that item.
+Each figure is the worst over every judged item, not the single 0's alone: a stage holds its precharged value wherever its input carries the value that it does not evaluate on, so each stage holds once at the single 0 and again over the pattern's runs, up to five times in a row, and evaluates again on the first item after each run. The held levels in particular are the least high and the greatest low over all those holds, including the holds within and after the longest run of each value.
 
-The measurement is tested in ``tests/test_chain.py`` on waveform cases written by ``tests/cases/chain_waves.py``: a lift of 101 mV and one of 99 mV against the row's bound, two unequal lifts in both orders, a wrong value, and missing, truncated and garbled files. The diode drop is read a second time by ngspice's own ``meas`` at the precharge ends in a run with half the time step, and the two agree within 5 mV. Two negative cases run the schematic chain and must lose the zero: the reversed phase order (DR1) and the paper's sizing.
+The measurement is tested in ``tests/test_chain.py`` on waveform cases written by ``tests/cases/chain_waves.py``: a lift of 101 mV and one of 99 mV against the row's bound, two unequal lifts in both orders, unequal held and given levels of two N and two P stages in both orders, a wrong value for the whole run, a wrong value at the first 1 after the run of 0s alone, and missing, truncated and garbled files. The pattern's code is tested against a hand count of the sequence's period and runs, and a seed of 0 is refused. The diode drop is read a second time by ngspice's own ``meas`` at the precharge end before every held item of every N stage in a run with half the time step, and the two agree within 5 mV. Two negative cases run the schematic chain and must lose a value: the reversed phase order (DR1) and the paper's sizing.
+
+Runs of one value
+-----------------
+
+A run of 0s makes every stage hold, item after item, and a run of 1s makes every stage evaluate. Over consecutive holds the held levels move away from the value they must not take: the lift of one hold is recovered at the next precharge, and each precharge starts from a level nearer the rail. ``python3 -m adlgen.chain levels`` prints each stage's level at its sampling time for every judged item. On the waveforms of the full ``signoff run signoff/adl.toml`` made for this page (eight extracted stages, static CMOS input), the first stage's held high and the second stage's held low over the pattern's run of four 0s (items 19 to 22), and the two stages at the first 1 after it (item 23), are:
+
+.. list-table::
+   :header-rows: 1
+
+   * - item
+     - first stage (N), tt / ss (V)
+     - second stage (P), tt / ss (V)
+   * - 19, first 0 of the run
+     - 0.731 / 0.731
+     - 0.414 / 0.441
+   * - 20
+     - 0.783 / 0.795
+     - 0.358 / 0.370
+   * - 21
+     - 0.807 / 0.826
+     - 0.332 / 0.337
+   * - 22, last 0 of the run
+     - 0.823 / 0.845
+     - 0.315 / 0.315
+   * - 23, first 1 after the run
+     - 0.000 / 0.000
+     - 1.186 / 1.157
+
+Every later stage, and every stage of adl_array4 in the same run, holds within 15 mV of these levels and reaches the rail at item 23. The held levels are worst at the first hold after a 1, as at the single 0, so held_high_v and held_low_v, which take the worst over every judged item, come from those first holds, and the pattern leaves them as the single 0 gave them. The first item after the run is the hardest for the second stage, which climbs to 1.157 V at ss where it reaches 1.18 to 1.20 V after a single 0, but the first stage evaluates to the rail there because its static CMOS input holds Vdd. What the longest run of 1s does is nothing at all: no stage holds in it.
+
+The figures above, the rows of the chain bench and the pattern's rows on the arrays (doc/slice.rst) all come from that run, on the extracted cells at 1.2 V. In 30 mismatch samples at tt, signoff's fixed seeds, every sample propagated every value (errors 0) and the false lift lay between 52.9 and 60.3 mV.
+
+The stress case
+---------------
+
+``benches/adl_chain_follow.sp`` is the chain bench's eight stages and data with the input that the chain benches had before the D input was stated (doc/slice.rst): for a 1 it follows PH4, as an evaluated P output would with no diode drop, and for a 0 it holds 0 V, over the same windows. At the end of the first stage's evaluating slot PH4 has come down to Vdd/2, so the first stage is given 0.60 V, where a P stage inside an array gives at least 0.86 V (input_high_v). Its rows, zero_propagates_follow and no_false_trigger_follow, bind as the chain's do.
+
+It passes at tt. At ss it loses the first 1 after runs of two and four 0s (items 12, 18 and 23), where seven of the eight stages are wrong: the first stage's held high has crept to 0.80 to 0.85 V over the run, the 0.60 V input pulls it only to 0.53 to 0.57 V, and the P stage after it, whose input has not reached its threshold cleanly, climbs only to 0.45 to 0.56 V. At tt the first stage reaches 0.49 V at item 23 and the stages after it recover. The false lift stays at 55.2 / 61.7 mV (tt / ss). The row zero_propagates_follow stands in signoff/pending with these figures: the stage design, not the case, is what a later change must fix for a register that is fed by such a source.
 
 The output load
 ---------------
@@ -52,7 +94,7 @@ The study
 
 ``study/stage_sizing.py`` (``make study``, not CI) runs the chain over the levers of the plan, changing one to three of them at a time from the plan's starting design (w 0.3u, stack 2, diodes 0.3u by 0.5u, no load, 0.8u spacing, equal slots, 0.2 ns edges) or from a base that adds a stack of three and a 7.5 fF load to it: the input stack, the output load, the diode's width and length, the input width, the slot lengths, the step edge, and the clock rate (25, 50 and 100 MHz), with the trapezoidal clock at 50 MHz as a reference. Every design runs on the netlister's schematics; the promising ones are built, extracted by ``signoff extract`` and run again on their extracted netlists. The runs use the kit's models at the corners of signoff/adl.toml, one ngspice thread each. The study's own runner is not signoff, and it leaves out the kit's resistor, capacitor, diode and bipolar model libraries, which the stages do not use.
 
-The table is generated by the study and included here. Each cell gives the errors and the false lift in mV; ``no figures`` is a run that failed, and ``not runnable`` a schedule whose 1 ns edge is longer than a 100 MHz slot.
+The table is generated by the study and included here. It was made on the former chain bench, a single 0 in twelve items whose input followed PH4 for a 1 (the source of today's stress case); ``make study`` now runs the current bench, and the table has not been made again on it. Each cell gives the errors and the false lift in mV; ``no figures`` is a run that failed, and ``not runnable`` a schedule whose 1 ns edge is longer than a 100 MHz slot.
 
 .. include:: stage_study.rst
 
@@ -71,7 +113,7 @@ What the study found, at 50 MHz unless a rate is named:
 The chosen design
 -----------------
 
-The chosen design is the one that passed at tt and ss on extracted cells with the largest false-lift margin: a stack of three 0.3/0.13 um NMOS (0.6/0.13 um PMOS) input devices, 0.3/0.5 um NMOS and 0.6/0.5 um PMOS diodes, the greatest load (15 fF, a 1.0 by 1.25 um capacitor), the widest spacing (1.2 um), and a schedule whose slots 0 and 4 (the N phases' tops) are twice as long as the others, at 50 MHz. These are the PCells' defaults, the committed schematics and the schedule's default. The table above is from the study's run at 450d42d (304 runs in 975 s on 6 workers), on the frame that the slice issue put on the kit's Metal2 pitch, 5.28 by 15.36 um (doc/template.rst). The study's first run, at a070edb on the former 5.6 by 15.2 um frame, chose the same design; its lifts and drops differ from this run's by at most 1 mV, and the error counts of two failing runs by one. The chosen design's figures on the extracted cells, from ``signoff run signoff/adl.toml`` in the slice issue (the run that CI makes), are below; the study's own run of the same extracted cells gives the same figures, rounded to 1 mV. The run of the stage issue on the former frame at a070edb gave the same errors and lifts to 0.1 mV, drops 0.1 mV higher and a held high 1 mV lower at tt.
+The chosen design is the one that passed at tt and ss on extracted cells with the largest false-lift margin: a stack of three 0.3/0.13 um NMOS (0.6/0.13 um PMOS) input devices, 0.3/0.5 um NMOS and 0.6/0.5 um PMOS diodes, the greatest load (15 fF, a 1.0 by 1.25 um capacitor), the widest spacing (1.2 um), and a schedule whose slots 0 and 4 (the N phases' tops) are twice as long as the others, at 50 MHz. These are the PCells' defaults, the committed schematics and the schedule's default. The table above is from the study's run at 450d42d (304 runs in 975 s on 6 workers), on the frame that the slice issue put on the kit's Metal2 pitch, 5.28 by 15.36 um (doc/template.rst). The study's first run, at a070edb on the former 5.6 by 15.2 um frame, chose the same design; its lifts and drops differ from this run's by at most 1 mV, and the error counts of two failing runs by one. The chosen design's figures on the extracted cells are below, from the full ``signoff run signoff/adl.toml`` (the run that CI makes) on the chain bench with the pattern and the static CMOS input. The run of the slice issue, on the former bench with a single 0 and an input that followed PH4, gave the same errors, lifts, N drops and held levels, and P drops 0.1 and 0.3 mV lower (tt / ss); the study's own run of those extracted cells gave the same figures, rounded to 1 mV.
 
 .. list-table::
    :header-rows: 1
@@ -83,18 +125,18 @@ The chosen design is the one that passed at tt and ss on extracted cells with th
    * - errors
      - 0
      - 0
-     - 0
+     - 0, and 0 in 30 samples at tt
    * - false lift (mV)
      - 55.2
      - 61.7
-     - at most 100
+     - at most 100; 52.9 to 60.3 in 30 samples at tt
    * - diode drop N (mV)
      - 429.7
      - 430.0
      - reported
    * - diode drop P (mV)
-     - 361.5
-     - 384.6
+     - 361.6
+     - 384.9
      - reported
    * - held high (V)
      - 0.725
@@ -104,8 +146,16 @@ The chosen design is the one that passed at tt and ss on extracted cells with th
      - 0.417
      - 0.446
      - reported
+   * - lowest 1 given by a P stage (V)
+     - 0.864
+     - 0.867
+     - reported
+   * - highest 0 given by a P stage (V)
+     - 0.397
+     - 0.426
+     - reported
 
-The same bench on the extracted adl_array4 and adl_array16, with the zero through all 16 and 64 stages, is in doc/slice.rst.
+The same bench on the extracted adl_array4 and adl_array16, with the single 0 and the pattern through all 16 and 64 stages, is in doc/slice.rst.
 
 It sits at the greatest load and spacing that the frame holds, and the lift still fell with both, so a larger frame is the next lever if the register's margin is too small. The held low at ss, 0.446 V, lies above the N input device's threshold at its own length (0.42 V), and the stack of three is what keeps the next stage from evaluating. The driver must keep the N-top slots long: the schedule's default carries them, and every part that takes its timing from the schedule takes them too.
 

@@ -4,8 +4,9 @@ import tomllib
 import pytest
 
 from adlgen import netlist, sim
-from adlgen.chain import BENCHES, Chain, ChainError, array_probes, flat_name, main, measure, read_waveforms
-from adlgen.schedule import REVERSED_BOTTOM_SLOT, SLOTS, Schedule
+from adlgen.chain import (BENCHES, Chain, ChainError, array_probes, flat_name, main, measure, read_waveforms,
+                          sampled_levels)
+from adlgen.schedule import REVERSED_BOTTOM_SLOT, SLOTS, Schedule, level_at
 from conftest import ROOT
 
 CASES = ROOT / "tests" / "cases"
@@ -47,9 +48,44 @@ def test_the_input_carries_the_zero_in_its_own_window():
     # window runs between its middles in periods 3 and 4, around PH4's top in slot 6 of period 3,
     # before stage 0 evaluates the zero in slot 0 of period 4
     assert (start, end) == pytest.approx((67.0, 87.0))
-    inside = [level for time, level in chain.input_pwl() if start <= time < end]
+    # static CMOS logic: Vdd up to the window, a step of the schedule's 0.2 ns edge to 0 V, held to
+    # the window's end, and a step back to Vdd for the 1s that follow
+    points = [value for point in chain.input_pwl()[:5] for value in point]
+    assert points == pytest.approx([0.0, 1.2, 67.0, 1.2, 67.2, 0.0, 87.0, 0.0, 87.2, 1.2])
+    # the stress case: a 1 follows PH4, and the zero holds 0 V over the same window
+    follow = Chain(source="follow")
+    inside = [level for time, level in follow.input_pwl() if start <= time < end]
     assert inside and max(inside) == 0.0
-    assert max(level for time, level in chain.input_pwl() if end <= time < end + 20) == pytest.approx(1.2)
+    assert max(level for time, level in follow.input_pwl() if end <= time < end + 20) == pytest.approx(1.2)
+
+
+def test_a_cmos_input_holds_each_item_over_its_window():
+    chain = Chain()
+    for item in range(1, chain.items):
+        start, end = chain.input_window_ns(item)
+        level = 1.2 * chain.data(item)
+        for time in (start + chain.schedule.edge_ns, (start + end) / 2, end):
+            assert level_at(chain.input_pwl(), time) == pytest.approx(level)
+
+
+def test_the_data_are_the_single_zero_then_the_pattern():
+    chain = Chain()
+    data = "".join(str(chain.data(item)) for item in range(chain.items))
+    assert data == "1111" + "0" + "1111100110100100001" + "1"
+    # every item from the warm-up's end to the pattern's last bit is judged, and the run is the
+    # least that passes that bit through all eight stages
+    assert chain.judged_items() == list(range(2, 24))
+    with pytest.raises(ChainError, match="items"):
+        Chain(items=chain.items - 1)
+
+
+def test_too_few_items_or_a_bad_input_are_refused():
+    with pytest.raises(ChainError, match="items"):
+        Chain(items=20)
+    with pytest.raises(ChainError, match="source"):
+        Chain(source="ideal")
+    with pytest.raises(ChainError, match="pattern"):
+        Chain(pattern=[1, 2, 0])
 
 
 def test_reversed_order_samples_elsewhere():
@@ -108,6 +144,28 @@ def test_a_wrong_value_is_counted(tmp_path):
     assert measure(chain, read_waveforms(path, chain.nodes()), 1.2)["errors"] == 1
 
 
+def test_a_wrong_bit_after_the_run_of_zeros_is_counted():
+    # the case's first stage holds its precharged high at item 23, the first 1 after the pattern's
+    # run of four 0s and the last judged item; every other stage and item is right
+    chain = Chain()
+    assert [chain.data(item) for item in range(19, 24)] == [0, 0, 0, 0, 1]
+    assert figures("chain_wrong_after_run")["errors"] == 1
+    assert figures("chain_lift_99mv")["errors"] == 0
+
+
+@pytest.mark.parametrize("case", ["chain_levels_90_60", "chain_levels_60_90"])
+def test_the_worst_held_and_given_levels_are_reported_in_either_order(case):
+    # lifts of 90 and 60 mV on N stages 2 and 4 and on P stages 1 and 5, and sags of 50 and 30 mV
+    # on P stages 1 and 5, named in either order; every P stage but the last gives an N stage its
+    # value two slots after its own evaluating slot, where its phase has come down to vdd / 2 and a
+    # held output carries a third of its lift
+    found = figures(case)
+    assert found["held_high_v"] == pytest.approx(0.85 - 0.090, abs=1e-4)
+    assert found["held_low_v"] == pytest.approx(0.25 + 0.090, abs=1e-4)
+    assert found["input_high_v"] == pytest.approx(0.6 - 0.050, abs=1e-4)
+    assert found["input_low_v"] == pytest.approx(0.25 + 0.090 / 3, abs=1e-4)
+
+
 # the arrays' benches: the same measurement, each stage's output probed by its schematic name
 
 def test_array_probes_by_hand():
@@ -117,12 +175,31 @@ def test_array_probes_by_hand():
 
 
 @pytest.mark.parametrize("name, stages", [("adl_array4_chain", 16), ("adl_array16_chain", 64)])
-def test_the_zero_passes_every_stage_of_each_array_inside_the_run(name, stages):
+def test_the_zero_and_the_pattern_pass_every_stage_of_each_array_inside_the_run(name, stages):
     chain = BENCHES[name]()
     assert chain.stages == stages and chain.zero_item in chain.judged_items()
-    # the zero's hold at the last stage ends inside the run
-    last = chain.next_precharge_slot(stages - 1, chain.zero_item)
+    # the hold of the pattern's last item at the last stage ends inside the run, and one item fewer
+    # would cut it short
+    last = chain.next_precharge_slot(stages - 1, chain.last_data_item())
     assert chain.slot_start_ns(last) <= chain.stop_ns()
+    assert chain.judged_items()[-1] == chain.last_data_item() == 23
+    with pytest.raises(ChainError, match="items"):
+        Chain(stages=stages, items=chain.items - 1, probes=chain.probes)
+
+
+@pytest.mark.parametrize("name", sorted(BENCHES))
+def test_each_chain_bench_has_its_deck_and_its_configuration(name):
+    deck = (ROOT / "benches" / f"{name}.sp").read_text()
+    assert f"$ROOT/build/benches/{name}_stimulus.inc" in deck
+    benches = {bench["name"]: bench for bench in tomllib.loads((ROOT / "signoff" / "adl.toml").read_text())["bench"]}
+    assert benches[name]["deck"] == f"benches/{name}.sp"
+    assert f"--chain build/benches/{name}.json" in benches[name]["post"]
+
+
+def test_the_benches_drive_static_cmos_and_the_stress_case_follows_ph4():
+    assert {name: BENCHES[name]().source for name in BENCHES} == {
+        "adl_chain": "cmos", "adl_array4_chain": "cmos", "adl_array16_chain": "cmos", "adl_chain_follow": "follow"}
+    assert all(BENCHES[name]().pattern == BENCHES["adl_chain"]().pattern for name in BENCHES)
 
 
 def test_probes_of_the_wrong_count_or_repeated_are_refused():
@@ -204,6 +281,26 @@ def test_the_post_command_prints_figures_and_fails_without_data(tmp_path, capsys
     assert main(["measure", str(CASES / "chain_lift_99mv.dat"), "--chain", str(tmp_path / "x.json"), "--vdd", "1.2"]) == 1
 
 
+def test_the_levels_table_gives_each_stage_at_each_judged_item(tmp_path, capsys):
+    chain = Chain()
+    levels = dict((item, volts) for item, _, volts in
+                  sampled_levels(chain, read_waveforms(CASES / "chain_levels_90_60.dat", chain.nodes())))
+    assert sorted(levels) == chain.judged_items()
+    # item 19 is a 0: N stage 2 holds its high less its 90 mV lift, P stage 1 its low plus 90 mV, and
+    # at item 18, a 1, stage 2 has followed PH3 to its bottom
+    assert levels[19][2] == pytest.approx(0.85 - 0.090, abs=1e-4)
+    assert levels[19][1] == pytest.approx(0.25 + 0.090, abs=1e-4)
+    assert levels[18][2] == pytest.approx(0.0, abs=1e-4)
+    described = tmp_path / "adl_chain.json"
+    described.write_text(chain.to_json())
+    data = str(CASES / "chain_wrong_after_run.dat")
+    assert main(["levels", data, "--chain", str(described), "--vdd", "1.2"]) == 0
+    lines = capsys.readouterr().out.splitlines()
+    starred = [line.split()[0] for line in lines[1:] if "*" in line]
+    assert lines[0].split()[:3] == ["item", "data", "y1"] and starred == ["23"]
+    assert main(["levels", str(tmp_path / "none.dat"), "--chain", str(described), "--vdd", "1.2"]) == 1
+
+
 # simulations of the schematic chain: the negative cases, and a second reading of one figure
 
 
@@ -230,16 +327,19 @@ def test_the_papers_sizing_loses_the_zero_on_the_staircase(kit, tmp_path):
 
 def test_diode_drop_agrees_with_a_second_simulation(kit, defaults, tmp_path):
     """The post's drop against ngspice's own reading of the held highs, on a run with half the
-    time step: vdd less v(y) at the end of each N stage's precharge slot before the zero."""
+    time step: vdd less v(y) at the end of each N stage's precharge slot before every judged item
+    that it holds, the greatest of them."""
     chain = Chain()
     finer = Chain(step_ns=chain.step_ns / 2)
     cells = netlist.stages(kit, defaults)
     found, _ = sim.run_chain(tmp_path / "first", cells, chain, sim.CORNERS["tt"])
-    times = {stage: chain.slot_end_ns(chain.precharge_slot(stage, chain.zero_item)) for stage in range(0, 8, 2)}
-    reads = "".join(f".meas tran held{stage} find v(y{stage + 1}) at={time:g}n\n" for stage, time in times.items())
+    times = {(stage, item): chain.slot_end_ns(chain.precharge_slot(stage, item))
+             for item in chain.judged_items() for stage in range(0, 8, 2) if chain.expected(stage, item) == 1}
+    reads = "".join(f".meas tran held_{stage}_{item} find v(y{stage + 1}) at={time:g}n\n"
+                    for (stage, item), time in times.items())
     _, log = sim.run_chain(tmp_path / "second", cells, finer, sim.CORNERS["tt"], extra=reads)
-    held = {name: float(value) for name, value in re.findall(r"(?m)^(held\d+)\s*=\s*(\S+)", log)}
-    assert len(held) == 4
+    held = {name: float(value) for name, value in re.findall(r"(?m)^(held_\d+_\d+)\s*=\s*(\S+)", log)}
+    assert len(held) == len(times) > 20
     second = 1e3 * (1.2 - min(held.values()))
     assert found["diode_drop_n_mv"] == pytest.approx(second, abs=5.0)
     # a drop read one slot early or late, or on the P stages, would differ by far more

@@ -1,6 +1,6 @@
 import pytest
 
-from adlgen.schedule import PHASES, SLOTS, STAGE_KINDS, Schedule, lone_stage_vectors
+from adlgen.schedule import PHASES, SLOTS, STAGE_KINDS, Schedule, lone_stage_vectors, pattern, runs
 
 
 def peak_slot(schedule, phase):
@@ -106,3 +106,39 @@ def test_time_at_slot_follows_unequal_slots():
     assert schedule.time_at_slot(5) == pytest.approx(7.0)
     assert schedule.time_at_slot(8 + 4.5) == pytest.approx(10.0 + 5.0 + 1.0)
     assert schedule.time_at_slot(-3) == pytest.approx(-3.0)
+
+
+# the chain benches' pseudo-random data
+
+def test_the_pattern_sequence_has_period_31_and_the_runs_of_a_maximal_length_sequence():
+    bits = pattern(93, seed=1)
+    assert bits[:31] == bits[31:62] == bits[62:]
+    assert all(bits[:period] != bits[period:2 * period] for period in range(1, 31))
+    # one period, turned so that it starts at a change of value, counted by hand: sixteen 1s and
+    # fifteen 0s, one run of five 1s, one of four 0s, one run of three of each, two runs of two of
+    # each and four single bits of each
+    start = next(index for index in range(1, 32) if bits[index] != bits[index - 1])
+    counted = runs(bits[start:start + 31])
+    assert sum(bits[:31]) == 16
+    for value, lengths in ((1, {5: 1, 3: 1, 2: 2, 1: 4}), (0, {4: 1, 3: 1, 2: 2, 1: 4})):
+        found = [length for bit, length in counted if bit == value]
+        assert {length: found.count(length) for length in set(found)} == lengths
+
+
+def test_the_benches_pattern_by_hand():
+    # from the state 11111: a(n + 5) = a(n + 3) xor a(n) gives 0 0 1 1 0 1 0 0 1 0 0 0 0 1 after it
+    assert "".join(map(str, pattern())) == "1111100110100100001"
+    assert runs(pattern()) == [(1, 5), (0, 2), (1, 2), (0, 1), (1, 1), (0, 2), (1, 1), (0, 4), (1, 1)]
+
+
+@pytest.mark.parametrize("arguments, message", [
+    ({"seed": 0}, "seed"),
+    ({"seed": 32}, "seed"),
+    ({"seed": -1}, "seed"),
+    ({"taps": (1, 3)}, "taps"),
+    ({"taps": (0, 5)}, "taps"),
+    ({"length": -1}, "length"),
+])
+def test_a_bad_pattern_is_refused(arguments, message):
+    with pytest.raises(ValueError, match=message):
+        pattern(**arguments)

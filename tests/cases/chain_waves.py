@@ -1,9 +1,11 @@
 """Writes the chain bench's waveform cases: ideal stage outputs, slot by slot, from the schedule.
 
 Each output holds its precharged level (vdd less DROP_N for an N stage, DROP_P for a P stage) in
-its precharging slot. Where it evaluates it follows its phase. Where it holds, it sits at the
-precharged level moved by a lift towards its wrong value, the whole lift at its evaluating slot and
-a third of it in the slots around. The lifts of the held outputs are the cases' own.
+its precharging slot. Where it evaluates it follows its phase, moved by a sag towards the value it
+must not take in the slots after its evaluating slot. Where it holds, it sits at the precharged
+level moved by a lift towards its wrong value, the whole lift at its evaluating slot and a third of
+it in the slots around. The lifts, the sags, and the items at which a stage holds where it should
+evaluate (a wrong value) are the cases' own; they apply to every data item of the bench's chain.
 
     python3 tests/cases/chain_waves.py    (rewrites the .dat files in tests/cases)
 """
@@ -20,17 +22,27 @@ from adlgen.schedule import SLOTS, level_at  # noqa: E402
 DROP_N = 0.350
 DROP_P = 0.250
 
-# case name: {stage: lift in mV} for the held outputs of the single 0; other held outputs lift 40 mV
+# the first 1 after the pattern's run of four 0s (items 19 to 22 of the bench's data)
+AFTER_RUN = 23
+
+# case name: {"lifts": {stage: mV}, "sags": {stage: mV}, "wrong": {stage: [items]}}; a held output
+# that the case does not name lifts 40 mV, and an evaluated one that it does not name does not sag
 CASES = {
-    "chain_lift_101mv": {3: 101.0},
-    "chain_lift_99mv": {3: 99.0},
-    "chain_lifts_80_120": {2: 80.0, 5: 120.0},
-    "chain_lifts_120_80": {2: 120.0, 5: 80.0},
+    "chain_lift_101mv": {"lifts": {3: 101.0}},
+    "chain_lift_99mv": {"lifts": {3: 99.0}},
+    "chain_lifts_80_120": {"lifts": {2: 80.0, 5: 120.0}},
+    "chain_lifts_120_80": {"lifts": {2: 120.0, 5: 80.0}},
+    # unequal lifts of two N and of two P stages, and unequal sags of two P stages, in both orders
+    "chain_levels_90_60": {"lifts": {1: 90.0, 2: 90.0, 4: 60.0, 5: 60.0}, "sags": {1: 50.0, 5: 30.0}},
+    "chain_levels_60_90": {"lifts": {1: 60.0, 2: 60.0, 4: 90.0, 5: 90.0}, "sags": {1: 30.0, 5: 50.0}},
+    # the first stage (0) holds its precharged high at the first 1 after the run of 0s, where it must
+    # evaluate low
+    "chain_wrong_after_run": {"lifts": {3: 99.0}, "wrong": {0: [AFTER_RUN]}},
 }
 OTHER_LIFT_MV = 40.0
 
 
-def output_levels(chain, stage, lifts, vdd):
+def output_levels(chain, stage, case, vdd):
     """{absolute slot: volts} of one stage output over the run."""
     kind = chain.kind(stage)
     phase = chain.phase(stage)
@@ -38,26 +50,28 @@ def output_levels(chain, stage, lifts, vdd):
     toward_wrong = -1 if kind == "n" else 1
     last_slot = int(round(chain.stop_ns() / chain.schedule.period_ns)) * SLOTS
     levels = {slot: precharged for slot in range(last_slot)}
+    lift = case.get("lifts", {}).get(stage, OTHER_LIFT_MV) / 1e3
+    sag = case.get("sags", {}).get(stage, 0.0) / 1e3
     for item in range(chain.items):
         start = chain.precharge_slot(stage, item)
         end = chain.next_precharge_slot(stage, item)
         evaluation = chain.evaluation_slot(stage, item)
-        holds = chain.expected(stage, item) == PRECHARGED_VALUE[kind]
-        lift = lifts.get(stage, OTHER_LIFT_MV) / 1e3
+        holds = chain.expected(stage, item) == PRECHARGED_VALUE[kind] or item in case.get("wrong", {}).get(stage, [])
         for slot in range(start + 1, min(end, last_slot)):
             if holds:
                 share = 1.0 if slot == evaluation else 1 / 3
                 levels[slot] = precharged + toward_wrong * lift * share
             else:
-                levels[slot] = chain.schedule.level(phase, slot % SLOTS)
+                level = chain.schedule.level(phase, slot % SLOTS)
+                levels[slot] = level - toward_wrong * sag * (slot > evaluation)
     return levels
 
 
-def write_case(path, lifts, chain=None):
+def write_case(path, case, chain=None):
     chain = chain or Chain()
     vdd = chain.schedule.vdd
     nodes = chain.nodes()
-    outputs = {f"y{stage + 1}": output_levels(chain, stage, lifts, vdd) for stage in range(chain.stages)}
+    outputs = {f"y{stage + 1}": output_levels(chain, stage, case, vdd) for stage in range(chain.stages)}
     inputs = chain.input_pwl()
     phases = {node: chain.schedule.pwl(node.upper(), chain.items + 1) for node in nodes if node.startswith("ph")}
 
@@ -83,8 +97,8 @@ def write_case(path, lifts, chain=None):
 
 
 def main():
-    for name, lifts in CASES.items():
-        write_case(HERE / f"{name}.dat", lifts)
+    for name, case in CASES.items():
+        write_case(HERE / f"{name}.dat", case)
 
 
 if __name__ == "__main__":
