@@ -19,7 +19,7 @@ and the figures are read from the waveforms that the deck writes with wrdata:
 Each figure is the worst over every judged data item: the single 0, the pattern's runs of up to
 five 1s and four 0s, and the first item after each run.
 
-The input stands for one of two sources (doc/slice.rst, the D input): "cmos", static CMOS logic
+The input stands for one of two sources (Bit slice and arrays, section The D input): "cmos", static CMOS logic
 that holds Vdd or 0 V over each item's window, which the benches use, and "follow", the stress case,
 which follows PH4 for a 1 as a P stage's output would if it had no diode drop.
 """

@@ -17,7 +17,7 @@ REVERSED_BOTTOM_SLOT = {"PH1": 0, "PH2": 2, "PH3": 4, "PH4": 6}
 SHAPES = ("staircase", "trapezoid")
 
 # slot lengths of the design: slots 0 and 4, where the N phases (PH1, PH3) sit at their tops and
-# precharge, are twice as long as the others; chosen by the stage design study (doc/stage.rst)
+# precharge, are twice as long as the others; chosen by the stage design study (ADL stage on the staircase, section The study)
 DESIGN_SLOT_SHARES = (2, 1, 1, 1, 2, 1, 1, 1)
 
 # a bit slice is N P N P on PH1 PH2 PH3 PH4

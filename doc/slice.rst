@@ -12,7 +12,7 @@ adl_array4, the 16-stage register of the first use case, and adl_array16, the ab
 Drawing
 -------
 
-The slice is drawn flat into one cell by the same stage code that draws adl_invn and adl_invp, each stage at its own x offset with its nets renamed to the slice's. On the template's frame (doc/template.rst):
+The slice is drawn flat into one cell by the same stage code that draws adl_invn and adl_invp, each stage at its own x offset with its nets renamed to the slice's. On the template's frame (Template, section Frame):
 
 .. list-table::
    :header-rows: 1
@@ -106,7 +106,7 @@ The D input
 
 D drives the gate of stage 1's input stack, adl_invn on PH1. Stage 1 precharges while PH1 rises and sits at its top (slots 1 to 4 of the schedule), evaluates while PH1 steps down (slots 5 to 7) and sits at its bottom (slot 0), and its value is read at the end of slot 0. With the design's slots at 50 MHz (4, 2, 2, 2, 4, 2, 2, 2 ns from slot 0) a period is 20 ns, PH1 leaves its top at 14 ns and leaves its bottom at 4 ns of the next period. Two sources feed a register in use.
 
-Static CMOS logic. D holds Vdd for a 1 and 0 V for a 0 over one data item's window, which runs from the middle of PH4's bottom slot (slot 2, 7 ns into a period) to the same point a period later, and changes only there, with an edge of 0.2 ns. D is therefore steady from 7 ns before PH1 leaves its top, through PH1's fall and its bottom slot, to 3 ns after it, and any change falls in the time in which PH1 rises and stage 1 precharges. Every chain bench drives D this way (doc/stage.rst), and those rows pass at tt and ss (figures below). The benches judge only this window and these levels: a D that changes elsewhere in the period, or that stops short of the rails, is not judged.
+Static CMOS logic. D holds Vdd for a 1 and 0 V for a 0 over one data item's window, which runs from the middle of PH4's bottom slot (slot 2, 7 ns into a period) to the same point a period later, and changes only there, with an edge of 0.2 ns. D is therefore steady from 7 ns before PH1 leaves its top, through PH1's fall and its bottom slot, to 3 ns after it, and any change falls in the time in which PH1 rises and stage 1 precharges. Every chain bench drives D this way (ADL stage on the staircase, section The chain bench), and those rows pass at tt and ss (figures below). The benches judge only this window and these levels: a D that changes elsewhere in the period, or that stops short of the rails, is not judged.
 
 The Q of another array. Q is the output of the last slice's adl_invp on PH4, which evaluates while PH4 rises to its top (slots 3 to 6, read at the end of slot 6) and precharges at its bottom (slot 2), so it changes on the same window as the CMOS source, two slots before stage 1 of the next array is read. A 1 is the P stage's evaluated output, which rises with PH4 to Vdd and is still high when PH4 has come down to Vdd/2 at the end of slot 0; a 0 is the P stage's held low, its precharged level with the lift of its hold. Every slice inside an array already takes its D from the slice before it in this way, and the chain benches report the levels as input_high_v, the lowest 1, and input_low_v, the highest 0, that a P stage gives the N stage after it at that stage's sampling time, over all judged items:
 
@@ -126,18 +126,18 @@ The Q of another array. Q is the output of the last slice's adl_invp on PH4, whi
      - 0.394 / 0.422
      - 0.394 / 0.422
 
-These are the figures of the full ``signoff run signoff/adl.toml`` made for this section, on the extracted cells at 1.2 V with the static CMOS input to stage 1, which the figures leave out.
+These are the figures of ``signoff run signoff/adl.toml`` in the CI run of ef94b58 on a clean clone, on the extracted cells at 1.2 V with the static CMOS input to stage 1, which the figures leave out.
 
-A 1 of an ideal P output that follows PH4 with no diode drop, which is what the chain benches' input was before this page stated D, is 0.60 V at the end of slot 0, well under those levels. The stress case in doc/stage.rst drives the chain of eight stages so, and it loses values at ss (signoff/pending).
+A 1 of an ideal P output that follows PH4 with no diode drop, which is what the chain benches' input was before this page stated D, is 0.60 V at the end of slot 0, well under those levels. The stress case (ADL stage on the staircase, section The stress case) drives the chain of eight stages so, and it loses values at ss (signoff/pending).
 
 signoff's logic check (below) drives D in digital steps as the P stage's model: its value while PH4 sits high, 0 otherwise, at 0.40 V for a low and 1.2 V for a high.
 
 The chain on the arrays
 -----------------------
 
-benches/adl_array4_chain.sp and adl_array16_chain.sp are the stage chain bench (doc/stage.rst) on the extracted arrays: the same schedule, static CMOS input, data and measurement, a single 0 in a stream of 1s and then the 19 bits of the pattern, with the last of them passing every stage inside the run (16 stages in 27 items and 64 stages in 39), at 50 MHz on the staircase with the design's slots. Each stage's output is probed by its schematic name (xarr.x1.n1 and so on), which signoff maps to the extracted netlist's. The figures and rows are the stage chain's, named by array: zero_propagates_array4 and _array16 (errors, 0), no_false_trigger_array4 and _array16 (at most 100 mV), and the drops, held levels and given levels reported.
+benches/adl_array4_chain.sp and adl_array16_chain.sp are the stage chain bench (ADL stage on the staircase, section The chain bench) on the extracted arrays: the same schedule, static CMOS input, data and measurement, a single 0 in a stream of 1s and then the 19 bits of the pattern, with the last of them passing every stage inside the run (16 stages in 27 items and 64 stages in 39), at 50 MHz on the staircase with the design's slots. Each stage's output is probed by its schematic name (xarr.x1.n1 and so on), which signoff maps to the extracted netlist's. The figures and rows are the stage chain's, named by array: zero_propagates_array4 and _array16 (errors, 0), no_false_trigger_array4 and _array16 (at most 100 mV), and the drops, held levels and given levels reported.
 
-Figures of the full ``signoff run signoff/adl.toml`` (the run that CI makes, on extracted cells, 1.2 V), with the stage chain's beside them:
+Figures of ``signoff run signoff/adl.toml`` in the CI run of ef94b58 on a clean clone (on extracted cells, 1.2 V), with the stage chain's beside them:
 
 .. list-table::
    :header-rows: 1
@@ -180,7 +180,7 @@ Figures of the full ``signoff run signoff/adl.toml`` (the run that CI makes, on 
 
 The arrays lift the floating outputs 0.2 to 0.4 mV more than the chain of lone stages. In a slice a stage's output lies next to its neighbours' metal across the shared ring bar and runs under the phase tracks of the other stages, which the lone stages lack; the measured difference is that small. adl_array16 gives adl_array4's figures to 0.1 mV: the sixteen slices see the same phases from ideal sources, so nothing along the row differs yet. The driver's own phases, with their resistance and the array's load, come with the driven register (plan:review:driven_register).
 
-The adl_array16 bench runs 40 periods of 20 ns with a 0.02 ns step, against 25 on the former bench with a single 0. ``signoff sim`` of it at tt and ss together took 10 min 34 s, with both runs sharing 8 cores with the other chain benches, and in the full signoff run made for this page on 8 cores the spec group, the four chain benches at both corners and the 30 samples, took 769 s. CI_TIMES
+The adl_array16 bench runs 40 periods of 20 ns with a 0.02 ns step, against 25 on the former bench with a single 0. ``signoff sim`` of it at tt and ss together took 10 min 34 s, with both runs sharing 8 cores with the other chain benches. In the CI run of ef94b58 on a clean clone on 8 cores, signoff's spec group, the four chain benches at both corners and the 30 samples, took 679 s and its logic group 298 s, and the whole of CI 1231 s.
 
 DR7
 ---

@@ -11,7 +11,7 @@ The chain bench
 Everything that depends on time comes from the schedule (``adlgen/schedule.py``), which the driver, the slices and signoff's vectors share:
 
 - The phase sources and the input source are written by ``python -m adlgen build`` into ``build/benches/adl_chain_stimulus.inc``, which the deck includes. Each phase is the schedule's staircase, 0, Vdd/4, Vdd/2, 3Vdd/4, Vdd and back in eight slots, with each step a linear edge of ``edge_ns`` (0.2 ns) from its slot boundary, as a driver switch gives it.
-- The input is static CMOS logic, the first of the two sources of a register's D input (doc/slice.rst, the D input): Vdd for a 1 and 0 V for a 0, held over each data item's window, with a step of 0.2 ns where the value changes. Each window runs from the middle of one PH4 bottom slot to the middle of the next, so the input changes once a period, while stage 0's phase, PH1, rises.
+- The input is static CMOS logic, the first of the two sources of a register's D input (Bit slice and arrays, section The D input): Vdd for a 1 and 0 V for a 0, held over each data item's window, with a step of 0.2 ns where the value changes. Each window runs from the middle of one PH4 bottom slot to the middle of the next, so the input changes once a period, while stage 0's phase, PH1, rises.
 - The data are a single 0 in a stream of 1s and then a pseudo-random pattern: items 0 to 3 are 1, item 4 is 0, items 5 to 23 are the first 19 bits of the maximal-length sequence of x^5 + x^3 + 1 (period 31, a(n + 5) = a(n + 3) xor a(n)) started from the state 11111, 1111100110100100001, and every later item is 1. The 19 bits hold the sequence's longest runs, five 1s and four 0s, and end with the first 1 after the run of 0s. ``adlgen/schedule.py`` writes the sequence (``pattern``).
 - The run holds the least number of items in which item 23 passes the whole chain: 25 items and 26 periods for eight stages.
 - Stage 0 evaluates item j in the first slot of period j in which its phase sits at its evaluating rail (0 V for an N stage, Vdd for a P stage), and every later stage in the first such slot of its own phase after the stage before it. A stage's value is read at the end of that slot, as 1 above Vdd/2.
@@ -49,7 +49,7 @@ The measurement is tested in ``tests/test_chain.py`` on waveform cases written b
 Runs of one value
 -----------------
 
-A run of 0s makes every stage hold, item after item, and a run of 1s makes every stage evaluate. Over consecutive holds the held levels move away from the value they must not take: the lift of one hold is recovered at the next precharge, and each precharge starts from a level nearer the rail. ``python3 -m adlgen.chain levels`` prints each stage's level at its sampling time for every judged item. On the waveforms of the full ``signoff run signoff/adl.toml`` made for this page (eight extracted stages, static CMOS input), the first stage's held high and the second stage's held low over the pattern's run of four 0s (items 19 to 22), and the two stages at the first 1 after it (item 23), are:
+A run of 0s makes every stage hold, item after item, and a run of 1s makes every stage evaluate. Over consecutive holds the held levels move away from the value they must not take: the lift of one hold is recovered at the next precharge, and each precharge starts from a level nearer the rail. ``python3 -m adlgen.chain levels`` prints each stage's level at its sampling time for every judged item. On the waveforms of ``signoff run signoff/adl.toml`` in the CI run of ef94b58 on a clean clone (eight extracted stages, static CMOS input), the first stage's held high and the second stage's held low over the pattern's run of four 0s (items 19 to 22), and the two stages at the first 1 after it (item 23), are:
 
 .. list-table::
    :header-rows: 1
@@ -75,19 +75,19 @@ A run of 0s makes every stage hold, item after item, and a run of 1s makes every
 
 Every later stage, and every stage of adl_array4 in the same run, holds within 15 mV of these levels and reaches the rail at item 23. The held levels are worst at the first hold after a 1, as at the single 0, so held_high_v and held_low_v, which take the worst over every judged item, come from those first holds, and the pattern leaves them as the single 0 gave them. The first item after the run is the hardest for the second stage, which climbs to 1.157 V at ss where it reaches 1.18 to 1.20 V after a single 0, but the first stage evaluates to the rail there because its static CMOS input holds Vdd. What the longest run of 1s does is nothing at all: no stage holds in it.
 
-The figures above, the rows of the chain bench and the pattern's rows on the arrays (doc/slice.rst) all come from that run, on the extracted cells at 1.2 V. In 30 mismatch samples at tt, signoff's fixed seeds, every sample propagated every value (errors 0) and the false lift lay between 52.9 and 60.3 mV.
+The figures above, the rows of the chain bench and the pattern's rows on the arrays (Bit slice and arrays, section The chain on the arrays) all come from that run, on the extracted cells at 1.2 V. In 30 mismatch samples at tt, signoff's fixed seeds, every sample propagated every value (errors 0) and the false lift lay between 52.9 and 60.3 mV.
 
 The stress case
 ---------------
 
-``benches/adl_chain_follow.sp`` is the chain bench's eight stages and data with the input that the chain benches had before the D input was stated (doc/slice.rst): for a 1 it follows PH4, as an evaluated P output would with no diode drop, and for a 0 it holds 0 V, over the same windows. At the end of the first stage's evaluating slot PH4 has come down to Vdd/2, so the first stage is given 0.60 V, where a P stage inside an array gives at least 0.86 V (input_high_v). Its rows, zero_propagates_follow and no_false_trigger_follow, bind as the chain's do.
+``benches/adl_chain_follow.sp`` is the chain bench's eight stages and data with the input that the chain benches had before the D input was stated (Bit slice and arrays, section The D input): for a 1 it follows PH4, as an evaluated P output would with no diode drop, and for a 0 it holds 0 V, over the same windows. At the end of the first stage's evaluating slot PH4 has come down to Vdd/2, so the first stage is given 0.60 V, where a P stage inside an array gives at least 0.86 V (input_high_v). Its rows, zero_propagates_follow and no_false_trigger_follow, bind as the chain's do.
 
 It passes at tt. At ss it loses the first 1 after runs of two and four 0s (items 12, 18 and 23), where seven of the eight stages are wrong: the first stage's held high has crept to 0.80 to 0.85 V over the run, the 0.60 V input pulls it only to 0.53 to 0.57 V, and the P stage after it, whose input has not reached its threshold cleanly, climbs only to 0.45 to 0.56 V. At tt the first stage reaches 0.49 V at item 23 and the stages after it recover. The false lift stays at 55.2 / 61.7 mV (tt / ss). The row zero_propagates_follow stands in signoff/pending with these figures: the stage design, not the case, is what a later change must fix for a register that is fed by such a source.
 
 The output load
 ---------------
 
-The stage's window needs a load on each output (DR2). The second review (SR3) asked that no bench add it, so it is drawn in the stage: the ``load`` parameter, a thin-oxide MOS capacitor from Y to VSS in adl_invn (an NMOS) and to VDD in adl_invp (a PMOS), each in inversion while its output holds the level that must not move. Its drawing is in doc/template.rst. A second simulation of the default stage's load in its schematic, at the held level (0.75 V for the NMOS, 0.35 V for the PMOS, tt), finds 15.5 fF and 15.2 fF against the 15 fF that the parameter asks, 3% and 2% above it (tests/test_load.py, whose bound is 10%).
+The stage's window needs a load on each output (DR2). The second review (SR3) asked that no bench add it, so it is drawn in the stage: the ``load`` parameter, a thin-oxide MOS capacitor from Y to VSS in adl_invn (an NMOS) and to VDD in adl_invp (a PMOS), each in inversion while its output holds the level that must not move. Its drawing is in Template, section The output load. A second simulation of the default stage's load in its schematic, at the held level (0.75 V for the NMOS, 0.35 V for the PMOS, tt), finds 15.5 fF and 15.2 fF against the 15 fF that the parameter asks, 3% and 2% above it (tests/test_load.py, whose bound is 10%).
 
 The study
 ---------
@@ -113,7 +113,7 @@ What the study found, at 50 MHz unless a rate is named:
 The chosen design
 -----------------
 
-The chosen design is the one that passed at tt and ss on extracted cells with the largest false-lift margin: a stack of three 0.3/0.13 um NMOS (0.6/0.13 um PMOS) input devices, 0.3/0.5 um NMOS and 0.6/0.5 um PMOS diodes, the greatest load (15 fF, a 1.0 by 1.25 um capacitor), the widest spacing (1.2 um), and a schedule whose slots 0 and 4 (the N phases' tops) are twice as long as the others, at 50 MHz. These are the PCells' defaults, the committed schematics and the schedule's default. The table above is from the study's run at 450d42d (304 runs in 975 s on 6 workers), on the frame that the slice issue put on the kit's Metal2 pitch, 5.28 by 15.36 um (doc/template.rst). The study's first run, at a070edb on the former 5.6 by 15.2 um frame, chose the same design; its lifts and drops differ from this run's by at most 1 mV, and the error counts of two failing runs by one. The chosen design's figures on the extracted cells are below, from the full ``signoff run signoff/adl.toml`` (the run that CI makes) on the chain bench with the pattern and the static CMOS input. The run of the slice issue, on the former bench with a single 0 and an input that followed PH4, gave the same errors, lifts, N drops and held levels, and P drops 0.1 and 0.3 mV lower (tt / ss); the study's own run of those extracted cells gave the same figures, rounded to 1 mV.
+The chosen design is the one that passed at tt and ss on extracted cells with the largest false-lift margin: a stack of three 0.3/0.13 um NMOS (0.6/0.13 um PMOS) input devices, 0.3/0.5 um NMOS and 0.6/0.5 um PMOS diodes, the greatest load (15 fF, a 1.0 by 1.25 um capacitor), the widest spacing (1.2 um), and a schedule whose slots 0 and 4 (the N phases' tops) are twice as long as the others, at 50 MHz. These are the PCells' defaults, the committed schematics and the schedule's default. The table above is from the study's run at 450d42d (304 runs in 975 s on 6 workers), on the frame that the slice issue put on the kit's Metal2 pitch, 5.28 by 15.36 um (Template, section Frame). The study's first run, at a070edb on the former 5.6 by 15.2 um frame, chose the same design; its lifts and drops differ from this run's by at most 1 mV, and the error counts of two failing runs by one. The chosen design's figures on the extracted cells are below, from ``signoff run signoff/adl.toml`` in the CI run of ef94b58 on a clean clone, on the chain bench with the pattern and the static CMOS input. The run of the slice issue, on the former bench with a single 0 and an input that followed PH4, gave the same errors, lifts, N drops and held levels, and P drops 0.1 and 0.3 mV lower (tt / ss); the study's own run of those extracted cells gave the same figures, rounded to 1 mV.
 
 .. list-table::
    :header-rows: 1
@@ -155,7 +155,7 @@ The chosen design is the one that passed at tt and ss on extracted cells with th
      - 0.426
      - reported
 
-The same bench on the extracted adl_array4 and adl_array16, with the single 0 and the pattern through all 16 and 64 stages, is in doc/slice.rst.
+The same bench on the extracted adl_array4 and adl_array16, with the single 0 and the pattern through all 16 and 64 stages, is in Bit slice and arrays, section The chain on the arrays.
 
 It sits at the greatest load and spacing that the frame holds, and the lift still fell with both, so a larger frame is the next lever if the register's margin is too small. The held low at ss, 0.446 V, lies above the N input device's threshold at its own length (0.42 V), and the stack of three is what keeps the next stage from evaluating. The driver must keep the N-top slots long: the schedule's default carries them, and every part that takes its timing from the schedule takes them too.
 
