@@ -49,7 +49,7 @@ The measurement is tested in ``tests/test_chain.py`` on waveform cases written b
 Runs of one value
 -----------------
 
-A run of 0s makes every stage hold, item after item, and a run of 1s makes every stage evaluate. Over consecutive holds the held levels move away from the value they must not take: the lift of one hold is recovered at the next precharge, and each precharge starts from a level nearer the rail. ``python3 -m adlgen.chain levels`` prints each stage's level at its sampling time for every judged item. On the waveforms of ``signoff run signoff/adl.toml`` in the CI run of ef94b58 on a clean clone (eight extracted stages, static CMOS input), the first stage's held high and the second stage's held low over the pattern's run of four 0s (items 19 to 22), and the two stages at the first 1 after it (item 23), are:
+A run of 0s makes every stage hold, item after item, and a run of 1s makes every stage evaluate. Over consecutive holds the held levels move away from the value they must not take, towards the rail of their precharge. ``python3 -m adlgen.chain levels`` prints each stage's level at its sampling time for every judged item. On the waveforms of ``signoff run signoff/adl.toml`` in the CI run of ef94b58 on a clean clone (eight extracted stages, static CMOS input), the first stage's held high and the second stage's held low over the pattern's run of four 0s (items 19 to 22), and the two stages at the first 1 after it (item 23), are:
 
 .. list-table::
    :header-rows: 1
@@ -82,7 +82,7 @@ The stress case
 
 ``benches/adl_chain_follow.sp`` is the chain bench's eight stages and data with the input that the chain benches had before the D input was stated (Bit slice and arrays, section The D input): for a 1 it follows PH4, as an evaluated P output would with no diode drop, and for a 0 it holds 0 V, over the same windows. At the end of the first stage's evaluating slot PH4 has come down to Vdd/2, so the first stage is given 0.60 V, where a P stage inside an array gives at least 0.86 V (input_high_v). Its rows, zero_propagates_follow and no_false_trigger_follow, bind as the chain's do.
 
-It passes at tt. At ss it loses the first 1 after runs of two and four 0s (items 12, 18 and 23), where seven of the eight stages are wrong: the first stage's held high has crept to 0.80 to 0.85 V over the run, the 0.60 V input pulls it only to 0.53 to 0.57 V, and the P stage after it, whose input has not reached its threshold cleanly, climbs only to 0.45 to 0.56 V. At tt the first stage reaches 0.49 V at item 23 and the stages after it recover. The false lift stays at 55.2 / 61.7 mV (tt / ss). The row zero_propagates_follow stands in signoff/pending with these figures: the stage design, not the case, is what a later change must fix for a register that is fed by such a source.
+It passes at tt. At ss it loses the first 1 after runs of two and four 0s (items 12, 18 and 23), where seven of the eight stages are wrong: the first stage's held high has crept to 0.80 to 0.85 V over the run, the 0.60 V input pulls it only to 0.53 to 0.57 V, and the P stage after it, given that level, climbs only to 0.45 to 0.56 V, under Vdd/2. At tt the first stage reaches 0.49 V at item 23 and the stages after it recover. The false lift stays at 55.2 / 61.7 mV (tt / ss). The row zero_propagates_follow stands in signoff/pending with these figures: the stage design, not the case, is what a later change must fix for a register that is fed by such a source.
 
 The output load
 ---------------
