@@ -186,7 +186,8 @@ class Chain:
         the first item and after the last window the last."""
         vdd, edge = self.schedule.vdd, self.schedule.edge_ns
         starts = [self.input_window_ns(item)[0] for item in range(self.items)]
-        first = max(item for item, start in enumerate(starts) if start <= 0 or item == 0)
+        # the item whose window holds time 0
+        first = max([0] + [item for item, start in enumerate(starts) if start <= 0])
         points = [(0.0, vdd * self.data(first))]
         for item in range(first + 1, self.items):
             before, after = vdd * self.data(item - 1), vdd * self.data(item)
@@ -217,11 +218,8 @@ class Chain:
         for phase in PHASES:
             source(f"v{phase.lower()}", phase.lower(), self.schedule.pwl(phase, self.items + 1))
         source("vdin", "din", self.input_pwl())
-        lines += [".control",
-                  "set wr_singlescale", "set wr_vecnames",
-                  f"tran {self.step_ns:g}n {self.stop_ns():g}n 0 {self.step_ns:g}n",
-                  f"wrdata {DATA_FILE} " + " ".join(f"v({node})" for node in self.nodes()),
-                  ".endc"]
+        lines += waves.control(f"tran {self.step_ns:g}n {self.stop_ns():g}n 0 {self.step_ns:g}n", DATA_FILE,
+                               [f"v({node})" for node in self.nodes()])
         return "\n".join(lines) + "\n"
 
     def describe(self):
@@ -331,6 +329,22 @@ class Held:
         return 1e3 * (vdd - self.precharged_v if self.kind == "n" else self.precharged_v)
 
 
+def is_wrong(chain, stage, item, volts, vdd):
+    """A sampled level on the wrong side of vdd / 2 for the value that the stage must hold."""
+    return (volts > vdd / 2) != bool(chain.expected(stage, item))
+
+
+def check_run(chain, waves, vdd):
+    """Refuses waveforms whose phases do not peak at the vdd asked for, or that end before the run."""
+    for phase in PHASES:
+        top = max(waves[phase.lower()][1])
+        if abs(top - vdd) > 0.01 * vdd:
+            raise ChainError(f"{phase} peaks at {top:.3f} V, not at the vdd of {vdd:g} V that was asked for")
+    end = waves["din"][0][-1]
+    if end < chain.stop_ns() * (1 - 1e-6):
+        raise ChainError(f"the waveforms end at {end:g} ns, before the run's end at {chain.stop_ns():g} ns: truncated")
+
+
 def sampled_levels(chain, waves):
     """Each stage's sampled level at each judged item: [(item, data, [volts by stage])]."""
     return [(item, chain.data(item), [value_at(waves[chain.probes[stage]], chain.sample_ns(stage, item))
@@ -340,20 +354,13 @@ def sampled_levels(chain, waves):
 
 def measure(chain, waves, vdd):
     """The bench's figures from waveforms: {name: value}."""
-    for phase in PHASES:
-        top = max(waves[phase.lower()][1])
-        if abs(top - vdd) > 0.01 * vdd:
-            raise ChainError(f"{phase} peaks at {top:.3f} V, not at the vdd of {vdd:g} V that was asked for")
-    end = waves["din"][0][-1]
-    if end < chain.stop_ns() * (1 - 1e-6):
-        raise ChainError(f"the waveforms end at {end:g} ns, before the run's end at {chain.stop_ns():g} ns: truncated")
-
+    check_run(chain, waves, vdd)
     wrong_stages, held, given = set(), [], {0: [], 1: []}
     for item, _, levels in sampled_levels(chain, waves):
         for stage, sampled in enumerate(levels):
             wave = waves[chain.probes[stage]]
             kind = chain.kind(stage)
-            if (sampled > vdd / 2) != bool(chain.expected(stage, item)):
+            if is_wrong(chain, stage, item, sampled, vdd):
                 wrong_stages.add(stage)
             if kind == "n" and stage > 0:
                 # what the P stage before gives this N stage, when this one has evaluated
@@ -399,8 +406,7 @@ def format_levels(chain, levels, vdd):
     """A table of the sampled levels, one line an item; a level on the wrong side of vdd / 2 is starred."""
     lines = ["item data " + " ".join(f"{probe:>8}" for probe in chain.probes)]
     for item, data, volts in levels:
-        marks = ["*" if (volt > vdd / 2) != bool(chain.expected(stage, item)) else " "
-                 for stage, volt in enumerate(volts)]
+        marks = ["*" if is_wrong(chain, stage, item, volt, vdd) else " " for stage, volt in enumerate(volts)]
         lines.append(f"{item:4d} {data:4d} " + " ".join(f"{volt:7.3f}{mark}" for volt, mark in zip(volts, marks)))
     return "\n".join(lines) + "\n"
 
@@ -414,7 +420,7 @@ def load(arguments):
 
 def command_levels(arguments):
     chain, waves = load(arguments)
-    measure(chain, waves, float(arguments.vdd))
+    check_run(chain, waves, float(arguments.vdd))
     sys.stdout.write(format_levels(chain, sampled_levels(chain, waves), float(arguments.vdd)))
 
 
@@ -426,16 +432,13 @@ def command_measure(arguments):
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m adlgen.chain")
     commands = parser.add_subparsers(dest="command", required=True)
-    one = commands.add_parser("measure", help="print the chain bench's figures from its waveforms")
-    one.add_argument("data", help=f"the {DATA_FILE} that the deck wrote")
-    one.add_argument("--chain", required=True, help="the chain description written beside the stimulus")
-    one.add_argument("--vdd", required=True)
-    one.set_defaults(run=command_measure)
-    table = commands.add_parser("levels", help="print each stage's sampled level at each judged item")
-    table.add_argument("data", help=f"the {DATA_FILE} that the deck wrote")
-    table.add_argument("--chain", required=True, help="the chain description written beside the stimulus")
-    table.add_argument("--vdd", required=True)
-    table.set_defaults(run=command_levels)
+    for name, run, about in (("measure", command_measure, "print the chain bench's figures from its waveforms"),
+                             ("levels", command_levels, "print each stage's sampled level at each judged item")):
+        one = commands.add_parser(name, help=about)
+        one.add_argument("data", help=f"the {DATA_FILE} that the deck wrote")
+        one.add_argument("--chain", required=True, help="the chain description written beside the stimulus")
+        one.add_argument("--vdd", required=True)
+        one.set_defaults(run=run)
     arguments = parser.parse_args(argv)
     try:
         arguments.run(arguments)

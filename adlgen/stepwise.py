@@ -160,11 +160,8 @@ class Bench:
                     starts.append(f"v({name}_tank{level})=" + (f"{{vdd*{level}/{steps}}}" if case == "preset" else "0"))
                 lines.append(".ic " + " ".join(starts))
 
-        lines += ["", ".control",
-                  "set wr_singlescale", "set wr_vecnames",
-                  f"tran {self.step_ns:g}n {self.stop_ns():g}n 0 {self.step_ns:g}n",
-                  f"wrdata {DATA_FILE} " + " ".join(self.all_columns()),
-                  ".endc"]
+        lines += [""] + waves.control(f"tran {self.step_ns:g}n {self.stop_ns():g}n 0 {self.step_ns:g}n", DATA_FILE,
+                                      self.all_columns())
         return "\n".join(lines) + "\n"
 
     def describe(self):

@@ -2,6 +2,13 @@ import math
 from pathlib import Path
 
 
+def control(analysis, data_file, columns):
+    """The .control block of a deck whose waveforms read() takes: one analysis, then wrdata of the
+    columns with one scale column and a header line of vector names."""
+    return [".control", "set wr_singlescale", "set wr_vecnames", analysis,
+            f"wrdata {data_file} " + " ".join(columns), ".endc"]
+
+
 def read(path, columns, error, others=None):
     """(times in ns, the values of each column) from a wrdata file with one time column and a
     header line. others, if given, holds a second name that each column may have; any fault in

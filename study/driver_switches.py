@@ -22,7 +22,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from adlgen import sim  # noqa: E402
+from adlgen import sim, waves  # noqa: E402
 
 CORNERS = ("tt", "ss")
 LOAD_F_PER_UM = 200
@@ -90,9 +90,7 @@ def step_deck(kind, run, vdd):
              device(kind, run, "a", other)]
     lines += [f"c{node} {node} 0 {run.load_f:g}f" for node in nodes]
     lines.append(".ic " + " ".join(f"v({node})={vdd * level / 4:g}" for node, level in zip(nodes, kind.phases)))
-    lines += [".control", "set wr_singlescale", "set wr_vecnames",
-              f"tran 1p {STOP_NS}n 0 {STEP_PS}p",
-              "wrdata step.dat " + " ".join(f"v({node})" for node in nodes), ".endc"]
+    lines += waves.control(f"tran 1p {STOP_NS}n 0 {STEP_PS}p", "step.dat", [f"v({node})" for node in nodes])
     return "\n".join(lines)
 
 
@@ -106,9 +104,8 @@ def sweep_deck(kind, run, vdd):
         direction = (kind.meet > level) - (kind.meet < level) if index < len(kind.phases) else 0
         lines.append(f"b{node} {node} 0 v={vdd * level / 4:g}{'-' if direction < 0 else '+'}{abs(direction)}*v(x)")
     pitch = vdd / 4 / SWEEP_POINTS
-    lines += [".control", "set wr_singlescale", "set wr_vecnames",
-              f"dc vx {pitch / 2:g} {vdd / 4 - 0.4 * pitch:g} {pitch:g}",
-              "wrdata sweep.dat i(vmeter) v(a) v(b)", ".endc"]
+    lines += waves.control(f"dc vx {pitch / 2:g} {vdd / 4 - 0.4 * pitch:g} {pitch:g}", "sweep.dat",
+                           ["i(vmeter)", "v(a)", "v(b)"])
     return "\n".join(lines)
 
 
