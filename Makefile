@@ -42,11 +42,13 @@ pictures: cells
 tables: $(SETUP)
 	$(PYTHON) -m adlgen driver --out build/driver --table doc/driver_switches.rst
 
-# the stage design study on the staircase and the driver's switch ratios (not CI): minutes on
-# 8 cores; they rewrite the tables that doc/stage.rst and doc/driver.rst include
+# the stage design study on the staircase, the driver's switch ratios, and the driver's break-even
+# load and the driven register's clock window (not CI): the last takes about an hour on 8 cores;
+# they rewrite the tables that doc/stage.rst and doc/driver.rst include
 study: $(SETUP)
 	$(PYTHON) study/stage_sizing.py --table doc/stage_study.rst
 	$(PYTHON) study/driver_switches.py --table doc/driver_ratios.rst
+	$(PYTHON) study/driver_load.py --table doc/driver_study.rst
 
 test: $(SETUP)
 	$(PYTHON) -m pytest -q tests

@@ -5,7 +5,7 @@ from pathlib import Path
 import klayout.db as db
 
 from . import kit as kit_module
-from . import chain, driver, lef, netlist, params, picture, schedule, stepwise, template
+from . import chain, drive, driver, lef, register, netlist, params, picture, schedule, stepwise, template
 from .slice import Array, Slice
 from .stage import RoomError, Stage
 
@@ -66,10 +66,16 @@ def command_build(arguments):
     for name, bits in template.ARRAYS.items():
         array = build_array(kit, name, values, bits, out / "gds", out / "lef")
         print(f"{name}: {array.bits} slices, {array.pitch:.2f} x {array.height:.2f} um")
-    print(describe_driver(build_driver(kit, dict(template.DRIVER_DEFAULTS), out / "gds", out / "lef")))
+    part = build_driver(kit, dict(template.DRIVER_DEFAULTS), out / "gds", out / "lef")
+    print(describe_driver(part))
     for name in chain.BENCHES:
         bench = chain.write_bench(out / "benches", name=name)
         print(f"{name}: stimulus in {out / 'benches'} ({bench.describe()})")
+    for name, bench in drive.benches(part.sized, template.DESIGN_LOAD_FF).items():
+        drive.write_bench(out / "benches", name, bench)
+        print(f"{name}: stimulus in {out / 'benches'} ({bench.describe()})")
+    driven = register.write_bench(out / "benches", register.bench(part.sized, template.DESIGN_ARRAYS))
+    print(f"{register.BENCH}: stimulus in {out / 'benches'} ({driven.describe()})")
     bench = stepwise.write_bench(out / "benches")
     print(f"{stepwise.BENCH}: stimulus in {out / 'benches'} ({bench.describe()})")
 

@@ -334,9 +334,10 @@ def is_wrong(chain, stage, item, volts, vdd):
     return (volts > vdd / 2) != bool(chain.expected(stage, item))
 
 
-def check_run(chain, waves, vdd):
-    """Refuses waveforms whose phases do not peak at the vdd asked for, or that end before the run."""
-    for phase in PHASES:
+def check_run(chain, waves, vdd, ideal_phases=True):
+    """Refuses waveforms that end before the run, or whose ideal phases do not peak at the vdd asked
+    for. A driver's phases overshoot as its switches open, so the register bench checks them itself."""
+    for phase in PHASES if ideal_phases else ():
         top = max(waves[phase.lower()][1])
         if abs(top - vdd) > 0.01 * vdd:
             raise ChainError(f"{phase} peaks at {top:.3f} V, not at the vdd of {vdd:g} V that was asked for")
@@ -352,9 +353,9 @@ def sampled_levels(chain, waves):
             for item in chain.judged_items()]
 
 
-def measure(chain, waves, vdd):
+def measure(chain, waves, vdd, ideal_phases=True):
     """The bench's figures from waveforms: {name: value}."""
-    check_run(chain, waves, vdd)
+    check_run(chain, waves, vdd, ideal_phases)
     wrong_stages, held, given = set(), [], {0: [], 1: []}
     for item, _, levels in sampled_levels(chain, waves):
         for stage, sampled in enumerate(levels):

@@ -58,6 +58,12 @@ DEFAULTS = {
 DRIVER_DEFAULTS = {"ring": "0.6u", "w": "4u"}
 DRIVER_ROOM = {"w": 12.0}
 
+# the driver's design load: arrays of adl_array16 on one driver, and the phase capacitance that
+# one array presents at all-ones data (doc/driver.rst, section Design load)
+DESIGN_ARRAYS = 4
+ARRAY16_PHASE_FF = 300.0
+DESIGN_LOAD_FF = DESIGN_ARRAYS * ARRAY16_PHASE_FF
+
 # the output load is a thin-oxide MOS capacitor from Y to the rail of its input device's type, one
 # gate across a strip of this width (um); its gate length is the load over this capacitance per
 # gate area (fF/um2), the kit's thin oxide in inversion at the held levels (doc/stage.rst)

@@ -75,7 +75,7 @@ adl_slice is four stages, N P N P on PH1 to PH4, and adl_array4 and adl_array16 
 Driver
 ------
 
-adl_driver makes the four phases as staircases from VDD and VSS with eighteen switches, each driven by its own tapered inverter chain from a control input. It has the slice's height and phase tracks, so an array abuts its right edge. doc/driver.rst describes it.
+adl_driver makes the four phases as staircases from VDD and VSS with eighteen switches, each driven by its own tapered inverter chain from a control input. It has the slice's height and phase tracks, so an array abuts its right edge. Its design load is four adl_array16, 1200 fF a phase, and on it the extracted driver clocks the register without errors at tt and ss at 50 MHz. doc/driver.rst describes it, with its benches and figures.
 
 Sign-off figures
 ----------------

@@ -24,19 +24,19 @@ Three reviews of the plan are kept here. The first (DR1 to DR12) was made by rev
      - blocks use case 1
      - The stage is designed on the staircase from the shared schedule, over diode size, stack, load, slots, edge and rate.
      - chain bench on extracted stages at tt and ss, with the trapezoid as a reference column of the stage study (doc/stage.rst)
-     - closed for the chain of stages and for the extracted adl_array4 and adl_array16 on ideal staircase sources (doc/slice.rst); the staircase that the real driver makes comes with the driven register
+     - closed: the chain of stages and the extracted adl_array4 and adl_array16 pass on ideal staircase sources (doc/slice.rst), and adl_array16 passes on the staircase that the extracted driver makes on the design load (the register bench, doc/driver.rst)
    * - DR3
      - The threshold margin has a ceiling of about 80 mV, so a 100 mV margin is out of reach.
      - blocks a spec row
      - The row bounds the largest lift of a floating precharged output (100 mV), which also sets fmax.
      - adl_chain.false_lift_mv at tt and ss
-     - closed for the chain: the row runs in CI at the design rate, and the stage study gives it at 25, 50 and 100 MHz; fmax of the driven register comes with the driver
+     - closed: the row runs in CI at the design rate on the chain and on the driven register, the stage study gives it at 25, 50 and 100 MHz, and ``make study`` gives the driven register's fmin and fmax (doc/driver.rst)
    * - DR4
      - x4 and x16 chains on all 18 switches cost 2.34 pJ a period against a 0.20 pJ saving on one array.
      - wrong result
      - Chains sized back from each gate, phase and gate energy printed apart, break-even load reported, design load above it.
      - register energy bench, 20 C_gate Vdd^2 checked against a hand calculation
-     - open: the chains are sized back from each gate at a fan-out of four in adl_driver (one unit inverter for every switch under 12 um, doc/driver.rst); the energy bench and the break-even load come with the extracted driver
+     - closed for the driver: the register bench prints phase_energy_fj and gate_energy_fj apart at tt and ss with the sequencer's energy in the gate part, and checks the gate part against C Vdd^2 of the chain nets in the run's extracted netlist in every run (0.87 to 0.88 of the hand figure); ``make study`` gives the break-even load, 0.73 of one adl_array16's phase load, and the design load is four arrays (doc/driver.rst); the energy per bit and stage comes with the comparison (plan:spec:energy)
    * - DR5
      - The stack adds devices that netgen does not merge, and size variants fail LVS against a fixed schematic.
      - blocks LVS
@@ -48,7 +48,7 @@ Three reviews of the plan are kept here. The first (DR1 to DR12) was made by rev
      - blocks SIGNOFF PASS
      - They take ``bench`` and ``reason = "it has no logic"``, with their binding rows standing in.
      - signoff logic on adl.toml
-     - open: adl_driver takes ``bench`` and the reason in signoff/adl.toml, but its bench, driver_ideal, simulates no cell, so signoff gives it no value (signoff/pending) until the crossing bench of the extracted driver stands in; adl_balcap, adl_endcap and adl_tap are not built
+     - closed for adl_driver: it takes ``bench = "driver_crossing"`` and the reason in signoff/adl.toml, and the crossing row binds on the extracted driver; adl_balcap, adl_endcap and adl_tap are not built
    * - DR7
      - Half-width ring bars fail DRC on a lone slice and at seams.
      - blocks DRC
@@ -72,7 +72,7 @@ Three reviews of the plan are kept here. The first (DR1 to DR12) was made by rev
      - blocks use case 2
      - The shunt stays at least length; levels are read after it opens; ss at -40 C is a study corner.
      - crossing bench at the design load, with the long shunt as a negative case
-     - open: the Vdd/2 shunts of adl_driver are at 0.13 um; the crossing bench comes with the extracted driver
+     - closed: the Vdd/2 shunts are least-length NMOS devices and meet the crossing row on the design load at tt and ss; the 4/0.5 um shunt is the negative case driver_crossing_long, whose row must miss the bound and does (doc/driver.rst); the cold corner's lowest supply comes with the sweep (plan:spec:lowest_supply)
    * - DR11
      - The energy searches alone would take 32 minutes of CI on 2 cores.
      - blocks the 60-minute CI
@@ -90,7 +90,7 @@ Three reviews of the plan are kept here. The first (DR1 to DR12) was made by rev
      - wrong result
      - A binding row for errors and false lift on the extracted adl_array16 clocked by the extracted adl_driver at the design load, run until the zero leaves the last slice.
      - driven-register bench at tt and ss
-     - open: driver and array not built
+     - closed for the design load: register.errors and register.false_lift_mv bind at tt and ss on four extracted adl_array16 (one observed, three as one instance with m) clocked by the extracted adl_driver, run until the 0 leaves the last slice
    * - SR2
      - The stage passes only inside a clock window (30 to 100 MHz at tt), yet the sweep prints energy at every point and vmin names no rate.
      - wrong result
@@ -114,22 +114,22 @@ Three reviews of the plan are kept here. The first (DR1 to DR12) was made by rev
      - wrong result
      - The gate chains are laid out with the driver as one extracted block, used for crossings and energy, with the least non-overlap at the switch gates bounded.
      - crossing and energy benches on the driver block at tt and ss
-     - open: the chains are drawn in adl_driver and extracted with it, and each switch gate is labelled on metal; the non-overlap bench comes with the extracted driver
+     - closed: the non-overlap bench measures the least gap at the switch gates of the extracted adl_driver, each gate at its device's threshold, bounded at 0 ps at tt and ss; the crossing and register benches run on the same extracted driver
    * - DR13
      - On one adl_array16 the stages load the phases unequally by the direction of each step, so with ideal switches the adjacent meeting levels sit 0.45 to 0.47 V against 0.30 V and 0.70 to 0.73 V against 0.90 V, about 200 mV off, and a healthy driver shows the Vdd/2 fault's own figures.
      - blocks use case 2
      - The crossing row and the Vdd/2 fault use a linear load of the design load's phase capacitance; the register load's levels are reported and compared once with a charge-sharing calculation that takes the rising and falling loads apart.
      - crossing bench on the linear load at tt and ss with the fault; register levels against the hand calculation
-     - open: benches not built (plan:review:register_load)
+     - closed: the crossing row and the second vdd2_shunt_contact fault run on 1200 fF linear loads; register_levels_mv is reported from the register bench, and tests/test_register.py holds its recorded levels against charge sharing with the rising and falling step capacitances apart, and fails them with the two swapped
    * - DR14
      - fmin and fmax need about 16 driven-register runs of 1.5 to 4 minutes on 2 cores, 24 to 64 minutes against a 20-minute budget for all own benches.
      - blocks the 60-minute CI
      - The clock window is searched by ``make study``; CI runs the driven register at the design rate only; a load of several arrays is one instance with m, checked once against separate instances.
      - .ci/run prints each step's time on 2 cores
-     - open: the driven register is not built (plan:review:ci_design_rate)
+     - closed for the driver: CI runs the register bench at the design rate only, and ``make study`` gives the clock window and the one instance with m against separate instances (doc/driver.rst); .ci/run prints each step's time
    * - DR15
      - Under the Vdd/2 contact fault, LVS of adl_driver fails and a bench that reads the switch-gate nets finds none, crashes, and counts as a failed fault check on every landing.
      - blocks SIGNOFF PASS
      - Non-overlap is measured in a bench of its own, and the probed gate nets are labelled on metal in the driver's top cell.
      - the crossing bench's fault run completes and fails the crossing row
-     - open: the gate nets G_<switch> are labelled on Metal2 in adl_driver (tests/test_driver.py); the benches are not built (plan:review:gate_nets_under_fault)
+     - closed: the crossing bench reads only the phases, and the vdd2_shunt_contact_crossings fault runs it under the layout fault; the non-overlap bench reads the gate nets G_<switch>, labelled on Metal2 in adl_driver, in a bench of its own
