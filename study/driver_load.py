@@ -195,6 +195,9 @@ def main(argv=None):
     parser.add_argument("--table", help="write the table that doc/driver.rst includes")
     arguments = parser.parse_args(argv)
 
+    # the commit is read before the runs, which read only what it holds
+    commit = subprocess.run(["git", "describe", "--always", "--dirty"], cwd=ROOT, capture_output=True,
+                            text=True).stdout.strip()
     cells = extracted_cells()
     jobs = [job for part in (arguments.only or PARTS) for job in jobs_of(part)]
     results_path = OUT / "results.json"
@@ -208,7 +211,6 @@ def main(argv=None):
             print(name, figures, flush=True)
             results_path.write_text(json.dumps(results, indent=1, sort_keys=True) + "\n")
     seconds = (datetime.datetime.now(datetime.timezone.utc) - started).total_seconds()
-    commit = subprocess.run(["git", "describe", "--always", "--dirty"], cwd=ROOT, capture_output=True, text=True).stdout.strip()
     stamp = f"commit {commit or 'unknown'}, {len(jobs)} runs in {seconds:.0f} s on {arguments.j} workers"
     print(stamp)
     if arguments.table:

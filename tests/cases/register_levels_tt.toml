@@ -1,5 +1,5 @@
 # written by python3 tests/cases/register_levels.py from the signoff runs of array16_load and
-# register at tt on commit 2f66b5e with this issue's changes; do not edit
+# register at tt on commit 5551b90; do not edit
 
 arrays = 4
 
@@ -38,46 +38,46 @@ ph4_up2 = 357.79
 ph4_up3 = 252.39
 
 [driver_ff]
-ph1_up0 = 154.93
-ph1_down1 = 184.55
-ph1_up1 = 154.42
-ph1_down2 = 184.02
-ph1_up2 = 184.04
-ph1_down3 = 154.45
-ph1_up3 = 184.63
-ph1_down4 = 155.01
-ph2_up0 = 171.35
-ph2_down1 = 169.29
-ph2_up1 = 170.83
-ph2_down2 = 168.76
-ph2_up2 = 168.73
-ph2_down3 = 170.80
-ph2_up3 = 169.19
-ph2_down4 = 171.25
-ph3_up0 = 167.35
-ph3_down1 = 165.67
-ph3_up1 = 166.93
-ph3_down2 = 165.23
-ph3_up2 = 165.27
-ph3_down3 = 166.97
-ph3_up3 = 165.79
-ph3_down4 = 167.47
-ph4_up0 = 158.63
-ph4_down1 = 132.83
-ph4_up1 = 158.19
-ph4_down2 = 132.39
-ph4_up2 = 132.36
-ph4_down3 = 158.18
-ph4_up3 = 132.77
-ph4_down4 = 158.57
+ph1_up0 = 155.37
+ph1_down1 = 184.27
+ph1_up1 = 154.19
+ph1_down2 = 184.55
+ph1_up2 = 184.58
+ph1_down3 = 154.22
+ph1_up3 = 184.35
+ph1_down4 = 155.45
+ph2_up0 = 171.84
+ph2_down1 = 169.04
+ph2_up1 = 170.56
+ph2_down2 = 169.24
+ph2_up2 = 169.21
+ph2_down3 = 170.54
+ph2_up3 = 168.93
+ph2_down4 = 171.74
+ph3_up0 = 167.82
+ph3_down1 = 165.42
+ph3_up1 = 166.67
+ph3_down2 = 165.71
+ph3_up2 = 165.74
+ph3_down3 = 166.71
+ph3_up3 = 165.54
+ph3_down4 = 167.95
+ph4_up0 = 159.08
+ph4_down1 = 132.63
+ph4_up1 = 157.94
+ph4_down2 = 132.77
+ph4_up2 = 132.75
+ph4_down3 = 157.93
+ph4_up3 = 132.57
+ph4_down4 = 159.02
 
 [levels_v]
-slot_15 = [0.4174, 0.4117, 0.8972, 0.9232]
-slot_16 = [-0.0225, 0.5498, 1.1724, 0.5529]
-slot_17 = [0.2872, 0.7613, 0.7813, 0.3099]
-slot_18 = [0.6462, 1.1860, 0.6614, 0.0150]
+slot_15 = [0.4176, 0.4118, 0.8972, 0.9232]
+slot_16 = [-0.0225, 0.5498, 1.1724, 0.5530]
+slot_17 = [0.2872, 0.7613, 0.7813, 0.3100]
+slot_18 = [0.6462, 1.1860, 0.6613, 0.0150]
 slot_19 = [0.8872, 0.9057, 0.3939, 0.3891]
-slot_20 = [1.1801, 0.5416, -0.0257, 0.5287]
-slot_21 = [0.7794, 0.3110, 0.2944, 0.7548]
-slot_22 = [0.5403, 0.0147, 0.5279, 1.1960]
+slot_20 = [1.1800, 0.5417, -0.0257, 0.5285]
+slot_21 = [0.7794, 0.3110, 0.2944, 0.7547]
+slot_22 = [0.5404, 0.0146, 0.5279, 1.1960]
 slot_23 = [0.4174, 0.4117, 0.8972, 0.9232]
