@@ -218,7 +218,7 @@ class Chain:
         for phase in PHASES:
             source(f"v{phase.lower()}", phase.lower(), self.schedule.pwl(phase, self.items + 1))
         source("vdin", "din", self.input_pwl())
-        lines += waves.control(f"tran {self.step_ns:g}n {self.stop_ns():g}n 0 {self.step_ns:g}n", DATA_FILE,
+        lines += waves.control(f"tran {self.step_ns:g}n {self.stop_ns():.10g}n 0 {self.step_ns:g}n", DATA_FILE,
                                [f"v({node})" for node in self.nodes()])
         return "\n".join(lines) + "\n"
 
@@ -294,19 +294,7 @@ def flat_name(node):
 
 def value_at(wave, time_ns):
     times, volts = wave
-    if not times[0] <= time_ns <= times[-1]:
-        raise ChainError(f"{time_ns:g} ns lies outside the run, which ends at {times[-1]:g} ns")
-    low, high = 0, len(times) - 1
-    while high - low > 1:
-        middle = (low + high) // 2
-        if times[middle] <= time_ns:
-            low = middle
-        else:
-            high = middle
-    t0, t1 = times[low], times[high]
-    if t1 == t0:
-        return volts[high]
-    return volts[low] + (volts[high] - volts[low]) * (time_ns - t0) / (t1 - t0)
+    return waves.value_at(times, volts, time_ns, ChainError)
 
 
 def extreme(wave, start_ns, end_ns, pick):

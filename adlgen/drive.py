@@ -26,8 +26,7 @@ from .schedule import PHASES, SLOTS, Schedule, meetings
 
 DATA_FILE = "drive.dat"
 
-# the rails' nets in the benches
-RAILS = {"VSS": "0", "VDD": "vdd"}
+RAILS = ("VSS", "VDD")
 
 # the threshold probes of the non-overlap bench: one device of each type at each source level,
 # in quarters of vdd, that a switch's source takes when it closes or opens
@@ -161,7 +160,7 @@ class Drive:
                 source = f"{{vdd*{quarter / 4:g}}}"
                 lines += [f"vprobe_{name}_s probe_{name}_s 0 {source}",
                           f"vprobe_{name}_d probe_{name}_d 0 {{vdd*{quarter / 4:g}{sign * PROBE_VDS:+g}}}",
-                          f"vprobe_{name}_g probe_{name}_g 0 pwl(0 {source} {stop:g}n {{vdd*{quarter / 4:g}{sign:+d}*vdd}})",
+                          f"vprobe_{name}_g probe_{name}_g 0 pwl(0 {source} {stop:.10g}n {{vdd*{quarter / 4:g}{sign:+d}*vdd}})",
                           f"xprobe_{name} probe_{name}_d probe_{name}_g probe_{name}_s {body} {model} "
                           f"w={PROBE_W_UM:g}u l={PROBE_L_UM:g}u ng=1 m=1"]
         return lines
@@ -196,7 +195,7 @@ class Drive:
             lines += [f"cload_{phase.lower()} {phase.lower()} 0 {self.load_ff:g}f" for phase in PHASES]
         if self.kind == "nonoverlap":
             lines += self.probe_lines()
-        lines += waves.control(f"tran {self.step_ns:g}n {self.stop_ns():g}n 0 {self.step_ns:g}n", DATA_FILE,
+        lines += waves.control(f"tran {self.step_ns:g}n {self.stop_ns():.10g}n 0 {self.step_ns:g}n", DATA_FILE,
                                self.columns())
         return "\n".join(lines) + "\n"
 
@@ -234,18 +233,11 @@ def read_waveforms(path, columns, others=None):
 
 
 def value_at(times, values, time_ns):
-    if not times[0] <= time_ns <= times[-1]:
-        raise DriveError(f"{time_ns:g} ns lies outside the run, which ends at {times[-1]:g} ns")
-    low, high = 0, len(times) - 1
-    while high - low > 1:
-        middle = (low + high) // 2
-        if times[middle] <= time_ns:
-            low = middle
-        else:
-            high = middle
-    if times[high] == times[low]:
-        return values[high]
-    return values[low] + (values[high] - values[low]) * (time_ns - times[low]) / (times[high] - times[low])
+    return waves.value_at(times, values, time_ns, DriveError)
+
+
+def integral(times, values, start_ns, end_ns):
+    return waves.integral(times, values, start_ns, end_ns, DriveError)
 
 
 def check_run(drive, data, vdd):
@@ -316,13 +308,6 @@ def crossing(drive, data, vdd):
 
 
 # the phase load of an array
-
-def integral(times, values, start_ns, end_ns):
-    """The trapezoidal integral over a window, its ends interpolated (value times ns)."""
-    inside = [(time, value) for time, value in zip(times, values) if start_ns < time < end_ns]
-    points = [(start_ns, value_at(times, values, start_ns)), *inside, (end_ns, value_at(times, values, end_ns))]
-    return sum((t1 - t0) * (v0 + v1) / 2 for (t0, v0), (t1, v1) in zip(points, points[1:]))
-
 
 STEP_NAMES = {(0, 1): "up0", (1, 2): "up1", (2, 3): "up2", (3, 4): "up3",
               (4, 3): "down4", (3, 2): "down3", (2, 1): "down2", (1, 0): "down1"}

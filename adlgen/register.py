@@ -66,7 +66,7 @@ class Register:
             raise DriveError("drive and chain: the same schedule expected")
         if sorted(self.chain_stages) != sorted(self.drive.senses):
             raise DriveError("chain_stages: one for each switch expected")
-        if not 1 <= self.settled_from < self.energy_periods()[-1] + 1:
+        if not 1 <= self.settled_from < self.zero_period():
             raise DriveError(f"settled_from: no settled period lies before the 0 enters at period {self.zero_period()}")
 
     def zero_period(self):
@@ -99,7 +99,7 @@ class Register:
             lines.append(f"vself_c_{switch.name.lower()} self_c_{switch.name.lower()} 0 "
                          f"{{vdd*{0 if drive.senses[switch.name] else 1}}}")
         lines += drive.phase_sources(prefix="vself_", node="self_")
-        lines += waves.control(f"tran {chain.step_ns:g}n {drive.stop_ns():g}n 0 {chain.step_ns:g}n", DATA_FILE,
+        lines += waves.control(f"tran {chain.step_ns:g}n {drive.stop_ns():.10g}n 0 {chain.step_ns:g}n", DATA_FILE,
                                self.columns())
         return "\n".join(lines) + "\n"
 

@@ -160,7 +160,7 @@ class Bench:
                     starts.append(f"v({name}_tank{level})=" + (f"{{vdd*{level}/{steps}}}" if case == "preset" else "0"))
                 lines.append(".ic " + " ".join(starts))
 
-        lines += [""] + waves.control(f"tran {self.step_ns:g}n {self.stop_ns():g}n 0 {self.step_ns:g}n", DATA_FILE,
+        lines += [""] + waves.control(f"tran {self.step_ns:g}n {self.stop_ns():.10g}n 0 {self.step_ns:g}n", DATA_FILE,
                                       self.all_columns())
         return "\n".join(lines) + "\n"
 
@@ -205,23 +205,11 @@ def read_waveforms(path, columns):
 
 
 def value_at(times, values, time_ns):
-    low, high = 0, len(times) - 1
-    while high - low > 1:
-        middle = (low + high) // 2
-        if times[middle] <= time_ns:
-            low = middle
-        else:
-            high = middle
-    if times[high] == times[low]:
-        return values[high]
-    return values[low] + (values[high] - values[low]) * (time_ns - times[low]) / (times[high] - times[low])
+    return waves.value_at(times, values, time_ns, StepwiseError)
 
 
 def integral(times, values, start_ns, end_ns):
-    """The trapezoidal integral over a window, its ends interpolated."""
-    inside = [(time, value) for time, value in zip(times, values) if start_ns < time < end_ns]
-    points = [(start_ns, value_at(times, values, start_ns)), *inside, (end_ns, value_at(times, values, end_ns))]
-    return sum((t1 - t0) * (v0 + v1) / 2 for (t0, v0), (t1, v1) in zip(points, points[1:]))
+    return waves.integral(times, values, start_ns, end_ns, StepwiseError)
 
 
 @dataclass

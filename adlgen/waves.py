@@ -53,3 +53,28 @@ def read(path, columns, error, others=None):
     if len(times) < 2:
         raise error(f"{path}: fewer than two time points")
     return times, values
+
+
+def value_at(times, values, time_ns, error=ValueError):
+    """The value at a time, interpolated between the points around it; a time outside the run
+    raises error."""
+    if not times[0] <= time_ns <= times[-1]:
+        raise error(f"{time_ns:g} ns lies outside the run, which ends at {times[-1]:g} ns")
+    low, high = 0, len(times) - 1
+    while high - low > 1:
+        middle = (low + high) // 2
+        if times[middle] <= time_ns:
+            low = middle
+        else:
+            high = middle
+    if times[high] == times[low]:
+        return values[high]
+    return values[low] + (values[high] - values[low]) * (time_ns - times[low]) / (times[high] - times[low])
+
+
+def integral(times, values, start_ns, end_ns, error=ValueError):
+    """The trapezoidal integral over a window, its ends interpolated (value times ns)."""
+    inside = [(time, value) for time, value in zip(times, values) if start_ns < time < end_ns]
+    points = [(start_ns, value_at(times, values, start_ns, error)), *inside,
+              (end_ns, value_at(times, values, end_ns, error))]
+    return sum((t1 - t0) * (v0 + v1) / 2 for (t0, v0), (t1, v1) in zip(points, points[1:]))

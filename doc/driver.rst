@@ -16,7 +16,7 @@ The switches, the phases they join and the slot boundaries at which they close c
 
 .. include:: driver_switches.rst
 
-All switches are at the kit's least length, 0.13 um. The Vdd/2 shunt stays at that length because a long shunt's channel charge, released as it opens, moves the Vdd/2 meeting level (DR10). It is an NMOS. A transmission gate can be added if the crossing bench calls for one.
+All switches are at the kit's least length, 0.13 um. The Vdd/2 shunt stays at that length because a long shunt's channel charge, released as it opens, moves the Vdd/2 meeting level (DR10). It is an NMOS, which meets the crossing bound on the design load (Crossing bench), so no transmission gate is drawn.
 
 Widths
 ------
@@ -167,10 +167,166 @@ benches/driver_ideal.sp checks the 1/N law of stepwise charging on ideal element
 
 The figures come from ``python3 -m adlgen.stepwise run --bench build/benches/driver_ideal.json --vdd 1.2`` on commit e89d7f9, and with the same figures again on 59f601b, after the waveform reader was shared with the chain bench. A settled tank of r times the load sits 1/(2r + 1) off its level, which for r = 100 predicts 0.50% for N = 2, as measured. tests/test_stepwise.py runs the same deck and holds each error_pct under the bound and each cold_error_pct over it. It also compares the N = 2 dissipation with ngspice's own integral of the supply's charge. signoff cannot judge these rows. A deck must instantiate one of the configured cells and a command must read the extracted netlist, and this bench has neither, so its rows stand in signoff/pending with a 'tool:' reason. The bench runs in signoff as a command (``python3 -m adlgen.stepwise run``).
 
+Design load
+-----------
+
+The phase load of one adl_array16 is measured by benches/array16_load.sp: the extracted array with D held at Vdd (all-ones data), on the schedule's ideal staircase at the design rate. The post script integrates each phase source's current over each slot of the last two of four periods. A step's charge over its Vdd/4 is that step's capacitance, and the charge over the rising half period over Vdd is the phase capacitance, which equals the falling half's.
+
+.. list-table::
+   :header-rows: 1
+
+   * - phase
+     - tt (fF)
+     - ss (fF)
+   * - PH1
+     - 261.5
+     - 261.5
+   * - PH2
+     - 299.9
+     - 294.0
+   * - PH3
+     - 296.9
+     - 296.8
+   * - PH4
+     - 257.9
+     - 252.1
+
+Each stage's output, with its drawn 5 fF load, its diode and its wiring, follows the phase while the stage precharges, so one array presents about six times the 46 fF a phase that DR4 assumed. The steps are far from linear. At tt PH1 takes 75 fF over its second rising step and 537 fF over its last, because the stages are cut off from the phase over part of its swing (DR13). The bench's figures per step are printed beside the phase capacitance.
+
+The design load is four arrays on one driver, a 64-bit register, and the crossing and non-overlap benches put the greatest array's phase capacitance, rounded to 300 fF, four times on each phase: 1200 fF (``DESIGN_ARRAYS`` and ``DESIGN_LOAD_FF`` in adlgen/template.py). That is 5.5 times the break-even load below, and the default driver (w = 4u) settles every step on it within the crossing bound at tt and ss. On eight arrays the zero still propagates at tt, but the phases reach only 1.18 V in their top slots and adjacent phases are still 20 to 34 mV apart at the end of a slot, so a driver for eight arrays needs wider switches. That run was made with ``signoff sim signoff/adl.toml register --corner tt`` at eight arrays, while the design load was chosen on the working tree that became commit 5551b90.
+
+Control pulses
+--------------
+
+The benches drive the eighteen control inputs from ideal pulses made from the schedule. A control is asserted from 0.1 ns after the start of each slot into which its switch closes until 0.1 ns before the slot ends, with 50 ps edges, so that two switches of one phase are never asserted together at the pins and 0.2 ns lies between them. The level that asserts a control is the one that closes its switch through its chain (the table above). The sequencer's energy, the charge that each source gives its control input, is counted in the gate drive.
+
+Crossing bench
+--------------
+
+benches/driver_crossing.sp runs the extracted adl_driver with 1200 fF on each phase for three periods and judges the last two. Each phase's level after each step is read 0.1 ns after the slot ends, as the next step's controls are asserted at the pins. The switch that made the step has opened by then, and the next one has not closed, because its chain delays it. The time matters, because a switch's channel charge, released as it opens, moves both phases. In a run of this bench on a 368 fF load at tt (``signoff sim``, while the design load was chosen), PH2 and PH4 sat at 0.634 V just before M24 opened and at 0.600 V after it. crossing_error_mv is the worst distance of a meeting level from Vdd/4, Vdd/2 or 3Vdd/4 over both phases of every meeting. The worst of each level and of the rails (rail_error_mv) are printed with it, and so is the driver's whole energy a period, from VDD and from the control sources.
+
+The Vdd/2 shunts are least-length NMOS devices, and they meet the bound at tt and ss, so no transmission gate is drawn. The negative case, benches/driver_crossing_long.sp, holds the drawn shunts open and joins PH1 to PH3 and PH2 to PH4 through 4/0.5 um NMOS devices whose gates are driven straight from the shunts' pulses. It must miss the bound, and it does. On this load the long shunt is too slow as well, and it has not brought PH2 and PH4 together within 16 mV by the end of its 4 ns slot at tt. The errors of one step carry into the next, so the case misses at every level. A 100/0.5 um shunt, which has the drawn shunt's on-resistance at the longer length, was tried once with ``signoff sim`` on a 368 fF load at tt (not a row). It missed by 68 mV at Vdd/4 and 3Vdd/4, where the charge of its large gate reaches the phases, while its Vdd/2 level stayed within 12 mV.
+
+The fault vdd2_shunt_contact, which leaves out the Vdd/2 shunts' gate contact, must fail the crossing row as well as LVS. The bench reads only the phases, which are ports, so its run under the fault completes (DR15).
+
+Non-overlap
+-----------
+
+benches/driver_nonoverlap.sp runs the same drive and load and reads the eighteen gate nets G_<switch>, which are labelled on Metal2 in the driver's top cell. A switch conducts while its gate is past its threshold from its source, which for an NMOS is the lower of its two terminals and for a PMOS the higher, read from the phases at each time point. The threshold is taken at this corner from probe devices in the same deck, a 1/0.13 um NMOS at source levels 0, Vdd/4 and Vdd/2 and a PMOS at Vdd and 3Vdd/4, whose gates ramp from their sources over the run with 50 mV across them. The threshold is the gate's distance from the source when the drain current reaches 100 nA times W/L, and it is interpolated between the source levels. At each judged slot boundary and on each phase, the gap runs from the switch that held the phase in the slot before leaving its threshold to the switch that takes it into the next slot reaching its own. nonoverlap_ps is the least gap, and it is bounded at 0 ps at tt and ss: no two switches of one phase may conduct at once, because a phase that two switches join to two levels passes charge from one level to the other.
+
+The crossing bench is what the bound rests on. ``make study`` runs both benches on the design load at control gaps of 0.2, 0.1 and 0.06 ns at the pins (the table under Break-even load and clock window). The least gap at the gates is the gap at the pins less about 58 ps at tt and 76 ps at ss, which the chains' differing delays take. The crossing error grows as the gap narrows, by 13 mV at tt between a 0.2 ns gap and one of 0.06 ns. So the crossing bound alone would still pass a driver whose switches overlap by 15 ps at ss, and the non-overlap row catches it. The benches run at 0.2 ns, with at least 124 ps left at the gates.
+
+Driven register
+---------------
+
+benches/register.sp runs the extracted adl_array16 clocked by the extracted adl_driver at the design load and the design rate (50 MHz, the schedule's slots). Four ones, the single 0 and then ones enter through D, driven as static CMOS logic (Bit slice and arrays, section The D input), and the run lasts 21 periods, until the 0 has left the last of the 64 stages. The three further arrays of the design load carry the same data, so the deck gives them as one instance with m = 3. Between the driver and the arrays, each phase passes an ammeter. A second adl_driver, with every switch held open, has its phases driven by the ideal staircase, and the charge that its sources give at each step is the driver's own phase capacitance there. The post script is the chain bench's measurement on the 64 stages, so errors and false_lift_mv mean what they mean there. The run is refused if the control sources do not peak at the vdd asked for, but the driver's own phases are not held to vdd there, because a faulty driver that never reaches it must read as a miss. The register runs at a 0.05 ns time step (``STEP_NS`` in adlgen/register.py). A run at tt at the chain benches' 0.02 ns (``signoff sim`` on the working tree that became commit 5551b90, before the step was chosen) gave the same false lift to 0.01 mV, the same levels to 0.04 mV and energies within 0.6% of that commit's signoff run at 0.05 ns, in about twice the time.
+
+register_levels_mv is the worst meeting level on the register load, read as on the crossing bench, over the two settled all-ones periods before the 0 enters. It is about 145 mV, as DR13 found with ideal switches, because the stages load a rising phase and a falling phase differently. Charge sharing between the two phases of each meeting, each with its capacitance at its step (the arrays' from the load bench and the driver's own from its open twin), predicts the 24 levels of a settled period at tt to 44 mV on the mean and 116 mV at worst. With the rising and falling capacitances swapped it misses by 170 mV on the mean (tests/test_register.py, on the levels recorded in tests/cases/register_levels_tt.toml). The calculation takes each step as linear, which the load bench shows it is not.
+
+Energy
+------
+
+The phases take charge from VDD only in their top slots, through their V switches. phase_energy_fj is Vdd times that charge a period, the arrays' part through the ammeters and the driver's own part from its open twin. gate_energy_fj is the rest of the driver's energy from VDD with the control sources' energy, a period. Both are the mean of the two settled all-ones periods before the 0 enters.
+
+The gate drive is checked against a hand calculation in every run, and the row gate_energy_by_hand holds their ratio between 0.67 and 1.5 at tt and ss, so that a factor of 2 either way fails. Each pulse charges and discharges its switch's control input, the nets between its chain stages and its gate once, so it costs C Vdd^2, and the Vdd/2 shunts pulse twice a period. C is the wiring capacitance on those nets in the run's extracted netlist with 1.69 fF (NMOS) or 1.44 fF (PMOS) a micron of gate width at the least length, figures that tests/test_register.py measures again in ngspice. The hand figure is 886 fJ a period. The measured gate drive is 0.87 to 0.88 of it (gate_energy_ratio). The hand figure takes each gate's capacitance as measured with its source and drain on a rail, while a switch's source and drain sit at phase levels.
+
+On the design load the phases take 3.30 pJ a period at tt. Rail-to-rail charging of the same four arrays, 4 C Vdd^2 with C the load bench's 1200 fF, would take 6.91 pJ, and ideal stepwise charging a quarter of that, 1.73 pJ, with the driver's own capacitance besides. The register load's unequal charge sharing, which moves the meeting levels, costs the rest. The gate drive, 0.78 pJ, is a quarter of the phase part.
+
+Break-even load and clock window
+--------------------------------
+
+``make study`` runs study/driver_load.py on adl_driver and adl_array16 as signoff extracts them. The break-even load is where the driver's whole energy a period on a linear load equals rail-to-rail charging of that load, 4 C Vdd^2 for four phases. The driver's energy is a straight line in the load, fitted over crossing runs at 150, 600 and 1200 fF. Its slope is Vdd^2, the stepwise law's C Vdd^2/4 for each of four phases, and its value at no load is the gate drive with the driver's own phase energy. The clock window is the lowest and the highest rate of the grid at which the driven register on the design load has no errors and its false lift within 100 mV. The study also runs the register once with its three further arrays as separate instances, against the one instance with m.
+
+.. include:: driver_study.rst
+
+Results
+-------
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - tt
+     - ss
+     - bound
+     - run
+   * - phase load of one adl_array16 (array16_load.phase_ff)
+     - 299.9 fF
+     - 296.8 fF
+     - reported
+     - ``signoff run signoff/adl.toml`` in CI on commit @CI@
+   * - design load a phase
+     - 1200 fF
+     - 1200 fF
+     - above the break-even load
+     - chosen (Design load)
+   * - worst meeting level, linear load (driver_crossing.crossing_error_mv)
+     - 22.5 mV
+     - 21.9 mV
+     - at most 60 mV
+     - ``signoff run signoff/adl.toml`` in CI on commit @CI@
+   * - the same with 4/0.5 um Vdd/2 shunts (driver_crossing_long.crossing_error_mv)
+     - 70.1 mV
+     - 109.4 mV
+     - at least 60 mV (negative case)
+     - ``signoff run signoff/adl.toml`` in CI on commit @CI@
+   * - least non-overlap at the switch gates (driver_nonoverlap.nonoverlap_ps)
+     - 141.5 ps
+     - 124.2 ps
+     - at least 0 ps
+     - ``signoff run signoff/adl.toml`` in CI on commit @CI@
+   * - driven register, stages wrong (register.errors)
+     - 0
+     - 0
+     - 0
+     - ``signoff run signoff/adl.toml`` in CI on commit @CI@
+   * - driven register, false lift (register.false_lift_mv)
+     - 45.9 mV
+     - 50.6 mV
+     - at most 100 mV
+     - ``signoff run signoff/adl.toml`` in CI on commit @CI@
+   * - driven register, lowest held high and highest held low
+     - 0.700 V, 0.441 V
+     - 0.687 V, 0.474 V
+     - reported
+     - ``signoff run signoff/adl.toml`` in CI on commit @CI@
+   * - worst meeting level on the register load (register.register_levels_mv)
+     - 145.3 mV
+     - 144.4 mV
+     - reported
+     - ``signoff run signoff/adl.toml`` in CI on commit @CI@
+   * - phase energy a period (register.phase_energy_fj)
+     - 3302 fJ
+     - 3198 fJ
+     - reported
+     - ``signoff run signoff/adl.toml`` in CI on commit @CI@
+   * - gate energy a period, with the sequencer's (register.gate_energy_fj)
+     - 780 fJ
+     - 774 fJ
+     - reported
+     - ``signoff run signoff/adl.toml`` in CI on commit @CI@
+   * - gate energy over the hand figure of 886 fJ (register.gate_energy_ratio)
+     - 0.881
+     - 0.874
+     - 0.67 to 1.5
+     - ``signoff run signoff/adl.toml`` in CI on commit @CI@
+   * - break-even load
+     - @BE_TT@
+     - @BE_SS@
+     - below the design load
+     - ``make study`` on commit 77c3509
+   * - clock window of the driven register
+     - @WIN_TT@
+     - @WIN_SS@
+     - contains 50 MHz
+     - ``make study`` on commit 77c3509
+
+The difference that the further arrays make as one instance with m, against three separate instances, is in the study's table above.
+
 Verification
 ------------
 
-``signoff run signoff/adl.toml`` holds adl_driver to drc, lvs, pex, lef, original and rebuilt at tt and ss. Two faults are listed in the configuration, each a patch in tests/faults:
+``signoff run signoff/adl.toml`` holds adl_driver to drc, lvs, pex, lef, original and rebuilt at tt and ss, and its logic check takes the crossing bench, whose row binds, in place of vectors. Three faults are listed in the configuration, two of them on one patch in tests/faults:
 
 .. list-table::
    :header-rows: 1
@@ -180,9 +336,9 @@ Verification
      - fails
    * - the Vdd/2 shunts' only gate contact removed (vdd2_shunt_contact)
      - adlgen/devices.py
-     - lvs of adl_driver; the crossing row is to follow with the crossing bench
+     - lvs of adl_driver (vdd2_shunt_contact), and the crossing row (vdd2_shunt_contact_crossings)
    * - PH1 and PH2 swapped on every switch (phases_swapped)
      - cells/adl_driver.spice
      - lvs of adl_driver
 
-Both were caught in ``signoff run signoff/adl.toml`` in CI on commit e89d7f9. The crossings on the extracted driver, the non-overlap at the switch gates and the driven register come next. Until then they are open in signoff/pending, and so is the driver's stand-in bench for logic.
+The two lvs entries were caught in ``signoff run signoff/adl.toml`` in CI on commit e89d7f9, and all three in CI on commit @CI@. Under the contact fault the shunts' gates float and the crossing bench's phases never reach their levels, which reads as a crossing error far past the bound, not as a failed run.

@@ -62,6 +62,12 @@ def test_the_open_driver_keeps_every_switch_open(design):
         assert line.endswith("{vdd*0}" if senses[name] else "{vdd*1}")
 
 
+def test_a_settled_period_must_come_before_the_zero(design):
+    with pytest.raises(DriveError, match="settled_from"):
+        Register(4, design.drive, design.chain, design.chain_stages, settled_from=4)
+    assert Register(4, design.drive, design.chain, design.chain_stages, settled_from=3).energy_periods() == [3]
+
+
 @pytest.mark.parametrize("arrays", [0, 2.5])
 def test_a_bad_array_count_is_refused(design, arrays):
     with pytest.raises(DriveError, match="arrays"):
