@@ -34,7 +34,7 @@ from adlgen.stage import Rules  # noqa: E402
 OUT = ROOT / "build/study/driver"
 CORNERS = ("tt", "ss")
 LOADS_FF = (150.0, 600.0, 1200.0)
-RATES_MHZ = (0.5, 1, 2, 5, 10, 20, 30, 50, 70, 85, 100, 150)
+RATES_MHZ = (0.1, 0.2, 0.3, 0.5, 1, 2, 5, 10, 20, 30, 50, 70, 85, 100, 150)
 DESIGN_MHZ = 50
 GAPS_NS = (0.2, 0.1, 0.06)
 PARTS = ("break_even", "gaps", "instances", "window")
