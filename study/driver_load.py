@@ -36,6 +36,9 @@ CORNERS = ("tt", "ss")
 LOADS_FF = (150.0, 600.0, 1200.0)
 RATES_MHZ = (0.1, 0.2, 0.3, 0.5, 1, 2, 5, 10, 20, 30, 50, 70, 85, 100, 150)
 DESIGN_MHZ = 50
+# the time step grows with the period, up to this: at 8 ns and more, runs below 0.5 MHz stopped with
+# "timestep too small"
+MAX_STEP_NS = 4.0
 GAPS_NS = (0.2, 0.1, 0.06)
 PARTS = ("break_even", "gaps", "instances", "window")
 
@@ -106,7 +109,7 @@ def run(arguments):
             bench = register.bench(sized(), template.DESIGN_ARRAYS)
             return key(job), register.simulate(folder, cells, bench, sim.CORNERS[corner], separate=value)
         # the time step scales with the period, so that a slow rate is not run at the design rate's step
-        bench = register.bench(sized(), template.DESIGN_ARRAYS, schedule_at(value), step_ns=register.STEP_NS * DESIGN_MHZ / value)
+        bench = register.bench(sized(), template.DESIGN_ARRAYS, schedule_at(value), step_ns=min(register.STEP_NS * DESIGN_MHZ / value, MAX_STEP_NS))
         return key(job), register.simulate(folder, cells, bench, sim.CORNERS[corner])
     except (sim.SimulationError, drive.DriveError) as error:
         return key(job), {"failed": str(error)}
@@ -199,6 +202,7 @@ def main(argv=None):
     parser.add_argument("--only", nargs="*", choices=PARTS, help="parts to run (default: all)")
     parser.add_argument("--table", help="write the table that doc/driver.rst includes")
     parser.add_argument("--again", action="store_true", help="run again the points that already have figures")
+    parser.add_argument("--rates", nargs="*", type=float, help="clock rates of the window to run (default: all)")
     arguments = parser.parse_args(argv)
 
     # the commit is read before the runs, which read only what it holds
@@ -208,7 +212,8 @@ def main(argv=None):
     results_path = OUT / "results.json"
     results = json.loads(results_path.read_text()) if results_path.is_file() else {}
     jobs = [job for part in (arguments.only or PARTS) for job in jobs_of(part)
-            if arguments.again or "failed" in results.get(key(job), {"failed": ""})]
+            if (arguments.again or "failed" in results.get(key(job), {"failed": ""}))
+            and not (job[0] == "window" and arguments.rates and job[2] not in arguments.rates)]
     started = datetime.datetime.now(datetime.timezone.utc)
     # the long register runs first, so that the short ones fill the cores at the end
     jobs.sort(key=lambda job: job[0] not in ("instances", "window"))
