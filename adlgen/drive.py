@@ -57,7 +57,7 @@ class Drive:
     senses: dict = field(default_factory=dict)
     # a linear capacitor on each phase, in fF; none on the register bench
     load_ff: float = 0.0
-    step_ns: float = 0.005
+    step_ns: float = 0.02
     # the switches that the deck keeps open and replaces (the long-shunt negative case)
     held_open: list = field(default_factory=list)
 

@@ -96,7 +96,7 @@ Three reviews of the plan are kept here. The first (DR1 to DR12) was made by rev
      - wrong result
      - Report fmin beside fmax per corner, state the rate of vmin, and print no energy at a point where errors or false lift fail.
      - sweep and energy table
-     - open: sweep not built
+     - open: the driven register's fmin and fmax at tt and ss come from ``make study`` (doc/driver.rst); the sweep, the rate of vmin and the energy table are not built
    * - SR3
      - The 5 fF output load that the staircase window needs is in no cell, so a bench that adds it passes a circuit the layout lacks.
      - blocks use case 1

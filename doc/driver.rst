@@ -219,7 +219,7 @@ The crossing bench is what the bound rests on. ``make study`` runs both benches 
 Driven register
 ---------------
 
-benches/register.sp runs the extracted adl_array16 clocked by the extracted adl_driver at the design load and the design rate (50 MHz, the schedule's slots). Four ones, the single 0 and then ones enter through D, driven as static CMOS logic (Bit slice and arrays, section The D input), and the run lasts 21 periods, until the 0 has left the last of the 64 stages. The three further arrays of the design load carry the same data, so the deck gives them as one instance with m = 3. Between the driver and the arrays, each phase passes an ammeter. A second adl_driver, with every switch held open, has its phases driven by the ideal staircase, and the charge that its sources give at each step is the driver's own phase capacitance there. The post script is the chain bench's measurement on the 64 stages, so errors and false_lift_mv mean what they mean there. The run is refused if the control sources do not peak at the vdd asked for, but the driver's own phases are not held to vdd there, because a faulty driver that never reaches it must read as a miss. The register runs at a 0.05 ns time step (``STEP_NS`` in adlgen/register.py). A run at tt at the chain benches' 0.02 ns (``signoff sim`` on the working tree that became commit 5551b90, before the step was chosen) gave the same false lift to 0.01 mV, the same levels to 0.04 mV and energies within 0.6% of that commit's signoff run at 0.05 ns, in about twice the time.
+benches/register.sp runs the extracted adl_array16 clocked by the extracted adl_driver at the design load and the design rate (50 MHz, the schedule's slots). Four ones, the single 0 and then ones enter through D, driven as static CMOS logic (Bit slice and arrays, section The D input), and the run lasts 21 periods, until the 0 has left the last of the 64 stages. The three further arrays of the design load carry the same data, so the deck gives them as one instance with m = 3. Between the driver and the arrays, each phase passes an ammeter. A second adl_driver, with every switch held open, has its phases driven by the ideal staircase, and the charge that its sources give at each step is the driver's own phase capacitance there. The post script is the chain bench's measurement on the 64 stages, so errors and false_lift_mv mean what they mean there. The run is refused if the control sources do not peak at the vdd asked for, but the driver's own phases are not held to vdd there, because a faulty driver that never reaches it must read as a miss. The register runs at a 0.1 ns time step (``STEP_NS`` in adlgen/register.py), in a third of the time that the chain benches' 0.02 ns takes. At tt a run at 0.02 ns (``signoff sim`` on the working tree that became commit 5551b90, before the step was chosen) gave the same false lift and levels to 0.02 mV and energies within 0.8%, and at tt and ss CI's runs at 0.05 ns on commit 37c29a4 agree with 0.1 ns to 0.06 mV and 0.2%. The driver's own benches run at 0.02 ns, which moves their figures from a 0.005 ns run by at most 0.85 ps of non-overlap and 0.1 mV of crossing error (``signoff sim`` of each at both steps, on commit 37c29a4's CI and on the working tree of commit 133d1c3 with the step changed).
 
 register_levels_mv is the worst meeting level on the register load, read as on the crossing bench, over the two settled all-ones periods before the 0 enters. It is about 145 mV, as DR13 found with ideal switches, because the stages load a rising phase and a falling phase differently. Charge sharing between the two phases of each meeting, each with its capacitance at its step (the arrays' from the load bench and the driver's own from its open twin), predicts the 24 levels of a settled period at tt to 44 mV on the mean and 116 mV at worst. With the rising and falling capacitances swapped it misses by 170 mV on the mean (tests/test_register.py, on the levels recorded in tests/cases/register_levels_tt.toml). The calculation takes each step as linear, which the load bench shows it is not.
 
@@ -236,6 +236,8 @@ Break-even load and clock window
 --------------------------------
 
 ``make study`` runs study/driver_load.py on adl_driver and adl_array16 as signoff extracts them. The break-even load is where the driver's whole energy a period on a linear load equals rail-to-rail charging of that load, 4 C Vdd^2 for four phases. The driver's energy is a straight line in the load, fitted over crossing runs at 150, 600 and 1200 fF. Its slope is Vdd^2, the stepwise law's C Vdd^2/4 for each of four phases, and its value at no load is the gate drive with the driver's own phase energy. The clock window is the lowest and the highest rate of the grid at which the driven register on the design load has no errors and its false lift within 100 mV. The study also runs the register once with its three further arrays as separate instances, against the one instance with m.
+
+The break-even load is 219 fF at tt and 217 fF at ss, 0.73 and 0.72 of one adl_array16's phase load, and the design load of four arrays lies 5.5 times above it. The break-even load is found on a linear load, on which the phases take the stepwise law's energy. On the register load they take about 1.7 times what the law gives for the same 1200 fF with the driver's own capacitance (Energy), so there stepping pays only from a larger load, which the energy comparison is to measure. The line's value at no load, 951 fJ a period at tt, holds the gate drive and the driver's own phase energy. The driven register passes from 0.3 to 85 MHz at tt and from 0.5 to 70 MHz at ss on the study's grid. Above the window an unfinished precharge loses the zero (59 to 64 of the 64 stages wrong). Below it the held levels creep towards the rails over the long slots, and the false lift grows, to 105 mV at 0.3 MHz at ss. At tt the runs at 0.1 and 0.2 MHz stopped with ngspice's "timestep too small", at ss the one at 0.1 MHz, so the tt window may reach lower than 0.3 MHz. The design rate, 50 MHz, lies inside both windows. The further arrays as one instance with m and as three separate instances give the same figures, to 1e-6 fJ in energy and to every printed digit of the levels, errors and false lift, because the separate arrays carry the same data on the same nets.
 
 .. include:: driver_study.rst
 
@@ -311,13 +313,13 @@ Results
      - 0.67 to 1.5
      - ``signoff run signoff/adl.toml`` in CI on commit @CI@
    * - break-even load
-     - @BE_TT@
-     - @BE_SS@
+     - 219 fF (0.73 arrays)
+     - 217 fF (0.72 arrays)
      - below the design load
      - ``make study`` on commit 77c3509
    * - clock window of the driven register
-     - @WIN_TT@
-     - @WIN_SS@
+     - 0.3 (or lower) to 85 MHz
+     - 0.5 to 70 MHz
      - contains 50 MHz
      - ``make study`` on commit 77c3509
 

@@ -36,8 +36,8 @@ CORNERS = ("tt", "ss")
 LOADS_FF = (150.0, 600.0, 1200.0)
 RATES_MHZ = (0.1, 0.2, 0.3, 0.5, 1, 2, 5, 10, 20, 30, 50, 70, 85, 100, 150)
 DESIGN_MHZ = 50
-# the time step grows with the period, up to this: at 8 ns and more, runs below 0.5 MHz stopped with
-# "timestep too small"
+# the time step grows with the period, up to this: most runs below 0.5 MHz, at 8 ns and more, stopped
+# with "timestep too small"
 MAX_STEP_NS = 4.0
 GAPS_NS = (0.2, 0.1, 0.06)
 PARTS = ("break_even", "gaps", "instances", "window")
@@ -190,8 +190,14 @@ def table(results, stamp):
         lines.append("")
         for corner in CORNERS:
             low, high = window(results, corner)
-            lines.append(f"At {corner}, fmin is {low} MHz and fmax {high} MHz on this grid." if low else
-                         f"At {corner}, no rate of the grid passes.")
+            if low is None:
+                lines.append(f"At {corner}, no rate of the grid passes.")
+                continue
+            below = [mhz for mhz in RATES_MHZ if mhz < low]
+            unrun = below and "failed" in results.get(f"window/{corner}/{below[-1]}", {"failed": ""})
+            lines.append(f"At {corner}, the register passes from {low:g} to {high:g} MHz on this grid, so fmax is "
+                         f"{high:g} MHz and fmin " + (f"{low:g} MHz or lower, because {below[-1]:g} MHz gave no result."
+                                                      if unrun else f"{low:g} MHz."))
         lines.append("")
     return "\n".join(lines)
 
