@@ -43,7 +43,7 @@ tables: $(SETUP)
 	$(PYTHON) -m adlgen driver --out build/driver --table doc/driver_switches.rst
 
 # the stage design study on the staircase, the driver's switch ratios, and the driver's break-even
-# load and the driven register's clock window (not CI): the last takes about an hour on 8 cores;
+# load and the driven register's clock window (not CI): the last took half an hour on 7 workers;
 # they rewrite the tables that doc/stage.rst and doc/driver.rst include
 study: $(SETUP)
 	$(PYTHON) study/stage_sizing.py --table doc/stage_study.rst

@@ -170,7 +170,7 @@ The figures come from ``python3 -m adlgen.stepwise run --bench build/benches/dri
 Design load
 -----------
 
-The phase load of one adl_array16 is measured by benches/array16_load.sp: the extracted array with D held at Vdd (all-ones data), on the schedule's ideal staircase at the design rate. The post script integrates each phase source's current over each slot of the last two of four periods. A step's charge over its Vdd/4 is that step's capacitance, and the charge over the rising half period over Vdd is the phase capacitance, which equals the falling half's.
+The phase load of one adl_array16 is measured by benches/array16_load.sp: the extracted array with D held at Vdd (all-ones data), on the schedule's ideal staircase at the design rate. The post script integrates each phase source's current over each slot of the last two of four periods. A step's charge over its Vdd/4 is that step's capacitance, and the charge over the rising half period over Vdd is the phase capacitance, which equals the falling half's. The figures below and in this section come from ``signoff run signoff/adl.toml`` in CI on commit 18bb56c.
 
 .. list-table::
    :header-rows: 1
@@ -205,7 +205,7 @@ Crossing bench
 
 benches/driver_crossing.sp runs the extracted adl_driver with 1200 fF on each phase for three periods and judges the last two. Each phase's level after each step is read 0.1 ns after the slot ends, as the next step's controls are asserted at the pins. The switch that made the step has opened by then, and the next one has not closed, because its chain delays it. The time matters, because a switch's channel charge, released as it opens, moves both phases. In a run of this bench on a 368 fF load at tt (``signoff sim``, while the design load was chosen), PH2 and PH4 sat at 0.634 V just before M24 opened and at 0.600 V after it. crossing_error_mv is the worst distance of a meeting level from Vdd/4, Vdd/2 or 3Vdd/4 over both phases of every meeting. The worst of each level and of the rails (rail_error_mv) are printed with it, and so is the driver's whole energy a period, from VDD and from the control sources.
 
-The Vdd/2 shunts are least-length NMOS devices, and they meet the bound at tt and ss, so no transmission gate is drawn. The negative case, benches/driver_crossing_long.sp, holds the drawn shunts open and joins PH1 to PH3 and PH2 to PH4 through 4/0.5 um NMOS devices whose gates are driven straight from the shunts' pulses. It must miss the bound, and it does. On this load the long shunt is too slow as well, and it has not brought PH2 and PH4 together within 16 mV by the end of its 4 ns slot at tt. The errors of one step carry into the next, so the case misses at every level. A 100/0.5 um shunt, which has the drawn shunt's on-resistance at the longer length, was tried once with ``signoff sim`` on a 368 fF load at tt (not a row). It missed by 68 mV at Vdd/4 and 3Vdd/4, where the charge of its large gate reaches the phases, while its Vdd/2 level stayed within 12 mV.
+The Vdd/2 shunts are least-length NMOS devices, and they meet the bound at tt and ss, so no transmission gate is drawn. The negative case, benches/driver_crossing_long.sp, holds the drawn shunts open and joins PH1 to PH3 and PH2 to PH4 through 4/0.5 um NMOS devices whose gates are driven straight from the shunts' pulses. It must miss the bound, and it does. On this load the long shunt is too slow as well, and in a ``signoff sim`` run of the case at tt, on the working tree that became commit 5551b90, it had not brought PH2 and PH4 together within 16 mV by the end of its 4 ns slot. The errors of one step carry into the next, so the case misses at every level. A 100/0.5 um shunt, which has the drawn shunt's on-resistance at the longer length, was tried once with ``signoff sim`` on a 368 fF load at tt (not a row). It missed by 68 mV at Vdd/4 and 3Vdd/4, where the charge of its large gate reaches the phases, while its Vdd/2 level stayed within 12 mV.
 
 The fault vdd2_shunt_contact, which leaves out the Vdd/2 shunts' gate contact, must fail the crossing row as well as LVS. The bench reads only the phases, which are ports, so its run under the fault completes (DR15).
 
@@ -214,7 +214,7 @@ Non-overlap
 
 benches/driver_nonoverlap.sp runs the same drive and load and reads the eighteen gate nets G_<switch>, which are labelled on Metal2 in the driver's top cell. A switch conducts while its gate is past its threshold from its source, which for an NMOS is the lower of its two terminals and for a PMOS the higher, read from the phases at each time point. The threshold is taken at this corner from probe devices in the same deck, a 1/0.13 um NMOS at source levels 0, Vdd/4 and Vdd/2 and a PMOS at Vdd and 3Vdd/4, whose gates ramp from their sources over the run with 50 mV across them. The threshold is the gate's distance from the source when the drain current reaches 100 nA times W/L, and it is interpolated between the source levels. At each judged slot boundary and on each phase, the gap runs from the switch that held the phase in the slot before leaving its threshold to the switch that takes it into the next slot reaching its own. nonoverlap_ps is the least gap, and it is bounded at 0 ps at tt and ss: no two switches of one phase may conduct at once, because a phase that two switches join to two levels passes charge from one level to the other.
 
-The crossing bench is what the bound rests on. ``make study`` runs both benches on the design load at control gaps of 0.2, 0.1 and 0.06 ns at the pins (the table under Break-even load and clock window). The least gap at the gates is the gap at the pins less about 58 ps at tt and 76 ps at ss, which the chains' differing delays take. The crossing error grows as the gap narrows, by 13 mV at tt between a 0.2 ns gap and one of 0.06 ns. So the crossing bound alone would still pass a driver whose switches overlap by 15 ps at ss, and the non-overlap row catches it. The benches run at 0.2 ns, with at least 124 ps left at the gates.
+The crossing bench is what the bound rests on. ``make study`` runs both benches on the design load at control gaps of 0.2, 0.1 and 0.06 ns at the pins (the table under Break-even load and clock window). The least gap at the gates is the gap at the pins less about 58 ps at tt and 76 ps at ss, which the chains' differing delays take. The crossing error grows as the gap narrows, by 13 mV at tt between a 0.2 ns gap and one of 0.06 ns. So the crossing bound alone would still pass a driver whose switches overlap by 15 ps at ss, and the non-overlap row catches it. The benches run at 0.2 ns, with at least 123.8 ps left at the gates (CI on commit 18bb56c).
 
 Driven register
 ---------------
@@ -230,7 +230,7 @@ The phases take charge from VDD only in their top slots, through their V switche
 
 The gate drive is checked against a hand calculation in every run, and the row gate_energy_by_hand holds their ratio between 0.67 and 1.5 at tt and ss, so that a factor of 2 either way fails. Each pulse charges and discharges its switch's control input, the nets between its chain stages and its gate once, so it costs C Vdd^2, and the Vdd/2 shunts pulse twice a period. C is the wiring capacitance on those nets in the run's extracted netlist with 1.69 fF (NMOS) or 1.44 fF (PMOS) a micron of gate width at the least length, figures that tests/test_register.py measures again in ngspice. The hand figure is 886 fJ a period. The measured gate drive is 0.87 to 0.88 of it (gate_energy_ratio). The hand figure takes each gate's capacitance as measured with its source and drain on a rail, while a switch's source and drain sit at phase levels.
 
-On the design load the phases take 3.30 pJ a period at tt. Rail-to-rail charging of the same four arrays, 4 C Vdd^2 with C the load bench's 1200 fF, would take 6.91 pJ, and ideal stepwise charging a quarter of that, 1.73 pJ, with the driver's own capacitance besides. The register load's unequal charge sharing, which moves the meeting levels, costs the rest. The gate drive, 0.78 pJ, is a quarter of the phase part.
+On the design load the phases take 3.30 pJ a period at tt (CI on commit 18bb56c). Rail-to-rail charging of the same four arrays, 4 C Vdd^2 with C the load bench's 1200 fF, would take 6.91 pJ, and ideal stepwise charging a quarter of that, 1.73 pJ, with the driver's own capacitance besides. The register load's unequal charge sharing, which moves the meeting levels, costs the rest. The gate drive, 0.78 pJ, is a quarter of the phase part.
 
 Break-even load and clock window
 --------------------------------
@@ -256,7 +256,7 @@ Results
      - 299.9 fF
      - 296.8 fF
      - reported
-     - ``signoff run signoff/adl.toml`` in CI on commit @CI@
+     - ``signoff run signoff/adl.toml`` in CI on commit 18bb56c
    * - design load a phase
      - 1200 fF
      - 1200 fF
@@ -266,52 +266,52 @@ Results
      - 22.5 mV
      - 21.9 mV
      - at most 60 mV
-     - ``signoff run signoff/adl.toml`` in CI on commit @CI@
+     - ``signoff run signoff/adl.toml`` in CI on commit 18bb56c
    * - the same with 4/0.5 um Vdd/2 shunts (driver_crossing_long.crossing_error_mv)
-     - 70.1 mV
-     - 109.4 mV
+     - 70.0 mV
+     - 109.2 mV
      - at least 60 mV (negative case)
-     - ``signoff run signoff/adl.toml`` in CI on commit @CI@
+     - ``signoff run signoff/adl.toml`` in CI on commit 18bb56c
    * - least non-overlap at the switch gates (driver_nonoverlap.nonoverlap_ps)
-     - 141.5 ps
-     - 124.2 ps
+     - 140.7 ps
+     - 123.8 ps
      - at least 0 ps
-     - ``signoff run signoff/adl.toml`` in CI on commit @CI@
+     - ``signoff run signoff/adl.toml`` in CI on commit 18bb56c
    * - driven register, stages wrong (register.errors)
      - 0
      - 0
      - 0
-     - ``signoff run signoff/adl.toml`` in CI on commit @CI@
+     - ``signoff run signoff/adl.toml`` in CI on commit 18bb56c
    * - driven register, false lift (register.false_lift_mv)
      - 45.9 mV
      - 50.6 mV
      - at most 100 mV
-     - ``signoff run signoff/adl.toml`` in CI on commit @CI@
+     - ``signoff run signoff/adl.toml`` in CI on commit 18bb56c
    * - driven register, lowest held high and highest held low
      - 0.700 V, 0.441 V
      - 0.687 V, 0.474 V
      - reported
-     - ``signoff run signoff/adl.toml`` in CI on commit @CI@
+     - ``signoff run signoff/adl.toml`` in CI on commit 18bb56c
    * - worst meeting level on the register load (register.register_levels_mv)
-     - 145.3 mV
+     - 145.2 mV
      - 144.4 mV
      - reported
-     - ``signoff run signoff/adl.toml`` in CI on commit @CI@
+     - ``signoff run signoff/adl.toml`` in CI on commit 18bb56c
    * - phase energy a period (register.phase_energy_fj)
-     - 3302 fJ
+     - 3301 fJ
      - 3198 fJ
      - reported
-     - ``signoff run signoff/adl.toml`` in CI on commit @CI@
+     - ``signoff run signoff/adl.toml`` in CI on commit 18bb56c
    * - gate energy a period, with the sequencer's (register.gate_energy_fj)
-     - 780 fJ
+     - 782 fJ
      - 774 fJ
      - reported
-     - ``signoff run signoff/adl.toml`` in CI on commit @CI@
+     - ``signoff run signoff/adl.toml`` in CI on commit 18bb56c
    * - gate energy over the hand figure of 886 fJ (register.gate_energy_ratio)
-     - 0.881
+     - 0.883
      - 0.874
      - 0.67 to 1.5
-     - ``signoff run signoff/adl.toml`` in CI on commit @CI@
+     - ``signoff run signoff/adl.toml`` in CI on commit 18bb56c
    * - break-even load
      - 219 fF (0.73 arrays)
      - 217 fF (0.72 arrays)
@@ -343,4 +343,4 @@ Verification
      - cells/adl_driver.spice
      - lvs of adl_driver
 
-The two lvs entries were caught in ``signoff run signoff/adl.toml`` in CI on commit e89d7f9, and all three in CI on commit @CI@. Under the contact fault the shunts' gates float and the crossing bench's phases never reach their levels, which reads as a crossing error far past the bound, not as a failed run.
+The two lvs entries were caught in ``signoff run signoff/adl.toml`` in CI on commit e89d7f9, and all three in CI on commit 18bb56c. Under the contact fault the shunts' gates float and the crossing bench's phases never reach their levels, which reads as a crossing error far past the bound, not as a failed run.

@@ -39,7 +39,7 @@ Parameters are strings with a unit, as the kit's own PCells take them (`0.6u`, `
 
 ## Study
 
-`make study` (not CI) runs the stage design study, study/stage_sizing.py: the chain bench over the stage's levers on the netlister's schematics and on extracted cells, at tt and ss and at three clock rates. It took about ten minutes on 8 cores on the former chain bench, whose runs were about half as long as the current bench's (12 data items against 25), and it rewrites doc/stage_study.rst, the table that doc/stage.rst includes. It then runs study/driver_switches.py, which measures the width ratios of the driver's switches (about 15 s on 4 cores) and rewrites doc/driver_ratios.rst, and study/driver_load.py, which extracts adl_driver and adl_array16 and runs the driver's break-even load, the design load as one instance with m against separate instances, and the driven register's clock window, and rewrites doc/driver_study.rst. `make tables` rewrites the driver's switch table, doc/driver_switches.rst, from the generator.
+`make study` (not CI) runs the stage design study, study/stage_sizing.py: the chain bench over the stage's levers on the netlister's schematics and on extracted cells, at tt and ss and at three clock rates. It took about ten minutes on 8 cores on the former chain bench, whose runs were about half as long as the current bench's (12 data items against 25), and it rewrites doc/stage_study.rst, the table that doc/stage.rst includes. It then runs study/driver_switches.py, which measures the width ratios of the driver's switches (about 15 s on 4 cores) and rewrites doc/driver_ratios.rst, and study/driver_load.py, which extracts adl_driver and adl_array16 and runs the driver's break-even load, the design load as one instance with m against separate instances, and the driven register's clock window (its first call, 36 runs, took 30 minutes on 7 workers on commit 77c3509), and rewrites doc/driver_study.rst. It runs only the points that have no figures yet, unless given --again. `make tables` rewrites the driver's switch table, doc/driver_switches.rst, from the generator.
 
 ## Using the PCells in KLayout
 
