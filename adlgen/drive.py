@@ -516,21 +516,29 @@ def command_measure(arguments):
     sys.stdout.write(format_figures(MEASURES[drive.kind](drive, data, float(arguments.vdd))))
 
 
-def main(argv=None):
-    parser = argparse.ArgumentParser(prog="python3 -m adlgen.drive")
+def measure_command(prog, about, data_file, run, label, argv, netlist=False):
+    """A measure command: the waveform file, the bench description and vdd (and, with netlist, the
+    run's extracted netlist); a DriveError prints with the label and exits 1."""
+    parser = argparse.ArgumentParser(prog=prog)
     commands = parser.add_subparsers(dest="command", required=True)
-    one = commands.add_parser("measure", help="print a driver bench's figures from its waveforms")
-    one.add_argument("data", help=f"the {DATA_FILE} that the deck wrote")
+    one = commands.add_parser("measure", help=about)
+    one.add_argument("data", help=f"the {data_file} that the deck wrote")
     one.add_argument("--bench", required=True, help="the bench description written beside the stimulus")
     one.add_argument("--vdd", required=True)
-    one.set_defaults(run=command_measure)
+    if netlist:
+        one.add_argument("--netlist", help="the extracted netlist of the run, for the gate drive by hand")
     arguments = parser.parse_args(argv)
     try:
-        arguments.run(arguments)
+        run(arguments)
     except DriveError as error:
-        print(f"adl_driver bench: {error}", file=sys.stderr)
+        print(f"{label}: {error}", file=sys.stderr)
         return 1
     return 0
+
+
+def main(argv=None):
+    return measure_command("python3 -m adlgen.drive", "print a driver bench's figures from its waveforms", DATA_FILE,
+                           command_measure, "adl_driver bench", argv)
 
 
 if __name__ == "__main__":

@@ -16,7 +16,6 @@ each step.
 Energies are the mean of the settled all-ones periods before the 0 enters.
 """
 
-import argparse
 import json
 import re
 import sys
@@ -311,21 +310,8 @@ def write_bench(folder, register, name=BENCH):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(prog="python3 -m adlgen.register")
-    commands = parser.add_subparsers(dest="command", required=True)
-    one = commands.add_parser("measure", help="print the register bench's figures from its waveforms")
-    one.add_argument("data", help=f"the {DATA_FILE} that the deck wrote")
-    one.add_argument("--bench", required=True, help="the bench description written beside the stimulus")
-    one.add_argument("--vdd", required=True)
-    one.add_argument("--netlist", help="the extracted netlist of the run, for the gate drive by hand")
-    one.set_defaults(run=command_measure)
-    arguments = parser.parse_args(argv)
-    try:
-        arguments.run(arguments)
-    except DriveError as error:
-        print(f"register: {error}", file=sys.stderr)
-        return 1
-    return 0
+    return drive_module.measure_command("python3 -m adlgen.register", "print the register bench's figures from its "
+                                        "waveforms", DATA_FILE, command_measure, "register", argv, netlist=True)
 
 
 if __name__ == "__main__":
