@@ -31,7 +31,7 @@ from dataclasses import asdict, dataclass, field
 from pathlib import Path
 
 from . import waves
-from .schedule import PHASES, SLOTS, Schedule, pattern
+from .schedule import PHASES, SLOTS, Schedule, from_saved, pattern
 
 BENCH = "adl_chain"
 DATA_FILE = "chain.dat"
@@ -237,7 +237,7 @@ class Chain:
     def from_json(cls, text):
         try:
             values = json.loads(text)
-            values["schedule"] = Schedule(**{**values["schedule"], "slot_shares": tuple(values["schedule"]["slot_shares"])})
+            values["schedule"] = from_saved(values["schedule"])
             return cls(**values)
         except (json.JSONDecodeError, KeyError, TypeError) as error:
             raise ChainError(f"the chain description is garbled: {error}") from None

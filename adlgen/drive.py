@@ -22,7 +22,7 @@ from pathlib import Path
 
 from . import waves
 from .driver import closings, switches
-from .schedule import PHASES, SLOTS, Schedule, meetings
+from .schedule import PHASES, SLOTS, Schedule, from_saved, meetings
 
 DATA_FILE = "drive.dat"
 
@@ -218,7 +218,7 @@ class Drive:
     def from_json(cls, text):
         try:
             values = json.loads(text)
-            values["schedule"] = Schedule(**{**values["schedule"], "slot_shares": tuple(values["schedule"]["slot_shares"])})
+            values["schedule"] = from_saved(values["schedule"])
             return cls(**values)
         except (json.JSONDecodeError, KeyError, TypeError) as error:
             raise DriveError(f"the bench description is garbled: {error}") from None

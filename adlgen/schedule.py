@@ -136,6 +136,11 @@ class Schedule:
         return starts[period * SLOTS + slot] + lengths[slot]
 
 
+def from_saved(values):
+    """A Schedule from its saved form, in which JSON gives the slot shares as a list."""
+    return Schedule(**{**values, "slot_shares": tuple(values["slot_shares"])})
+
+
 def stage_phase(stage):
     """Phase of stage number stage (0 first) in a chain of slices: the slice's stages take PH1 to
     PH4 in turn, and the bottom slots above make each lead the one before by two slots."""
