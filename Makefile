@@ -5,7 +5,7 @@ SIGNOFF ?= signoff
 # the environment is made on first use, unless another PYTHON is given
 SETUP := $(if $(filter $(VENV)/bin/python,$(PYTHON)),$(VENV)/installed)
 
-.PHONY: all cells signoff variants pictures tables study test clean
+.PHONY: all cells signoff variants configs pictures tables study test clean
 
 all: cells signoff
 
@@ -20,18 +20,19 @@ cells: $(SETUP)
 signoff: cells
 	$(SIGNOFF) run signoff/adl.toml
 
+# every variant of a configuration is one cell of it, named for its set, so that each configuration
+# is one signoff run; the three runs go side by side
 variants: $(SETUP)
-	rm -rf build/variants
+	rm -rf build/variants build/driver_variants build/bits
 	$(PYTHON) -m adlgen variants --out build/variants --cases tests/cases/stage_sets.toml
-	test -n "$$(ls build/variants)"
-	for variant in $$(ls build/variants); do $(SIGNOFF) run signoff/variants.toml -D variant=$$variant --only drc,lvs || exit 1; done
-	rm -rf build/driver_variants
 	$(PYTHON) -m adlgen driver-variants --out build/driver_variants --cases tests/cases/driver_sets.toml
-	test -n "$$(ls build/driver_variants)"
-	for variant in $$(ls build/driver_variants); do $(SIGNOFF) run signoff/driver_variants.toml -D variant=$$variant --only drc,lvs || exit 1; done
-	rm -rf build/bits
 	$(PYTHON) -m adlgen bits --out build/bits
-	$(SIGNOFF) run signoff/bits.toml --only drc,lvs
+	$(PYTHON) -m adlgen.runs --signoff $(SIGNOFF) signoff/bits.toml signoff/variants.toml signoff/driver_variants.toml -- --only drc,lvs
+
+# the variant configurations, which list every cell that make variants builds
+configs: $(SETUP)
+	$(PYTHON) -m adlgen variants --out build/variants --cases tests/cases/stage_sets.toml --config signoff/variants.toml
+	$(PYTHON) -m adlgen driver-variants --out build/driver_variants --cases tests/cases/driver_sets.toml --config signoff/driver_variants.toml
 
 # the layout pictures that the documents show, rendered by KLayout from the built cells
 pictures: cells
@@ -43,8 +44,8 @@ tables: $(SETUP)
 	$(PYTHON) -m adlgen driver --out build/driver --table doc/driver_switches.rst
 
 # the stage design study on the staircase, the driver's switch ratios, and the driver's break-even
-# load and the driven register's clock window (not CI): the last took half an hour on 7 workers;
-# they rewrite the tables that doc/stage.rst and doc/driver.rst include
+# load and the driven register's clock window (not CI); they rewrite the tables that doc/stage.rst
+# and doc/driver.rst include
 study: $(SETUP)
 	$(PYTHON) study/stage_sizing.py --table doc/stage_study.rst
 	$(PYTHON) study/driver_switches.py --table doc/driver_ratios.rst

@@ -5,7 +5,7 @@ from pathlib import Path
 import klayout.db as db
 
 from . import kit as kit_module
-from . import chain, drive, driver, lef, register, netlist, params, picture, schedule, stepwise, template
+from . import chain, configs, drive, driver, lef, register, netlist, params, picture, schedule, stepwise, template
 from .slice import Array, Slice
 from .stage import RoomError, Stage
 
@@ -26,18 +26,18 @@ def write_part(part, gds_folder, lef_folder, metal, ports=None):
     return part
 
 
-def build_stage(kit, name, values, gds_folder, lef_folder):
-    stage = Stage(kit, STAGES[name], params.check_stage(kit, values), name)
+def build_stage(kit, name, values, gds_folder, lef_folder, cell=None):
+    stage = Stage(kit, STAGES[name], params.check_stage(kit, values), cell or name)
     return write_part(stage, gds_folder, lef_folder, lambda: stage.canvas.metal)
 
 
-def build_slice(kit, values, gds_folder, lef_folder):
-    part = Slice(kit, params.check_stage(kit, values))
+def build_slice(kit, values, gds_folder, lef_folder, cell="adl_slice"):
+    part = Slice(kit, params.check_stage(kit, values), cell)
     return write_part(part, gds_folder, lef_folder, lambda: part.canvas.metal)
 
 
-def build_array(kit, name, values, bits, gds_folder, lef_folder):
-    array = Array(kit, params.check_stage(kit, values), params.check_bits(bits), name)
+def build_array(kit, name, values, bits, gds_folder, lef_folder, slice_cell="adl_slice"):
+    array = Array(kit, params.check_stage(kit, values), params.check_bits(bits), name, slice_cell)
     return write_part(array, gds_folder, lef_folder, array.metal)
 
 
@@ -80,11 +80,25 @@ def command_build(arguments):
     print(f"{stepwise.BENCH}: stimulus in {out / 'benches'} ({bench.describe()})")
 
 
+# the folder under which cell and driver put each variant in a folder of its own; build writes
+# the default cells into build/gds, which signoff reads
+VARIANT_OUT = "build/variant"
+
+
+def variant_folder(out, name, values, defaults):
+    """A variant's own folder under out, named for the cell and the parameters that differ from
+    the defaults, so that no variant lands on the default cells that build writes."""
+    changed = [f"{key}_{value}" for key, value in values.items() if value != defaults[key]]
+    return Path(out) / "-".join([name, *(changed or ["default"])])
+
+
 def command_cell(arguments):
     kit = kit_module.load()
     values = {name: getattr(arguments, name) for name in template.DEFAULTS}
-    stage = build_stage(kit, arguments.name, values, Path(arguments.out) / "gds", None)
-    print(f"{arguments.name}: clock to output metal {stage.clock_to_output_um():.3f} um")
+    folder = variant_folder(arguments.out, arguments.name, values, template.DEFAULTS)
+    stage = build_stage(kit, arguments.name, values, folder / "gds", None)
+    print(f"{arguments.name}: {folder / 'gds' / (arguments.name + '.gds')}, "
+          f"clock to output metal {stage.clock_to_output_um():.3f} um")
 
 
 def write_driver(kit, values, folder, name="adl_driver"):
@@ -98,8 +112,10 @@ def write_driver(kit, values, folder, name="adl_driver"):
 def command_driver(arguments):
     """One driver variant: its layout, its schematic from the netlister, and its switch table."""
     kit = kit_module.load()
-    part = write_driver(kit, {"ring": arguments.ring, "w": arguments.w}, Path(arguments.out), arguments.name)
-    print(describe_driver(part))
+    values = {name: getattr(arguments, name) for name in template.DRIVER_DEFAULTS}
+    folder = variant_folder(arguments.out, arguments.name, values, template.DRIVER_DEFAULTS)
+    part = write_driver(kit, values, folder, arguments.name)
+    print(f"{describe_driver(part)}, in {folder}")
     if arguments.table:
         Path(arguments.table).write_text(driver.table(part.sized, kit.rule("Gat_a")))
     for sized in part.sized:
@@ -110,13 +126,25 @@ def command_driver(arguments):
 
 
 def command_driver_variants(arguments):
-    """The driver at the ends of its parameters and on further sets, each with its schematic."""
+    """The driver at the ends of its parameters and on further sets, each with its schematic, all
+    in one folder under names that carry the variant's."""
     kit = kit_module.load()
     chosen = list(params.driver_variants(kit).items())
     for path in arguments.cases:
         chosen += params.accepted_sets(kit, path, params.check_driver, template.DRIVER_DEFAULTS)
+    cells = []
     for variant, values in chosen:
-        print(f"{variant} {describe_driver(write_driver(kit, values, Path(arguments.out) / variant))}")
+        name = f"adl_driver_{variant}"
+        print(f"{variant} {describe_driver(write_driver(kit, values, Path(arguments.out), name))}")
+        cells.append((name, " ".join(driver.ports())))
+    if arguments.config:
+        Path(arguments.config).write_text(configs.cells_config(
+            "driver-variants", DRIVER_VARIANTS_ABOUT, "driver-variants", arguments.out, cells))
+
+
+DRIVER_VARIANTS_ABOUT = """the driver at the ends of its ring and switch width and on the sets of
+tests/cases/driver_sets.toml, for drc and lvs; each schematic is written by the netlister from
+the same parameters"""
 
 
 def command_variants(arguments):
@@ -125,29 +153,43 @@ def command_variants(arguments):
     for path in arguments.cases:
         chosen += params.accepted_sets(kit, path)
 
+    cells = []
     for variant, values in chosen:
-        for name, part in write_variant(kit, Path(arguments.out) / variant, values).items():
+        for name, part in write_variant(kit, Path(arguments.out), values, f"_{variant}").items():
             print(f"{variant} {name}: clock to output metal {part.clock_to_output_um():.3f} um")
+        cells += [(f"{name}_{variant}", ports) for name, ports in VARIANT_PORTS.items()]
+    if arguments.config:
+        Path(arguments.config).write_text(configs.cells_config(
+            "variants", VARIANTS_ABOUT, "variants", arguments.out, cells))
 
+
+VARIANTS_ABOUT = """variants at the edges of the parameter range and on the sets of tests/cases/stage_sets.toml,
+for drc and lvs: both stages, the slice, and the 16-bit array with its open ends (DR7); the
+schematics are written by the netlister from the same parameters"""
 
 # the array that every variant draws, beside the stages and the slice (DR7: the array's open ends
 # and its seams at each ring and spacing)
 VARIANT_ARRAY = "adl_array16"
+VARIANT_PORTS = {"adl_invn": netlist.PORTS, "adl_invp": netlist.PORTS,
+                 "adl_slice": netlist.SLICE_PORTS, VARIANT_ARRAY: netlist.SLICE_PORTS}
 
 
-def write_variant(kit, folder, values):
+def write_variant(kit, folder, values, suffix=""):
     """Both stages, the slice and the 16-bit array of one parameter set: GDS in folder/gds and the
-    netlister's schematics in folder/cells."""
+    netlister's schematics in folder/cells, every cell's name ending in the suffix, so that the
+    cells of many sets can share one folder and one signoff run."""
     (folder / "cells").mkdir(parents=True, exist_ok=True)
     parts = {}
     for name, kind in STAGES.items():
-        parts[name] = build_stage(kit, name, values, folder / "gds", None)
-        (folder / "cells" / f"{name}.spice").write_text(netlist.stage(kit, kind, values, name))
-    parts["adl_slice"] = build_slice(kit, values, folder / "gds", None)
-    (folder / "cells" / "adl_slice.spice").write_text(netlist.slice_cell())
+        parts[name] = build_stage(kit, name, values, folder / "gds", None, name + suffix)
+        (folder / "cells" / f"{name}{suffix}.spice").write_text(netlist.stage(kit, kind, values, name + suffix))
+    slice_name = "adl_slice" + suffix
+    parts["adl_slice"] = build_slice(kit, values, folder / "gds", None, slice_name)
+    (folder / "cells" / f"{slice_name}.spice").write_text(netlist.slice_cell(slice_name, suffix))
     bits = template.ARRAYS[VARIANT_ARRAY]
-    build_array(kit, VARIANT_ARRAY, values, bits, folder / "gds", None)
-    (folder / "cells" / f"{VARIANT_ARRAY}.spice").write_text(netlist.array_cell(int(bits)))
+    build_array(kit, VARIANT_ARRAY + suffix, values, bits, folder / "gds", None, slice_name)
+    (folder / "cells" / f"{VARIANT_ARRAY}{suffix}.spice").write_text(
+        netlist.array_cell(int(bits), VARIANT_ARRAY + suffix, slice_name))
     return parts
 
 
@@ -215,19 +257,20 @@ def main(argv=None):
     build.add_argument("--out", default="build")
     build.set_defaults(run=command_build)
 
-    for verb, run, about in (("cell", command_cell, "one variant into OUT/gds"),
+    for verb, run, about in (("cell", command_cell, "one variant into its own folder under OUT"),
                              ("netlist", command_netlist, "the schematic of one variant")):
         one = commands.add_parser(verb, help=about)
         one.add_argument("name", choices=sorted(STAGES))
-        one.add_argument("--out", default="build")
+        if verb == "cell":
+            one.add_argument("--out", default=VARIANT_OUT)
         for name, default in template.DEFAULTS.items():
             one.add_argument(f"--{name}", default=default)
         one.set_defaults(run=run)
 
-    one = commands.add_parser("driver", help="one driver variant, with its schematic and switch table")
+    one = commands.add_parser("driver", help="one driver variant into its own folder, with its schematic and switch table")
     one.add_argument("--name", default="adl_driver")
     one.add_argument("--table", help="write the switch table, in reStructuredText, to this file")
-    one.add_argument("--out", default="build")
+    one.add_argument("--out", default=VARIANT_OUT)
     for name, default in template.DRIVER_DEFAULTS.items():
         one.add_argument(f"--{name}", default=default)
     one.set_defaults(run=command_driver)
@@ -236,12 +279,14 @@ def main(argv=None):
     extremes.add_argument("--out", default="build/variants")
     extremes.add_argument("--cases", action="append", default=[], metavar="FILE",
                           help="further parameter sets, as tests/cases/stage_sets.toml holds them")
+    extremes.add_argument("--config", help="write the signoff configuration that lists every cell to this file")
     extremes.set_defaults(run=command_variants)
 
     drivers = commands.add_parser("driver-variants", help="the driver at the ends of its parameters, with schematics")
     drivers.add_argument("--out", default="build/driver_variants")
     drivers.add_argument("--cases", action="append", default=[], metavar="FILE",
                          help="further parameter sets, as tests/cases/driver_sets.toml holds them")
+    drivers.add_argument("--config", help="write the signoff configuration that lists every cell to this file")
     drivers.set_defaults(run=command_driver_variants)
 
     ends = commands.add_parser("bits", help="arrays at the least and greatest bits, with whole schematics")

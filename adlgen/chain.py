@@ -255,12 +255,16 @@ def array_probes(instance, output, bits):
 
 # the chain benches: eight lone stages, and the two arrays with the single 0 and the pattern through
 # every stage, all fed by static CMOS logic
+# the time step of signoff's chain benches; at 0.1 ns they give the figures of 0.02 ns to within
+# 1 mV at tt and ss (ADL stage on the staircase, section Time step)
+BENCH_STEP_NS = 0.1
+
 BENCHES = {
-    BENCH: lambda: Chain(),
-    "adl_array4_chain": lambda: Chain(stages=16, probes=array_probes("xarr", "q", 4)),
-    "adl_array16_chain": lambda: Chain(stages=64, probes=array_probes("xarr", "q", 16)),
+    BENCH: lambda: Chain(step_ns=BENCH_STEP_NS),
+    "adl_array4_chain": lambda: Chain(stages=16, probes=array_probes("xarr", "q", 4), step_ns=BENCH_STEP_NS),
+    "adl_array16_chain": lambda: Chain(stages=64, probes=array_probes("xarr", "q", 16), step_ns=BENCH_STEP_NS),
     # the stress case: the input follows PH4 for a 1
-    "adl_chain_follow": lambda: Chain(source="follow"),
+    "adl_chain_follow": lambda: Chain(source="follow", step_ns=BENCH_STEP_NS),
 }
 
 

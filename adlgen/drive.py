@@ -480,7 +480,8 @@ def benches(sized, design_load_ff):
         "driver_crossing": Drive("crossing", senses=closed, load_ff=design_load_ff),
         "driver_crossing_long": Drive("crossing", senses=closed, load_ff=design_load_ff, held_open=["M13", "M24"]),
         "driver_nonoverlap": Drive("nonoverlap", senses=closed, load_ff=design_load_ff),
-        "array16_load": Drive("load", periods=4, judged_from=2, step_ns=0.02),
+        # at 0.1 ns the phase load lies within 0.15% of its figure at 0.02 ns (Stepwise clock driver, section Design load)
+        "array16_load": Drive("load", periods=4, judged_from=2, step_ns=0.1),
     }
 
 

@@ -53,24 +53,25 @@ def stages(kit, values):
 SLICE_PORTS = "D Q PH1 PH2 PH3 PH4 VDD VSS"
 
 
-def slice_cell(name="adl_slice"):
+def slice_cell(name="adl_slice", suffix=""):
     """SPICE subcircuit of the slice: the four stages, N P N P on PH1 to PH4, in the schedule's
-    order; the stages' own subcircuits come from their schematics."""
+    order; the stages' own subcircuits come from their schematics, named adl_invn and adl_invp
+    with the suffix."""
     lines = [f".subckt {name} {SLICE_PORTS}"]
     for index, kind in enumerate(STAGE_KINDS):
         nets = stage_nets(index)
-        lines.append(f"x{index + 1} {nets['A']} {nets['Y']} {nets['PH']} VDD VSS adl_inv{kind}")
+        lines.append(f"x{index + 1} {nets['A']} {nets['Y']} {nets['PH']} VDD VSS adl_inv{kind}{suffix}")
     lines.append(".ends")
     return "\n".join(lines) + "\n"
 
 
-def array_cell(bits, name=None):
+def array_cell(bits, name=None, slice_name="adl_slice"):
     """SPICE subcircuit of an array of bits slices, each one's Q on the next one's D."""
     name = name or f"adl_array{bits}"
     lines = [f".subckt {name} {SLICE_PORTS}"]
     for bit in range(bits):
         nets = bit_nets(bit, bits)
-        lines.append(f"x{bit + 1} {nets['D']} {nets['Q']} PH1 PH2 PH3 PH4 VDD VSS adl_slice")
+        lines.append(f"x{bit + 1} {nets['D']} {nets['Q']} PH1 PH2 PH3 PH4 VDD VSS {slice_name}")
     lines.append(".ends")
     return "\n".join(lines) + "\n"
 

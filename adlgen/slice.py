@@ -84,11 +84,11 @@ class Slice:
 class Array:
     """bits slices in one regular instance array, and the array's port labels."""
 
-    def __init__(self, kit, values, bits, name=None):
+    def __init__(self, kit, values, bits, name=None, slice_name="adl_slice"):
         self.kit = kit
         self.bits = bits
         self.name = name or f"adl_array{bits}"
-        self.slice = Slice(kit, values)
+        self.slice = Slice(kit, values, slice_name)
         self.pitch = round(template.SLICE_PITCH * bits, 4)
         self.height = template.HEIGHT
 

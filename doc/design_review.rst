@@ -101,8 +101,8 @@ Three reviews of the plan are kept here. The first (DR1 to DR12) was made by rev
      - The 5 fF output load that the staircase window needs is in no cell, so a bench that adds it passes a circuit the layout lacks.
      - blocks use case 1
      - The load becomes a stage parameter drawn in the layout and the schematic, allowed for in the slice pitch and the phase load; no bench adds capacitors to internal outputs.
-     - chain bench on extracted stages, which have no added capacitors
-     - closed for the stages and the slice: the load is drawn in each stage, inside the stage pitch (doc/template.rst gives the frame's growth for it); open for its share of the phase load, which comes with the driver (plan:review:stage_load)
+     - chain bench on extracted stages, which have no added capacitors; array16_load on one extracted adl_array16 with its drawn loads
+     - closed: the load is drawn in each stage, inside the stage pitch (doc/template.rst gives the frame's growth for it), and its share of the phase load is in the design load, which is four times the phase capacitance that array16_load measures on the extracted adl_array16 with every stage's drawn 15 fF load (Stepwise clock driver, section Design load)
    * - SR4
      - Activity 1 switches every ADL output with all-ones data but no C2MOS data node, so one pattern for both sides is wrong by a factor of two.
      - wrong result

@@ -122,7 +122,7 @@ Each unit, a chain and then its switch, is laid out on columns at the contact pi
      - 12
      - 0.005
 
-The greatest ``w`` gives a 78 um Vdd/2 shunt in 22 fingers, a 3-stage chain (1, 4, 16) and a 184.8 um wide driver, and is the largest that ``make variants`` signs off. A string that is not a number with a unit, a value off its step or outside the range fails with a message that names the parameter, and no layout is written. ``make variants`` runs signoff's drc and lvs on the driver at the four corners of the (ring, w) range and on six further sets drawn at random inside it (tests/cases/driver_sets.toml), each with its schematic written by the netlister from the same parameters.
+The greatest ``w`` gives a 78 um Vdd/2 shunt in 22 fingers, a 3-stage chain (1, 4, 16) and a 184.8 um wide driver, and is the largest that ``make variants`` signs off. A string that is not a number with a unit, a value off its step or outside the range fails with a message that names the parameter, and no layout is written. ``make variants`` runs signoff's drc and lvs on the driver at the four corners of the (ring, w) range and on six further sets drawn at random inside it (tests/cases/driver_sets.toml), each with its schematic written by the netlister from the same parameters, all ten in one run of signoff/driver_variants.toml, where each is named for its set (adl_driver_drawn3).
 
 At the default parameters the driver is 89.76 by 15.36 um with 132 transistor fingers: 18 switches and 24 chain stages, 66 devices in the schematic, where a finger count is written as m. The widest switch is M13 and M24, 26 um each. signoff's drawn area, which includes the ring bars and the NWell past the frame, is 1474.3 um2, and the extracted wiring capacitance is 296.6 fF, in ``signoff run signoff/adl.toml`` in CI on commit e89d7f9.
 
@@ -170,7 +170,7 @@ The figures come from ``python3 -m adlgen.stepwise run --bench build/benches/dri
 Design load
 -----------
 
-The phase load of one adl_array16 is measured by benches/array16_load.sp: the extracted array with D held at Vdd (all-ones data), on the schedule's ideal staircase at the design rate. The post script integrates each phase source's current over each slot of the last two of four periods. A step's charge over its Vdd/4 is that step's capacitance, and the charge over the rising half period over Vdd is the phase capacitance, which equals the falling half's. The figures below and in this section come from ``signoff run signoff/adl.toml`` in CI on commit 18bb56c.
+The phase load of one adl_array16 is measured by benches/array16_load.sp: the extracted array with D held at Vdd (all-ones data), on the schedule's ideal staircase at the design rate. The post script integrates each phase source's current over each slot of the last two of four periods. A step's charge over its Vdd/4 is that step's capacitance, and the charge over the rising half period over Vdd is the phase capacitance, which equals the falling half's. The figures below and in this section come from ``signoff run signoff/adl.toml`` in CI on commit 18bb56c, at a 0.02 ns time step. The bench now runs at 0.1 ns, at which the greatest phase's capacitance is 300.4 fF at tt and 297.3 fF at ss, 0.15% above the figures at 0.02 ns (ADL stage on the staircase, section Time step).
 
 .. list-table::
    :header-rows: 1
@@ -191,7 +191,7 @@ The phase load of one adl_array16 is measured by benches/array16_load.sp: the ex
      - 257.9
      - 252.1
 
-Each stage's output, with its drawn 5 fF load, its diode and its wiring, follows the phase while the stage precharges, so one array presents about six times the 46 fF a phase that DR4 assumed. The steps are far from linear. At tt PH1 takes 75 fF over its second rising step and 537 fF over its last, because the stages are cut off from the phase over part of its swing (DR13). The bench's figures per step are printed beside the phase capacitance.
+Each stage's output, with its drawn 15 fF load, its diode and its wiring, follows the phase while the stage precharges, so one array presents about six times the 46 fF a phase that DR4 assumed. The steps are far from linear. At tt PH1 takes 75 fF over its second rising step and 537 fF over its last, because the stages are cut off from the phase over part of its swing (DR13). The bench's figures per step are printed beside the phase capacitance.
 
 The design load is four arrays on one driver, a 64-bit register, and the crossing and non-overlap benches put the greatest array's phase capacitance, rounded to 300 fF, four times on each phase: 1200 fF (``DESIGN_ARRAYS`` and ``DESIGN_LOAD_FF`` in adlgen/template.py). That is 5.5 times the break-even load below, and the default driver (w = 4u) settles every step on it within the crossing bound at tt and ss. On eight arrays the zero still propagates at tt, but the phases reach only 1.18 V in their top slots and adjacent phases are still 20 to 34 mV apart at the end of a slot, so a driver for eight arrays needs wider switches. That run was made with ``signoff sim signoff/adl.toml register --corner tt`` at eight arrays, while the design load was chosen on the working tree that became commit 5551b90.
 

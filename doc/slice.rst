@@ -185,4 +185,4 @@ The adl_array16 bench runs 40 periods of 20 ns with a 0.02 ns step, against 25 o
 DR7
 ---
 
-The kit's DRC deck, run by signoff, is clean on adl_slice alone and on adl_array16 without end caps, with the ring at its least (0.3u), default (0.6u) and widest (1.0u) value and the spacing at its narrowest (0.21u) and widest (1.2u, the default), each with the other parameters at their defaults. ``make variants`` builds those variants (ring_least, ring_widest, spacing_least, beside the least and greatest sets and the others) with the slice and adl_array16 in each, and runs signoff's drc and lvs on them (signoff/variants.toml). It also runs drc and lvs on adl_array1 and adl_array64, the least and greatest ``bits`` (signoff/bits.toml).
+The kit's DRC deck, run by signoff, is clean on adl_slice alone and on adl_array16 without end caps, with the ring at its least (0.3u), default (0.6u) and widest (1.0u) value and the spacing at its narrowest (0.21u) and widest (1.2u, the default), each with the other parameters at their defaults. ``make variants`` builds those variants (ring_least, ring_widest, spacing_least, beside the least and greatest sets and the others) with the slice and adl_array16 in each, every cell named for its set (adl_slice_ring_least), and runs signoff's drc and lvs on all of them in one run (signoff/variants.toml). It also runs drc and lvs on adl_array1 and adl_array64, the least and greatest ``bits`` (signoff/bits.toml).

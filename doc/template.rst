@@ -134,7 +134,7 @@ The output load of the staircase window (doc/stage.rst) is drawn in the stage an
 Rules near the rings
 --------------------
 
-The clearances that set the regions follow from the kit's rules. CI holds them over the parameter range: ``make variants`` builds both stages, the slice and adl_array16 with every parameter at its least value, with every parameter at its greatest, with two fingers of a stack of three, with the defaults but no load (0f), with the ring at its least and at its widest and with the least spacing (each alone, the rest at the defaults, for DR7), and with each accepted set of tests/cases/stage_sets.toml, writes their schematics with the netlister, and runs signoff's drc and lvs on each (signoff/variants.toml). It then builds the arrays of the least and greatest ``bits``, 1 and 64, and runs drc and lvs on them (signoff/bits.toml). That file holds eight sets drawn at random inside the range, seven of which failed the kit's DRC before the ring step and the via snap, and each of the six with a ring off its step again with the ring taken up to it. A set off a step is checked to be refused with its message.
+The clearances that set the regions follow from the kit's rules. CI holds them over the parameter range: ``make variants`` builds both stages, the slice and adl_array16 with every parameter at its least value, with every parameter at its greatest, with two fingers of a stack of three, with the defaults but no load (0f), with the ring at its least and at its widest and with the least spacing (each alone, the rest at the defaults, for DR7), and with each accepted set of tests/cases/stage_sets.toml, writes their schematics with the netlister, and runs signoff's drc and lvs on all of them in one run (signoff/variants.toml, where each cell's name ends in its set's, as in adl_array16_ring_least). It then builds the arrays of the least and greatest ``bits``, 1 and 64, and runs drc and lvs on them (signoff/bits.toml). That file holds eight sets drawn at random inside the range, seven of which failed the kit's DRC before the ring step and the via snap, and each of the six with a ring off its step again with the ring taken up to it. A set off a step is checked to be refused with its message.
 
 .. list-table::
    :header-rows: 1

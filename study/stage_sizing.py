@@ -135,7 +135,7 @@ def extracted_cells(design):
     """Build the design's cells, and extract them with signoff into the design's folder."""
     folder = OUT / "designs" / design.name
     write_variant(kit_module.load(), folder, design.values())
-    done = subprocess.run(["signoff", "extract", "signoff/variants.toml", *STAGES, "-j", "2", "-D", f"folder={OUT / 'designs'}",
+    done = subprocess.run(["signoff", "extract", "signoff/design.toml", *STAGES, "-j", "2", "-D", f"folder={OUT / 'designs'}",
                            "-D", f"variant={design.name}", "--to", str(folder / "extracted"),
                            "--out", str(folder / "signoff")], cwd=ROOT, capture_output=True, text=True)
     if done.returncode != 0:

@@ -4,8 +4,8 @@ import tomllib
 import pytest
 
 from adlgen import netlist, sim
-from adlgen.chain import (BENCHES, Chain, ChainError, array_probes, flat_name, main, measure, read_waveforms,
-                          sampled_levels)
+from adlgen.chain import (BENCH_STEP_NS, BENCHES, Chain, ChainError, array_probes, flat_name, main, measure,
+                          read_waveforms, sampled_levels)
 from adlgen.schedule import REVERSED_BOTTOM_SLOT, SLOTS, Schedule, level_at
 from conftest import ROOT
 
@@ -89,7 +89,7 @@ def test_too_few_items_or_a_bad_input_are_refused():
 
 
 def test_reversed_order_samples_elsewhere():
-    chain = Chain(schedule=Schedule(bottom_slot=dict(REVERSED_BOTTOM_SLOT)))
+    chain = Chain(schedule=Schedule(bottom_slot=dict(REVERSED_BOTTOM_SLOT)), step_ns=BENCH_STEP_NS)
     assert [chain.evaluation_slot(stage, 4) for stage in range(4)] == [32, 38, 44, 50]
 
 
@@ -308,7 +308,7 @@ def test_the_levels_table_gives_each_stage_at_each_judged_item(tmp_path, capsys)
 @pytest.fixture(scope="module")
 def reversed_run(kit, tmp_path_factory):
     from adlgen import template
-    chain = Chain(schedule=Schedule(bottom_slot=dict(REVERSED_BOTTOM_SLOT)))
+    chain = Chain(schedule=Schedule(bottom_slot=dict(REVERSED_BOTTOM_SLOT)), step_ns=BENCH_STEP_NS)
     folder = tmp_path_factory.mktemp("reversed")
     return sim.run_chain(folder, netlist.stages(kit, dict(template.DEFAULTS)), chain, sim.CORNERS["tt"])[0]
 
@@ -321,15 +321,15 @@ def test_reversed_phase_order_loses_the_zero(reversed_run):
 def test_the_papers_sizing_loses_the_zero_on_the_staircase(kit, tmp_path):
     from adlgen import template
     paper = dict(template.DEFAULTS, stack="1", diode_l="0.13u", load="0f")
-    found = sim.run_chain(tmp_path, netlist.stages(kit, paper), Chain(), sim.CORNERS["tt"])[0]
+    found = sim.run_chain(tmp_path, netlist.stages(kit, paper), Chain(step_ns=BENCH_STEP_NS), sim.CORNERS["tt"])[0]
     assert found["errors"] > 0
 
 
 def test_diode_drop_agrees_with_a_second_simulation(kit, defaults, tmp_path):
     """The post's drop against ngspice's own reading of the held highs, on a run with half the
-    time step: vdd less v(y) at the end of each N stage's precharge slot before every judged item
-    that it holds, the greatest of them."""
-    chain = Chain()
+    benches' time step: vdd less v(y) at the end of each N stage's precharge slot before every
+    judged item that it holds, the greatest of them."""
+    chain = Chain(step_ns=BENCH_STEP_NS)
     finer = Chain(step_ns=chain.step_ns / 2)
     cells = netlist.stages(kit, defaults)
     found, _ = sim.run_chain(tmp_path / "first", cells, chain, sim.CORNERS["tt"])

@@ -172,7 +172,7 @@ def test_driver_pcell_draws_the_built_driver(kit, built):
 def test_command_line_writes_no_driver_for_a_bad_parameter(tmp_path, capsys):
     assert main(["driver", "--out", str(tmp_path), "--w", "13u"]) == 1
     assert "w: 13u is above the template's room" in capsys.readouterr().err
-    assert not (tmp_path / "gds").exists()
+    assert not any(tmp_path.iterdir())
 
 
 # the schematic and the views
@@ -338,15 +338,17 @@ def test_the_documents_switch_table_is_the_generators(kit):
     assert (ROOT / "doc" / "driver_switches.rst").read_text() == driver.table(sized, kit.rule("Gat_a"))
 
 
-def test_a_driver_variant_folder_holds_what_driver_variants_toml_checks(tmp_path):
+def test_the_driver_variants_folder_holds_what_driver_variants_toml_checks(tmp_path, monkeypatch):
     import tomllib
 
-    assert main(["driver-variants", "--out", str(tmp_path), "--cases", str(ROOT / "tests" / "cases" / "driver_sets.toml")]) == 0
+    monkeypatch.chdir(tmp_path)
+    cases = str(ROOT / "tests" / "cases" / "driver_sets.toml")
+    assert main(["driver-variants", "--out", "build/driver_variants", "--cases", cases, "--config", "drivers.toml"]) == 0
+    assert (tmp_path / "drivers.toml").read_text() == (ROOT / "signoff" / "driver_variants.toml").read_text()
     config = tomllib.loads((ROOT / "signoff" / "driver_variants.toml").read_text())
-    folders = sorted(path.name for path in tmp_path.iterdir())
-    assert folders == sorted(["ring_least_w_least", "ring_least_w_greatest", "ring_widest_w_least",
-                              "ring_widest_w_greatest"] + [f"drawn{index}" for index in range(1, 7)])
-    for folder in folders:
-        for name in config["library"]["cells"]:
-            assert (tmp_path / folder / "gds" / f"{name}.gds").is_file()
-            assert (tmp_path / folder / "cells" / f"{name}.spice").is_file()
+    variants = ["ring_least_w_least", "ring_least_w_greatest", "ring_widest_w_least", "ring_widest_w_greatest"]
+    assert config["library"]["cells"] == [f"adl_driver_{name}" for name in variants + [f"drawn{index}" for index in range(1, 7)]]
+    for name in config["library"]["cells"]:
+        assert (tmp_path / "build" / "driver_variants" / "gds" / f"{name}.gds").is_file()
+        schematic = tmp_path / "build" / "driver_variants" / "cells" / f"{name}.spice"
+        assert schematic.read_text().startswith(f".subckt {name} ")

@@ -272,14 +272,41 @@ def test_picture_of_a_built_cell_and_none_without_one(kit, tmp_path):
         picture.render(kit, tmp_path / "none.gds", tmp_path / "none.png")
 
 
-def test_a_variant_folder_holds_every_cell_that_variants_toml_checks(kit, tmp_path):
+def test_the_variants_folder_holds_every_cell_that_variants_toml_checks(tmp_path, monkeypatch):
+    monkeypatch.chdir(tmp_path)
+    cases = str(ROOT / "tests" / "cases" / "stage_sets.toml")
+    assert main(["variants", "--out", "build/variants", "--cases", cases, "--config", "variants.toml"]) == 0
+    assert (tmp_path / "variants.toml").read_text() == (ROOT / "signoff" / "variants.toml").read_text()
+    config = tomllib.loads((ROOT / "signoff" / "variants.toml").read_text())
+    assert [cell["name"] for cell in config["cell"]] == config["library"]["cells"]
+    assert "adl_array16_ring_least" in config["library"]["cells"]
+    for name in config["library"]["cells"]:
+        assert (tmp_path / "build" / "variants" / "gds" / f"{name}.gds").is_file(), name
+        assert (tmp_path / "build" / "variants" / "cells" / f"{name}.spice").is_file(), name
+
+
+def test_a_variant_names_every_cell_and_subcircuit_with_its_suffix(kit, tmp_path):
     from adlgen.__main__ import write_variant
 
-    write_variant(kit, tmp_path / "default", dict(template.DEFAULTS))
-    config = tomllib.loads((ROOT / "signoff" / "variants.toml").read_text())
+    write_variant(kit, tmp_path, dict(template.DEFAULTS), "_one")
+    array = db.Layout()
+    array.read(str(tmp_path / "gds" / "adl_array16_one.gds"))
+    assert sorted(cell.name for cell in array.each_cell()) == ["adl_array16_one", "adl_slice_one"]
+    schematic = (tmp_path / "cells" / "adl_slice_one.spice").read_text()
+    assert schematic.startswith(".subckt adl_slice_one ")
+    assert schematic.count(" adl_invn_one\n") == 2 and schematic.count(" adl_invp_one\n") == 2
+    assert (tmp_path / "cells" / "adl_array16_one.spice").read_text().count(" adl_slice_one\n") == 16
+    assert (tmp_path / "cells" / "adl_invn_one.spice").read_text().startswith(".subckt adl_invn_one ")
+
+
+def test_the_study_writes_a_design_under_the_names_that_design_toml_checks(kit, tmp_path):
+    from adlgen.__main__ import write_variant
+
+    write_variant(kit, tmp_path / "base", dict(template.DEFAULTS))
+    config = tomllib.loads((ROOT / "signoff" / "design.toml").read_text())
     for name in config["library"]["cells"]:
-        assert (tmp_path / "default" / "gds" / f"{name}.gds").is_file(), name
-        assert (tmp_path / "default" / "cells" / f"{name}.spice").is_file(), name
+        assert (tmp_path / "base" / "gds" / f"{name}.gds").is_file(), name
+        assert (tmp_path / "base" / "cells" / f"{name}.spice").read_text().startswith(f".subckt {name} ")
 
 
 def test_the_bits_folder_holds_every_cell_that_bits_toml_checks(tmp_path):

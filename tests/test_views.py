@@ -84,9 +84,27 @@ def test_library_draws_nothing_for_a_bad_parameter():
 def test_command_line_writes_no_layout_for_a_bad_parameter(tmp_path, capsys):
     assert main(["cell", "adl_invn", "--out", str(tmp_path), "--spacing", "2u"]) == 1
     assert "spacing: 2u is above the template's room" in capsys.readouterr().err
-    assert not (tmp_path / "gds").exists()
+    assert not any(tmp_path.iterdir())
 
 
-def test_command_line_writes_one_variant(tmp_path):
+def test_command_line_writes_one_variant_into_its_own_folder(tmp_path):
     assert main(["cell", "adl_invp", "--out", str(tmp_path), "--ring", "1.0u"]) == 0
-    assert (tmp_path / "gds" / "adl_invp.gds").is_file()
+    assert (tmp_path / "adl_invp-ring_1.0u" / "gds" / "adl_invp.gds").is_file()
+    assert main(["cell", "adl_invp", "--out", str(tmp_path)]) == 0
+    assert (tmp_path / "adl_invp-default" / "gds" / "adl_invp.gds").is_file()
+
+
+def test_variant_commands_leave_the_default_cells_as_built(tmp_path, monkeypatch):
+    monkeypatch.chdir(tmp_path)
+    assert main(["build"]) == 0
+    built = {path.name: path.read_bytes() for path in (tmp_path / "build" / "gds").iterdir()}
+    assert {"adl_invn.gds", "adl_driver.gds"} <= set(built)
+
+    assert main(["cell", "adl_invn", "--spacing", "1.0u"]) == 0
+    assert main(["driver", "--w", "6u"]) == 0
+    assert {path.name: path.read_bytes() for path in (tmp_path / "build" / "gds").iterdir()} == built
+    stage = tmp_path / "build" / "variant" / "adl_invn-spacing_1.0u" / "gds" / "adl_invn.gds"
+    driver = tmp_path / "build" / "variant" / "adl_driver-w_6u" / "gds" / "adl_driver.gds"
+    assert stage.read_bytes() != built["adl_invn.gds"]
+    assert driver.read_bytes() != built["adl_driver.gds"]
+    assert (driver.parent.parent / "cells" / "adl_driver.spice").is_file()
