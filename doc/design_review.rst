@@ -1,7 +1,7 @@
 Design review
 =============
 
-Three reviews of the plan are kept here. The first (DR1 to DR12) was made by reviewers who had only the request and the plan, and worked cases with short ngspice and DRC runs on the kit. The second (SR1 to SR5) read the plan and the specification and simulated nothing, and its cases were entered here from that reading. The third (DR13 to DR15) reviewed the revised driver plan, with the gate chains inside adl_driver, on schematic ngspice probes with ideal 1 kOhm switches. Each finding is kept here with its fix and the test or run that covers it. A finding is open while that test belongs to a part not built yet, and then it is listed in signoff/pending.
+The reviews of the plan are kept here. The first (DR1 to DR12) was made by reviewers who had only the request and the plan, and worked cases with short ngspice and DRC runs on the kit. The second (SR1 to SR5) read the plan and the specification and simulated nothing, and its cases were entered here from that reading. The third (DR13 to DR15) reviewed the revised driver plan, with the gate chains inside adl_driver, on schematic ngspice probes with ideal 1 kOhm switches. A later review of the plan's energy comparison (ER1 to ER5) read the plan, the requirements and the project's driver, stage and slice documents, and its findings are entered here as the work that they concern lands. Each finding is kept here with its fix and the test or run that covers it. A finding is open while that test belongs to a part not built yet, and then it is listed in signoff/pending.
 
 .. list-table::
    :header-rows: 1
@@ -133,3 +133,9 @@ Three reviews of the plan are kept here. The first (DR1 to DR12) was made by rev
      - Non-overlap is measured in a bench of its own, and the probed gate nets are labelled on metal in the driver's top cell.
      - the crossing bench's fault run completes and fails the crossing row
      - closed: the crossing bench reads only the phases, and the vdd2_shunt_contact_crossings fault runs it under the layout fault; the non-overlap bench reads the gate nets G_<switch>, labelled on Metal2 in adl_driver, in a bench of its own
+   * - ER1
+     - CI took 33 to 54 minutes on 2 cores, and the C2MOS side's own allowances (characterisation, the flow, a second signoff run) bring the slow end to about 69 minutes before any energy run.
+     - blocks the 60-minute CI
+     - CI cut to at most 60% of its time on 2 cores before the C2MOS side lands, with no check, corner, sample, variant, fault or bound dropped: the chain benches and array16_load at a 0.1 ns step where both steps' values agree (ADL stage on the staircase, section Time step), every variant of a configuration in one signoff run and the three variant runs side by side, and the chain tests at the benches' step. CI prints each bench's run time at each corner. CI keeps one all-ones register run per corner.
+     - .ci/run on a clean clone with an empty HOME under taskset -c 0,1, on one machine: commit 99e0b43 took 2021 s (test 139 s, signoff 1404 s, variants 477 s), commit d0aacf3 took 977 s (test 51 s, signoff 799 s, variants 126 s), and 99e0b43 again, run right after it, 2303 s (test 141 s, signoff 1658 s, variants 503 s)
+     - closed for CI's time before the C2MOS side; alternating data in ``make study`` comes with the energy table (plan:spec:energy)

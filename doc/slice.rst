@@ -178,9 +178,9 @@ Figures of ``signoff run signoff/adl.toml`` in the CI run of ef94b58 on a clean 
      - 0.417 / 0.446
      - reported
 
-The arrays lift the floating outputs 0.2 to 0.4 mV more than the chain of lone stages. In a slice a stage's output lies next to its neighbours' metal across the shared ring bar and runs under the phase tracks of the other stages, which the lone stages lack; the measured difference is that small. adl_array16 gives adl_array4's figures to 0.1 mV: the sixteen slices see the same phases from ideal sources, so nothing along the row differs yet. The driver's own phases, with their resistance and the array's load, come with the driven register (plan:review:driven_register).
+The arrays lift the floating outputs 0.2 to 0.4 mV more than the chain of lone stages. In a slice a stage's output lies next to its neighbours' metal across the shared ring bar and runs under the phase tracks of the other stages, which the lone stages lack; the measured difference is that small. adl_array16 gives adl_array4's figures to 0.1 mV: the sixteen slices see the same phases from ideal sources, so nothing along the row differs yet. The driver's own phases, with their resistance and the array's load, are the driven register's (Stepwise clock driver, section Driven register).
 
-The adl_array16 bench runs 40 periods of 20 ns with a 0.02 ns step, against 25 on the former bench with a single 0. ``signoff sim`` of it at tt and ss together took 10 min 34 s, with both runs sharing 8 cores with the other chain benches. In the CI run of ef94b58 on a clean clone on 8 cores, signoff's spec group, the four chain benches at both corners and the 30 samples, took 679 s and its logic group 298 s, and the whole of CI 1231 s. In the CI run of 948425a on a clean clone on 2 cores (taskset -c 0,1), the spec group took 1143 s, the logic group 293 s alongside it, signoff 1226 s and the whole of CI 1938 s.
+The adl_array16 bench runs 40 periods of 20 ns, against 25 on the former bench with a single 0, at the chain benches' 0.1 ns step (ADL stage on the staircase, section Time step). In CI's run of commit d0aacf3 on a clean clone on 2 cores (taskset -c 0,1), its runs took 104 s at tt and 111 s at ss, signoff's spec group 748 s with the logic group's 220 s alongside it, signoff 799 s and the whole of CI 977 s. At the former 0.02 ns step, in CI's run of commit 99e0b43 on the same machine, they took 334 s and 336 s, the spec group 1338 s, the logic group 283 s, signoff 1404 s and the whole of CI 2021 s.
 
 DR7
 ---

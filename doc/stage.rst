@@ -49,7 +49,7 @@ The measurement is tested in ``tests/test_chain.py`` on waveform cases written b
 Time step
 ---------
 
-Signoff's chain benches (adl_chain with its mismatch samples, adl_chain_follow, adl_array4_chain and adl_array16_chain) run at a 0.1 ns time step, which is also the largest step that ngspice may take (``BENCH_STEP_NS`` in adlgen/chain.py). Up to commit 99e0b43 they ran at 0.02 ns. The two steps were compared on every value that signoff writes to its values.csv, from CI's run of commit 99e0b43 on a clean clone at 0.02 ns and from ``signoff run signoff/adl.toml --only spec`` at 0.1 ns on the working tree of the commit that moved the step. Every error count is the same at both steps, the stress case's 7 at ss among them. The levels and lifts differ by at most 0.31 mV (the chain's held low at ss), against a tolerance of 1 mV, and no mismatch sample's lift by more than 0.05 mV. array16_load moved to 0.1 ns with them, and its phase capacitance rose by 0.15%, against a tolerance of 1% (Stepwise clock driver, section Design load). The other benches kept their own steps and gave the same values to every printed digit.
+Signoff's chain benches (adl_chain with its mismatch samples, adl_chain_follow, adl_array4_chain and adl_array16_chain) run at a 0.1 ns time step, which is also the largest step that ngspice may take (``BENCH_STEP_NS`` in adlgen/chain.py). Up to commit 99e0b43 they ran at 0.02 ns. The two steps were compared on every value that signoff writes to its values.csv, from CI's runs on a clean clone of commit 99e0b43 at 0.02 ns and of commit d0aacf3 at 0.1 ns. Every error count is the same at both steps, the stress case's 7 at ss among them. The levels and lifts differ by at most 0.31 mV (the chain's held low at ss), against a tolerance of 1 mV, and no mismatch sample's lift by more than 0.05 mV. array16_load moved to 0.1 ns with them, and its phase capacitance rose by 0.15%, against a tolerance of 1% (Stepwise clock driver, section Design load). The other benches kept their own steps and gave the same values to every printed digit. On 2 cores the step took adl_array16_chain from 334 s to 104 s at tt and from 336 s to 111 s at ss, and the 30 samples of adl_chain from 1037 s to 541 s of run time in all, with the logic check sharing the cores in both runs.
 
 tests/cases/time_step_values.csv holds both runs' values, written by ``python3 -m adlgen.stepcheck`` from the two values.csv files. tests/test_stepcheck.py holds every pair of it within its tolerance (error counts equal, levels within 1 mV, capacitances and energies within 1%, every other figure unchanged), fails a level 1.001 mV off, a capacitance or an energy 1.01% off, an error count one off and an unchanged figure moved at all, each in both senses, and fails a missing or garbled file. It also holds the benches at the recorded step, so a bench moved to another step needs a new record.
 
