@@ -155,9 +155,10 @@ def command_variants(arguments):
 
     cells = []
     for variant, values in chosen:
-        for name, part in write_variant(kit, Path(arguments.out), values, f"_{variant}").items():
+        suffix = f"_{variant}"
+        for name, part in write_variant(kit, Path(arguments.out), values, suffix).items():
             print(f"{variant} {name}: clock to output metal {part.clock_to_output_um():.3f} um")
-        cells += [(f"{name}_{variant}", ports) for name, ports in VARIANT_PORTS.items()]
+        cells += [(name + suffix, ports) for name, ports in VARIANT_PORTS.items()]
     if arguments.config:
         Path(arguments.config).write_text(configs.cells_config(
             "variants", VARIANTS_ABOUT, "variants", arguments.out, cells))
