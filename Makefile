@@ -5,9 +5,9 @@ SIGNOFF ?= signoff
 # the environment is made on first use, unless another PYTHON is given
 SETUP := $(if $(filter $(VENV)/bin/python,$(PYTHON)),$(VENV)/installed)
 
-.PHONY: all cells signoff variants configs pictures tables study test clean
+.PHONY: all cells lib block signoff variants configs pictures tables study test clean
 
-all: cells signoff
+all: cells lib block signoff
 
 $(VENV)/installed: requirements.txt
 	python3 -m venv $(VENV)
@@ -17,27 +17,52 @@ $(VENV)/installed: requirements.txt
 cells: $(SETUP)
 	$(PYTHON) -m adlgen build --out build
 
-signoff: cells
+signoff: cells lib block
 	$(SIGNOFF) run signoff/adl.toml
+	$(SIGNOFF) run signoff/c2mos.toml
+
+# the C2MOS row cells' Liberty at tt and ss, characterised in ngspice on their extracted netlists
+# into build/lib; the committed lib/ is a copy of it, which signoff holds equal
+lib: cells
+	$(SIGNOFF) extract signoff/c2mos.toml c2mos_latp c2mos_latn gdrv_x4 gdrv_x16
+	$(PYTHON) -m char build --netlists build/extracted --lef build/lef --out build/lib
+
+# the routed C2MOS register: OpenROAD-flow-scripts places and routes flow/c2mos_sr/c2mos_sr.v as
+# written, the final netlist is held to it, and the database and GDS are left at fixed paths
+NUM_CORES ?= $(shell nproc)
+BLOCK := build/c2mos_sr
+BLOCK_RESULTS := $(BLOCK)/results/ihp-sg13g2/c2mos_sr/base
+block: cells
+	rm -rf $(BLOCK) && mkdir -p $(BLOCK)
+	cd $(BLOCK) && $(MAKE) -f $(FLOW_HOME)/Makefile DESIGN_CONFIG=$(CURDIR)/flow/c2mos_sr/config.mk \
+		WORK_HOME=$(CURDIR)/$(BLOCK) NUM_CORES=$(NUM_CORES) finish
+	$(PYTHON) -m adlgen.block check flow/c2mos_sr/config.mk flow/c2mos_sr/c2mos_sr.v $(BLOCK_RESULTS)/6_final_cells.v
+	cp $(BLOCK_RESULTS)/6_final.odb $(BLOCK)/c2mos_sr.odb
+	cp $(BLOCK_RESULTS)/6_final.gds $(BLOCK)/c2mos_sr.gds
 
 # every variant of a configuration is one cell of it, named for its set, so that each configuration
-# is one signoff run; the three runs go side by side
+# is one signoff run; the four runs go side by side
 variants: $(SETUP)
-	rm -rf build/variants build/driver_variants build/bits
+	rm -rf build/variants build/driver_variants build/row_variants build/bits
 	$(PYTHON) -m adlgen variants --out build/variants --cases tests/cases/stage_sets.toml
 	$(PYTHON) -m adlgen driver-variants --out build/driver_variants --cases tests/cases/driver_sets.toml
+	$(PYTHON) -m adlgen row-variants --out build/row_variants --cases tests/cases/row_sets.toml
 	$(PYTHON) -m adlgen bits --out build/bits
-	$(PYTHON) -m adlgen.runs --signoff $(SIGNOFF) signoff/bits.toml signoff/variants.toml signoff/driver_variants.toml -- --only drc,lvs
+	$(PYTHON) -m adlgen.runs --signoff $(SIGNOFF) signoff/bits.toml signoff/variants.toml signoff/driver_variants.toml signoff/row_variants.toml -- --only drc,lvs
 
 # the variant configurations, which list every cell that make variants builds
 configs: $(SETUP)
 	$(PYTHON) -m adlgen variants --out build/variants --cases tests/cases/stage_sets.toml --config signoff/variants.toml
 	$(PYTHON) -m adlgen driver-variants --out build/driver_variants --cases tests/cases/driver_sets.toml --config signoff/driver_variants.toml
+	$(PYTHON) -m adlgen row-variants --out build/row_variants --cases tests/cases/row_sets.toml --config signoff/row_variants.toml
 
 # the layout pictures that the documents show, rendered by KLayout from the built cells
-pictures: cells
+pictures: cells block
 	$(PYTHON) -m adlgen picture adl_slice --out doc/adl_slice.png --width 1200
 	$(PYTHON) -m adlgen picture adl_driver --out doc/adl_driver.png --width 1600
+	$(PYTHON) -m adlgen picture c2mos_latp --out doc/c2mos_latp.png --width 500
+	$(PYTHON) -m adlgen picture gdrv_x4 --out doc/gdrv_x4.png --width 700
+	$(PYTHON) -m adlgen picture c2mos_sr --gds $(BLOCK) --out doc/c2mos_sr.png --width 1200
 
 # the switch table that doc/driver.rst includes
 tables: $(SETUP)

@@ -5,7 +5,7 @@ from pathlib import Path
 import klayout.db as db
 
 from . import kit as kit_module
-from . import chain, configs, drive, driver, lef, register, netlist, params, picture, schedule, stepwise, template
+from . import chain, configs, drive, driver, lef, register, netlist, params, picture, row, schedule, stepwise, template
 from .slice import Array, Slice
 from .stage import RoomError, Stage
 
@@ -78,6 +78,9 @@ def command_build(arguments):
     print(f"{register.BENCH}: stimulus in {out / 'benches'} ({driven.describe()})")
     bench = stepwise.write_bench(out / "benches")
     print(f"{stepwise.BENCH}: stimulus in {out / 'benches'} ({bench.describe()})")
+    numbers = params.check_row(kit, dict(template.ROW_DEFAULTS))
+    for name in row.CELLS:
+        print(row.cell(kit, name, numbers).write(out / "gds", out / "lef").describe())
 
 
 # the folder under which cell and driver put each variant in a folder of its own; build writes
@@ -194,6 +197,33 @@ def write_variant(kit, folder, values, suffix=""):
     return parts
 
 
+def command_row_variants(arguments):
+    """The row cells at the ends of their widths and on further sets: GDS, LEF and the netlister's
+    schematics in one folder, every cell named for its set."""
+    kit = kit_module.load()
+    folder = Path(arguments.out)
+    (folder / "cells").mkdir(parents=True, exist_ok=True)
+    chosen = list(params.row_variants(kit).items())
+    for path in arguments.cases:
+        chosen += params.accepted_sets(kit, path, params.check_row, template.ROW_DEFAULTS)
+    cells = []
+    for variant, values in chosen:
+        numbers = params.check_row(kit, values)
+        for kind in row.CELLS:
+            part = row.cell(kit, kind, numbers, f"{kind}_{variant}").write(folder / "gds", folder / "lef")
+            (folder / "cells" / f"{part.name}.spice").write_text(netlist.row_cell(kit, kind, values, part.name))
+            cells.append((part.name, " ".join(port for port, _, _ in part.ports)))
+        print(f"{variant}: wn {numbers['wn']:g} um, wp {numbers['wp']:g} um")
+    if arguments.config:
+        Path(arguments.config).write_text(configs.cells_config(
+            "row-variants", ROW_VARIANTS_ABOUT, "row-variants", arguments.out, cells, row=True))
+
+
+ROW_VARIANTS_ABOUT = """the row cells at the ends of their NMOS and PMOS widths, together and each alone, and on the
+sets of tests/cases/row_sets.toml, for drc and lvs; each schematic is written by the netlister
+from the same parameters"""
+
+
 def command_bits(arguments):
     """Arrays at the least and the greatest bits on the default parameters, each schematic whole,
     and the least array abutted to the driver's right edge."""
@@ -289,6 +319,13 @@ def main(argv=None):
                          help="further parameter sets, as tests/cases/driver_sets.toml holds them")
     drivers.add_argument("--config", help="write the signoff configuration that lists every cell to this file")
     drivers.set_defaults(run=command_driver_variants)
+
+    rows = commands.add_parser("row-variants", help="the row cells at the ends of their widths, with schematics")
+    rows.add_argument("--out", default="build/row_variants")
+    rows.add_argument("--cases", action="append", default=[], metavar="FILE",
+                      help="further parameter sets, as tests/cases/row_sets.toml holds them")
+    rows.add_argument("--config", help="write the signoff configuration that lists every cell to this file")
+    rows.set_defaults(run=command_row_variants)
 
     ends = commands.add_parser("bits", help="arrays at the least and greatest bits, with whole schematics")
     ends.add_argument("--out", default="build/bits")

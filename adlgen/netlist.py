@@ -1,6 +1,6 @@
-from . import template
+from . import row, template
 from .driver import UNIT_NMOS_W, UNIT_PMOS_W, chain_net, controls, ports, sizes
-from .params import check_driver, check_stage, load_length
+from .params import ParameterError, check_driver, check_row, check_stage, load_length
 from .schedule import STAGE_KINDS
 from .slice import bit_nets, stage_nets
 from .stage import Rules
@@ -111,4 +111,31 @@ def driven(bits, name):
              f"xdriver {inputs} PH1 PH2 PH3 PH4 VDD VSS adl_driver",
              f"xarray {SLICE_PORTS} adl_array{bits}",
              ".ends"]
+    return "\n".join(lines) + "\n"
+
+
+def row_cell(kit, kind, values, name=None):
+    """SPICE subcircuit of a row cell (c2mos_latp, gdrv_x4, ...), written from its parameters and
+    never from a layout. A latch's clock devices sit next to Q_N; a gdrv cell's finger count is
+    written as m."""
+    numbers = check_row(kit, values)
+    name = name or kind
+    size = f"l={length(kit.rule('Gat_a'))} ng=1"
+    nmos = f"sg13_lv_nmos w={length(numbers['wn'])} {size}"
+    pmos = f"sg13_lv_pmos w={length(numbers['wp'])} {size}"
+    if kind in row.LATCHES:
+        nmos_clock, pmos_clock = row.LATCHES[kind]
+        lines = [f".subckt {name} {' '.join(port for port, _, _ in row.LATCH_PORTS)}",
+                 f"XMP1 up D VDD VDD {pmos} m=1",
+                 f"XMP2 Q_N {pmos_clock} up VDD {pmos} m=1",
+                 f"XMN2 Q_N {nmos_clock} dn VSS {nmos} m=1",
+                 f"XMN1 dn D VSS VSS {nmos} m=1"]
+    elif kind in row.GDRVS:
+        fingers = row.GDRVS[kind]
+        lines = [f".subckt {name} {' '.join(port for port, _, _ in row.GDRV_PORTS)}",
+                 f"XMN Y A VSS VSS {nmos} m={fingers}",
+                 f"XMP Y A VDD VDD {pmos} m={fingers}"]
+    else:
+        raise ParameterError(f"no row cell named {kind}")
+    lines.append(".ends")
     return "\n".join(lines) + "\n"

@@ -137,6 +137,55 @@ def check_driver(kit, values):
     return check(values, driver_limits(kit))
 
 
+def row_room(kit):
+    """The row's lowest NMOS strip bottom and highest PMOS strip top, and the height that two gate
+    bars with their contacts take between the strips, in um."""
+    rule = kit.rule
+    tie = template.ROW_TIE_WIDTH / 2
+    rail = template.ROW_RAIL_WIDTH / 2
+    _, height = template.row_site(kit.name)
+    # an NMOS gate clears the substrate tie's pSD, a PMOS strip's pSD the well tie
+    bottom = max(tie + rule("pSD_c1") + rule("pSD_j"), tie + rule("Act_b"), rail + rule("M1_b"))
+    top = min(height - tie - rule("pSD_d1") - rule("pSD_i"), height - tie - rule("Act_b"), height - rail - rule("M1_b"))
+    bar = rule("Gat_c") + rule("Cnt_a") + 2 * rule("Cnt_d")
+    bars = 2 * bar + max(rule("Gat_b"), rule("M1_b"))
+    return on_grid(bottom, up=True), on_grid(top), round(bars, 4)
+
+
+def on_grid(value, up=False):
+    steps = math.ceil(value / GRID - 1e-6) if up else math.floor(value / GRID + 1e-6)
+    return round(steps * GRID, 4)
+
+
+def row_limits(kit):
+    """Least and greatest NMOS and PMOS width of a row cell, in um. Both gate bars lie between the
+    strips, so the two widths share the height that they leave; it is split a third to the NMOS,
+    as the defaults are, so that the greatest values hold all at once."""
+    contacted = kit.rule("Cnt_a") + 2 * kit.rule("Cnt_c")
+    bottom, top, bars = row_room(kit)
+    shared = top - bottom - bars
+    nmos = min(template.ROW_NMOS_TOP - bottom, shared / 3)
+    pmos = min(top - template.ROW_PMOS_BOTTOM, shared - on_grid(nmos))
+    return {"wn": (contacted, on_grid(nmos)), "wp": (contacted, on_grid(pmos))}
+
+
+def check_row(kit, values):
+    """Parse and range-check the string parameters of a row cell; returns numbers."""
+    return check(values, row_limits(kit))
+
+
+def row_variants(kit):
+    """Both widths at each end together, and each alone at each end with the other at its default,
+    as PCell strings."""
+    bounds = row_limits(kit)
+    chosen = {"least": {name: format_value(name, pair[0]) for name, pair in bounds.items()},
+              "greatest": {name: format_value(name, pair[1]) for name, pair in bounds.items()}}
+    for name, (least, greatest) in bounds.items():
+        for end, label in ((least, "least"), (greatest, "greatest")):
+            chosen[f"{name}_{label}"] = dict(template.ROW_DEFAULTS, **{name: format_value(name, end)})
+    return chosen
+
+
 def check(values, bounds):
     missing = [name for name in bounds if name not in values]
     if missing:

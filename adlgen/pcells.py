@@ -1,7 +1,7 @@
 import klayout.db as db
 
 from . import kit as kit_module
-from . import params, template
+from . import params, row, template
 from .driver import Driver
 from .slice import Array, Slice
 from .stage import Stage
@@ -95,8 +95,48 @@ class AdlDriver(db.PCellDeclarationHelper):
         Driver(kit, numbers, self.cell.name).draw(self.layout, self.cell)
 
 
+class RowPCell(db.PCellDeclarationHelper):
+    """A row cell on the kit's CoreSite, of a fixed width in sites for every accepted wn and wp."""
+    kind = None
+    about = ("NMOS width", "PMOS width")
+
+    def __init__(self):
+        super().__init__()
+        self.param("wn", self.TypeString, self.about[0], default=template.ROW_DEFAULTS["wn"])
+        self.param("wp", self.TypeString, self.about[1], default=template.ROW_DEFAULTS["wp"])
+
+    def display_text_impl(self):
+        return f"{self.kind}(wn={self.wn}, wp={self.wp})"
+
+    def produce_impl(self):
+        kit = kit_module.load()
+        numbers = params.check_row(kit, {"wn": self.wn, "wp": self.wp})
+        row.cell(kit, self.kind, numbers, self.cell.name).draw(self.layout, self.cell)
+
+
+class C2mosLatp(RowPCell):
+    kind = "c2mos_latp"
+    about = ("width of both NMOS", "width of both PMOS")
+
+
+class C2mosLatn(RowPCell):
+    kind = "c2mos_latn"
+    about = ("width of both NMOS", "width of both PMOS")
+
+
+class GdrvX4(RowPCell):
+    kind = "gdrv_x4"
+    about = ("NMOS finger width", "PMOS finger width")
+
+
+class GdrvX16(RowPCell):
+    kind = "gdrv_x16"
+    about = ("NMOS finger width", "PMOS finger width")
+
+
 PCELLS = {"adl_invn": AdlInvn, "adl_invp": AdlInvp, "adl_slice": AdlSlice, "adl_array": AdlArray,
-          "adl_driver": AdlDriver}
+          "adl_driver": AdlDriver, "c2mos_latp": C2mosLatp, "c2mos_latn": C2mosLatn, "gdrv_x4": GdrvX4,
+          "gdrv_x16": GdrvX16}
 
 
 class AdlLibrary(db.Library):

@@ -88,6 +88,16 @@ ROW_WELL_Y = 1.75
 ROW_NMOS_TOP = 1.44
 ROW_PMOS_BOTTOM = 2.06
 
+# ties and implants as the kit's cells draw them: a tie under each rail, the tie and PMOS pSD
+# bands 0.07 um past the cell's sides so that abutted cells' bands overlap
+ROW_TIE_WIDTH = 0.3
+ROW_PSD_BOTTOM = 1.76
+ROW_PSD_OVERHANG = 0.07
+
+# row cell widths: every NMOS 0.5 um and every PMOS 1 um, the driver's unit inverter, so that a
+# gdrv cell is the driver's chain stage of its size and a latch is built of the same devices
+ROW_DEFAULTS = {"wn": "0.5u", "wp": "1u"}
+
 
 def row_site(kit_name="ihp-sg13g2"):
     """Width and height of the kit's CoreSite, read from its cell LEF."""

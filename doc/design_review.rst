@@ -1,7 +1,7 @@
 Design review
 =============
 
-The reviews of the plan are kept here. The first (DR1 to DR12) was made by reviewers who had only the request and the plan, and worked cases with short ngspice and DRC runs on the kit. The second (SR1 to SR5) read the plan and the specification and simulated nothing, and its cases were entered here from that reading. The third (DR13 to DR15) reviewed the revised driver plan, with the gate chains inside adl_driver, on schematic ngspice probes with ideal 1 kOhm switches. A later review of the plan's energy comparison (ER1 to ER5) read the plan, the requirements and the project's driver, stage and slice documents, and its findings are entered here as the work that they concern lands. Each finding is kept here with its fix and the test or run that covers it. A finding is open while that test belongs to a part not built yet, and then it is listed in signoff/pending.
+The reviews of the plan are kept here. The first (DR1 to DR12) was made by reviewers who had only the request and the plan, and worked cases with short ngspice and DRC runs on the kit. The second (SR1 to SR5) read the plan and the specification and simulated nothing, and its cases were entered here from that reading. The third (DR13 to DR15) reviewed the revised driver plan, with the gate chains inside adl_driver, on schematic ngspice probes with ideal 1 kOhm switches. A review of the C2MOS plan (DR16 to DR19) used the installed OpenROAD-flow-scripts, signoff's help texts, a scratch signoff run and three schematic ngspice runs of a clocked inverter. A later review of the plan's energy comparison (ER1 to ER5) read the plan, the requirements and the project's driver, stage and slice documents, and its findings are entered here as the work that they concern lands. Each finding is kept here with its fix and the test or run that covers it. A finding is open while that test belongs to a part not built yet, and then it is listed in signoff/pending.
 
 .. list-table::
    :header-rows: 1
@@ -133,6 +133,30 @@ The reviews of the plan are kept here. The first (DR1 to DR12) was made by revie
      - Non-overlap is measured in a bench of its own, and the probed gate nets are labelled on metal in the driver's top cell.
      - the crossing bench's fault run completes and fails the crossing row
      - closed: the crossing bench reads only the phases, and the vdd2_shunt_contact_crossings fault runs it under the layout fault; the non-overlap bench reads the gate nets G_<switch>, labelled on Metal2 in adl_driver, in a bench of its own
+   * - DR16
+     - As installed, the flow buffers every port with a kit buffer, CTS clones the clock inverter beside each latch and adds kit buffers, and timing repair resizes, so the routed register is a different circuit from the one the comparison simulates (32 copies of a gdrv_x16 input would cost about 125 fJ a bit).
+     - wrong result
+     - Port buffering and the repair steps off in flow/c2mos_sr/config.mk, CTS told to skip the clock nets, every instance and signal net dont_touch from a pre-floorplan hook, and a test that the final netlist equals the structural one plus the kit's fill cells.
+     - ``python -m adlgen.block check`` in ``make block`` on every CI run; tests/test_block.py with a planted kit buffer, decap cell, connected fill cell, missing, renamed or exchanged instance, changed connection and changed port, each of which must fail
+     - closed: the final netlist of make block is the structural one plus 217 kit fill cells (doc/c2mos.rst)
+   * - DR17
+     - adl.toml's ss corner is 1.20 V and c2mos.toml's 1.08 V, the kit's Liberty condition, so a C2MOS energy bench at ss would take 0.81 of the 1.20 V energy and C2MOS would look 19% cheaper.
+     - wrong result
+     - Every energy row of the comparison takes ``at = {vdd = 1.2}``; the Liberty stays at the kit's conditions.
+     - the energy rows state 1.2 V at both corners in signoff's report
+     - open: the Liberty is at the kit's conditions (tt 1.20 V, ss 1.08 V), and the C2MOS energy rows come with the comparison (plan:spec:c2mos_energy)
+   * - DR18
+     - With only the two latches in c2mos.toml, signoff's routed check fails because the configuration has no routed database, and the block must use every row cell.
+     - blocks SIGNOFF PASS
+     - The latches, both gate-drive cells and c2mos_sr land together.
+     - ``signoff run signoff/c2mos.toml`` whole on the first landing of row cells
+     - closed: the four row cells and c2mos_sr landed together, and the routed check passes on every cell as drawn, with DRC and LVS of the block (doc/c2mos.rst)
+   * - DR19
+     - A transistor-level run of the extracted cells has no wire between cells, so about 40% of the register's switched capacitance (the clock nets' wires) would be left out, a bias of nearly 2 towards C2MOS.
+     - wrong result
+     - c2mos_sr is also a block cell of c2mos.toml with the routed GDS as its layout and a schematic written from the structural netlist, so ``signoff extract`` gives the whole register with its wires.
+     - c2mos_sr's drc, lvs and pex in ``signoff run signoff/c2mos.toml``; the energy bench on the extracted c2mos_sr and OpenSTA's power on the routed block compared once
+     - closed for the netlist: signoff's lvs and pex pass on c2mos_sr, and ``signoff extract signoff/c2mos.toml c2mos_sr`` writes the register with its routed wires; the energy bench and the power comparison come with the comparison (plan:spec:c2mos_energy)
    * - ER1
      - CI took 33 to 54 minutes on 2 cores, and the C2MOS side's own allowances (characterisation, the flow, a second signoff run) bring the slow end to about 69 minutes before any energy run.
      - blocks the 60-minute CI

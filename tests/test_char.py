@@ -1,0 +1,258 @@
+import math
+import re
+
+import numpy as np
+import pytest
+
+from char import bench, characterise, measure, spice
+from char.cells import CELLS, CORNERS, QUICK_SLEW
+from char.search import Search
+from char.spice import CharError, Waves
+from conftest import ROOT
+
+CASES = ROOT / "tests" / "cases"
+TT = CORNERS["tt"][0]
+NS, PF, FF = 1e-9, 1e-12, 1e-15
+
+
+
+def case_waves():
+    return spice.read_waves(CASES / "char_inverter_waves.txt", ["A", "Y"], ["A", "vdd"], 1e-9)
+
+
+# the count-limited search
+
+def drive(search, disturbance):
+    while not search.done:
+        search.take([disturbance(x) for x in search.asked()])
+    return search.result()
+
+
+def test_search_finds_where_the_disturbance_meets_its_limit():
+    # a disturbance falling linearly from 1 at x = 0 to 0 at x = 100 meets 0.1 at x = 90
+    assert drive(Search(-50, 200, 0.1), lambda x: min(1.0, max(0.0, 1 - x / 100))) == pytest.approx(90, abs=0.01)
+
+
+def test_search_takes_the_last_failing_point_of_a_disturbance_that_returns():
+    # a second bump past the limit at 120 to 140 moves the answer beyond it
+    def disturbance(x):
+        return 0.5 if 120 <= x <= 140 else min(1.0, max(0.0, 1 - x / 100))
+    assert drive(Search(-50, 250, 0.1), disturbance) > 140
+
+
+def test_search_counts_a_disturbance_at_the_limit_as_passing():
+    search = Search(0, 10, 0.1)
+    search.take([1.0] + [0.1] * 8)
+    assert search.bracket[0] == (0, 1.0) and search.bracket[1][1] == 0.1
+
+
+@pytest.mark.parametrize("high_end, fails", [(0.1001, True), (0.0999, False)])
+def test_search_needs_its_high_end_to_pass(high_end, fails):
+    search = Search(0, 10, 0.1)
+    errors = [1.0] * 8 + [high_end]
+    if fails:
+        with pytest.raises(CharError, match="high end"):
+            search.take(errors)
+    else:
+        search.take(errors)
+
+
+def test_search_needs_its_low_end_to_fail_unless_it_has_a_floor():
+    with pytest.raises(CharError, match="low end"):
+        Search(0, 10, 0.1).take([0.0999] * 9)
+    floored = Search(0, 10, 0.1, floor=True)
+    floored.take([0.0999] * 9)
+    assert floored.done and floored.result() == 0
+    just_past = Search(0, 10, 0.1, floor=True)
+    just_past.take([0.1001] + [0.0] * 8)
+    assert not just_past.done
+
+
+@pytest.mark.parametrize("errors", [[1.0] * 8, [1.0] * 8 + [None], [1.0] * 8 + [math.nan]])
+def test_search_refuses_missing_or_garbled_results(errors):
+    with pytest.raises(CharError):
+        Search(0, 10, 0.1).take(errors)
+
+
+def test_search_refuses_a_result_before_its_rounds_are_run():
+    with pytest.raises(CharError, match="rounds"):
+        Search(0, 10, 0.1).result()
+
+
+# picking the worst
+
+@pytest.mark.parametrize("records", [[(50e-12, 1), (52e-12, 2)], [(52e-12, 2), (50e-12, 1)]])
+def test_the_slowest_side_state_is_taken_in_either_order(records):
+    assert measure.slowest(records) == (52e-12, 2)
+
+
+@pytest.mark.parametrize("values", [[61e-12, 64e-12], [64e-12, 61e-12]])
+def test_the_worst_pulse_or_constraint_is_taken_in_either_order(values):
+    assert measure.worst(values) == 64e-12
+
+
+@pytest.mark.parametrize("values", [[], [1.0, None], [1.0, math.nan]])
+def test_a_missing_value_to_compare_fails(values):
+    with pytest.raises(CharError):
+        measure.worst(values)
+
+
+# reading and measuring waveforms
+
+def test_delay_slew_and_energy_of_the_inverter_case():
+    waves = case_waves()
+    delay, slew = measure.delay_and_slew(waves, "Y", False, 1.2, 0.2e-9, 1e-9)
+    assert delay == pytest.approx(50e-12) and slew == pytest.approx(40e-12)
+    assert measure.energy(waves, 1.2, 0, 1e-9) == pytest.approx(1.2 * 1.35e-16)
+
+
+@pytest.mark.parametrize("level, settled", [(0.019 * 1.2, True), (0.021 * 1.2, False)])
+def test_an_output_must_have_settled_within_two_percent(level, settled):
+    time = np.array([0, 1e-10, 2e-10, 1e-9])
+    waves = Waves(time, {"A": np.array([0, 0, 1.2, 1.2]), "Y": np.array([1.2, 1.2, 0.0, level])}, {})
+    if settled:
+        measure.delay_and_slew(waves, "Y", False, 1.2, 1.5e-10, 1e-9)
+    else:
+        with pytest.raises(CharError, match="not settled"):
+            measure.delay_and_slew(waves, "Y", False, 1.2, 1.5e-10, 1e-9)
+
+
+def test_an_output_that_never_crosses_fails():
+    time = np.array([0, 1e-9])
+    waves = Waves(time, {"Y": np.array([1.2, 1.2])}, {})
+    with pytest.raises(CharError, match="never rises"):
+        measure.delay_and_slew(waves, "Y", True, 1.2, 0.5e-9, 1e-9)
+
+
+def garble(tmp_path, change):
+    text = change((CASES / "char_inverter_waves.txt").read_text())
+    path = tmp_path / "waves.txt"
+    path.write_text(text)
+    return path
+
+
+@pytest.mark.parametrize("change, message", [
+    (lambda text: text.replace("i(vvdd)", "i(vvss)"), "header"),
+    (lambda text: text.replace("2.5e-10 1.2 0.6", "2.5e-10 1.2 nope"), "not a number"),
+    (lambda text: text.replace("2.5e-10 1.2 0.6 0 -1e-6", "2.5e-10 1.2 0.6 0"), "row"),
+    (lambda text: text.replace("1e-9 1.2 0 0 0", ""), "short of"),
+    (lambda text: text.replace("2.5e-10 1.2 0.6", "2.5e-10 1.2 inf"), "finite"),
+    (lambda text: text.replace("3e-10 1.2", "3e-11 1.2"), "backwards"),
+    (lambda text: "\n".join(text.split("\n")[:4]), "row"),
+])
+def test_a_garbled_waveform_fails(tmp_path, change, message):
+    with pytest.raises(CharError, match=message):
+        spice.read_waves(garble(tmp_path, change), ["A", "Y"], ["A", "vdd"], 1e-9)
+
+
+def test_a_missing_waveform_fails(tmp_path):
+    with pytest.raises(CharError, match="no waveform"):
+        spice.read_waves(tmp_path / "none.txt", ["A", "Y"], ["A", "vdd"], 1e-9)
+
+
+def test_a_missing_netlist_or_subcircuit_fails(tmp_path):
+    with pytest.raises(CharError, match="no netlist"):
+        spice.read_netlist(tmp_path / "none.spice", "gdrv_x4")
+    with pytest.raises(CharError, match="no .subckt"):
+        spice.read_netlist(ROOT / "cells" / "gdrv_x4.spice", "gdrv_x16")
+
+
+def test_ramps_reach_their_threshold_at_the_stated_time():
+    points = spice.ramp(0, [(1e-9, 60e-12)], 0.0, 1.2)
+    assert [value for point in points for value in point] == pytest.approx([0, 0, 0.95e-9, 0, 1.05e-9, 1.2])
+    with pytest.raises(CharError, match="overlaps"):
+        spice.ramp(0, [(1e-9, 60e-12), (1.05e-9, 60e-12)], 0.0, 1.2)
+
+
+@pytest.mark.parametrize("found, drifted", [(1.2 - 0.119, False), (1.2 - 0.121, True), (0.121, True)])
+def test_a_stored_level_is_lost_past_a_tenth_of_the_supply(found, drifted):
+    assert measure.drifted(1.2, found, 1.2) is drifted
+
+
+def test_a_closed_latch_holds_its_stored_level_in_the_leakage_states():
+    states = bench.leakage_states(CELLS["c2mos_latp"], TT)
+    whens = [when for when, _ in states]
+    assert len(whens) == 6 and "D & CLK & !Q_N" in whens and "D & CLK & Q_N" not in whens
+    assert dict(states)["D & !CLK & Q_N"]["Q_N"] == pytest.approx(1.2)
+
+
+# against ngspice
+
+def schematic(name):
+    return spice.read_netlist(ROOT / "cells" / f"{name}.spice", name)
+
+
+def test_a_failing_ngspice_run_fails(tmp_path):
+    broken = tmp_path / "gdrv_x4.spice"
+    broken.write_text((ROOT / "cells" / "gdrv_x4.spice").read_text().replace("sg13_lv_nmos", "no_such_model"))
+    job = characterise.Job(CELLS["gdrv_x4"], TT, spice.read_netlist(broken, "gdrv_x4"), tmp_path)
+    with pytest.raises(CharError, match="ngspice failed"):
+        job.delays("data", 1)
+
+
+def own_deck(tmp_path, body, name):
+    """A deck written out by hand, apart from char's own, run by ngspice; its measures by name."""
+    from adlgen import sim
+    folder = tmp_path / name
+    text = f"* {name}\n{sim.header(TT)}.include {ROOT / 'cells'}/{name.split('.')[0]}.spice\n{body}\n.end\n"
+    log = spice.ngspice(folder, text, "own")
+    return {key.lower(): float(value) for key, value in re.findall(r"(?m)^(\w+)\s*=\s*([-+\d.eE]+)", log)}
+
+
+def test_a_delay_agrees_with_a_second_simulation(tmp_path):
+    # gdrv_x4 at tt, A rising in 96.6 ps into 93.6 fF: the table's Y fall against ngspice's own
+    # measure in a deck of its own (both give 132.1 ps)
+    found = bench.delay_point(CELLS["gdrv_x4"], TT, "data", 0.0966 * NS, 0.0936 * PF)
+    job = characterise.Job(CELLS["gdrv_x4"], TT, schematic("gdrv_x4"), tmp_path)
+    fall = found.read(job.simulate("delay", found.runs))[False][0]
+    ramp = 0.0966e-9 / 0.6
+    measured = own_deck(tmp_path, "\n".join([
+        "x1 a y vdd 0 gdrv_x4", "vdd vdd 0 1.2", f"va a 0 pwl(0 0 1n 0 {1e-9 + ramp:.6e} 1.2)", "cl y 0 93.6f",
+        ".option method=gear reltol=1e-4 chgtol=1e-16",
+        ".tran 1p 3n", ".meas tran tphl trig v(a) val=0.6 rise=1 targ v(y) val=0.6 fall=1"]), "gdrv_x4.delay")
+    assert fall == pytest.approx(measured["tphl"], rel=0.03)
+    assert 100e-12 < fall < 170e-12
+
+
+def test_a_setup_time_agrees_with_a_second_simulation(tmp_path):
+    # c2mos_latp at tt, D rising against CLK falling, both in 18.6 ps: a deck of its own must find
+    # Q_N written to within 10% of the supply when D leads by 1.2 times the setup, and not at 0.8
+    # times it (the setup is 77 ps here; Q_N ends at 0.02 V and 0.48 V)
+    cell = CELLS["c2mos_latp"]
+    point = bench.constraint_point(cell, TT, "setup", True, 0.0186 * NS, 0.0186 * NS)
+    job = characterise.Job(cell, TT, schematic("c2mos_latp"), tmp_path)
+    for turn in range(4):
+        if not point.done:
+            point.take(job.simulate(f"setup{turn}", point.runs()))
+    setup = point.result()
+    assert 30e-12 < setup < 150e-12
+    ramp = 0.0186e-9 / 0.6
+    levels = {}
+    for share in (0.8, 1.2):
+        data = 2e-9 - share * setup
+        levels[share] = own_deck(tmp_path, "\n".join([
+            "x1 d clk clk_n q 1v2 0 c2mos_latp", "vdd 1v2 0 1.2",
+            f"vd d 0 pwl(0 0 {data - ramp / 2:.6e} 0 {data + ramp / 2:.6e} 1.2)",
+            f"vclk clk 0 pwl(0 1.2 {2e-9 - ramp / 2:.6e} 1.2 {2e-9 + ramp / 2:.6e} 0)",
+            f"vclkn clk_n 0 pwl(0 0 {2e-9 - ramp / 2:.6e} 0 {2e-9 + ramp / 2:.6e} 1.2)", "cl q 0 1f",
+            ".option method=gear reltol=1e-4 chgtol=1e-16", ".tran 1p 4n",
+            ".meas tran held find v(q) at=3.9n"]), f"c2mos_latp.setup{share}")["held"]
+    assert levels[1.2] < 0.12 < levels[0.8]
+
+
+def test_a_pin_capacitance_agrees_with_a_second_simulation(tmp_path):
+    # c2mos_latp's D at tt while the element is closed: charge over swing in char's runs against an
+    # AC analysis of the gate at 0, 0.6 and 1.2 V in a deck of its own (2.31 and 2.21 fF)
+    cell = CELLS["c2mos_latp"]
+    job = characterise.Job(cell, TT, schematic("c2mos_latp"), tmp_path)
+    found = job.pins(QUICK_SLEW)
+    quiet = [farads for (pin, _, moved), records in found.items() if pin == "D" and not moved for farads, _ in records]
+    farads = []
+    for bias in (0.0, 0.6, 1.2):
+        measured = own_deck(tmp_path, "\n".join([
+            "x1 d 0 1v2 q 1v2 0 c2mos_latp", "vdd 1v2 0 1.2", f"vd d 0 dc {bias} ac 1", "cq q 0 1f",
+            ".control", "ac lin 1 1meg 1meg", "let farads = abs(imag(i(vd))) / (2 * pi * 1e6)", "print farads", ".endc"]),
+            f"c2mos_latp.ac{bias}")
+        farads.append(measured["farads"])
+    assert np.mean(quiet) == pytest.approx(np.mean(farads), rel=0.3)
+    assert 1 * FF < np.mean(quiet) < 4 * FF

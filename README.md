@@ -2,14 +2,14 @@
 
 This library asks whether Adiabatic Dynamic Logic (ADL), clocked by a charge-recycling four-phase stepwise driver, uses less energy than plain C2MOS on IHP SG13G2. Both sides are drawn by the project's own generator (`adlgen`, on klayout.db), checked with the kit's DRC and LVS, extracted with Magic and simulated in ngspice at the kit's corners.
 
-Built today: the ADL stage cells adl_invn and adl_invp, sized on the driver's staircase with the chain bench and the stage design study (doc/stage.rst), the bit slice adl_slice with the arrays adl_array4 and adl_array16 built from it (doc/slice.rst), and the stepwise clock driver adl_driver with its gate chains, the ideal-switch bench of stepwise charging, and the benches of the extracted driver: its meeting levels and the non-overlap at its switch gates on a linear load, and the register that it clocks, four adl_array16 at the design rate (doc/driver.rst). The rest of the plan (balance capacitor, end caps, taps, C2MOS cells, their benches and the comparison) is listed in signoff/pending until it lands.
+Built today: the ADL stage cells adl_invn and adl_invp, sized on the driver's staircase with the chain bench and the stage design study (doc/stage.rst), the bit slice adl_slice with the arrays adl_array4 and adl_array16 built from it (doc/slice.rst), and the stepwise clock driver adl_driver with its gate chains, the ideal-switch bench of stepwise charging, and the benches of the extracted driver: its meeting levels and the non-overlap at its switch gates on a linear load, and the register that it clocks, four adl_array16 at the design rate (doc/driver.rst). On the C2MOS side, the row cells c2mos_latp, c2mos_latn, gdrv_x4 and gdrv_x16 on the kit's CoreSite with their Liberty at tt and ss, the latches' retention bench, and c2mos_sr, a 16-bit register of them placed and routed by OpenROAD-flow-scripts exactly as written (doc/c2mos.rst). The rest of the plan (balance capacitor, end caps, taps, the energy table and the comparison) is listed in signoff/pending until it lands.
 
 ## Setting up
 
-The flow needs the machine's IHP SG13G2 kit under `PDK_ROOT`, KLayout 0.30, Magic, netgen, ngspice, Icarus Verilog, `python3` with its venv module, and `signoff`. The Python packages in requirements.txt are installed by make into `.venv` on first use.
+The flow needs the machine's IHP SG13G2 kit under `PDK_ROOT`, KLayout 0.30, Magic, netgen, ngspice, Icarus Verilog, OpenROAD-flow-scripts under `FLOW_HOME` with OpenROAD and Yosys, `python3` with its venv module, and `signoff`. The Python packages in requirements.txt are installed by make into `.venv` on first use.
 
 ```
-make          # build every cell and run signoff on it
+make          # build every cell, characterise and route the C2MOS side, and run signoff on both
 make test     # the project's own tests
 ```
 
@@ -17,9 +17,9 @@ make test     # the project's own tests
 
 `signoff` is the project's sign-off tool. It is installed on the machine and is not part of this repository. Only a run whose last line is `SIGNOFF PASS` is signed off. A run that ends in `SIGNOFF OPEN` has every failing item listed in signoff/pending, with its reason.
 
-CI runs `.ci/run`, which checks the machine's tools, runs `make test` (which makes the environment), builds the cells, runs `signoff run signoff/adl.toml` whole (with the chain benches at tt and ss on eight extracted stages, also in 30 mismatch samples at tt, and on the extracted adl_array4 and adl_array16, the stress case of the chain with an input that follows PH4, the phase load of one adl_array16, the extracted driver's crossing and non-overlap benches with the long-shunt negative case, the register clocked by the driver at tt and ss, and the faults), runs `make variants` (signoff's drc and lvs on the stages, the slice and adl_array16 at the edges of their parameter range and on the parameter sets in tests/cases/stage_sets.toml, on the driver at the ends of its range and on tests/cases/driver_sets.toml, on the arrays of 1 and 64 bits, and on the driver abutted to adl_array1), and prints the open items, the time of each step and the run time of each signoff bench at each corner.
+CI runs `.ci/run`, which checks the machine's tools, runs `make test` (which makes the environment), builds the cells, characterises the C2MOS row cells (`make lib`), places and routes c2mos_sr (`make block`), runs `signoff run signoff/adl.toml` whole (with the chain benches at tt and ss on eight extracted stages, also in 30 mismatch samples at tt, and on the extracted adl_array4 and adl_array16, the stress case of the chain with an input that follows PH4, the phase load of one adl_array16, the extracted driver's crossing and non-overlap benches with the long-shunt negative case, the register clocked by the driver at tt and ss, and the faults), runs `signoff run signoff/c2mos.toml` whole (drawn checks, logic, Liberty and its arcs, the retention bench, the routed block and its fault), runs `make variants` (signoff's drc and lvs on the stages, the slice and adl_array16 at the edges of their parameter range and on the parameter sets in tests/cases/stage_sets.toml, on the driver at the ends of its range and on tests/cases/driver_sets.toml, on the row cells at the ends of their widths and on tests/cases/row_sets.toml, on the arrays of 1 and 64 bits, and on the driver abutted to adl_array1), and prints the open items, the time of each step and the run time of each signoff bench at each corner.
 
-`make variants` names every variant's cells for its set (adl_invn_least, adl_driver_drawn3), so that signoff/variants.toml and signoff/driver_variants.toml each list all of them and each is one signoff run. Those two files are generated by `make configs`, and a test holds them equal to what the generator writes. The three runs of `make variants` go side by side, as many at once as there are cores (`python3 -m adlgen.runs`), and it fails when any one of them fails.
+`make variants` names every variant's cells for its set (adl_invn_least, adl_driver_drawn3), so that signoff/variants.toml, signoff/driver_variants.toml and signoff/row_variants.toml each list all of them and each is one signoff run. Those three files are generated by `make configs`, and a test holds them equal to what the generator writes. The four runs of `make variants` go side by side, as many at once as there are cores (`python3 -m adlgen.runs`), and it fails when any one of them fails.
 
 ## Generator
 
@@ -32,13 +32,18 @@ CI runs `.ci/run`, which checks the machine's tools, runs `make test` (which mak
 | `python -m adlgen variants` | both stages, the slice and adl_array16 at the ends of the parameter range and on the sets of tests/cases/stage_sets.toml, every cell named for its set, in one folder, for `make variants` |
 | `python -m adlgen driver-variants` | the driver at the ends of its ring and width and on the sets of tests/cases/driver_sets.toml, in one folder, for `make variants` |
 | `python -m adlgen vectors adl_invn` | the logic vectors of a stage, the slice or an array, from the clock schedule |
+| `python -m adlgen row-variants` | the four C2MOS row cells at the ends of their widths and on the sets of tests/cases/row_sets.toml, in one folder, for `make variants` |
 | `python -m adlgen bits` | adl_array1 and adl_array64, the least and greatest `bits`, and adl_driver_array1, the driver with adl_array1 at its right edge, in build/bits, each with its whole schematic |
 | `python -m adlgen picture adl_slice --out doc/adl_slice.png` | a picture of a built cell, rendered by KLayout (`make pictures`) |
 | `python3 -m adlgen.chain levels CHAIN.dat --chain build/benches/adl_chain.json --vdd 1.2` | each stage's sampled level at each judged item of a chain bench's run, with wrong values starred |
 | `python3 -m adlgen.drive measure drive.dat --bench build/benches/driver_crossing.json --vdd 1.2` | the figures of a driver bench's run (crossing, non-overlap or the array's phase load) |
+| `python -m char build --netlists build/extracted --lef build/lef --out build/lib` | the C2MOS row cells' Liberty at tt and ss from their extracted netlists (`make lib`); lib/ holds a copy, which signoff holds equal to a fresh build |
+| `python -m adlgen.block check flow/c2mos_sr/config.mk flow/c2mos_sr/c2mos_sr.v FINAL.v` | the routed register's final netlist against the structural one, failing on any cell but the kit's fill cells (`make block` runs it) |
+| `python -m adlgen.block schematic flow/c2mos_sr/c2mos_sr.v --cells cells --out cells/c2mos_sr.spice` | the routed register's schematic, from the structural netlist |
+| `python3 -m adlgen.retention check --header H --netlist N --vdd 1.08 --out DIR` | the latches' retention by hand, C dV / I, for comparison with the retention bench |
 | `python3 -m adlgen.register measure register.dat --bench build/benches/register.json --vdd 1.2 --netlist cells.spice` | the driven register's figures, with the gate drive by hand from the run's extracted netlist |
 
-Parameters are strings with a unit, as the kit's own PCells take them (`0.6u`, `450n`, and `15f` for the output load, where `0f` draws none). A value that is not a number with a unit, lies off its step (0.01 um for ring, the 0.005 um grid for the other lengths), lies below the kit's rule or above the template's room is refused with a message that names the parameter, and no layout is written. The committed LEF in lef/ is generated by `python -m adlgen build` and must equal the rebuilt one.
+Parameters are strings with a unit, as the kit's own PCells take them (`0.6u`, `450n`, and `15f` for the output load, where `0f` draws none). A value that is not a number with a unit, lies off its step (0.01 um for ring, the 0.005 um grid for the other lengths), lies below the kit's rule or above the template's room is refused with a message that names the parameter, and no layout is written. The committed LEF in lef/ is generated by `python -m adlgen build`, and the Liberty in lib/ by `make lib`; signoff holds both equal to the rebuilt ones, so after a change the new files in build/lef and build/lib are copied over.
 
 ## Study
 
@@ -52,7 +57,7 @@ The cells are KLayout PCells in a library named ADL. Start the editor with the l
 KLAYOUT_PATH=$PDK_ROOT/ihp-sg13g2/libs.tech/klayout klayout -e -rm adlgen/klayout_library.py
 ```
 
-The library then appears in the cell browser's library list, and adl_invn, adl_invp, adl_slice, adl_array (whose `bits`, "1" to "64", sets its slices) and adl_driver (`ring`, and `w`, the Vdd/4 switch's width, which scales every switch) can be placed with their parameters edited as strings.
+The library then appears in the cell browser's library list, and adl_invn, adl_invp, adl_slice, adl_array (whose `bits`, "1" to "64", sets its slices) adl_driver (`ring`, and `w`, the Vdd/4 switch's width, which scales every switch), and the row cells c2mos_latp, c2mos_latn, gdrv_x4 and gdrv_x16 (`wn` and `wp`, the NMOS and PMOS widths) can be placed with their parameters edited as strings.
 
 ## Documents
 
@@ -63,4 +68,5 @@ The library then appears in the cell browser's library list, and adl_invn, adl_i
 | doc/stage.rst | the chain bench, its runs of one value and its stress case, the stage design study and the chosen design's figures |
 | doc/slice.rst | the bit slice and the arrays: drawing, pitch, ports, views, the D input and the chain on the extracted arrays |
 | doc/driver.rst | the stepwise clock driver: switches, widths, gate chains, ports, layout, the ideal-switch bench, the design load, the benches of the extracted driver, the driven register and its energy, the break-even load and the clock window |
+| doc/c2mos.rst | the C2MOS row cells, their Liberty at tt and ss, the latches' retention, and the routed register c2mos_sr |
 | doc/design_review.rst | the findings of the plan's reviews and the test that covers each |
