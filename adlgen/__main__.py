@@ -12,9 +12,10 @@ from .stage import RoomError, Stage
 STAGES = {"adl_invn": "n", "adl_invp": "p"}
 
 
-def write_part(part, gds_folder, lef_folder, metal, ports=None):
-    """Draw a stage, slice, array or driver into its own layout, write its GDS, and its LEF from
-    the metal that metal() lists, when a LEF folder is given."""
+def write_part(part, gds_folder, lef_folder, metal, ports=None, site=None):
+    """Draw a stage, slice, array, driver or row cell into its own layout, write its GDS, and its
+    LEF from the metal that metal() lists, when a LEF folder is given; a row cell's LEF names its
+    site."""
     layout = db.Layout()
     layout.dbu = 0.001
     part.create_layout(layout)
@@ -22,8 +23,12 @@ def write_part(part, gds_folder, lef_folder, metal, ports=None):
     layout.write(str(gds_folder / f"{part.name}.gds"))
     if lef_folder is not None:
         lef_folder.mkdir(parents=True, exist_ok=True)
-        lef.write(lef_folder / f"{part.name}.lef", part.name, part.pitch, part.height, metal(), ports)
+        lef.write(lef_folder / f"{part.name}.lef", part.name, part.pitch, part.height, metal(), ports, site=site)
     return part
+
+
+def build_row(part, gds_folder, lef_folder):
+    return write_part(part, gds_folder, lef_folder, part.metal, part.ports, template.ROW_SITE)
 
 
 def build_stage(kit, name, values, gds_folder, lef_folder, cell=None):
@@ -80,7 +85,7 @@ def command_build(arguments):
     print(f"{stepwise.BENCH}: stimulus in {out / 'benches'} ({bench.describe()})")
     numbers = params.check_row(kit, dict(template.ROW_DEFAULTS))
     for name in row.CELLS:
-        print(row.cell(kit, name, numbers).write(out / "gds", out / "lef").describe())
+        print(build_row(row.cell(kit, name, numbers), out / "gds", out / "lef").describe())
 
 
 # the folder under which cell and driver put each variant in a folder of its own; build writes
@@ -210,7 +215,7 @@ def command_row_variants(arguments):
     for variant, values in chosen:
         numbers = params.check_row(kit, values)
         for kind in row.CELLS:
-            part = row.cell(kit, kind, numbers, f"{kind}_{variant}").write(folder / "gds", folder / "lef")
+            part = build_row(row.cell(kit, kind, numbers, f"{kind}_{variant}"), folder / "gds", folder / "lef")
             (folder / "cells" / f"{part.name}.spice").write_text(netlist.row_cell(kit, kind, values, part.name))
             cells.append((part.name, " ".join(port for port, _, _ in part.ports)))
         print(f"{variant}: wn {numbers['wn']:g} um, wp {numbers['wp']:g} um")

@@ -3,8 +3,6 @@ and implants drawn as the kit's own cells draw them, so that they abut those cel
 
 import math
 
-import klayout.db as db
-
 from . import lef, params, template
 from .canvas import Canvas
 from .devices import Inverter, column_contacts, column_pitch, poly_contact, snap, snap_up, strip
@@ -91,19 +89,6 @@ class RowCell:
 
     def metal(self):
         return self.canvas.metal
-
-    def write(self, gds_folder, lef_folder=None):
-        """The cell's GDS, and its LEF when a LEF folder is given."""
-        layout = db.Layout()
-        layout.dbu = 0.001
-        self.create_layout(layout)
-        gds_folder.mkdir(parents=True, exist_ok=True)
-        layout.write(str(gds_folder / f"{self.name}.gds"))
-        if lef_folder is not None:
-            lef_folder.mkdir(parents=True, exist_ok=True)
-            lef.write(lef_folder / f"{self.name}.lef", self.name, self.pitch, self.height, self.metal(),
-                      self.ports, site=template.ROW_SITE)
-        return self
 
     def describe(self):
         return (f"{self.name}: {self.pitch:.2f} x {self.height:.2f} um ({round(self.pitch / self.site)} sites, "

@@ -136,7 +136,7 @@ Each latch is a ``latch`` group (enable CLK for c2mos_latp and !CLK for c2mos_la
    * - internal energy
      - the energy from VDD less the standing current, with C V^2 taken off the rising output edge; CLK and CLK_N share the clock's energy equally
    * - leakage
-     - the operating point in every input state, and for a closed latch with each stored level, held by a source where the operating point would let it drift
+     - the operating point in every input state, and for a closed latch with each stored level; where the operating point would let that level drift, a source holds it and the source's own power is left out, so a held high that leaks away at tt counts 14.3 pW on the schematic where all sources together give 26.1 pW
 
 At one grid point (0.0966 ns input slew; 5.85 fF on a latch, 93.6 fF on gdrv_x4 and 374.4 fF on gdrv_x16 for the delays; 0.174 ns on D and CLK for setup and hold; 18.6 ps for the pulse width), the committed files give the figures below. Rise and fall name the output's edge for delays and D's edge for setup and hold. c2mos_latn gives the same figures with the capacitances of CLK and CLK_N exchanged.
 
@@ -190,7 +190,7 @@ At one grid point (0.0966 ns input slew; 5.85 fF on a latch, 93.6 fF on gdrv_x4 
      - 39.14
      - 37.64
 
-signoff's arcs check simulates each table again at one grid point and at its sharp bends on the same extracted netlist, the constraints at their values and 30% short of them, and pin capacitance, leakage and energy within a factor of 1.35. Its own runs found the sampled delays within about 0.5%. It does not compare leakage in the closed-latch states that its operating point loses, and says so in a note. tests/test_char.py compares one delay (gdrv_x4, Y falling, 132.1 ps both ways) with a deck of ngspice's own measures, one setup time with a second deck that writes at 1.2 times and fails at 0.8 times the setup, and the capacitance of D with an AC analysis (2.31 fF against 2.21 fF). Characterising all four cells at both corners took 316 s on 2 cores and 83 s on 8 workers.
+signoff's arcs check simulates each table again at one grid point and at its sharp bends on the same extracted netlist, the constraints at their values and 30% short of them, and pin capacitance, leakage and energy within a factor of 1.35. Its own runs found the sampled delays within about 0.5%. It does not compare leakage in the closed-latch states that its operating point loses, and says so in a note. tests/test_char.py compares one delay (gdrv_x4, Y falling, 132.1 ps both ways) with a deck of ngspice's own measures, one setup time with a second deck that writes at 1.2 times and fails at 0.8 times the setup, and the capacitance of D with an AC analysis (2.31 fF against 2.21 fF), all on the schematic. It also compares the two figures that signoff does not: Q_N's capacitance with c2mos_latp closed against an AC analysis at 0, 0.6 and 1.2 V (1.213 fF against 1.224 fF on the schematic at tt, where the open element gives 4.33 fF), and the closed latch's leakage at ss in its four stored states against a deck that holds Q_N from a source in every state (426.9, 24.9, 217.8 and 73.5 pW against 426.9, 24.9, 217.8 and 76.5 pW). Characterising all four cells at both corners took 316 s on 2 cores and 83 s on 8 workers.
 
 The Verilog models take their specify delays from the tt file at the grid point above. They carry no timing checks, because Icarus Verilog does not support them and warns on every compile.
 

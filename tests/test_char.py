@@ -1,5 +1,6 @@
 import math
 import re
+from dataclasses import replace
 
 import numpy as np
 import pytest
@@ -11,7 +12,7 @@ from char.spice import CharError, Waves
 from conftest import ROOT
 
 CASES = ROOT / "tests" / "cases"
-TT = CORNERS["tt"][0]
+TT, SS = CORNERS["tt"][0], CORNERS["ss"][0]
 NS, PF, FF = 1e-9, 1e-12, 1e-15
 
 
@@ -102,8 +103,8 @@ def test_a_missing_value_to_compare_fails(values):
 def test_delay_slew_and_energy_of_the_inverter_case():
     waves = case_waves()
     delay, slew = measure.delay_and_slew(waves, "Y", False, 1.2, 0.2e-9, 1e-9)
-    assert delay == pytest.approx(50e-12) and slew == pytest.approx(40e-12)
-    assert measure.energy(waves, 1.2, 0, 1e-9) == pytest.approx(1.2 * 1.35e-16)
+    assert delay == pytest.approx(50e-12, rel=1e-6, abs=0) and slew == pytest.approx(40e-12, rel=1e-6, abs=0)
+    assert measure.energy(waves, 1.2, 0, 1e-9) == pytest.approx(1.2 * 1.35e-16, rel=1e-6, abs=0)
 
 
 @pytest.mark.parametrize("level, settled", [(0.019 * 1.2, True), (0.021 * 1.2, False)])
@@ -159,7 +160,7 @@ def test_a_missing_netlist_or_subcircuit_fails(tmp_path):
 
 def test_ramps_reach_their_threshold_at_the_stated_time():
     points = spice.ramp(0, [(1e-9, 60e-12)], 0.0, 1.2)
-    assert [value for point in points for value in point] == pytest.approx([0, 0, 0.95e-9, 0, 1.05e-9, 1.2])
+    assert [value for point in points for value in point] == pytest.approx([0, 0, 0.95e-9, 0, 1.05e-9, 1.2], abs=1e-15)
     with pytest.raises(CharError, match="overlaps"):
         spice.ramp(0, [(1e-9, 60e-12), (1.05e-9, 60e-12)], 0.0, 1.2)
 
@@ -190,11 +191,11 @@ def test_a_failing_ngspice_run_fails(tmp_path):
         job.delays("data", 1)
 
 
-def own_deck(tmp_path, body, name):
+def own_deck(tmp_path, body, name, corner=TT):
     """A deck written out by hand, apart from char's own, run by ngspice; its measures by name."""
     from adlgen import sim
     folder = tmp_path / name
-    text = f"* {name}\n{sim.header(TT)}.include {ROOT / 'cells'}/{name.split('.')[0]}.spice\n{body}\n.end\n"
+    text = f"* {name}\n{sim.header(corner)}.include {ROOT / 'cells'}/{name.split('.')[0]}.spice\n{body}\n.end\n"
     log = spice.ngspice(folder, text, "own")
     return {key.lower(): float(value) for key, value in re.findall(r"(?m)^(\w+)\s*=\s*([-+\d.eE]+)", log)}
 
@@ -254,5 +255,50 @@ def test_a_pin_capacitance_agrees_with_a_second_simulation(tmp_path):
             ".control", "ac lin 1 1meg 1meg", "let farads = abs(imag(i(vd))) / (2 * pi * 1e6)", "print farads", ".endc"]),
             f"c2mos_latp.ac{bias}")
         farads.append(measured["farads"])
-    assert np.mean(quiet) == pytest.approx(np.mean(farads), rel=0.3)
+    assert np.mean(quiet) == pytest.approx(np.mean(farads), rel=0.3, abs=0)
     assert 1 * FF < np.mean(quiet) < 4 * FF
+
+
+def test_the_output_capacitance_agrees_with_a_second_simulation(tmp_path):
+    # c2mos_latp's Q_N at tt while the element is closed and D is low: charge over swing in char's
+    # run against an AC analysis of Q_N at 0, 0.6 and 1.2 V in a deck of its own (1.21 and 1.22 fF).
+    # char's run with the clock's sense swapped drives Q_N against the open element (4.33 fF)
+    cell = CELLS["c2mos_latp"]
+    closed = characterise.Job(cell, TT, schematic("c2mos_latp"), tmp_path / "closed").output_capacitance()
+    swapped = replace(cell, open_level=1 - cell.open_level)
+    opened = characterise.Job(swapped, TT, schematic("c2mos_latp"), tmp_path / "open").output_capacitance()
+    biases = (0.0, 0.6, 1.2)
+    lines = ["vdd 1v2 0 1.2", "vclk clk 0 0", "vclkn clk_n 0 1.2"]
+    for at, bias in enumerate(biases):
+        lines += [f"x{at} 0 clk clk_n q{at} 1v2 0 c2mos_latp", f"vq{at} q{at} 0 dc {bias} ac 1"]
+    lines += [".control", "ac lin 1 1meg 1meg"]
+    lines += [f"let farads{at} = abs(imag(i(vq{at}))) / (2 * pi * 1e6)\nprint farads{at}" for at in range(len(biases))]
+    measured = own_deck(tmp_path, "\n".join([*lines, ".endc"]), "c2mos_latp.output")
+    farads = np.mean([measured[f"farads{at}"] for at in range(len(biases))])
+    assert closed == pytest.approx(farads, rel=0.2, abs=0)
+    assert 0.5 * FF < closed < 3 * FF
+    assert opened > 2 * farads
+
+
+def test_the_leakage_of_a_closed_latch_agrees_with_a_second_simulation(tmp_path):
+    # c2mos_latp at ss while the element is closed, with Q_N at each stored level: char's operating
+    # points against the average power of a transient in a deck of its own, in which a source holds
+    # Q_N in every state and its power counts as the other sources' does (char 426.9, 24.9, 217.8 and
+    # 73.5 pW, here 426.9, 24.9, 217.8 and 76.5 pW). char holds Q_N only in the first and third
+    # states and lets it settle at 1.075 and 1.014 V in the others. A swapped stored level, or Q_N
+    # held or left free in the wrong states, moves a figure by 3 to 17 times
+    found = dict(characterise.Job(CELLS["c2mos_latp"], SS, schematic("c2mos_latp"), tmp_path).leakage())
+    states = {"!D & !CLK & !Q_N": (0, 0), "!D & !CLK & Q_N": (0, 1), "D & !CLK & !Q_N": (1, 0), "D & !CLK & Q_N": (1, 1)}
+    lines, sources = [], {}
+    for at, (data, stored) in enumerate(states.values()):
+        levels = {"d": 1.08 * data, "clk": 0.0, "clkn": 1.08, "q": 1.08 * stored, "vdd": 1.08}
+        lines.append(f"x{at} {' '.join(f'{node}{at}' for node in levels)} 0 c2mos_latp")
+        for node, volts in levels.items():
+            lines += [f"v{node}{at} {node}{at} 0 {volts:g}", f".meas tran i{node}{at} avg i(v{node}{at}) from=2n to=10n"]
+        sources[at] = {f"i{node}{at}": volts for node, volts in levels.items()}
+    measured = own_deck(tmp_path, "\n".join([*lines, ".option gmin=1e-15 abstol=1e-15", ".tran 0.1n 10n"]),
+                        "c2mos_latp.hold", SS)
+    for at, when in enumerate(states):
+        watts = sum(-volts * measured[source] for source, volts in sources[at].items())
+        assert found[when] == pytest.approx(watts, rel=0.2, abs=0), when
+    assert 100e-12 < found["!D & !CLK & !Q_N"] < 1000e-12

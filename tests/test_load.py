@@ -33,4 +33,4 @@ def test_drawn_load_has_its_capacitance_at_the_held_level(kit, defaults, tmp_pat
     measured = {float(value) for value in re.findall(r"(?m)^cload\s*=\s*(\S+)", log)}
     assert len(measured) == 1
     wanted = params.parse_capacitance("load", defaults["load"]) * 1e-15
-    assert measured.pop() == pytest.approx(wanted, rel=0.10)
+    assert measured.pop() == pytest.approx(wanted, rel=0.10, abs=0)
