@@ -42,7 +42,13 @@ c2mos_latp is a four-transistor clocked inverter. From VDD a PMOS gated by D and
      - 20
      - 36.29
 
-The unit inverter is the driver's (0.5 um NMOS, 1 um PMOS, L = 0.13 um). Every latch device has the unit width of its type, so a latch is built of the same devices as the gate-drive cells and its stacks are as wide as the kit's own latch data stacks (0.74 um NMOS, 1.0 um PMOS in sg13g2_dlhq_1). The schematics are in cells/, written apart from the layout, and the Verilog models there hold Q_N while the element is closed.
+Sizes and areas are those that ``python -m adlgen build`` draws on the default parameters. The unit inverter is the driver's (0.5 um NMOS, 1 um PMOS, L = 0.13 um). Every latch device has the unit width of its type, so a latch is built of the same devices as the gate-drive cells and its stacks are as wide as the kit's own latch data stacks (0.74 um NMOS, 1.0 um PMOS in sg13g2_dlhq_1). The schematics are in cells/, written apart from the layout, and the Verilog models there hold Q_N while the element is closed. c2mos_latn's schematic is c2mos_latp's with the clock gates exchanged, and gdrv_x16's is gdrv_x4's with m = 16.
+
+.. literalinclude:: ../cells/c2mos_latp.spice
+   :language: spice
+
+.. literalinclude:: ../cells/gdrv_x4.spice
+   :language: spice
 
 .. list-table::
    :header-rows: 1
@@ -138,7 +144,7 @@ Each latch is a ``latch`` group (enable CLK for c2mos_latp and !CLK for c2mos_la
    * - leakage
      - the operating point in every input state, and for a closed latch with each stored level; where the operating point would let that level drift, a source holds it and the source's own power is left out, so a held high that leaks away at tt counts 14.3 pW on the schematic where all sources together give 26.1 pW
 
-At one grid point (0.0966 ns input slew; 5.85 fF on a latch, 93.6 fF on gdrv_x4 and 374.4 fF on gdrv_x16 for the delays; 0.174 ns on D and CLK for setup and hold; 18.6 ps for the pulse width), the committed files give the figures below. Rise and fall name the output's edge for delays and D's edge for setup and hold. c2mos_latn gives the same figures with the capacitances of CLK and CLK_N exchanged.
+At one grid point (0.0966 ns input slew; 5.85 fF on a latch, 93.6 fF on gdrv_x4 and 374.4 fF on gdrv_x16 for the delays; 0.174 ns on D and CLK for setup and hold; 18.6 ps for the pulse width), the committed files give the figures below. They were built by ``make lib`` on the tree of commit 3776ad7, and CI's run of that commit built them again and found them equal within signoff's 1% (its rebuilt check). Rise and fall name the output's edge for delays and D's edge for setup and hold. c2mos_latn gives the same figures with the capacitances of CLK and CLK_N exchanged.
 
 .. list-table::
    :header-rows: 1
@@ -190,14 +196,14 @@ At one grid point (0.0966 ns input slew; 5.85 fF on a latch, 93.6 fF on gdrv_x4 
      - 39.14
      - 37.64
 
-signoff's arcs check simulates each table again at one grid point and at its sharp bends on the same extracted netlist, the constraints at their values and 30% short of them, and pin capacitance, leakage and energy within a factor of 1.35. Its own runs found the sampled delays within about 0.5%. It does not compare leakage in the closed-latch states that its operating point loses, and says so in a note. tests/test_char.py compares one delay (gdrv_x4, Y falling, 132.1 ps both ways) with a deck of ngspice's own measures, one setup time with a second deck that writes at 1.2 times and fails at 0.8 times the setup, and the capacitance of D with an AC analysis (2.31 fF against 2.21 fF), all on the schematic. It also compares the two figures that signoff does not: Q_N's capacitance with c2mos_latp closed against an AC analysis at 0, 0.6 and 1.2 V (1.213 fF against 1.224 fF on the schematic at tt, where the open element gives 4.33 fF), and the closed latch's leakage at ss in its four stored states against a deck that holds Q_N from a source in every state (426.9, 24.9, 217.8 and 73.5 pW against 426.9, 24.9, 217.8 and 76.5 pW). Characterising all four cells at both corners took 316 s on 2 cores and 83 s on 8 workers.
+signoff's arcs check simulates each table again at one grid point and at its sharp bends on the same extracted netlist, the constraints at their values and 30% short of them, and pin capacitance, leakage and energy within a factor of 1.35. In a scratch signoff run on the same files, its own runs found the sampled delays within about 0.5% of the tables. It does not compare leakage in the closed-latch states that its operating point loses, and says so in a note. tests/test_char.py compares one delay (gdrv_x4, Y falling, 132.1 ps both ways) with a deck of ngspice's own measures, one setup time with a second deck that writes at 1.2 times and fails at 0.8 times the setup, and the capacitance of D with an AC analysis (2.31 fF against 2.21 fF), all on the schematic. It also compares the two figures that signoff does not: Q_N's capacitance with c2mos_latp closed against an AC analysis at 0, 0.6 and 1.2 V (1.213 fF against 1.224 fF on the schematic at tt, where the open element gives 4.33 fF), and the closed latch's leakage at ss in its four stored states against a deck that holds Q_N from a source in every state (426.9, 24.9, 217.8 and 73.5 pW against 426.9, 24.9, 217.8 and 76.5 pW). Characterising all four cells at both corners took 316 s on 2 cores and 83 s on 8 workers while the Liberty was developed, and 83 s in ``make lib`` of CI's run of commit 3776ad7 on 8 cores (extraction included).
 
 The Verilog models take their specify delays from the tt file at the grid point above. They carry no timing checks, because Icarus Verilog does not support them and warns on every compile.
 
 Retention
 ---------
 
-While an element is closed, its Q_N holds the bit on about 4 fF, and the off stack leaks it away, hardest at ss 125 C. The retention bench (``c2mos_retention`` in signoff/c2mos.toml, adlgen/retention.py) runs chains of the extracted latches, each element loaded by the next, holds the first or the second element with data 0 and 1, and bisects the hold in a fixed count of steps until the next element no longer reads the bit within 10% of vdd of its rail when it closes in turn. The least retention over both latches, both places and both data values gives the register's lowest clock rate at 50% duty. The kick is the held node's step as its element closes, with the data still, and the charge is that step times the node's capacitance.
+While an element is closed, its Q_N holds the bit on about 4 fF, and the off stack leaks it away, hardest at ss 125 C. The retention bench (``c2mos_retention`` in signoff/c2mos.toml, adlgen/retention.py) runs chains of the extracted latches, each element loaded by the next, holds the first or the second element with data 0 and 1, and bisects the hold in a fixed count of steps until the next element no longer reads the bit within 10% of vdd of its rail when it closes in turn. The least retention over both latches, both places and both data values gives the register's lowest clock rate at 50% duty. The kick is the held node's step as its element closes, with the data still, and the charge is that step times the node's capacitance. The figures below are from CI's run of commit 3776ad7 (the bench's own log for the tt retention and rate, which the rows report at ss only).
 
 .. list-table::
    :header-rows: 1
@@ -273,8 +279,8 @@ With these switched back to the platform's defaults, port buffering added two sg
    * - routed signal wire
      - 442 um
    * - timing at tt (SDC, 10 ns)
-     - no setup, hold, slew or capacitance violation; least latch hold slack 0.09 ns
+     - no setup, hold, slew or capacitance violation; least hold slack 0.10 ns (latp_9 to latn_9)
    * - clock slews
      - 60 ps after gdrv_x4, 40 ps on the latches' CLK net (100 fF), 27 ps on their CLK_N net
 
-The core is larger than the cells need because the platform's power grid places TopMetal straps 13.6 um in from the core's edge with a 40 um pitch, and 112 sites by 15 rows is the least core on which it succeeds. signoff's routed check judges the final database and GDS (DRC and LVS of the whole block). c2mos_sr is also a block cell of signoff/c2mos.toml with the routed GDS as its layout and cells/c2mos_sr.spice as its schematic, which ``python -m adlgen.block schematic`` writes from the structural netlist, so ``signoff extract signoff/c2mos.toml c2mos_sr`` gives the whole register with its routed wires for the energy comparison. Its logic is judged against cells/c2mos_sr.v, the structural netlist over the cells' models, with vectors from ``python -m adlgen.block vectors`` that shift data in and judge Q once 16 bits have passed.
+The figures above are from ``make block`` in CI's run of commit 3776ad7 and its reports (build/c2mos_sr/reports). OpenSTA times every latch on its CLK pin, through the latch groups, and borrows time through an open latch; CLK_N arrives one gdrv_x16 later and has no timing arc, and the race between the two was set aside in the review of the C2MOS plan because each overlap leaves only the pull-ups or only the pull-downs enabled. The core is larger than the cells need because the platform's power grid places TopMetal straps 13.6 um in from the core's edge with a 40 um pitch, and 112 sites by 15 rows is the least core on which it succeeds. signoff's routed check judges the final database and GDS (DRC and LVS of the whole block). c2mos_sr is also a block cell of signoff/c2mos.toml with the routed GDS as its layout and cells/c2mos_sr.spice as its schematic, which ``python -m adlgen.block schematic`` writes from the structural netlist, so ``signoff extract signoff/c2mos.toml c2mos_sr`` gives the whole register with its routed wires for the energy comparison. Its logic is judged against cells/c2mos_sr.v, the structural netlist over the cells' models, with vectors from ``python -m adlgen.block vectors`` that shift data in and judge Q once 16 bits have passed.
