@@ -178,7 +178,7 @@ class Drive:
         if self.kind == "crossing":
             return phases + self.energy_columns()
         if self.kind == "load":
-            return phases + [f"i(v{phase.lower()})" for phase in PHASES]
+            return phases + [f"i(v{phase.lower()})" for phase in PHASES] + ["i(vvdd)"]
         if self.kind == "nonoverlap":
             probes = [f"i(vprobe_{device}{quarter}_d)" for device, quarters in PROBE_QUARTERS.items()
                       for quarter in quarters]
@@ -347,7 +347,15 @@ def phase_load(drive, data, vdd):
         halves[key] = halves.get(key, 0.0) + mean / ((1 if rising else -1) * vdd)
     for (phase, half), value in sorted(halves.items()):
         figures[f"{phase.lower()}_{half}_ff"] = value
-    summary = {"phase_ff": max(halves.values()),
+    # the energy that the staircase and the array's own VDD give it a period: what it dissipates
+    periods = list(range(drive.judged_from, drive.periods))
+    start, end = periods[0] * drive.schedule.period_ns, (periods[-1] + 1) * drive.schedule.period_ns
+    times, values = data
+    energy = 1e6 * integral(times, [-vdd * amps for amps in values["i(vvdd)"]], start, end)
+    for phase in PHASES:
+        power = [-volts * amps for volts, amps in zip(values[f"v({phase.lower()})"], values[f"i(v{phase.lower()})"])]
+        energy += 1e6 * integral(times, power, start, end)
+    summary = {"energy_fj": energy / len(periods), "phase_ff": max(halves.values()),
                "rise_ff": max(value for (phase, half), value in halves.items() if half == "rise"),
                "fall_ff": max(value for (phase, half), value in halves.items() if half == "fall")}
     return summary | dict(sorted(figures.items()))

@@ -12,11 +12,32 @@ each step.
     phase_energy_fj              vdd times the charge that the phases take from VDD in their top slots,
                                  the arrays' and the driver's own, a period
     gate_energy_fj               the rest of the driver's energy from VDD, with the sequencer's, a period
+    energy_fj_per_bit, energy_fj_per_stage
+                                 all that VDD (the driver's and the arrays') and the eighteen control
+                                 sources give a period, over the register's bits and over its stages
+    cells_fj_per_bit             the energy that the arrays take from the phases through the ammeters,
+                                 and from their own VDD, a bit
+    phase_drive_fj_per_bit       the rest of the phase energy, a bit: the switches' conduction, the
+                                 driver's own phase capacitance and the unequal charge sharing
+    gate_drive_fj_per_bit        the gate drive, a bit; the three parts add up to energy_fj_per_bit
+    bits                         the register's length, which every per-bit figure depends on
+    whole_energy_ratio           ngspice's own integral of the same sources' power over the same
+                                 periods, against the sum of the three parts
+    activity                     the observed array's output crossings of vdd / 2 over two for each
+                                 stage and judged period: 1 at all ones, 0.5 with alternating data
+    transitions                  those crossings, counted
+    missed_swings                the stages and judged periods in which a stage did not cross both
+                                 ways; 0 at all ones
+    swing_v                      the least distance between a stage's output levels for 1 and for 0,
+                                 read at the next stage's sampling time, over the stages and judged items
 
-Energies are the mean of the settled all-ones periods before the 0 enters.
+Energies are the mean over the judged periods: with all ones, the settled periods before the 0
+enters; with alternating data, the periods in which every stage evaluates an item of the alternating
+run. The deck integrates the whole once more itself and writes it to WHOLE_FILE beside the waveforms.
 """
 
 import json
+import math
 import re
 import sys
 from dataclasses import asdict, dataclass, field
@@ -26,11 +47,12 @@ from . import chain as chain_module
 from . import drive as drive_module
 from . import waves
 from .chain import Chain, array_probes, flat_name
-from .drive import Drive, DriveError, driver_energy, meeting_levels, step_charges
+from .drive import Drive, DriveError, driver_energy, integral, meeting_levels, step_charges
 from .schedule import PHASES, SLOTS
 from .driver import closings, switches
 
 DATA_FILE = "register.dat"
+WHOLE_FILE = "register_whole.txt"
 BENCH = "register"
 DECK = Path(__file__).resolve().parent.parent / "benches" / f"{BENCH}.sp"
 
@@ -39,9 +61,44 @@ DECK = Path(__file__).resolve().parent.parent / "benches" / f"{BENCH}.sp"
 # within 0.02 mV of false lift and 0.8% of energy (tt), in a third of the time
 STEP_NS = 0.1
 
+# the register's length (DR9): an adl_array16 holds 16 bits of four stages each
+BITS_PER_ARRAY = 16
+STAGES_PER_BIT = 4
+DATA = ("ones", "alternating")
+# the judged periods of an alternating run; even, so that each stage holds a 1 and a 0 equally often
+ALTERNATING_PERIODS = 2
 
-def register_chain():
-    return Chain(stages=64, probes=array_probes("xarr", "q", 16), pattern=[], step_ns=STEP_NS)
+
+def alternating(items):
+    """D alternating 1 and 0 each period after the single 0, for the given number of items."""
+    return [1 - index % 2 for index in range(items)]
+
+
+def register_chain(data="ones", schedule=None, step_ns=STEP_NS):
+    """The observed array's 64 stages with a single 0 in a stream of 1s, or with D alternating from
+    the single 0 on, long enough that every stage holds alternating data for ALTERNATING_PERIODS."""
+    if data not in DATA:
+        raise DriveError(f"data: one of {', '.join(DATA)}, got {data!r}")
+    extra = {} if schedule is None else {"schedule": schedule}
+    probes = array_probes("xarr", "q", BITS_PER_ARRAY)
+    if data == "ones":
+        return Chain(stages=len(probes), probes=probes, pattern=[], step_ns=step_ns, **extra)
+    length = 2
+    while True:
+        chain = Chain(stages=len(probes), probes=probes, pattern=alternating(length), step_ns=step_ns, **extra)
+        if len(alternating_periods(chain)) >= ALTERNATING_PERIODS:
+            return chain
+        length += 2
+
+
+def alternating_periods(chain):
+    """The periods in which every stage evaluates an item of the alternating run, and evaluated one
+    the period before, because a stage's precharge spends what its last evaluation took: from the one
+    in which the last stage evaluates the item after the single 0 to the one in which the first
+    evaluates the last item, the first ALTERNATING_PERIODS of them."""
+    first = chain.evaluation_slot(chain.stages - 1, chain.zero_item + 1) // SLOTS
+    last = chain.evaluation_slot(0, chain.last_data_item()) // SLOTS
+    return list(range(first, last + 1))[:ALTERNATING_PERIODS]
 
 
 @dataclass
@@ -53,8 +110,16 @@ class Register:
     chain_stages: dict = field(default_factory=dict)
     # the first settled period; the phases start from 0 V
     settled_from: int = 2
+    # all ones, or D alternating 1 and 0 each period (register_chain)
+    data: str = "ones"
 
     def __post_init__(self):
+        if self.data not in DATA:
+            raise DriveError(f"data: one of {', '.join(DATA)}, got {self.data!r}")
+        if (self.data == "ones") != (self.chain.pattern == []):
+            raise DriveError(f"chain: a pattern that does not match data {self.data}")
+        if self.data == "alternating" and self.chain.pattern != alternating(len(self.chain.pattern)):
+            raise DriveError("chain: the pattern does not alternate")
         if not isinstance(self.arrays, int) or self.arrays < 1:
             raise DriveError(f"arrays: a whole number from 1 up, got {self.arrays}")
         if self.drive.kind != "register":
@@ -67,12 +132,23 @@ class Register:
             raise DriveError("chain_stages: one for each switch expected")
         if not 1 <= self.settled_from < self.zero_period():
             raise DriveError(f"settled_from: no settled period lies before the 0 enters at period {self.zero_period()}")
+        if self.energy_periods()[-1] >= self.drive.periods:
+            raise DriveError("chain: the judged periods end after the run")
+
+    def bits(self):
+        return BITS_PER_ARRAY * self.arrays
+
+    def stages(self):
+        return STAGES_PER_BIT * self.bits()
 
     def zero_period(self):
         """The period in which the first stage evaluates the single 0."""
         return self.chain.evaluation_slot(0, self.chain.zero_item) // SLOTS
 
     def energy_periods(self):
+        """The judged periods, over which the energy, the activity and the whole are read."""
+        if self.data == "alternating":
+            return alternating_periods(self.chain)
         return list(range(self.settled_from, self.zero_period()))
 
     def energy_slots(self):
@@ -82,7 +158,21 @@ class Register:
 
     def columns(self):
         currents = [f"i(vam_{phase.lower()})" for phase in PHASES] + [f"i(vself_{phase.lower()})" for phase in PHASES]
-        return [f"v({node})" for node in self.chain.nodes()] + currents + self.drive.energy_columns()
+        return ([f"v({node})" for node in self.chain.nodes()] + currents + ["i(vvdda)"] +
+                self.drive.energy_columns())
+
+    def whole_lines(self):
+        """ngspice's own integral of the power of VDD (the driver's and the arrays') and of the
+        eighteen control sources over the judged periods, written to WHOLE_FILE."""
+        period = self.drive.schedule.period_ns
+        periods = self.energy_periods()
+        lines = ["let p_whole = -v(vdd)*vvdd#branch - v(vdda)*vvdda#branch"]
+        for switch in switches(self.drive.schedule):
+            node = f"c_{switch.name.lower()}"
+            lines.append(f"let p_whole = p_whole - v({node})*v{node}#branch")
+        return lines + [f"meas tran e_whole integ p_whole from={periods[0] * period:.10g}n "
+                        f"to={(periods[-1] + 1) * period:.10g}n",
+                        f'echo "e_whole $&e_whole" > {WHOLE_FILE}']
 
     def stimulus(self):
         drive, chain = self.drive, self.chain
@@ -98,8 +188,10 @@ class Register:
             lines.append(f"vself_c_{switch.name.lower()} self_c_{switch.name.lower()} 0 "
                          f"{{vdd*{0 if drive.senses[switch.name] else 1}}}")
         lines += drive.phase_sources(prefix="vself_", node="self_")
-        lines += waves.control(f"tran {chain.step_ns:g}n {drive.stop_ns():.10g}n 0 {chain.step_ns:g}n", DATA_FILE,
-                               self.columns())
+        control = waves.control(f"tran {chain.step_ns:g}n {drive.stop_ns():.10g}n 0 {chain.step_ns:g}n", DATA_FILE,
+                                self.columns())
+        # the whole, integrated by ngspice, before the waveforms are written
+        lines += control[:-2] + self.whole_lines() + control[-2:]
         return "\n".join(lines) + "\n"
 
     def describe(self):
@@ -120,14 +212,12 @@ class Register:
             raise DriveError(f"the bench description is garbled: {error}") from None
 
 
-def bench(sized, arrays, schedule=None, step_ns=None):
-    """The register bench at the design rate, or on another schedule with its own time step."""
-    chain = register_chain()
-    if schedule is not None:
-        chain = Chain(schedule=schedule, stages=chain.stages, probes=chain.probes, pattern=[],
-                      step_ns=step_ns or STEP_NS)
+def bench(sized, arrays, schedule=None, step_ns=None, data="ones"):
+    """The register bench at the design rate, or on another schedule with its own time step, with
+    all ones or alternating data."""
+    chain = register_chain(data, schedule, step_ns or STEP_NS)
     drive = Drive("register", schedule=chain.schedule, periods=chain.items + 1, senses=drive_module.senses(sized))
-    return Register(arrays, drive, chain, {one.switch.name: len(one.chain) for one in sized})
+    return Register(arrays, drive, chain, {one.switch.name: len(one.chain) for one in sized}, data=data)
 
 
 def deck_body(register, separate=False, deck=DECK):
@@ -152,7 +242,8 @@ def simulate(folder, cells, register, corner, separate=False):
     wrdata = next(line for line in body.splitlines() if line.startswith("wrdata "))
     flat = " ".join(f"v({flat_name(word[2:-1])})" if word.startswith("v(") else word for word in wrdata.split())
     sim.run(folder, BENCH, cells + body.replace(wrdata, flat), corner, timeout_s=4 * 3600)
-    return measure(register, read_waveforms(Path(folder) / DATA_FILE, register), corner.vdd, cells)
+    return measure(register, read_waveforms(Path(folder) / DATA_FILE, register), corner.vdd, cells,
+                   read_whole(Path(folder) / WHOLE_FILE))
 
 
 # the gate drive by hand
@@ -238,7 +329,7 @@ def gate_energy_by_hand(text, chain_stages, vdd, schedule=None):
 # figures
 
 def energies(register, data, vdd):
-    """(phase, gate) energy in fJ a period, the mean over the settled all-ones periods.
+    """(phase, gate) energy in fJ a period, the mean over the judged periods.
 
     A phase takes charge from VDD only in its top slot, through its V switch. That charge is what
     its ammeter passes to the arrays in that slot, with the driver's own part, which the open driver
@@ -254,10 +345,100 @@ def energies(register, data, vdd):
     return phase_fj, driver_energy(drive, data, vdd, periods) - phase_fj
 
 
-def measure(register, data, vdd, netlist=None):
+def parts(register, data, vdd):
+    """{part: fJ a period} over the judged periods, which add up to all that VDD and the control
+    sources give: the cells (what the arrays take through the ammeters, v i, and from their own VDD),
+    the phase drive (the rest of the phases' energy from VDD in their top slots) and the gate drive."""
+    times, values = data
+    period = register.drive.schedule.period_ns
+    periods = register.energy_periods()
+    start, end = periods[0] * period, (periods[-1] + 1) * period
+    taken = 0.0
+    for phase in PHASES:
+        power = [volts * amps for volts, amps in zip(values[f"v({phase.lower()})"], values[f"i(vam_{phase.lower()})"])]
+        taken += 1e6 * integral(times, power, start, end) / len(periods)
+    own_supply = 1e6 * integral(times, [-vdd * amps for amps in values["i(vvdda)"]], start, end) / len(periods)
+    phase_fj, gate_fj = energies(register, data, vdd)
+    return {"cells": taken + own_supply, "phase_drive": phase_fj - taken, "gate_drive": gate_fj}
+
+
+def crossings(times, volts, level, start_ns, end_ns):
+    """(rising, falling): how often a wave crosses a level inside a window, each crossing placed at
+    its time interpolated between the two points around it."""
+    rising = falling = 0
+    for (t0, v0), (t1, v1) in zip(zip(times, volts), zip(times[1:], volts[1:])):
+        if t1 < start_ns or t0 >= end_ns or (v0 < level) == (v1 < level):
+            continue
+        when = t0 + (t1 - t0) * (level - v0) / (v1 - v0)
+        if start_ns <= when < end_ns:
+            rising += v1 >= level
+            falling += v1 < level
+    return rising, falling
+
+
+def activity(register, data, vdd):
+    """(activity, transitions, missed): the observed array's output crossings of vdd / 2 over two
+    per stage and judged period (1 at all ones, 0.5 with alternating data), the crossings counted,
+    and the (stage, period) pairs in which a stage did not cross both ways. A stage's window runs
+    from its sampling time in the period before to its sampling time in the judged one, where its
+    output is settled, because an early stage evaluates across the period's start."""
+    times, values = data
+    chain = register.chain
+    period = register.drive.schedule.period_ns
+    transitions, missed, pairs = 0, 0, 0
+    for stage, probe in enumerate(chain.probes):
+        offset = chain.sample_ns(stage, 0) % period
+        for one in register.energy_periods():
+            start, end = (one - 1) * period + offset, one * period + offset
+            if end > times[-1]:
+                raise DriveError(f"stage {stage + 1}'s window ends at {end:g} ns, after the waveforms")
+            rising, falling = crossings(times, values[f"v({probe})"], vdd / 2, start, end)
+            missed += 0 if rising and falling else 1
+            transitions += rising + falling
+            pairs += 1
+    return transitions / (2 * pairs), transitions, missed
+
+
+def swing(chain, wave_of):
+    """The least distance, over the stages, between a stage's lowest 1 and highest 0, read at the
+    next stage's sampling time in the judged items."""
+    least = None
+    for stage, probe in enumerate(chain.probes):
+        levels = {0: [], 1: []}
+        for item in chain.judged_items():
+            times, volts = wave_of[probe]
+            levels[chain.expected(stage, item)].append(
+                waves.value_at(times, volts, chain.sample_ns(stage + 1, item), DriveError))
+        if not levels[0] or not levels[1]:
+            raise DriveError(f"stage {stage + 1} holds no 0 or no 1 in the judged items; its swing can't be read")
+        distance = min(levels[1]) - max(levels[0])
+        least = distance if least is None else min(least, distance)
+    return least
+
+
+def read_whole(path):
+    """ngspice's integral of the whole, in J, from the line that the deck writes."""
+    path = Path(path)
+    if not path.is_file():
+        raise DriveError(f"{path}: no whole-energy file; the deck's measure did not run")
+    words = path.read_text().split()
+    try:
+        if len(words) != 2 or words[0] != "e_whole":
+            raise ValueError
+        joules = float(words[1])
+    except ValueError:
+        raise DriveError(f"{path}: not one line 'e_whole <joules>': {path.read_text().strip()[:60]!r}") from None
+    if not math.isfinite(joules) or joules <= 0:
+        raise DriveError(f"{path}: the whole energy is {joules:g} J, not a positive number")
+    return joules
+
+
+def measure(register, data, vdd, netlist=None, whole_j=None):
     times, values = data
     drive, chain = register.drive, register.chain
     drive_module.check_run(drive, data, vdd)
+    if whole_j is None:
+        raise DriveError("ngspice's integral of the whole is missing")
     wave_of = {node: (times, values[f"v({node})"]) for node in chain.nodes()}
     try:
         figures = chain_module.measure(chain, wave_of, vdd, ideal_phases=False)
@@ -266,6 +447,7 @@ def measure(register, data, vdd, netlist=None):
 
     found = [one for one in meeting_levels(drive, data, vdd, register.energy_slots()) if one.quarter in (1, 2, 3)]
     phase_fj, gate_fj = energies(register, data, vdd)
+    share, transitions, missed = activity(register, data, vdd)
     figures_by_hand = {}
     if netlist is not None:
         hand = gate_energy_by_hand(netlist, register.chain_stages, vdd, drive.schedule)
@@ -273,7 +455,22 @@ def measure(register, data, vdd, netlist=None):
     return figures_by_hand | {"errors": figures["errors"], "false_lift_mv": figures["false_lift_mv"],
             "held_high_v": figures["held_high_v"], "held_low_v": figures["held_low_v"],
             "register_levels_mv": max(one.error_mv for one in found),
-            "phase_energy_fj": phase_fj, "gate_energy_fj": gate_fj}
+            "phase_energy_fj": phase_fj, "gate_energy_fj": gate_fj} | energy_figures(
+            register, parts(register, data, vdd), whole_j) | {
+            "activity": share, "transitions": transitions, "missed_swings": missed, "swing_v": swing(chain, wave_of)}
+
+
+def energy_figures(register, split, whole_j):
+    """The energy a bit and a stage, the parts a bit, and ngspice's whole (J over the judged
+    periods) against the parts' sum. A bit is STAGES_PER_BIT stages (DR9)."""
+    whole = sum(split.values())
+    if whole <= 0:
+        raise DriveError(f"the parts add up to {whole:g} fJ, not a positive energy")
+    bits, stages = register.bits(), register.stages()
+    return {"bits": bits, "energy_fj_per_bit": whole / bits, "energy_fj_per_stage": whole / stages,
+            "cells_fj_per_bit": split["cells"] / bits, "phase_drive_fj_per_bit": split["phase_drive"] / bits,
+            "gate_drive_fj_per_bit": split["gate_drive"] / bits,
+            "whole_energy_ratio": 1e15 * whole_j / len(register.energy_periods()) / whole}
 
 
 def read_waveforms(path, register):
@@ -296,7 +493,7 @@ def command_measure(arguments):
         if not path.is_file():
             raise DriveError(f"{path}: no netlist")
         netlist = path.read_text()
-    figures = measure(register, data, float(arguments.vdd), netlist)
+    figures = measure(register, data, float(arguments.vdd), netlist, read_whole(Path(arguments.data).with_name(WHOLE_FILE)))
     sys.stdout.write("".join(f"{name} = {value}\n" if isinstance(value, int) else f"{name} = {value:.6g}\n"
                              for name, value in figures.items()))
 

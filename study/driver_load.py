@@ -1,15 +1,19 @@
 """Driver study on the extracted adl_driver and adl_array16: the break-even load, the design load as
-one instance with m against separate instances, and the clock window of the driven register.
+one instance with m against separate instances, the clock window of the driven register, and the
+driven register with D alternating 1 and 0 each period.
 
 The break-even load is where the driver's whole energy a period (VDD and the sequencer) on a linear
 load equals rail-to-rail charging of the same load, 4 C vdd^2 for four phases. The driver's energy
 is fitted as a line over runs of the crossing bench at LOADS_FF. The clock window is the lowest and
 the highest rate in RATES_MHZ at which the register bench, at the design load, has no errors and its
 false lift within the bound of the driven_no_false_trigger row. The crossing and non-overlap benches
-are also run at the control gaps GAPS_NS, on which the non-overlap bound rests. The figures go to
+are also run at the control gaps GAPS_NS, on which the non-overlap bound rests. The alternating run
+is the register bench at the design rate, judged once every stage holds alternating data, at tt and
+ss (Energy; the energy review's ER1 keeps it out of CI). The figures go to
 build/study/driver/results.json, and --table writes the table that doc/driver.rst includes.
 
-    python study/driver_load.py [-j CORES] [--only break_even gaps instances window] [--table doc/driver_study.rst]
+    python study/driver_load.py [-j CORES] [--only break_even gaps instances window alternating]
+                                [--table doc/driver_study.rst]
 """
 
 import argparse
@@ -19,14 +23,13 @@ import os
 import re
 import subprocess
 import sys
-import tomllib
 from concurrent.futures import ProcessPoolExecutor
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from adlgen import drive, driver, params, register, sim, template  # noqa: E402
+from adlgen import drive, driver, energytable, params, register, sim, template  # noqa: E402
 from adlgen import kit as kit_module  # noqa: E402
 from adlgen.schedule import Schedule  # noqa: E402
 from adlgen.stage import Rules  # noqa: E402
@@ -40,12 +43,11 @@ DESIGN_MHZ = 50
 # with "timestep too small"
 MAX_STEP_NS = 4.0
 GAPS_NS = (0.2, 0.1, 0.06)
-PARTS = ("break_even", "gaps", "instances", "window")
+PARTS = ("break_even", "gaps", "instances", "window", "alternating")
 
 
 def lift_bound():
-    rows = tomllib.loads((ROOT / "signoff/adl.toml").read_text())["spec"]
-    return next(row["max"] for row in rows if row["name"] == "driven_no_false_trigger")
+    return energytable.lift_bound()
 
 
 def extracted_cells():
@@ -76,6 +78,8 @@ def jobs_of(part):
                 for gap in GAPS_NS]
     if part == "instances":
         return [(part, "tt", separate) for separate in (False, True)]
+    if part == "alternating":
+        return [(part, corner, DESIGN_MHZ) for corner in CORNERS]
     return [(part, corner, mhz) for corner in CORNERS for mhz in RATES_MHZ]
 
 
@@ -108,6 +112,9 @@ def run(arguments):
         if part == "instances":
             bench = register.bench(sized(), template.DESIGN_ARRAYS)
             return key(job), register.simulate(folder, cells, bench, sim.CORNERS[corner], separate=value)
+        if part == "alternating":
+            bench = register.bench(sized(), template.DESIGN_ARRAYS, data="alternating")
+            return key(job), register.simulate(folder, cells, bench, sim.CORNERS[corner])
         # the time step scales with the period, so that a slow rate is not run at the design rate's step
         step = min(register.STEP_NS * DESIGN_MHZ / value, MAX_STEP_NS)
         bench = register.bench(sized(), template.DESIGN_ARRAYS, schedule_at(value), step_ns=step)
@@ -127,11 +134,12 @@ def break_even(results, corner):
     return offset, slope, offset / (4 * vdd ** 2 - slope)
 
 
+def passes(figures):
+    return energytable.passes(figures, lift_bound())
+
+
 def window(results, corner):
-    bound = lift_bound()
-    passed = [mhz for mhz in RATES_MHZ if "failed" not in results.get(f"window/{corner}/{mhz}", {"failed": ""})
-              and results[f"window/{corner}/{mhz}"]["errors"] == 0
-              and results[f"window/{corner}/{mhz}"]["false_lift_mv"] <= bound]
+    passed = [mhz for mhz in RATES_MHZ if passes(results.get(f"window/{corner}/{mhz}", {"failed": ""}))]
     return (min(passed), max(passed)) if passed else (None, None)
 
 
@@ -175,7 +183,8 @@ def table(results, stamp):
                       f"     - {one[name] - apart[name]:+.3g}"]
         lines.append("")
     if any(key.startswith("window/") for key in results):
-        lines += [".. list-table:: The driven register over the clock rate (errors, false lift in mV)",
+        lines += [".. list-table:: The driven register over the clock rate (errors, false lift in mV, and energy a "
+                  f"bit of {template.DESIGN_ARRAYS * register.BITS_PER_ARRAY} in fJ, all ones, where both pass)",
                   "   :header-rows: 1", "", "   * - MHz", *[f"     - {corner}" for corner in CORNERS]]
         for mhz in RATES_MHZ:
             cells = []
@@ -186,7 +195,10 @@ def table(results, stamp):
                 elif "failed" in figures:
                     cells.append("no result")
                 else:
-                    cells.append(f"{figures['errors']}, {figures['false_lift_mv']:.1f}")
+                    # no energy where the register fails (second review, case 2)
+                    energy = (f", {figures['energy_fj_per_bit']:.1f}" if passes(figures) and "energy_fj_per_bit"
+                              in figures else "")
+                    cells.append(f"{figures['errors']}, {figures['false_lift_mv']:.1f}{energy}")
             lines += [f"   * - {mhz}", *[f"     - {cell}" for cell in cells]]
         lines.append("")
         for corner in CORNERS:
@@ -199,6 +211,20 @@ def table(results, stamp):
             lines.append(f"At {corner}, the register passes from {low:g} to {high:g} MHz on this grid, so fmax is "
                          f"{high:g} MHz and fmin " + (f"{low:g} MHz or lower, because {below[-1]:g} MHz gave no result."
                                                       if unrun else f"{low:g} MHz."))
+        lines.append("")
+    if all(key_ in results for key_ in (f"alternating/{corner}/{DESIGN_MHZ}" for corner in CORNERS)):
+        names = ("errors", "false_lift_mv", "activity", "swing_v", "energy_fj_per_bit", "energy_fj_per_stage",
+                 "cells_fj_per_bit", "phase_drive_fj_per_bit", "gate_drive_fj_per_bit", "whole_energy_ratio")
+        lines += [f".. list-table:: The driven register at {DESIGN_MHZ} MHz with D alternating 1 and 0 each period, "
+                  f"{template.DESIGN_ARRAYS * register.BITS_PER_ARRAY} bits",
+                  "   :header-rows: 1", "", "   * - figure", *[f"     - {corner}" for corner in CORNERS]]
+        for name in names:
+            cells = []
+            for corner in CORNERS:
+                figures = results[f"alternating/{corner}/{DESIGN_MHZ}"]
+                cells.append("no result" if "failed" in figures else
+                             f"{figures[name]}" if isinstance(figures[name], int) else f"{figures[name]:.4g}")
+            lines += [f"   * - {name}", *[f"     - {cell}" for cell in cells]]
         lines.append("")
     return "\n".join(lines)
 
@@ -223,7 +249,7 @@ def main(argv=None):
             and not (job[0] == "window" and arguments.rates and job[2] not in arguments.rates)]
     started = datetime.datetime.now(datetime.timezone.utc)
     # the long register runs first, so that the short ones fill the cores at the end
-    jobs.sort(key=lambda job: job[0] not in ("instances", "window"))
+    jobs.sort(key=lambda job: job[0] not in ("instances", "window", "alternating"))
     with ProcessPoolExecutor(max_workers=arguments.j) as pool:
         for name, figures in pool.map(run, [(job, cells) for job in jobs]):
             results[name] = figures | {"commit": commit}

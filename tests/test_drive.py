@@ -208,13 +208,32 @@ def test_the_phase_load_of_linear_capacitors_is_their_capacitance(tmp_path):
     bench = Drive("load", periods=3, judged_from=2, step_ns=0.02)
     body = "\n".join(line for line in bench.stimulus().splitlines() if not line.startswith("*"))
     caps = "\n".join(f"c{phase.lower()} {phase.lower()} 0 {350 if phase == 'PH3' else 100}f" for phase in PHASES)
-    sim.run(tmp_path, "load", caps + "\n" + body, sim.CORNERS["tt"])
+    sim.run(tmp_path, "load", "vvdd vdd 0 1.2\n" + caps + "\n" + body, sim.CORNERS["tt"])
     figures = phase_load(bench, read_waveforms(tmp_path / drive.DATA_FILE, bench.columns()), 1.2)
     assert figures["ph1_rise_ff"] == pytest.approx(100.0, rel=0.01)
     assert figures["ph2_fall_ff"] == pytest.approx(100.0, rel=0.01)
     assert figures["ph3_up0_ff"] == pytest.approx(350.0, rel=0.01)
     assert figures["ph3_down4_ff"] == pytest.approx(350.0, rel=0.01)
     assert figures["phase_ff"] == pytest.approx(350.0, rel=0.01)
+
+
+def test_the_load_energy_of_a_resistor_is_its_v_squared_over_r(tmp_path):
+    """The load bench's energy a period against a hand sum: 100 kOhm from PH2 to 0 V and 50 kOhm
+    from VDD to 0 V take, by hand, the sum over the slots of (the slot's level)^2 / R times its
+    length, and 1.2^2 / 50 kOhm times the period, to 2% (the staircase's edges are left out of the
+    hand sum). A linear capacitor on every phase, as in the test above, adds nothing."""
+    bench = Drive("load", periods=3, judged_from=2, step_ns=0.02)
+    body = "\n".join(line for line in bench.stimulus().splitlines() if not line.startswith("*"))
+    caps = "\n".join(f"c{phase.lower()} {phase.lower()} 0 100f" for phase in PHASES)
+    sim.run(tmp_path, "load", "vvdd vdd 0 1.2\nrvdd vdd 0 50k\nrph2 ph2 0 100k\n" + caps + "\n" + body,
+            sim.CORNERS["tt"])
+    figures = phase_load(bench, read_waveforms(tmp_path / drive.DATA_FILE, bench.columns()), 1.2)
+    schedule = bench.schedule
+    lengths = schedule.slot_lengths_ns()
+    # fJ: V^2 / Ohm x ns is 1e-9 J, 1e6 fJ
+    hand = sum((schedule.quarter("PH2", slot) * 0.3) ** 2 / 100e3 * lengths[slot] for slot in range(SLOTS)) * 1e6
+    hand += 1.2 ** 2 / 50e3 * schedule.period_ns * 1e6
+    assert figures["energy_fj"] == pytest.approx(hand, rel=0.02)
 
 
 def test_the_driver_energy_is_the_supply_and_the_sequencer_a_period():

@@ -3,7 +3,7 @@ import tomllib
 
 import pytest
 
-from adlgen import driver, register, sim
+from adlgen import block, driver, register, sim
 from adlgen.drive import DriveError
 from adlgen.register import (GATE_FF_PER_UM, Register, bench, deck_body, energies, gate_energy_by_hand, main,
                              switched_capacitance)
@@ -244,3 +244,226 @@ def test_the_register_levels_follow_charge_sharing_of_the_rising_and_falling_loa
     assert sum(straight) / len(straight) < 0.050
     assert max(straight) < 0.120
     assert sum(swapped) / len(swapped) > 0.100
+
+
+# the energy table's figures, on made-up currents and waves
+
+def spec_row(name):
+    rows = tomllib.loads((ROOT / "signoff/adl.toml").read_text())["spec"]
+    return next(row for row in rows if row["name"] == name)
+
+
+def made_up_currents(design):
+    """Every phase takes 50 fC into the arrays at 1.2 V and gives 20 fC back at 0.3 V through its
+    ammeter, takes 10 fC into the open driver in its top slot, the arrays' own VDD gives 1 uA
+    throughout, and VDD gives 1 mA for 1 ns a period; the controls give nothing."""
+    drive, schedule = design.drive, design.drive.schedule
+    times = [index * 0.01 for index in range(int(drive.stop_ns() / 0.01) + 1)]
+    columns = {column: [0.0] * len(times) for column in design.columns()}
+    columns["i(vvdda)"] = [-1e-6] * len(times)
+    for phase in PHASES:
+        top = next(slot for slot in range(SLOTS) if schedule.quarter(phase, slot) == 4)
+        low = next(slot for slot in range(SLOTS) if schedule.quarter(phase, slot) == 1)
+        for period in range(drive.periods):
+            given = drive.boundary_ns(period * SLOTS + top) + 0.5
+            back = drive.boundary_ns(period * SLOTS + low) + 0.5
+            for index, time in enumerate(times):
+                if given <= time < given + 1.0:
+                    columns[f"v({phase.lower()})"][index] = 1.2
+                    columns[f"i(vam_{phase.lower()})"][index] = 50e-6
+                    columns[f"i(vself_{phase.lower()})"][index] = -10e-6
+                elif back <= time < back + 1.0:
+                    columns[f"v({phase.lower()})"][index] = 0.3
+                    columns[f"i(vam_{phase.lower()})"][index] = -20e-6
+    for period in range(drive.periods):
+        start = period * schedule.period_ns + 1.0
+        for index, time in enumerate(times):
+            if start <= time < start + 1.0:
+                columns["i(vvdd)"][index] = -1e-3
+    return times, columns
+
+
+def test_the_three_parts_add_up_to_a_hand_sum(design):
+    """By hand, a period: the arrays take 4 x (50 fC x 1.2 V - 20 fC x 0.3 V) = 216 fJ through the
+    ammeters and 1.2 V x 1 uA x 20 ns = 24 fJ from their VDD, 240 fJ in all; the phases take
+    4 x 60 fC x 1.2 V = 288 fJ from VDD, so the phase drive is 288 - 216 = 72 fJ; VDD gives 1.2 pJ,
+    so the gate drive is 912 fJ. The whole, 1224 fJ, is 1.2 pJ plus the arrays' 24 fJ."""
+    split = register.parts(design, made_up_currents(design), 1.2)
+    assert split["cells"] == pytest.approx(240.0, rel=0.02)
+    assert split["phase_drive"] == pytest.approx(72.0, rel=0.05)
+    assert split["gate_drive"] == pytest.approx(912.0, rel=0.02)
+    assert sum(split.values()) == pytest.approx(1224.0, rel=0.01)
+
+
+def test_a_bit_is_four_stages_and_a_c2mos_bit_two_latches(design):
+    """DR9: the ADL figure a bit is four times the figure a stage; c2mos_sr's bits are two latches
+    each, so its figure a bit will be twice its figure a latch."""
+    figures = register.energy_figures(design, {"cells": 240.0, "phase_drive": 72.0, "gate_drive": 912.0},
+                                      1224e-15 * len(design.energy_periods()))
+    assert design.bits() == 64 and design.stages() == 256
+    assert figures["bits"] == 64
+    assert figures["energy_fj_per_bit"] == pytest.approx(1224.0 / 64)
+    assert figures["energy_fj_per_bit"] == pytest.approx(4 * figures["energy_fj_per_stage"])
+    assert figures["cells_fj_per_bit"] + figures["phase_drive_fj_per_bit"] + figures["gate_drive_fj_per_bit"] == \
+        pytest.approx(figures["energy_fj_per_bit"])
+    netlist = block.read_verilog(ROOT / "flow/c2mos_sr/c2mos_sr.v")
+    latches = [one for one in netlist.instances.values() if one.cell.startswith("c2mos_lat")]
+    assert len(latches) == 2 * block.BITS == 32
+
+
+@pytest.mark.parametrize("side, inside", [("min", True), ("min", False), ("max", True), ("max", False)])
+def test_the_whole_check_holds_just_inside_its_bound_and_misses_just_past_it(design, side, inside):
+    """ngspice's whole against the parts' sum, 1224 fJ a period: just inside each end of the bound
+    in signoff/adl.toml the row passes, and just past it the row fails."""
+    row = spec_row("whole_energy")
+    bound = row[side]
+    ratio = bound * (1 + (1e-5 if (side == "min") == inside else -1e-5))
+    whole_j = 1224e-15 * ratio * len(design.energy_periods())
+    found = register.energy_figures(design, {"cells": 240.0, "phase_drive": 72.0, "gate_drive": 912.0},
+                                    whole_j)["whole_energy_ratio"]
+    assert found == pytest.approx(ratio, rel=1e-9)
+    assert (row["min"] <= found <= row["max"]) == inside
+
+
+def square(times, period, rise_at, fall_at, missing=None):
+    """A stage output that rises at rise_at and falls at fall_at in each period, 0 V to 1.2 V, except
+    in the period missing."""
+    volts = []
+    for time in times:
+        period_index, offset = divmod(time, period)
+        high = rise_at <= offset < fall_at and period_index != missing
+        volts.append(1.2 if high else 0.0)
+    return volts
+
+
+def swinging(design, missing=None):
+    times = [index * 0.05 for index in range(int(design.drive.stop_ns() / 0.05) + 1)]
+    columns = {column: [0.0] * len(times) for column in design.columns()}
+    for number, probe in enumerate(design.chain.probes):
+        columns[f"v({probe})"] = square(times, design.drive.schedule.period_ns, 1.3 + number % 8, 12.7,
+                                        missing if number == 17 else None)
+    return times, columns
+
+
+def test_every_stage_swinging_every_period_is_activity_1(design):
+    share, transitions, missed = register.activity(design, swinging(design), 1.2)
+    assert (share, missed) == (1.0, 0)
+    assert transitions == 2 * 64 * len(design.energy_periods())
+    assert missed <= spec_row("driven_activity")["max"]
+
+
+def test_one_stage_missing_one_swing_fails_the_activity_row(design):
+    share, transitions, missed = register.activity(design, swinging(design, missing=design.energy_periods()[-1]), 1.2)
+    assert transitions < 2 * 64 * len(design.energy_periods())
+    assert share < 1.0
+    assert missed == 1
+    assert missed > spec_row("driven_activity")["max"]
+
+
+def test_alternating_swings_are_activity_one_half(design):
+    """A stage that falls in one judged period and rises in the next, as with alternating data:
+    half the crossings of all ones, and no window with both."""
+    times = [index * 0.05 for index in range(int(design.drive.stop_ns() / 0.05) + 1)]
+    columns = {column: [0.0] * len(times) for column in design.columns()}
+    period = design.drive.schedule.period_ns
+    for number, probe in enumerate(design.chain.probes):
+        offset = design.chain.sample_ns(number, 0) % period
+        columns[f"v({probe})"] = [1.2 if ((time - offset - period / 2) // period) % 2 else 0.0 for time in times]
+    share, transitions, missed = register.activity(design, (times, columns), 1.2)
+    assert share == 0.5
+    assert transitions == 64 * len(design.energy_periods())
+    assert missed == 64 * len(design.energy_periods())
+
+
+def levels_wave(chain, stage, one_v, zero_v):
+    """A stage output that sits at one_v for a 1 and zero_v for a 0 around the next stage's sampling
+    time of each judged item."""
+    points = []
+    for item in chain.judged_items():
+        time = chain.sample_ns(stage + 1, item)
+        level = one_v if chain.expected(stage, item) else zero_v
+        points += [(time - 0.01, level), (time + 0.01, level)]
+    points.sort()
+    return [0.0] + [time for time, _ in points] + [chain.stop_ns()], \
+        [points[0][1]] + [level for _, level in points] + [points[-1][1]]
+
+
+@pytest.mark.parametrize("first, second", [((1.1, 0.3), (1.0, 0.4)), ((1.0, 0.4), (1.1, 0.3))])
+def test_the_least_swing_is_picked_in_either_order(first, second):
+    """Two stages that swing 0.8 V and 0.6 V, in both orders: the swing is 0.6 V."""
+    from adlgen.chain import Chain
+    chain = Chain(stages=2, pattern=[1, 0])
+    wave_of = {chain.probes[0]: levels_wave(chain, 0, *first), chain.probes[1]: levels_wave(chain, 1, *second)}
+    assert register.swing(chain, wave_of) == pytest.approx(0.6)
+
+
+def test_a_stuck_stage_reads_no_swing():
+    """A stage stuck at 1.2 V beside one that swings 0.8 V: the swing is 0."""
+    from adlgen.chain import Chain
+    chain = Chain(stages=2, pattern=[1, 0])
+    flat = ([0.0, chain.stop_ns()], [1.2, 1.2])
+    assert register.swing(chain, {chain.probes[0]: levels_wave(chain, 0, 1.1, 0.3), chain.probes[1]: flat}) == 0.0
+
+
+def test_the_alternating_run_judges_periods_in_which_every_stage_holds_alternating_data(sized):
+    alternating = bench(sized, 4, data="alternating")
+    chain = alternating.chain
+    periods = alternating.energy_periods()
+    assert len(periods) == register.ALTERNATING_PERIODS
+    for period in periods:
+        for stage in (0, chain.stages - 1):
+            items = [item for item in range(chain.items)
+                     if chain.evaluation_slot(stage, item) // SLOTS in (period - 1, period)]
+            assert len(items) == 2
+            assert sorted(chain.data(item) for item in items) == [0, 1]
+            assert all(chain.zero_item <= item <= chain.last_data_item() for item in items)
+    with pytest.raises(DriveError, match="data"):
+        bench(sized, 4, data="random")
+
+
+def test_the_deck_integrates_the_whole_over_the_judged_periods(design):
+    text = design.stimulus()
+    period = design.drive.schedule.period_ns
+    assert f"from={2 * period:.10g}n to={4 * period:.10g}n" in text
+    assert text.count("let p_whole = p_whole - v(c_") == 18
+    assert text.index("meas tran e_whole") < text.index("wrdata ")
+
+
+@pytest.mark.parametrize("text, match", [(None, "no whole-energy file"), ("e_whole\n", "not one line"),
+                                         ("e_whole abc\n", "not one line"), ("e_whole -1e-12\n", "not a positive"),
+                                         ("e_whole nan\n", "not a positive")])
+def test_a_missing_or_garbled_whole_fails(tmp_path, text, match):
+    path = tmp_path / register.WHOLE_FILE
+    if text is not None:
+        path.write_text(text)
+    with pytest.raises(DriveError, match=match):
+        register.read_whole(path)
+
+
+def test_waveforms_without_the_arrays_supply_current_fail(tmp_path, design):
+    columns = [column for column in design.columns() if column != "i(vvdda)"]
+    rows = ["time " + " ".join(columns)] + [" ".join(["0"] * (len(columns) + 1)), " ".join(["1e-9"] * (len(columns) + 1))]
+    (tmp_path / "register.dat").write_text("\n".join(rows) + "\n")
+    with pytest.raises(DriveError, match="header"):
+        register.read_waveforms(tmp_path / "register.dat", design)
+
+
+def test_the_command_fails_without_the_whole(tmp_path, design, capsys):
+    register.write_bench(tmp_path, design)
+    times, columns = made_up_currents(design)
+    names = design.columns()
+    rows = ["time " + " ".join(names)] + [" ".join([f"{time * 1e-9:.6e}"] + [f"{columns[name][index]:.6e}" for name in names])
+                                          for index, time in enumerate(times[::50])]
+    (tmp_path / "register.dat").write_text("\n".join(rows) + "\n")
+    assert main(["measure", str(tmp_path / "register.dat"), "--bench", str(tmp_path / "register.json"),
+                 "--vdd", "1.2"]) == 1
+    assert "no whole-energy file" in capsys.readouterr().err
+
+
+def test_a_crossing_between_two_points_belongs_to_the_window_of_its_time():
+    """Between the points at 1 ns and 2 ns the wave crosses 0.6 V at 1.4 ns: the window that ends at
+    1.5 ns holds it, the one that starts there does not, whichever way it crosses."""
+    times = [0.0, 1.0, 2.0, 3.0]
+    for volts, found in (([0.0, 0.2, 1.2, 1.2], (1, 0)), ([1.2, 1.0, 0.0, 0.0], (0, 1))):
+        assert register.crossings(times, volts, 0.6, 0.0, 1.5) == found
+        assert register.crossings(times, volts, 0.6, 1.5, 3.0) == (0, 0)
