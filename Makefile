@@ -5,7 +5,7 @@ SIGNOFF ?= signoff
 # the environment is made on first use, unless another PYTHON is given
 SETUP := $(if $(filter $(VENV)/bin/python,$(PYTHON)),$(VENV)/installed)
 
-.PHONY: all cells lib block signoff variants configs pictures tables study test clean
+.PHONY: all cells lib block signoff variants configs pictures tables energy study test clean
 
 all: cells lib block signoff
 
@@ -64,9 +64,17 @@ pictures: cells block
 	$(PYTHON) -m adlgen picture gdrv_x4 --out doc/gdrv_x4.png --width 700
 	$(PYTHON) -m adlgen picture c2mos_sr --gds $(BLOCK) --out doc/c2mos_sr.png --width 1200
 
-# the switch table that doc/driver.rst includes
+# the switch table that doc/driver.rst includes, and the chart of the ADL energy table
 tables: $(SETUP)
 	$(PYTHON) -m adlgen driver --out build/driver --table doc/driver_switches.rst
+	$(PYTHON) -m adlgen.energytable chart lef/adl_register_energy.csv --out doc/energy_parts.png
+
+# the ADL energy table from the last signoff run of signoff/adl.toml and the last make study, which
+# VALUES_RUN names as the documents cite it, for example VALUES_RUN="signoff run on commit 1234abc"
+energy: $(SETUP)
+	$(PYTHON) -m adlgen.energytable table build/signoff/adl/spec/values.csv build/study/driver/results.json \
+		--values-run "$(VALUES_RUN)"
+	$(PYTHON) -m adlgen.energytable chart lef/adl_register_energy.csv --out doc/energy_parts.png
 
 # the stage design study on the staircase, the driver's switch ratios, and the driver's break-even
 # load and the driven register's clock window (not CI); they rewrite the tables that doc/stage.rst

@@ -203,6 +203,8 @@ def main(argv=None):
     arguments = parser.parse_args(argv)
     try:
         if arguments.command == "table":
+            if not arguments.values_run.strip():
+                raise TableError("--values-run is empty; name the signoff run that wrote values.csv")
             try:
                 results = json.loads(Path(arguments.results).read_text())
             except (OSError, json.JSONDecodeError) as error:

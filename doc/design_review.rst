@@ -66,7 +66,7 @@ The reviews of the plan are kept here. The first (DR1 to DR12) was made by revie
      - wrong result
      - Compare per bit per cycle, keep per stage as a column, give c2mos_sr 16 bits.
      - unit test of the per-bit and per-stage factors
-     - open
+     - closed: tests/test_register.py holds the register's energy a bit at four times its energy a stage over 64 bits and 256 stages, and c2mos_sr's structural netlist at 32 latches for its 16 bits; the energy table gives both columns (doc/energy.rst)
    * - DR10
      - A 4/0.5 um Vdd/2 shunt's channel charge moves the meeting level by 107 mV.
      - blocks use case 2
@@ -108,7 +108,7 @@ The reviews of the plan are kept here. The first (DR1 to DR12) was made by revie
      - wrong result
      - All ones for ADL and alternating data for C2MOS, checked by counting output transitions, plus one comparison on the same alternating data.
      - energy benches with a transition count
-     - open: energy benches not built
+     - closed for the ADL side: the register bench counts every stage's crossings in each judged period, and driven_activity fails on a stage that misses a swing at all ones, at tt and ss in ``signoff run signoff/adl.toml``; alternating data gives activity 0.5 in ``make study`` (doc/energy.rst). Open for C2MOS and the comparison on the same data (plan:review:activity)
    * - SR5
      - Non-overlap is set at the ideal sources and never checked at the switch gates, where chains of different depth may overlap.
      - wrong result
@@ -162,4 +162,10 @@ The reviews of the plan are kept here. The first (DR1 to DR12) was made by revie
      - blocks the 60-minute CI
      - CI cut to at most 60% of its time on 2 cores before the C2MOS side lands, with no check, corner, sample, variant, fault or bound dropped: the chain benches and array16_load at a 0.1 ns step where both steps' values agree (ADL stage on the staircase, section Time step), every variant of a configuration in one signoff run and the three variant runs side by side, and the chain tests at the benches' step. CI prints each bench's run time at each corner. CI keeps one all-ones register run per corner.
      - .ci/run on a clean clone with an empty HOME under taskset -c 0,1, on one machine: commit 99e0b43 took 2021 s (test 139 s, signoff 1404 s, variants 477 s), commit d0aacf3 took 977 s (test 51 s, signoff 799 s, variants 126 s), and 99e0b43 again, run right after it, 2303 s (test 141 s, signoff 1658 s, variants 503 s)
-     - closed for CI's time before the C2MOS side; alternating data in ``make study`` comes with the energy table (plan:spec:energy)
+     - closed: CI's time before the C2MOS side as above, one all-ones register run a corner in CI, and alternating data at tt and ss in ``make study`` (study/driver_load.py, doc/energy.rst)
+   * - ER4
+     - The driver's partly fixed cost (951 fJ a period at no load at tt) is 15 fJ a bit over 64 bits and 59 fJ over 16, so figures a bit taken over each side's own length depend on a length chosen for one side.
+     - wrong result
+     - Every figure a bit is printed with its bit count, the two sides are compared at one stated count, and the ADL side is given at 16, 32 and 64 bits with a driver sized for each.
+     - the comparison table's bit-count column, and the ADL energy against register length
+     - open: signoff's register_bits row, the energy table's bits column and lef/adl_register_energy.csv give the count beside every figure a bit (64); the register at 16 and 32 bits and the comparison are to come (plan:spec:energy)

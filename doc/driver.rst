@@ -226,7 +226,7 @@ register_levels_mv is the worst meeting level on the register load, read as on t
 Energy
 ------
 
-The phases take charge from VDD only in their top slots, through their V switches. phase_energy_fj is Vdd times that charge a period, the arrays' part through the ammeters and the driver's own part from its open twin. gate_energy_fj is the rest of the driver's energy from VDD with the control sources' energy, a period. Both are the mean of the two settled all-ones periods before the 0 enters.
+The phases take charge from VDD only in their top slots, through their V switches. phase_energy_fj is Vdd times that charge a period, the arrays' part through the ammeters and the driver's own part from its open twin. gate_energy_fj is the rest of the driver's energy from VDD with the control sources' energy, a period. Both are the mean of the two settled all-ones periods before the 0 enters. The register's energy a bit and a stage, with the phase energy split into the cells' part and the phase drive, its activity, its swing and the whole integrated again by ngspice, form the energy table in doc/energy.rst.
 
 The gate drive is checked against a hand calculation in every run, and the row gate_energy_by_hand holds their ratio between 0.67 and 1.5 at tt and ss, so that a factor of 2 either way fails. Each pulse charges and discharges its switch's control input, the nets between its chain stages and its gate once, so it costs C Vdd^2, and the Vdd/2 shunts pulse twice a period. C is the wiring capacitance on those nets in the run's extracted netlist with 1.69 fF (NMOS) or 1.44 fF (PMOS) a micron of gate width at the least length, figures that tests/test_register.py measures again in ngspice. The hand figure is 886 fJ a period. The measured gate drive is 0.87 to 0.88 of it (gate_energy_ratio). The hand figure takes each gate's capacitance as measured with its source and drain on a rail, while a switch's source and drain sit at phase levels.
 

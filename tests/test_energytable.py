@@ -132,3 +132,10 @@ def test_the_chart_is_drawn_from_the_csv(tmp_path):
           "--csv", str(tmp_path / "e.csv"), "--rst", str(tmp_path / "e.rst")])
     assert main(["chart", str(tmp_path / "e.csv"), "--out", str(tmp_path / "e.png")]) == 0
     assert (tmp_path / "e.png").read_bytes()[:8] == b"\x89PNG\r\n\x1a\n"
+
+
+def test_the_table_names_the_run_of_its_values(tmp_path):
+    write_inputs(tmp_path, values_of({"tt": figures(), "ss": figures()}))
+    assert main(["table", str(tmp_path / "values.csv"), str(tmp_path / "results.json"), "--values-run", " ",
+                 "--csv", str(tmp_path / "e.csv"), "--rst", str(tmp_path / "e.rst")]) == 1
+    assert not (tmp_path / "e.csv").exists()

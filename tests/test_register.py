@@ -82,29 +82,41 @@ def test_the_description_survives_its_saved_form(design):
 
 # the energy split, on made-up currents
 
-def test_the_phase_part_is_the_top_slots_charge_and_the_rest_is_gate_drive(design):
-    """Each phase takes 50 fC into the arrays and 10 fC into the driver in its top slot, so the
-    phases take 4 x 60 fC x 1.2 V = 288 fJ a period from VDD; VDD gives 1 mA for 1 ns a period, 1.2
-    pJ, and the controls nothing, which leaves 912 fJ of gate drive."""
-    drive = design.drive
+def made_up_currents(design):
+    """Every phase takes 50 fC into the arrays at 1.2 V and gives 20 fC back at 0.3 V through its
+    ammeter, takes 10 fC into the open driver in its top slot, the arrays' own VDD gives 1 uA
+    throughout, and VDD gives 1 mA for 1 ns a period; the controls give nothing."""
+    drive, schedule = design.drive, design.drive.schedule
     times = [index * 0.01 for index in range(int(drive.stop_ns() / 0.01) + 1)]
     columns = {column: [0.0] * len(times) for column in design.columns()}
-    schedule = drive.schedule
+    columns["i(vvdda)"] = [-1e-6] * len(times)
     for phase in PHASES:
         top = next(slot for slot in range(SLOTS) if schedule.quarter(phase, slot) == 4)
+        low = next(slot for slot in range(SLOTS) if schedule.quarter(phase, slot) == 1)
         for period in range(drive.periods):
-            start = drive.boundary_ns(period * SLOTS + top) + 0.5
+            given = drive.boundary_ns(period * SLOTS + top) + 0.5
+            back = drive.boundary_ns(period * SLOTS + low) + 0.5
             for index, time in enumerate(times):
-                if start <= time < start + 1.0:
-                    # 50 uA for 1 ns is 50 fC; the open driver's source gives -i
+                if given <= time < given + 1.0:
+                    columns[f"v({phase.lower()})"][index] = 1.2
                     columns[f"i(vam_{phase.lower()})"][index] = 50e-6
                     columns[f"i(vself_{phase.lower()})"][index] = -10e-6
+                elif back <= time < back + 1.0:
+                    columns[f"v({phase.lower()})"][index] = 0.3
+                    columns[f"i(vam_{phase.lower()})"][index] = -20e-6
     for period in range(drive.periods):
         start = period * schedule.period_ns + 1.0
         for index, time in enumerate(times):
             if start <= time < start + 1.0:
                 columns["i(vvdd)"][index] = -1e-3
-    phase_fj, gate_fj = energies(design, (times, columns), 1.2)
+    return times, columns
+
+
+def test_the_phase_part_is_the_top_slots_charge_and_the_rest_is_gate_drive(design):
+    """Each phase takes 50 fC into the arrays and 10 fC into the driver in its top slot, so the
+    phases take 4 x 60 fC x 1.2 V = 288 fJ a period from VDD; VDD gives 1 mA for 1 ns a period, 1.2
+    pJ, and the controls nothing, which leaves 912 fJ of gate drive."""
+    phase_fj, gate_fj = energies(design, made_up_currents(design), 1.2)
     assert phase_fj == pytest.approx(288.0, rel=0.02)
     assert gate_fj == pytest.approx(912.0, rel=0.02)
 
@@ -251,36 +263,6 @@ def test_the_register_levels_follow_charge_sharing_of_the_rising_and_falling_loa
 def spec_row(name):
     rows = tomllib.loads((ROOT / "signoff/adl.toml").read_text())["spec"]
     return next(row for row in rows if row["name"] == name)
-
-
-def made_up_currents(design):
-    """Every phase takes 50 fC into the arrays at 1.2 V and gives 20 fC back at 0.3 V through its
-    ammeter, takes 10 fC into the open driver in its top slot, the arrays' own VDD gives 1 uA
-    throughout, and VDD gives 1 mA for 1 ns a period; the controls give nothing."""
-    drive, schedule = design.drive, design.drive.schedule
-    times = [index * 0.01 for index in range(int(drive.stop_ns() / 0.01) + 1)]
-    columns = {column: [0.0] * len(times) for column in design.columns()}
-    columns["i(vvdda)"] = [-1e-6] * len(times)
-    for phase in PHASES:
-        top = next(slot for slot in range(SLOTS) if schedule.quarter(phase, slot) == 4)
-        low = next(slot for slot in range(SLOTS) if schedule.quarter(phase, slot) == 1)
-        for period in range(drive.periods):
-            given = drive.boundary_ns(period * SLOTS + top) + 0.5
-            back = drive.boundary_ns(period * SLOTS + low) + 0.5
-            for index, time in enumerate(times):
-                if given <= time < given + 1.0:
-                    columns[f"v({phase.lower()})"][index] = 1.2
-                    columns[f"i(vam_{phase.lower()})"][index] = 50e-6
-                    columns[f"i(vself_{phase.lower()})"][index] = -10e-6
-                elif back <= time < back + 1.0:
-                    columns[f"v({phase.lower()})"][index] = 0.3
-                    columns[f"i(vam_{phase.lower()})"][index] = -20e-6
-    for period in range(drive.periods):
-        start = period * schedule.period_ns + 1.0
-        for index, time in enumerate(times):
-            if start <= time < start + 1.0:
-                columns["i(vvdd)"][index] = -1e-3
-    return times, columns
 
 
 def test_the_three_parts_add_up_to_a_hand_sum(design):
@@ -467,3 +449,12 @@ def test_a_crossing_between_two_points_belongs_to_the_window_of_its_time():
     for volts, found in (([0.0, 0.2, 1.2, 1.2], (1, 0)), ([1.2, 1.0, 0.0, 0.0], (0, 1))):
         assert register.crossings(times, volts, 0.6, 0.0, 1.5) == found
         assert register.crossings(times, volts, 0.6, 1.5, 3.0) == (0, 0)
+
+
+def test_waveforms_with_a_garbled_current_fail(tmp_path, design):
+    columns = design.columns()
+    garbled = ["1e-9" if column != "i(vam_ph1)" else "5.0e-6x" for column in columns]
+    rows = ["time " + " ".join(columns), " ".join(["0"] * (len(columns) + 1)), " ".join(["1e-9"] + garbled)]
+    (tmp_path / "register.dat").write_text("\n".join(rows) + "\n")
+    with pytest.raises(DriveError, match="not a number"):
+        register.read_waveforms(tmp_path / "register.dat", design)
