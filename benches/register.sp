@@ -4,8 +4,10 @@ ADL register: the extracted adl_array16 clocked by the extracted adl_driver at t
 * parameter further. The observed array xarr and the further arrays xmore, one instance with
 * m = further, take the same data. Each phase reaches the arrays through an ammeter (vam_ph1 to
 * vam_ph4). xself is a second driver with every switch open, whose phases the ideal staircase
-* drives, to measure the driver's own phase capacitance. The post script prints errors,
-* false_lift_mv, register_levels_mv, phase_energy_fj and gate_energy_fj.
+* drives, to measure the driver's own phase capacitance. The arrays' VDD is a source of its own
+* (vvdda), and the generated control block integrates VDD's and the control sources' power over the
+* judged periods into register_whole.txt. The post script prints errors, false_lift_mv,
+* register_levels_mv, the energies with their parts, activity and swing.
 .include $ROOT/build/benches/register_stimulus.inc
 vvdd vdd 0 {vdd}
 vvdda vdda 0 {vdd}
