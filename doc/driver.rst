@@ -235,9 +235,9 @@ On the design load the phases take 3.30 pJ a period at tt (CI on commit 18bb56c)
 Break-even load and clock window
 --------------------------------
 
-``make study`` runs study/driver_load.py on adl_driver and adl_array16 as signoff extracts them. The break-even load is where the driver's whole energy a period on a linear load equals rail-to-rail charging of that load, 4 C Vdd^2 for four phases. The driver's energy is a straight line in the load, fitted over crossing runs at 150, 600 and 1200 fF. Its slope is Vdd^2, the stepwise law's C Vdd^2/4 for each of four phases, and its value at no load is the gate drive with the driver's own phase energy. The clock window is the lowest and the highest rate of the grid at which the driven register on the design load has no errors and its false lift within 100 mV. The study also runs the register once with its three further arrays as separate instances, against the one instance with m.
+``make study`` runs study/driver_load.py on adl_driver and adl_array16 as signoff extracts them. The break-even load is where the driver's whole energy a period on a linear load equals rail-to-rail charging of that load, 4 C Vdd^2 for four phases. The driver's energy is a straight line in the load, fitted over crossing runs at 150, 600 and 1200 fF. Its slope is Vdd^2, the stepwise law's C Vdd^2/4 for each of four phases, and its value at no load is the gate drive with the driver's own phase energy. The clock window is the lowest and the highest rate of the grid at which the driven register on the design load has no errors and its false lift within 100 mV. The study also runs the register once with its three further arrays as separate instances, against the one instance with m, and once at the design rate with D alternating 1 and 0 each period, for the energy table (doc/energy.rst).
 
-The break-even load is 219 fF at tt and 217 fF at ss, 0.73 and 0.72 of one adl_array16's phase load, and the design load of four arrays lies 5.5 times above it. The break-even load is found on a linear load, on which the phases take the stepwise law's energy. On the register load they take about 1.7 times what the law gives for the same 1200 fF with the driver's own capacitance (Energy), so there stepping pays only from a larger load, which the energy comparison is to measure. The line's value at no load, 951 fJ a period at tt, holds the gate drive and the driver's own phase energy. The driven register passes from 0.3 to 85 MHz at tt and from 0.5 to 70 MHz at ss on the study's grid. Above the window an unfinished precharge loses the zero (59 to 64 of the 64 stages wrong). Below it the held levels creep towards the rails over the long slots, and the false lift grows, to 105 mV at 0.3 MHz at ss. At tt the runs at 0.1 and 0.2 MHz stopped with ngspice's "timestep too small", at ss the one at 0.1 MHz, so the tt window may reach lower than 0.3 MHz. The design rate, 50 MHz, lies inside both windows. The further arrays as one instance with m and as three separate instances give the same figures, to 1e-6 fJ in energy and to every printed digit of the levels, errors and false lift, because the separate arrays carry the same data on the same nets.
+In the study's run on commit 2560abd the break-even load is 220 fF at tt and 218 fF at ss, 0.73 of one adl_array16's phase load at both corners, and the design load of four arrays lies 5.5 times above it. The break-even load is found on a linear load, on which the phases take the stepwise law's energy. On the register load they take about 1.7 times what the law gives for the same 1200 fF with the driver's own capacitance (Energy), so there stepping pays only from a larger load, which the energy comparison is to measure. The line's value at no load, 955 fJ a period at tt, holds the gate drive and the driver's own phase energy. The driven register passes from 0.3 to 85 MHz at tt and from 0.5 to 70 MHz at ss on the study's grid. Above the window an unfinished precharge loses the zero (56 to 64 of the 64 stages wrong). Below it the held levels creep towards the rails over the long slots, and the false lift grows, to 105 mV at 0.3 MHz at ss, and at 0.1 MHz the zero is lost at both corners. At tt the run at 0.2 MHz stopped with ngspice's "timestep too small", so the tt window may reach lower than 0.3 MHz, and so did the one at 150 MHz. Inside the window the energy a bit stays between 59 and 67 fJ at both corners. The design rate, 50 MHz, lies inside both windows. The further arrays as one instance with m and as three separate instances give the same figures, to 1e-6 fJ in energy and to every printed digit of the levels, errors and false lift, because the separate arrays carry the same data on the same nets.
 
 .. include:: driver_study.rst
 
@@ -313,15 +313,15 @@ Results
      - 0.67 to 1.5
      - ``signoff run signoff/adl.toml`` in CI on commit 18bb56c
    * - break-even load
-     - 219 fF (0.73 arrays)
-     - 217 fF (0.72 arrays)
+     - 220 fF (0.73 arrays)
+     - 218 fF (0.73 arrays)
      - below the design load
-     - ``make study`` on commit 77c3509
+     - ``make study`` on commit 2560abd
    * - clock window of the driven register
      - 0.3 (or lower) to 85 MHz
      - 0.5 to 70 MHz
      - contains 50 MHz
-     - ``make study`` on commit 77c3509
+     - ``make study`` on commit 2560abd
 
 The difference that the further arrays make as one instance with m, against three separate instances, is in the study's table above.
 

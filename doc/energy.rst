@@ -28,21 +28,21 @@ Every run also integrates the whole once more in ngspice itself (``meas tran ...
 The table
 ---------
 
-The all-ones figures are signoff's rows, one register run a corner in CI. The alternating runs and the clock window are ``make study`` (study/driver_load.py). The alternating run starts as the all-ones run does, then D alternates from the single 0 on, and it is judged over the two periods in which every stage evaluates alternating items and evaluated one in the period before, because a stage's precharge spends what its last evaluation took. The clock window is the lowest and the highest rate of the study's grid at which the register has no errors and its false lift within 100 mV. The same figures are in lef/adl_register_energy.csv beside the LEF, which ``python3 -m adlgen.energytable table`` writes with this table from signoff's values.csv and the study's results.
+The all-ones figures are signoff's rows, one register run a corner in CI, here from ``signoff run signoff/adl.toml --only spec`` on the tree of commit 228c106. The alternating runs and the clock window are ``make study`` (study/driver_load.py), here its run on commit 2560abd, whose circuits are the same. The alternating run starts as the all-ones run does, then D alternates from the single 0 on, and it is judged over the two periods in which every stage evaluates alternating items and evaluated one in the period before, because a stage's precharge spends what its last evaluation took. The clock window is the lowest and the highest rate of the study's grid at which the register has no errors and its false lift within 100 mV. The same figures are in lef/adl_register_energy.csv beside the LEF, which ``python3 -m adlgen.energytable table`` writes with this table from signoff's values.csv and the study's results.
 
 .. include:: energy_table.rst
 
 .. image:: energy_parts.png
    :alt: the ADL register's energy a bit by part, all ones and alternating data, tt and ss
 
-The cells take about half of the whole at all ones, the phase drive a third and the gate drive a fifth. With alternating data a stage that holds its precharged value does not swing with its phase, so the cells' part falls by about 40%, while the gate drive hardly changes, because every switch still closes every period.
+The cells take about half of the whole at all ones, the phase drive a third and the gate drive a fifth. With alternating data a stage that holds its precharged value does not swing with its phase, so the cells' part falls by 38 to 41%, the phase drive by 17%, and the gate drive hardly changes, because every switch still closes every period. Over the clock window the all-ones energy a bit stays between 59 and 67 fJ at both corners (the study's window table, doc/driver_study.rst).
 
-The least swing, 0.21 V at tt and 0.22 V at ss, is the first stage's. Its input D is static CMOS logic that stays high into the stage's precharge, so the stage's output follows its rising phase through the input stack as well as the diode and is already 0.55 V at the next stage's sampling time. Inside the arrays the least swing is 0.42 V at tt (the second stage, a P stage). The register still reads every bit right, because the P stage after it has evaluated by then.
+The least swing, 0.21 V at tt and 0.22 V at ss, is the first stage's. Its input D is static CMOS logic that stays high into the stage's precharge, so the stage's output follows its rising phase through the input stack as well as the diode and is already 0.55 V at the next stage's sampling time. Beyond it the least swing is 0.42 V at tt (the second stage, a P stage), read from the waveforms of a register run at tt on the cells of commit 2560abd. The register still reads every bit right, because the P stage after it has evaluated by then.
 
 The cells against one array on the ideal staircase
 --------------------------------------------------
 
-The array16_load bench runs one extracted adl_array16 on the ideal staircase with all ones, and array16_energy is what the four phase sources and its VDD give it a period: 550.7 fJ at tt and 543.7 fJ at ss (the extracted cells of commit 2560abd, run outside signoff with the bench's own deck and post script). Four arrays on the ideal staircase would take 34.4 fJ a bit at tt and 34.0 at ss, against the register's cells part of 31.1 and 29.4, a ratio of 0.90 at tt and 0.86 at ss. On the ideal staircase every step's charge flows from a source with no resistance, so all of the step's loss falls in the array. On the driver, the same current also passes a switch, which takes a share of the loss into the phase drive, and the register load's meeting levels lie up to 145 mV from the ideal ones (register_levels_mv), so each step moves a different charge. A factor of 2 or a sign in the ammeters' reading would show here.
+The array16_load bench runs one extracted adl_array16 on the ideal staircase with all ones, and array16_energy is what the four phase sources and its VDD give it a period: 550.7 fJ at tt and 543.7 fJ at ss, in the same signoff run as the table. Four arrays on the ideal staircase would take 34.4 fJ a bit at tt and 34.0 at ss, against the register's cells part of 31.1 and 29.4, a ratio of 0.90 at tt and 0.86 at ss. On the ideal staircase every step's charge flows from a source with no resistance, so all of the step's loss falls in the array. On the driver, the same current also passes a switch, which takes a share of the loss into the phase drive, and the register load's meeting levels lie up to 145 mV from the ideal ones (register_levels_mv), so each step moves a different charge. A factor of 2 or a sign in the ammeters' reading would show here.
 
 The hand sum behind the split is in tests/test_register.py: made-up currents whose parts are known (216 fJ through the ammeters, 24 fJ from the arrays' VDD, 288 fJ from VDD into the phases and 1.2 pJ from VDD in all) give the cells, the phase drive and the gate drive to 2 to 5%. The activity count, the least swing in either order and the whole check just inside and just past its bound are held there too.
 

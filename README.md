@@ -48,7 +48,7 @@ Parameters are strings with a unit, as the kit's own PCells take them (`0.6u`, `
 
 ## Study
 
-`make study` (not CI) runs the stage design study, study/stage_sizing.py: the chain bench over the stage's levers on the netlister's schematics and on extracted cells, at tt and ss and at three clock rates. Its last whole run, on commit 450d42d, made 304 runs in 975 s on 6 workers (doc/stage.rst), on the former chain bench, whose runs were about half as long as the current bench's (12 data items against 25). It rewrites doc/stage_study.rst, the table that doc/stage.rst includes. It then runs study/driver_switches.py, which measures the width ratios of the driver's switches (about 15 s on 4 cores) and rewrites doc/driver_ratios.rst, and study/driver_load.py, which extracts adl_driver and adl_array16 and runs the driver's break-even load, the design load as one instance with m against separate instances, and the driven register's clock window, and rewrites doc/driver_study.rst, whose first lines name the commit of each of its results (34 of them from the call on commit 77c3509) and the time of its last call (3 runs in 1352 s on 4 workers, on commit 133d1c3). It runs only the points that have no figures yet, unless given --again. `make tables` rewrites the driver's switch table, doc/driver_switches.rst, from the generator.
+`make study` (not CI) runs the stage design study, study/stage_sizing.py: the chain bench over the stage's levers on the netlister's schematics and on extracted cells, at tt and ss and at three clock rates. Its last whole run, on commit 450d42d, made 304 runs in 975 s on 6 workers (doc/stage.rst), on the former chain bench, whose runs were about half as long as the current bench's (12 data items against 25). It rewrites doc/stage_study.rst, the table that doc/stage.rst includes. It then runs study/driver_switches.py, which measures the width ratios of the driver's switches (about 15 s on 4 cores) and rewrites doc/driver_ratios.rst, and study/driver_load.py, which extracts adl_driver and adl_array16 and runs the driver's break-even load, the design load as one instance with m against separate instances, the driven register's clock window with its energy at each rate, and the register at 50 MHz with D alternating 1 and 0 each period, and rewrites doc/driver_study.rst, whose first lines name the commit of each of its results and the time of its last call (all 52 runs on commit 2560abd, in 3957 s on 6 workers). It runs only the points that have no figures yet, unless given --again. `make energy` then writes the ADL energy table (doc/energy.rst) from that study and the last signoff run. `make tables` rewrites the driver's switch table, doc/driver_switches.rst, from the generator, and the energy table's chart.
 
 ## Using the PCells in KLayout
 
