@@ -132,8 +132,9 @@ class Register:
             raise DriveError("chain_stages: one for each switch expected")
         if not 1 <= self.settled_from < self.zero_period():
             raise DriveError(f"settled_from: no settled period lies before the 0 enters at period {self.zero_period()}")
-        if self.energy_periods()[-1] >= self.drive.periods:
-            raise DriveError("chain: the judged periods end after the run")
+        judged = self.energy_periods()
+        if not judged or judged[-1] >= self.drive.periods:
+            raise DriveError("chain: no judged period lies inside the run")
 
     def bits(self):
         return BITS_PER_ARRAY * self.arrays

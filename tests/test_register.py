@@ -4,7 +4,7 @@ import tomllib
 import pytest
 
 from adlgen import block, driver, register, sim
-from adlgen.drive import DriveError
+from adlgen.drive import Drive, DriveError
 from adlgen.register import (GATE_FF_PER_UM, Register, bench, deck_body, energies, gate_energy_by_hand, main,
                              switched_capacitance)
 from adlgen.drive import STEP_NAMES
@@ -458,3 +458,13 @@ def test_waveforms_with_a_garbled_current_fail(tmp_path, design):
     (tmp_path / "register.dat").write_text("\n".join(rows) + "\n")
     with pytest.raises(DriveError, match="not a number"):
         register.read_waveforms(tmp_path / "register.dat", design)
+
+
+def test_an_alternating_run_too_short_to_judge_is_refused(sized):
+    long_enough = bench(sized, 4, data="alternating")
+    from adlgen.chain import Chain
+    chain = long_enough.chain
+    short = Chain(stages=chain.stages, probes=chain.probes, pattern=register.alternating(4), step_ns=chain.step_ns)
+    drive = Drive("register", schedule=short.schedule, periods=short.items + 1, senses=long_enough.drive.senses)
+    with pytest.raises(DriveError, match="no judged period"):
+        Register(4, drive, short, long_enough.chain_stages, data="alternating")
