@@ -311,26 +311,19 @@ def main(argv=None):
         one.add_argument(f"--{name}", default=default)
     one.set_defaults(run=command_driver)
 
-    extremes = commands.add_parser("variants", help="the least, greatest and two-finger variants, with schematics")
-    extremes.add_argument("--out", default="build/variants")
-    extremes.add_argument("--cases", action="append", default=[], metavar="FILE",
-                          help="further parameter sets, as tests/cases/stage_sets.toml holds them")
-    extremes.add_argument("--config", help="write the signoff configuration that lists every cell to this file")
-    extremes.set_defaults(run=command_variants)
-
-    drivers = commands.add_parser("driver-variants", help="the driver at the ends of its parameters, with schematics")
-    drivers.add_argument("--out", default="build/driver_variants")
-    drivers.add_argument("--cases", action="append", default=[], metavar="FILE",
-                         help="further parameter sets, as tests/cases/driver_sets.toml holds them")
-    drivers.add_argument("--config", help="write the signoff configuration that lists every cell to this file")
-    drivers.set_defaults(run=command_driver_variants)
-
-    rows = commands.add_parser("row-variants", help="the row cells at the ends of their widths, with schematics")
-    rows.add_argument("--out", default="build/row_variants")
-    rows.add_argument("--cases", action="append", default=[], metavar="FILE",
-                      help="further parameter sets, as tests/cases/row_sets.toml holds them")
-    rows.add_argument("--config", help="write the signoff configuration that lists every cell to this file")
-    rows.set_defaults(run=command_row_variants)
+    for name, about, folder, cases, run in (
+            ("variants", "the least, greatest and two-finger variants, with schematics", "variants", "stage_sets",
+             command_variants),
+            ("driver-variants", "the driver at the ends of its parameters, with schematics", "driver_variants",
+             "driver_sets", command_driver_variants),
+            ("row-variants", "the row cells at the ends of their widths, with schematics", "row_variants", "row_sets",
+             command_row_variants)):
+        sets = commands.add_parser(name, help=about)
+        sets.add_argument("--out", default=f"build/{folder}")
+        sets.add_argument("--cases", action="append", default=[], metavar="FILE",
+                          help=f"further parameter sets, as tests/cases/{cases}.toml holds them")
+        sets.add_argument("--config", help="write the signoff configuration that lists every cell to this file")
+        sets.set_defaults(run=run)
 
     ends = commands.add_parser("bits", help="arrays at the least and greatest bits, with whole schematics")
     ends.add_argument("--out", default="build/bits")

@@ -280,16 +280,28 @@ def meeting_levels(drive, data, vdd, slots=None):
     return found
 
 
+def period_window(drive, periods):
+    """(start, end) in ns of a run of whole periods."""
+    return periods[0] * drive.schedule.period_ns, (periods[-1] + 1) * drive.schedule.period_ns
+
+
+def delivered_fj(times, volts, amps, start_ns, end_ns):
+    """The energy in fJ that a source delivers over a window, -v i, with volts a series or a
+    constant; an ammeter's +i is given as -amps."""
+    series = volts if isinstance(volts, list) else [volts] * len(amps)
+    # a ns of a watt is 1e6 fJ
+    return 1e6 * integral(times, [-level * current for level, current in zip(series, amps)], start_ns, end_ns)
+
+
 def driver_energy(drive, data, vdd, periods):
     """The energy in fJ a period that the driver draws from VDD and the sequencer gives its control
-    inputs, the mean over the given periods. A source delivers -v i."""
+    inputs, the mean over the given periods."""
     times, values = data
-    start, end = periods[0] * drive.schedule.period_ns, (periods[-1] + 1) * drive.schedule.period_ns
-    total = 1e6 * integral(times, [-vdd * amps for amps in values["i(vvdd)"]], start, end)
+    window = period_window(drive, periods)
+    total = delivered_fj(times, vdd, values["i(vvdd)"], *window)
     for switch in switches(drive.schedule):
         node = f"c_{switch.name.lower()}"
-        power = [-volts * amps for volts, amps in zip(values[f"v({node})"], values[f"i(v{node})"])]
-        total += 1e6 * integral(times, power, start, end)
+        total += delivered_fj(times, values[f"v({node})"], values[f"i(v{node})"], *window)
     return total / len(periods)
 
 
@@ -349,12 +361,11 @@ def phase_load(drive, data, vdd):
         figures[f"{phase.lower()}_{half}_ff"] = value
     # the energy that the staircase and the array's own VDD give it a period: what it dissipates
     periods = list(range(drive.judged_from, drive.periods))
-    start, end = periods[0] * drive.schedule.period_ns, (periods[-1] + 1) * drive.schedule.period_ns
+    window = period_window(drive, periods)
     times, values = data
-    energy = 1e6 * integral(times, [-vdd * amps for amps in values["i(vvdd)"]], start, end)
+    energy = delivered_fj(times, vdd, values["i(vvdd)"], *window)
     for phase in PHASES:
-        power = [-volts * amps for volts, amps in zip(values[f"v({phase.lower()})"], values[f"i(v{phase.lower()})"])]
-        energy += 1e6 * integral(times, power, start, end)
+        energy += delivered_fj(times, values[f"v({phase.lower()})"], values[f"i(v{phase.lower()})"], *window)
     summary = {"energy_fj": energy / len(periods), "phase_ff": max(halves.values()),
                "rise_ff": max(value for (phase, half), value in halves.items() if half == "rise"),
                "fall_ff": max(value for (phase, half), value in halves.items() if half == "fall")}

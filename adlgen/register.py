@@ -47,7 +47,7 @@ from . import chain as chain_module
 from . import drive as drive_module
 from . import waves
 from .chain import Chain, array_probes, flat_name
-from .drive import Drive, DriveError, driver_energy, integral, meeting_levels, step_charges
+from .drive import Drive, DriveError, delivered_fj, driver_energy, meeting_levels, period_window, step_charges
 from .schedule import PHASES, SLOTS
 from .driver import closings, switches
 
@@ -351,14 +351,14 @@ def parts(register, data, vdd):
     sources give: the cells (what the arrays take through the ammeters, v i, and from their own VDD),
     the phase drive (the rest of the phases' energy from VDD in their top slots) and the gate drive."""
     times, values = data
-    period = register.drive.schedule.period_ns
     periods = register.energy_periods()
-    start, end = periods[0] * period, (periods[-1] + 1) * period
+    window = period_window(register.drive, periods)
     taken = 0.0
     for phase in PHASES:
-        power = [volts * amps for volts, amps in zip(values[f"v({phase.lower()})"], values[f"i(vam_{phase.lower()})"])]
-        taken += 1e6 * integral(times, power, start, end) / len(periods)
-    own_supply = 1e6 * integral(times, [-vdd * amps for amps in values["i(vvdda)"]], start, end) / len(periods)
+        # an ammeter passes +i to the arrays
+        passed = [-amps for amps in values[f"i(vam_{phase.lower()})"]]
+        taken += delivered_fj(times, values[f"v({phase.lower()})"], passed, *window) / len(periods)
+    own_supply = delivered_fj(times, vdd, values["i(vvdda)"], *window) / len(periods)
     phase_fj, gate_fj = energies(register, data, vdd)
     return {"cells": taken + own_supply, "phase_drive": phase_fj - taken, "gate_drive": gate_fj}
 
