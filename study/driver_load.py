@@ -138,11 +138,6 @@ def passes(figures):
     return energytable.passes(figures, lift_bound())
 
 
-def window(results, corner):
-    passed = [mhz for mhz in RATES_MHZ if passes(results.get(f"window/{corner}/{mhz}", {"failed": ""}))]
-    return (min(passed), max(passed)) if passed else (None, None)
-
-
 def table(results, stamp):
     commits = {}
     for figures in results.values():
@@ -202,15 +197,15 @@ def table(results, stamp):
             lines += [f"   * - {mhz}", *[f"     - {cell}" for cell in cells]]
         lines.append("")
         for corner in CORNERS:
-            low, high = window(results, corner)
-            if low is None:
+            try:
+                low, open_below, high = energytable.window(results, corner, lift_bound())
+            except energytable.TableError:
                 lines.append(f"At {corner}, no rate of the grid passes.")
                 continue
             below = [mhz for mhz in RATES_MHZ if mhz < low]
-            unrun = below and "failed" in results.get(f"window/{corner}/{below[-1]}", {"failed": ""})
             lines.append(f"At {corner}, the register passes from {low:g} to {high:g} MHz on this grid, so fmax is "
                          f"{high:g} MHz and fmin " + (f"{low:g} MHz or lower, because {below[-1]:g} MHz gave no result."
-                                                      if unrun else f"{low:g} MHz."))
+                                                      if open_below else f"{low:g} MHz."))
         lines.append("")
     if all(key_ in results for key_ in (f"alternating/{corner}/{DESIGN_MHZ}" for corner in CORNERS)):
         names = ("errors", "false_lift_mv", "activity", "swing_v", "energy_fj_per_bit", "energy_fj_per_stage",
