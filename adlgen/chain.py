@@ -64,6 +64,9 @@ class Chain:
     # the node of each stage's output in the deck: y1, y2 ... for a chain of lone stages, and an
     # array's inner nets as its schematic names them (array_probes)
     probes: list = None
+    # the four phase sources' and VDD's currents written beside the voltages, for the stage's
+    # energy (adlgen/stageenergy.py)
+    currents: bool = False
 
     def __post_init__(self):
         if self.stages < 2:
@@ -206,6 +209,14 @@ class Chain:
     def nodes(self):
         return ["din"] + list(self.probes) + [phase.lower() for phase in PHASES]
 
+    def supply_column(self):
+        return "i(vvdd)"
+
+    def columns(self):
+        """The columns that the run writes: every node's voltage, then the sources' currents."""
+        currents = [f"i(v{phase.lower()})" for phase in PHASES] + [self.supply_column()] if self.currents else []
+        return [f"v({node})" for node in self.nodes()] + currents
+
     def stimulus(self):
         """ngspice lines: the four phase sources, the input source and the run."""
         vdd = self.schedule.vdd
@@ -219,7 +230,7 @@ class Chain:
             source(f"v{phase.lower()}", phase.lower(), self.schedule.pwl(phase, self.items + 1))
         source("vdin", "din", self.input_pwl())
         lines += waves.control(f"tran {self.step_ns:g}n {self.stop_ns():.10g}n 0 {self.step_ns:g}n", DATA_FILE,
-                               [f"v({node})" for node in self.nodes()])
+                               self.columns())
         return "\n".join(lines) + "\n"
 
     def describe(self):
@@ -288,6 +299,15 @@ def read_waveforms(path, nodes):
     flat = [f"v({flat_name(node)})" for node in nodes]
     times, columns = waves.read(path, wanted, ChainError, flat)
     return {node: (times, column) for node, column in zip(nodes, columns)}
+
+
+def read_columns(path, chain):
+    """(times in ns, {column: values}) of every column that the chain's run writes, the voltages
+    under v(node) and the currents under i(source)."""
+    columns = chain.columns()
+    flat = [f"v({flat_name(column[2:-1])})" if column.startswith("v(") else column for column in columns]
+    times, values = waves.read(path, columns, ChainError, flat)
+    return times, dict(zip(columns, values))
 
 
 def flat_name(node):

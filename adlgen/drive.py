@@ -286,11 +286,8 @@ def period_window(drive, periods):
 
 
 def delivered_fj(times, volts, amps, start_ns, end_ns):
-    """The energy in fJ that a source delivers over a window, -v i, with volts a series or a
-    constant; an ammeter's +i is given as -amps."""
-    series = volts if isinstance(volts, list) else [volts] * len(amps)
-    # a ns of a watt is 1e6 fJ
-    return 1e6 * integral(times, [-level * current for level, current in zip(series, amps)], start_ns, end_ns)
+    """The energy in fJ that a source delivers over a window (waves.delivered_fj)."""
+    return waves.delivered_fj(times, volts, amps, start_ns, end_ns, DriveError)
 
 
 def driver_energy(drive, data, vdd, periods):

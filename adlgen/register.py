@@ -44,6 +44,7 @@ from dataclasses import asdict, dataclass, field
 from pathlib import Path
 
 from . import chain as chain_module
+from . import stageenergy
 from . import drive as drive_module
 from . import waves
 from .chain import Chain, array_probes, flat_name
@@ -363,41 +364,10 @@ def parts(register, data, vdd):
     return {"cells": taken + own_supply, "phase_drive": phase_fj - taken, "gate_drive": gate_fj}
 
 
-def crossings(times, volts, level, start_ns, end_ns):
-    """(rising, falling): how often a wave crosses a level inside a window, each crossing placed at
-    its time interpolated between the two points around it."""
-    rising = falling = 0
-    for (t0, v0), (t1, v1) in zip(zip(times, volts), zip(times[1:], volts[1:])):
-        if t1 < start_ns or t0 >= end_ns or (v0 < level) == (v1 < level):
-            continue
-        when = t0 + (t1 - t0) * (level - v0) / (v1 - v0)
-        if start_ns <= when < end_ns:
-            rising += v1 >= level
-            falling += v1 < level
-    return rising, falling
-
-
 def activity(register, data, vdd):
-    """(activity, transitions, missed): the observed array's output crossings of vdd / 2 over two
-    per stage and judged period (1 at all ones, 0.5 with alternating data), the crossings counted,
-    and the (stage, period) pairs in which a stage did not cross both ways. A stage's window runs
-    from its sampling time in the period before to its sampling time in the judged one, where its
-    output is settled, because an early stage evaluates across the period's start."""
-    times, values = data
-    chain = register.chain
-    period = register.drive.schedule.period_ns
-    transitions, missed, pairs = 0, 0, 0
-    for stage, probe in enumerate(chain.probes):
-        offset = chain.sample_ns(stage, 0) % period
-        for one in register.energy_periods():
-            start, end = (one - 1) * period + offset, one * period + offset
-            if end > times[-1]:
-                raise DriveError(f"stage {stage + 1}'s window ends at {end:g} ns, after the waveforms")
-            rising, falling = crossings(times, values[f"v({probe})"], vdd / 2, start, end)
-            missed += 0 if rising and falling else 1
-            transitions += rising + falling
-            pairs += 1
-    return transitions / (2 * pairs), transitions, missed
+    """(activity, transitions, missed) of the observed array over the judged periods, as the chain's
+    energy reads them (adlgen/stageenergy.py): 1 at all ones, 0.5 with alternating data."""
+    return stageenergy.activity(register.chain, data, vdd, register.energy_periods(), DriveError)
 
 
 def swing(chain, wave_of):

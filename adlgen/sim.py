@@ -97,8 +97,14 @@ def chain_deck(chain, deck=DECK):
     return re.sub(r"(?im)^\.end\s*$", "", text)
 
 
-def run_chain(folder, cells, chain, corner, extra=""):
-    """One run of the chain bench on the given subcircuits; returns (figures, log)."""
-    from .chain import measure, read_waveforms
-    log = run(folder, "chain", cells + chain_deck(chain) + extra, corner)
-    return measure(chain, read_waveforms(Path(folder) / "chain.dat", chain.nodes()), corner.vdd), log
+def run_chain(folder, cells, chain, corner, extra="", deck=DECK):
+    """One run of the chain bench on the given subcircuits; returns (figures, log), with the stage's
+    energy (adlgen/stageenergy.py) where the chain writes its sources' currents."""
+    from . import stageenergy
+    from .chain import measure, read_columns
+    log = run(folder, "chain", cells + chain_deck(chain, deck) + extra, corner)
+    times, values = read_columns(Path(folder) / "chain.dat", chain)
+    figures = measure(chain, {node: (times, values[f"v({node})"]) for node in chain.nodes()}, corner.vdd)
+    if chain.currents:
+        figures |= stageenergy.measure(chain, (times, values), corner.vdd)
+    return figures, log

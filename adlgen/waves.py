@@ -78,3 +78,12 @@ def integral(times, values, start_ns, end_ns, error=ValueError):
     points = [(start_ns, value_at(times, values, start_ns, error)), *inside,
               (end_ns, value_at(times, values, end_ns, error))]
     return sum((t1 - t0) * (v0 + v1) / 2 for (t0, v0), (t1, v1) in zip(points, points[1:]))
+
+
+def delivered_fj(times, volts, amps, start_ns, end_ns, error=ValueError):
+    """The energy in fJ that a source delivers over a window, -v i, with volts a series or a
+    constant: a voltage source's current flows from its + node through it, and an ammeter's +i is
+    given as -amps."""
+    series = volts if isinstance(volts, list) else [volts] * len(amps)
+    # a ns of a watt is 1e6 fJ
+    return 1e6 * integral(times, [-level * current for level, current in zip(series, amps)], start_ns, end_ns, error)

@@ -1,5 +1,7 @@
-"""Stage design study on the schedule's staircase: the chain bench over the stage's levers.
+"""Stage design study on the schedule's staircase: the chain bench over the stage's levers, in two
+parts.
 
+The first part ("first") is the study that chose the first design on its false-lift margin alone.
 Each design changes some of the stage's PCell parameters (diode width and length, input stack,
 output load) or the schedule (slot lengths, step edge) from a base, and runs the chain bench of
 benches/adl_chain.sp at tt and ss, at the design clock rate and at a second rate, with the
@@ -8,13 +10,26 @@ schematics; the designs in EXTRACTED are built, extracted by signoff and run aga
 extracted netlists. The figures go to build/study/stage_sizing/results.json, and --table writes the
 table that doc/stage.rst includes.
 
-    python study/stage_sizing.py [-j CORES] [--only NAME ...] [--table doc/stage_study.rst]
+The second part ("energy") chooses the stage again on energy at a held margin (ADL stage on the
+staircase, section The energy study). Each of ENERGY_DESIGNS changes some of the levers of today's
+default (its output load, its input stack, its diode's width and length, its input width and the
+slot lengths, never the spacing, whose default is the widest that the frame holds) and runs the
+chain bench with its sources' currents at tt and ss: on schematics at 50 MHz and 1.2 V, at 25 and
+100 MHz, and at 1.08 and 1.32 V; on extracted cells for ENERGY_EXTRACTED over every rate and supply
+of that grid, with the chain on adl_array4 over the same grid, the stress case (an input that
+follows PH4) at 50 MHz and 1.2 V, and the phase load of adl_array16. The figures go to
+build/study/stage_sizing/energy.json, and --energy-table writes the table that doc/stage.rst
+includes. The register part (study/stage_register.py) takes the best candidates further.
+
+    python study/stage_sizing.py [-j CORES] [--part first energy] [--only NAME ...]
+                                 [--table doc/stage_study.rst] [--energy-table doc/stage_energy.rst]
 """
 
 import argparse
 import datetime
 import json
 import os
+import re
 import subprocess
 import sys
 from concurrent.futures import ProcessPoolExecutor, ThreadPoolExecutor
@@ -24,11 +39,11 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
+from adlgen import drive, netlist, sim, stagechoice, stageenergy, template  # noqa: E402
 from adlgen import kit as kit_module  # noqa: E402
-from adlgen import netlist, sim, template  # noqa: E402
-from adlgen.__main__ import STAGES, write_variant  # noqa: E402
-from adlgen.chain import Chain, ChainError  # noqa: E402
-from adlgen.schedule import SLOTS, Schedule  # noqa: E402
+from adlgen.__main__ import STAGES, build_array, write_variant  # noqa: E402
+from adlgen.chain import BENCH_STEP_NS, Chain, ChainError, array_probes, read_columns  # noqa: E402
+from adlgen.schedule import DESIGN_SLOT_SHARES, SLOTS, Schedule  # noqa: E402
 
 OUT = ROOT / "build/study/stage_sizing"
 CORNERS = ("tt", "ss")
@@ -39,6 +54,7 @@ EVEN = (1,) * SLOTS
 # at their bottoms
 LONG_N_TOPS = (2, 1, 1, 1, 2, 1, 1, 1)
 LONG_RAILS = (2, 1, 2, 1, 2, 1, 2, 1)
+LONGER_N_TOPS = (3, 1, 1, 1, 3, 1, 1, 1)
 
 
 @dataclass(frozen=True)
@@ -106,6 +122,194 @@ EXTRACTED = ["base", "load10", "load12", "load15", "load12_long_n_tops", "load15
              "load12_long_n_tops_spacing12", "load15_long_n_tops_spacing12", "load12_long_n_tops_edge1"]
 
 
+# the energy part: today's default and its levers
+
+DEFAULT = dict(template.DEFAULTS)
+
+
+@dataclass(frozen=True)
+class Candidate:
+    name: str
+    about: str
+    stage: dict = field(default_factory=dict)
+    slot_shares: tuple = DESIGN_SLOT_SHARES
+
+    def values(self):
+        return DEFAULT | self.stage
+
+    def schedule(self, mhz):
+        return Schedule(period_ns=1e3 / mhz, slot_shares=self.slot_shares)
+
+    def numbers(self):
+        """The levers as numbers, for the table and the chart."""
+        values = self.values()
+        return {"load_ff": float(values["load"].rstrip("f")), "stack": int(values["stack"]),
+                "diode": f"{values['diode_w'].rstrip('u')}/{values['diode_l'].rstrip('u')}",
+                "w": values["w"].rstrip("u"), "slots": ":".join(f"{share:g}" for share in self.slot_shares)}
+
+
+def stack(count, load, **more):
+    return {"stack": str(count), "load": load, **more}
+
+
+ENERGY_DESIGNS = [
+    Candidate("today", "today's default: a stack of 3, 0.3/0.5 um diodes, 15 fF, long N tops"),
+    *[Candidate(f"s3_{load}", f"today's default with a {load} load", stack(3, load))
+      for load in ("2.5f", "5f", "7.5f", "10f", "12.5f")],
+    *[Candidate(f"s2_{load}", f"a stack of 2 with a {load} load", stack(2, load))
+      for load in ("2.5f", "5f", "7.5f", "10f", "12.5f", "15f")],
+    Candidate("s3_7.5f_dl0.4", "a stack of 3, 7.5 fF and 0.4 um diodes", stack(3, "7.5f", diode_l="0.4u")),
+    Candidate("s3_7.5f_dl0.3", "a stack of 3, 7.5 fF and 0.3 um diodes", stack(3, "7.5f", diode_l="0.3u")),
+    Candidate("s3_7.5f_dl0.8", "a stack of 3, 7.5 fF and 0.8 um diodes", stack(3, "7.5f", diode_l="0.8u")),
+    Candidate("s3_7.5f_dw0.5", "a stack of 3, 7.5 fF and diodes 0.5 um wide (the PMOS 1.0)",
+              stack(3, "7.5f", diode_w="0.5u")),
+    Candidate("s3_7.5f_w0.5", "a stack of 3, 7.5 fF and input devices 0.5 um wide (the PMOS 1.0)",
+              stack(3, "7.5f", w="0.5u")),
+    Candidate("s3_5f_dl0.4", "a stack of 3, 5 fF and 0.4 um diodes", stack(3, "5f", diode_l="0.4u")),
+    Candidate("s2_5f_dl0.4", "a stack of 2, 5 fF and 0.4 um diodes", stack(2, "5f", diode_l="0.4u")),
+    Candidate("s2_3f_dl0.4", "a stack of 2, 3 fF and 0.4 um diodes: the schematic floor of the energy review",
+              stack(2, "3f", diode_l="0.4u")),
+    Candidate("s2_7.5f_dl0.4", "a stack of 2, 7.5 fF and 0.4 um diodes", stack(2, "7.5f", diode_l="0.4u")),
+    Candidate("s3_7.5f_even", "a stack of 3 and 7.5 fF on equal slots", stack(3, "7.5f"), EVEN),
+    Candidate("s3_7.5f_long_rails", "a stack of 3 and 7.5 fF with every slot at a rail twice as long",
+              stack(3, "7.5f"), LONG_RAILS),
+    Candidate("today_even", "today's default on equal slots", {}, EVEN),
+    Candidate("s3_7.5f_n3", "a stack of 3 and 7.5 fF with the N phases' top slots three times as long",
+              stack(3, "7.5f"), LONGER_N_TOPS),
+    Candidate("s3_10f_n3", "a stack of 3 and 10 fF with the N phases' top slots three times as long",
+              stack(3, "10f"), LONGER_N_TOPS),
+    Candidate("s2_10f_n3", "a stack of 2 and 10 fF with the N phases' top slots three times as long",
+              stack(2, "10f"), LONGER_N_TOPS),
+    Candidate("s3_10f_dl0.8", "a stack of 3, 10 fF and 0.8 um diodes", stack(3, "10f", diode_l="0.8u")),
+]
+
+ENERGY_EXTRACTED = ["today", "s3_5f", "s3_7.5f", "s3_10f", "s3_12.5f", "s2_7.5f", "s2_10f", "s2_12.5f", "s2_15f",
+                    "s3_7.5f_dl0.4", "s2_5f_dl0.4", "s3_7.5f_n3", "s3_10f_n3", "s3_10f_dl0.8"]
+ENERGY_RATES_MHZ = (25, 50, 70, 100)
+ENERGY_SUPPLIES = (1.08, 1.2, 1.32)
+DESIGN_VDD = 1.2
+# the chain benches of the energy part, with the deck that each runs
+ENERGY_BENCHES = {"chain": ROOT / "benches/adl_chain.sp", "array4": ROOT / "benches/adl_array4_chain.sp",
+                  "follow": ROOT / "benches/adl_chain.sp"}
+
+
+@dataclass(frozen=True)
+class Point:
+    design: str
+    netlist: str      # schematic or extracted
+    bench: str        # chain, array4, follow or load
+    mhz: float
+    vdd: float
+    corner: str
+
+    def key(self):
+        return f"{self.design}/{self.netlist}/{self.bench}/{self.mhz:g}/{self.vdd:g}/{self.corner}"
+
+    def folder(self):
+        return OUT / "energy_runs" / self.key().replace("/", "-")
+
+    def chain(self, design):
+        schedule = design.schedule(self.mhz)
+        if self.bench == "array4":
+            return Chain(schedule=schedule, stages=16, probes=array_probes("xarr", "q", 4), step_ns=BENCH_STEP_NS,
+                         currents=True)
+        return Chain(schedule=schedule, source="follow" if self.bench == "follow" else "cmos", step_ns=BENCH_STEP_NS,
+                     currents=True)
+
+
+def points_of(design, netlist_kind):
+    if netlist_kind == "schematic":
+        grid = [(DESIGN_MHZ, DESIGN_VDD)] + [(mhz, DESIGN_VDD) for mhz in ENERGY_RATES_MHZ if mhz != DESIGN_MHZ]
+        grid += [(DESIGN_MHZ, vdd) for vdd in ENERGY_SUPPLIES if vdd != DESIGN_VDD]
+        return [Point(design.name, netlist_kind, "chain", mhz, vdd, corner) for mhz, vdd in grid for corner in CORNERS]
+    found = grid_points(design, "chain")
+    found += [Point(design.name, netlist_kind, bench, DESIGN_MHZ, DESIGN_VDD, corner) for bench in ("follow", "load")
+              for corner in CORNERS]
+    return found
+
+
+def grid_points(design, bench):
+    """A bench on the extracted cells over every rate and supply of the grid, at tt and ss."""
+    return [Point(design.name, "extracted", bench, mhz, vdd, corner) for mhz in ENERGY_RATES_MHZ
+            for vdd in ENERGY_SUPPLIES for corner in CORNERS]
+
+
+def energy_cells(design, netlist_kind):
+    """Both stages, the slice and the two arrays of a design, as the chain benches include them."""
+    if netlist_kind == "schematic":
+        return netlist.stages(kit_module.load(), design.values())
+    folder = OUT / "designs" / design.name
+    kit = kit_module.load()
+    write_variant(kit, folder, design.values())
+    build_array(kit, "adl_array4", design.values(), template.ARRAYS["adl_array4"], folder / "gds", None)
+    (folder / "cells" / "adl_array4.spice").write_text(netlist.array_cell(4))
+    names = [*STAGES, "adl_array4", "adl_array16"]
+    done = subprocess.run(["signoff", "extract", "signoff/design.toml", *names, "-j", "2",
+                           "-D", f"folder={OUT / 'designs'}", "-D", f"variant={design.name}",
+                           "--to", str(folder / "extracted"), "--out", str(folder / "signoff")],
+                          cwd=ROOT, capture_output=True, text=True)
+    if done.returncode != 0:
+        raise RuntimeError(f"signoff extract failed for {design.name}:\n{done.stdout}{done.stderr}")
+    return {name: (folder / "extracted" / f"{name}.spice").read_text() for name in names}
+
+
+def corner_at(point):
+    base = sim.CORNERS[point.corner]
+    return sim.Corner(base.name, base.process, point.vdd, base.temp)
+
+
+CAPACITOR_KEY = "capacitor_check"
+CHECK_FF, CHECK_KOHM = 10.0, 20.0
+
+
+def capacitor_check():
+    """The energy integral once against a hand figure: a series resistor and linear capacitor in
+    place of each stage of the chain, on the design schedule's staircase (stageenergy.capacitor_by_hand)."""
+    chain = Chain(step_ns=BENCH_STEP_NS, currents=True)
+    folder = OUT / "energy_runs" / CAPACITOR_KEY
+    try:
+        sim.run(folder, "capacitor check", stageenergy.capacitor_deck(chain, CHECK_FF, CHECK_KOHM), sim.CORNERS["tt"])
+        data = read_columns(folder / "chain.dat", chain)
+        measured, _ = stageenergy.source_energy(chain, data, DESIGN_VDD, stageenergy.ones_periods(chain))
+    except (sim.SimulationError, ChainError) as error:
+        return {"failed": str(error)}
+    hand = stageenergy.capacitor_by_hand(chain.schedule, CHECK_FF, CHECK_KOHM, DESIGN_VDD)
+    return {"measured_fj": measured, "hand_fj": hand, "ratio": measured / hand}
+
+
+def phase_load(point, cells, corner):
+    """The array16_load bench on a design's adl_array16: its phase capacitance and the energy that
+    the ideal staircase and its VDD give it a period."""
+    bench = drive.Drive("load", periods=4, judged_from=2, step_ns=BENCH_STEP_NS)
+    deck = (ROOT / "benches/array16_load.sp").read_text().split("\n", 1)[1]
+    body = sim.inline_includes(deck, lambda path: bench.stimulus() if path.endswith("_stimulus.inc") else None)
+    sim.run(point.folder(), "array16_load", cells + re.sub(r"(?im)^\.end\s*$", "", body), corner)
+    figures = drive.phase_load(bench, drive.read_waveforms(point.folder() / drive.DATA_FILE, bench.columns()),
+                               corner.vdd)
+    return {name: figures[name] for name in ("energy_fj", "phase_ff", "rise_ff", "fall_ff")}
+
+
+def simulate_point(point, design, cells):
+    """One run of the energy part; its figures, or the reason it has none. cells is the schematic
+    stages' text, or the extracted cells by name."""
+    corner = corner_at(point)
+    try:
+        if point.bench == "load":
+            return phase_load(point, cells["adl_array16"], corner)
+        if isinstance(cells, dict):
+            text = cells["adl_array4"] if point.bench == "array4" else cells["adl_invn"] + cells["adl_invp"]
+        else:
+            text = cells + (netlist.slice_cell() + netlist.array_cell(4) if point.bench == "array4" else "")
+        return sim.run_chain(point.folder(), text, point.chain(design), corner, deck=ENERGY_BENCHES[point.bench])[0]
+    except (sim.SimulationError, ChainError, drive.DriveError) as error:
+        return {"failed": str(error)}
+
+
+def _simulate_point(arguments):
+    point, design, cells = arguments
+    return point.key(), simulate_point(point, design, cells)
+
+
 @dataclass(frozen=True)
 class Run:
     design: str
@@ -168,13 +372,8 @@ def _simulate(arguments):
     return run.key(), simulate(run, design, cells)
 
 
-def main(argv=None):
-    parser = argparse.ArgumentParser(description=__doc__.split("\n")[0])
-    parser.add_argument("-j", type=int, default=os.cpu_count(), help="runs at once, one thread each")
-    parser.add_argument("--only", nargs="*", help="designs to run (default: all)")
-    parser.add_argument("--table", help="write the table that doc/stage.rst includes")
-    arguments = parser.parse_args(argv)
-
+def run_first(arguments):
+    """The first part: the chain over the levers, errors and false lift."""
     check_chosen()
     chosen = [design for design in DESIGNS if not arguments.only or design.name in arguments.only]
     jobs = []
@@ -199,8 +398,83 @@ def main(argv=None):
     print(f"{len(jobs)} runs in {seconds:.0f} s on {arguments.j} workers; figures in {results_path}")
     if arguments.table:
         Path(arguments.table).write_text(table(results))
-    failed = [key for key, figures in results.items()
-              if "failed" in figures and not figures["failed"].startswith("not runnable")]
+    return [key for key, figures in results.items()
+            if "failed" in figures and not figures["failed"].startswith("not runnable")]
+
+
+ENERGY_RESULTS = OUT / "energy.json"
+
+
+def run_energy(arguments):
+    """The energy part: every design on schematics, the extracted ones over the whole grid."""
+    chosen = [design for design in ENERGY_DESIGNS if not arguments.only or design.name in arguments.only]
+    results = json.loads(ENERGY_RESULTS.read_text()) if ENERGY_RESULTS.is_file() else {}
+    commit = describe()
+    jobs = []
+    for design in chosen:
+        cells = energy_cells(design, "schematic")
+        jobs += [(point, design, cells) for point in points_of(design, "schematic")]
+    to_extract = [design for design in chosen if design.name in ENERGY_EXTRACTED]
+    extracted = {}
+    with ThreadPoolExecutor(max_workers=max(1, arguments.j // 2)) as pool:
+        for design, cells in zip(to_extract, pool.map(lambda one: energy_cells(one, "extracted"), to_extract)):
+            extracted[design.name] = cells
+            jobs += [(point, design, cells) for point in points_of(design, "extracted")]
+    started = datetime.datetime.now(datetime.timezone.utc)
+    results[CAPACITOR_KEY] = capacitor_check() | {"commit": commit}
+    print(CAPACITOR_KEY, results[CAPACITOR_KEY], flush=True)
+    count = run_points(jobs, results, commit, arguments)
+
+    # adl_array4 over the grid, for the designs whose extracted chain holds the margin
+    held = [design for design in to_extract if margin_of(results, design, "extracted", ("chain",))[0] is not None]
+    print("the chain holds the margin on the extracted cells of", ", ".join(one.name for one in held) or "none")
+    count += run_points([(point, design, extracted[design.name]) for design in held
+                         for point in grid_points(design, "array4")], results, commit, arguments)
+    seconds = (datetime.datetime.now(datetime.timezone.utc) - started).total_seconds()
+    print(f"energy part: {count} runs in {seconds:.0f} s on {arguments.j} workers, commit {commit}; "
+          f"figures in {ENERGY_RESULTS}")
+    if arguments.energy_table:
+        stamp = f"the last call on commit {commit}, {count} runs in {seconds:.0f} s on {arguments.j} workers"
+        Path(arguments.energy_table).write_text(energy_table(results, stamp))
+    # a run that failed is kept and printed; only a run with no figures at all fails the part
+    return [key for key, figures in results.items() if "failed" in figures]
+
+
+def run_points(jobs, results, commit, arguments):
+    """Runs the points that have no figures yet (all of them with --again), the extracted first."""
+    jobs = [job for job in jobs if arguments.again or "failed" in results.get(job[0].key(), {"failed": ""})]
+    jobs.sort(key=lambda job: job[0].netlist != "extracted")
+    OUT.mkdir(parents=True, exist_ok=True)
+    with ProcessPoolExecutor(max_workers=arguments.j) as pool:
+        for key, figures in pool.map(_simulate_point, jobs):
+            results[key] = figures | {"commit": commit}
+            print(key, figures, flush=True)
+            ENERGY_RESULTS.write_text(json.dumps(results, indent=1, sort_keys=True) + "\n")
+    return len(jobs)
+
+
+def describe():
+    """The commit that the runs read, named before they start."""
+    return subprocess.run(["git", "describe", "--always", "--dirty"], cwd=ROOT, capture_output=True,
+                          text=True).stdout.strip() or "unknown"
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__.split("\n")[0])
+    parser.add_argument("-j", type=int, default=os.cpu_count(), help="runs at once, one thread each")
+    parser.add_argument("--part", nargs="*", choices=("first", "energy"), default=["first", "energy"])
+    parser.add_argument("--only", nargs="*", help="designs to run (default: all)")
+    parser.add_argument("--again", action="store_true", help="run again the energy points that have figures")
+    parser.add_argument("--table", help="write the first part's table that doc/stage.rst includes")
+    parser.add_argument("--energy-table", help="write the energy part's table that doc/stage.rst includes")
+    arguments = parser.parse_args(argv)
+    failed = []
+    if "first" in arguments.part:
+        failed += run_first(arguments)
+    if "energy" in arguments.part:
+        failed += run_energy(arguments)
+    for key in failed:
+        print(f"no figures: {key}", file=sys.stderr)
     return 1 if failed else 0
 
 
@@ -262,6 +536,121 @@ def table(results):
     lines += ["", "Designs:", ""]
     lines += [f"- {design.name}: {design.about}." for design in DESIGNS]
     return "\n".join(lines) + "\n"
+
+
+# the energy part's table
+
+MARGIN_BENCHES = ("chain", "array4")
+
+
+def margin_runs(results, design, netlist_kind, benches=MARGIN_BENCHES):
+    """{key: (figures or None, vdd)} of a design's chain and array4 runs over its grid, for the margin.
+    On the extracted cells adl_array4 runs only for the designs whose chain holds it."""
+    points = points_of(design, netlist_kind)
+    if netlist_kind == "extracted" and "array4" in benches:
+        points += grid_points(design, "array4")
+    return {point.key(): (results.get(point.key()), point.vdd) for point in points if point.bench in benches}
+
+
+def margin_of(results, design, netlist_kind, benches=MARGIN_BENCHES):
+    """(the window's top rate in MHz or None, the first miss above it in words, (greatest lift, key)
+    and (least level distance, key) inside the window). The window is the grid's rates from the
+    least up to the first at which a run misses the margin; it must hold the design rate."""
+    # the schematics run the chain alone
+    benches = benches if netlist_kind == "extracted" else ("chain",)
+    runs = margin_runs(results, design, netlist_kind, benches)
+    top, miss = None, ""
+    for mhz in ENERGY_RATES_MHZ:
+        found = [miss for bench in benches for miss in stagechoice.design_misses(
+            {key: run for key, run in runs.items() if key.split("/")[2] == bench and float(key.split("/")[3]) == mhz})]
+        if found:
+            miss = f"{found[0].key.split('/', 2)[2]}: {found[0].why}"
+            break
+        top = mhz
+    if top is not None and top < DESIGN_MHZ:
+        top = None
+    inside = {key: run for key, run in runs.items() if top is not None and float(key.split("/")[3]) <= top}
+    lift, level = stagechoice.thinnest(inside) if inside else (None, None)
+    return top, miss, lift, level
+
+
+def design_point(results, design, netlist_kind, bench, corner):
+    return results.get(Point(design.name, netlist_kind, bench, DESIGN_MHZ, DESIGN_VDD, corner).key())
+
+
+def energy_rows(results):
+    """One row a design and netlist that has runs: its levers, energies, margin and stress case."""
+    rows = []
+    for design in ENERGY_DESIGNS:
+        for netlist_kind in ("schematic", "extracted"):
+            if not any(key.startswith(f"{design.name}/{netlist_kind}/") for key in results):
+                continue
+            row = {"design": design, "netlist": netlist_kind}
+            for corner in CORNERS:
+                row[corner] = design_point(results, design, netlist_kind, "chain", corner)
+                row[f"follow_{corner}"] = design_point(results, design, netlist_kind, "follow", corner)
+                row[f"load_{corner}"] = design_point(results, design, netlist_kind, "load", corner)
+            row["top"], row["miss"], row["lift"], row["level"] = margin_of(results, design, netlist_kind)
+            rows.append(row)
+    return rows
+
+
+def figure(figures, name, form):
+    if figures is None:
+        return "not run"
+    if "failed" in figures:
+        return "no figures"
+    return form.format(figures[name])
+
+
+def judged(figures):
+    if figures is None:
+        return "not run"
+    if "failed" in figures:
+        return "no figures"
+    return f"{figures['errors']} / {figures['false_lift_mv']:.0f}"
+
+
+def energy_table(results, stamp):
+    rows = energy_rows(results)
+    lines = [f".. generated by python study/stage_sizing.py --energy-table ({stamp}); do not edit.",
+             f".. the {len(results)} results were run {runs_by_commit(results)}.", "",
+             ".. list-table:: The stage designs on the chain of eight stages: energy a stage a period from the "
+             f"phase sources and VDD at {DESIGN_MHZ} MHz and {DESIGN_VDD:g} V (fJ, tt / ss), errors / false lift (mV) "
+             "there, and the held margin over the grid",
+             "   :header-rows: 1", "",
+             "   * - design", "     - netlist", "     - load (fF)", "     - stack", "     - diode W/L (um)",
+             "     - slots", "     - all ones", "     - pattern", "     - errors / lift, tt", "     - errors / lift, ss",
+             "     - greatest lift in the window (mV)", "     - margin", "     - stress case, tt / ss",
+             "     - array16 phase load (fF), tt / ss"]
+    for row in rows:
+        design = row["design"]
+        levers = design.numbers()
+        low = min(ENERGY_RATES_MHZ)
+        if row["top"] is None:
+            margin = f"misses at {DESIGN_MHZ} MHz or below ({row['miss']})"
+        else:
+            margin = f"holds from {low} to {row['top']} MHz" + (f", misses above ({row['miss']})" if row["miss"] else "")
+        lift = f"{row['lift'][0]:.0f} ({row['lift'][1].split('/', 2)[2]})" if row["lift"] else "none holds"
+        lines += [f"   * - {design.name}", f"     - {row['netlist']}", f"     - {levers['load_ff']:g}",
+                  f"     - {levers['stack']}", f"     - {levers['diode']}", f"     - {levers['slots']}",
+                  "     - " + " / ".join(figure(row[corner], "ones_fj_per_stage", "{:.2f}") for corner in CORNERS),
+                  "     - " + " / ".join(figure(row[corner], "pattern_fj_per_stage", "{:.2f}") for corner in CORNERS),
+                  f"     - {judged(row['tt'])}", f"     - {judged(row['ss'])}", f"     - {lift}", f"     - {margin}",
+                  "     - " + (" / ".join(judged(row[f'follow_{corner}']) for corner in CORNERS)
+                               if row["netlist"] == "extracted" else "not run"),
+                  "     - " + (" / ".join(figure(row[f'load_{corner}'], "phase_ff", "{:.0f}") for corner in CORNERS)
+                               if row["netlist"] == "extracted" else "not run")]
+    lines += ["", "Designs:", ""]
+    lines += [f"- {design.name}: {design.about}." for design in ENERGY_DESIGNS]
+    return "\n".join(lines) + "\n"
+
+
+def runs_by_commit(results):
+    commits = {}
+    for figures in results.values():
+        commits[figures.get("commit", "unknown")] = commits.get(figures.get("commit", "unknown"), 0) + 1
+    return ", ".join(f"{count} on commit {commit}" for commit, count in sorted(commits.items()))
 
 
 if __name__ == "__main__":
