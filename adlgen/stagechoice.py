@@ -62,10 +62,10 @@ def design_misses(runs):
 
 def thinnest(runs):
     """(the greatest false lift, its key), (the least distance of a held level from vdd / 2 as a
-    share of vdd, its key), over the runs that have figures."""
+    share of vdd, its key), over the runs that have every figure."""
     lifts, levels = [], []
     for key, (figures, vdd) in runs.items():
-        if figures is None or "failed" in figures:
+        if any(miss.why.startswith(("not run", "no ")) for miss in misses(key, figures, vdd)):
             continue
         lifts.append((figures["false_lift_mv"], key))
         distance = min(figures["held_high_v"] - vdd / 2, vdd / 2 - figures["held_low_v"]) / vdd

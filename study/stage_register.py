@@ -40,7 +40,6 @@ import stage_sizing  # noqa: E402
 from adlgen import drive, driver, params, register, sim, template  # noqa: E402
 from adlgen import kit as kit_module  # noqa: E402
 from adlgen.__main__ import write_driver, write_variant  # noqa: E402
-from adlgen.schedule import Schedule  # noqa: E402
 from adlgen.stage import Rules  # noqa: E402
 from adlgen.stepcheck import StepCheckError, read_values  # noqa: E402
 
@@ -366,6 +365,57 @@ def table(results, stamp):
     return "\n".join(lines)
 
 
+def chart(energy, results, path, about):
+    """Energy a bit against the output load at tt: four times the chain's energy a stage at all ones
+    on the extracted cells for each stack (default diodes and slots), the driven register's whole at
+    64 bits for each candidate run, and the least load whose chain margin holds, marked."""
+    import matplotlib
+    matplotlib.use("Agg")
+    from matplotlib import pyplot
+
+    figure, axes = pyplot.subplots(figsize=(6.4, 4.2), dpi=120)
+    held_loads = []
+    for count, marker in ((3, "o"), (2, "s")):
+        points = []
+        for design in stage_sizing.ENERGY_DESIGNS:
+            levers = design.numbers()
+            if (levers["stack"] != count or levers["diode"] != "0.3/0.5" or levers["w"] != "0.3"
+                    or design.slot_shares != stage_sizing.DESIGN_SLOT_SHARES):
+                continue
+            figures = energy.get(stage_sizing.Point(design.name, "extracted", "chain", DESIGN_MHZ, DESIGN_VDD, "tt").key())
+            if not figures or "failed" in figures:
+                continue
+            points.append((levers["load_ff"], register.STAGES_PER_BIT * figures["ones_fj_per_stage"]))
+            if stage_sizing.margin_of(energy, design, "extracted")[0] is not None:
+                held_loads.append(levers["load_ff"])
+        if points:
+            points.sort()
+            axes.plot(*zip(*points), marker=marker, label=f"cells, stack of {count} (chain, 4 stages)")
+    registers = []
+    for name in candidates_in(results):
+        w = choose_width(results, name, 4)
+        figures = results.get(key(("register", name, w, 4, DESIGN_MHZ, DESIGN_VDD, "tt"))) if w else None
+        if figures and "failed" not in figures:
+            registers.append((design_of(name).numbers()["load_ff"], figures["energy_fj_per_bit"], name))
+    if registers:
+        axes.scatter([one[0] for one in registers], [one[1] for one in registers], marker="D", color="black",
+                     label="driven register, 64 bits, whole")
+        for load, energy_fj, name in registers:
+            axes.annotate(name, (load, energy_fj), textcoords="offset points", xytext=(4, 4), fontsize=7)
+    if held_loads:
+        axes.axvline(min(held_loads), color="red", linestyle="--",
+                     label=f"least load whose margin holds ({min(held_loads):g} fF)")
+    axes.set_xlabel("output load (fF)")
+    axes.set_ylabel(f"fJ a bit at {DESIGN_MHZ} MHz, all ones, tt")
+    axes.set_title("ADL stage: energy a bit against the output load")
+    axes.set_ylim(bottom=0)
+    axes.legend(fontsize=7)
+    figure.text(0.01, 0.01, about, fontsize=6)
+    figure.tight_layout(rect=(0, 0.03, 1, 1))
+    figure.savefig(path)
+    pyplot.close(figure)
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__.split("\n")[0])
     parser.add_argument("candidates", nargs="+")
@@ -374,6 +424,7 @@ def main(argv=None):
     parser.add_argument("--bits", nargs="*", type=int, default=[16, 32, 64], help="bit counts of the width part")
     parser.add_argument("--again", action="store_true")
     parser.add_argument("--table", help="write the table that doc/stage.rst includes")
+    parser.add_argument("--chart", help="write the chart of energy a bit against the output load")
     arguments = parser.parse_args(argv)
     commit = stage_sizing.describe()
     for name in arguments.candidates:
@@ -414,6 +465,9 @@ def main(argv=None):
     print(f"register part: {stamp}")
     if arguments.table:
         Path(arguments.table).write_text(table(results, stamp))
+    if arguments.chart:
+        energy = json.loads(stage_sizing.ENERGY_RESULTS.read_text())
+        chart(energy, results, arguments.chart, f"study/stage_sizing.py and study/stage_register.py, {stamp}")
 
 
 if __name__ == "__main__":

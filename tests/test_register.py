@@ -3,7 +3,7 @@ import tomllib
 
 import pytest
 
-from adlgen import block, driver, register, sim
+from adlgen import block, driver, register, sim, stageenergy
 from adlgen.drive import Drive, DriveError
 from adlgen.register import (GATE_FF_PER_UM, Register, bench, deck_body, energies, gate_energy_by_hand, main,
                              switched_capacitance)
@@ -447,8 +447,8 @@ def test_a_crossing_between_two_points_belongs_to_the_window_of_its_time():
     1.5 ns holds it, the one that starts there does not, whichever way it crosses."""
     times = [0.0, 1.0, 2.0, 3.0]
     for volts, found in (([0.0, 0.2, 1.2, 1.2], (1, 0)), ([1.2, 1.0, 0.0, 0.0], (0, 1))):
-        assert register.crossings(times, volts, 0.6, 0.0, 1.5) == found
-        assert register.crossings(times, volts, 0.6, 1.5, 3.0) == (0, 0)
+        assert stageenergy.crossings(times, volts, 0.6, 0.0, 1.5) == found
+        assert stageenergy.crossings(times, volts, 0.6, 1.5, 3.0) == (0, 0)
 
 
 def test_waveforms_with_a_garbled_current_fail(tmp_path, design):

@@ -1,0 +1,125 @@
+import math
+
+import pytest
+
+from adlgen.stagechoice import ChoiceError, adopt, choose, design_misses, misses, thinnest
+
+
+def run(vdd=1.2, **changes):
+    """A run's figures that hold the margin with room, changed as given."""
+    return {"errors": 0, "false_lift_mv": 40.0, "held_high_v": 0.8 * vdd, "held_low_v": 0.2 * vdd} | changes
+
+
+# the margin of one run
+
+def test_a_lift_past_the_margin_misses():
+    assert misses("tt", run(false_lift_mv=79.9), 1.2) == []
+    assert [miss.why for miss in misses("tt", run(false_lift_mv=80.1), 1.2)] == ["false lift 80.1 mV over 80 mV"]
+
+
+@pytest.mark.parametrize("vdd", [1.2, 1.08])
+def test_a_held_high_under_the_margin_misses(vdd):
+    edge = 0.55 * vdd
+    assert misses("tt", run(vdd, held_high_v=edge + 1e-3), vdd) == []
+    assert len(misses("tt", run(vdd, held_high_v=edge - 1e-3), vdd)) == 1
+
+
+@pytest.mark.parametrize("vdd", [1.2, 1.08])
+def test_a_held_low_over_the_margin_misses(vdd):
+    edge = 0.45 * vdd
+    assert misses("tt", run(vdd, held_low_v=edge - 1e-3), vdd) == []
+    assert len(misses("tt", run(vdd, held_low_v=edge + 1e-3), vdd)) == 1
+
+
+def test_one_error_misses():
+    assert [miss.why for miss in misses("tt", run(errors=1), 1.2)] == ["1 errors"]
+
+
+@pytest.mark.parametrize("figures", [
+    {"failed": "ngspice failed"},
+    None,
+    {name: value for name, value in run().items() if name != "held_low_v"},
+    run(held_high_v=math.nan),
+])
+def test_a_run_without_its_figures_misses(figures):
+    assert len(misses("tt", figures, 1.2)) == 1
+    assert len(design_misses({"tt": (figures, 1.2), "ss": (run(), 1.2)})) == 1
+
+
+def test_a_design_with_no_runs_fails():
+    with pytest.raises(ChoiceError):
+        design_misses({})
+
+
+# the thinnest margin over the runs
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_the_greatest_lift_is_the_thinnest(order):
+    runs = dict(list({"tt": (run(false_lift_mv=30.0), 1.2), "ss": (run(false_lift_mv=60.0), 1.2)}.items())[::order])
+    assert thinnest(runs)[0] == (60.0, "ss")
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_the_least_level_distance_is_the_thinnest(order):
+    # 0.1 of vdd above vdd / 2 at tt; 0.05 below it at ss
+    runs = dict(list({"tt": (run(held_high_v=0.72), 1.2), "ss": (run(1.08, held_low_v=0.486), 1.08)}.items())[::order])
+    distance, key = thinnest(runs)[1]
+    assert key == "ss" and distance == pytest.approx(0.05)
+
+
+def test_failed_runs_are_skipped():
+    runs = {"tt": ({"failed": "no"}, 1.2), "ss": (run(false_lift_mv=20.0), 1.2), "ff": (None, 1.2)}
+    assert thinnest(runs)[0] == (20.0, "ss")
+
+
+def test_all_runs_failed_fails():
+    with pytest.raises(ChoiceError):
+        thinnest({"tt": ({"failed": "no"}, 1.2), "ss": (None, 1.2)})
+
+
+# the choice
+
+@pytest.mark.parametrize("energies", [{"a": 3.0, "b": 2.0}, {"b": 2.0, "a": 3.0}])
+def test_the_least_energy_that_holds_is_chosen(energies):
+    assert choose(energies, {"a": True, "b": True}) == "b"
+
+
+def test_a_cheaper_design_that_does_not_hold_is_never_chosen():
+    energies = {"a": 3.0, "b": 2.0, "c": 1.0}
+    assert choose(energies, {"a": True, "b": False}) == "a"
+
+
+@pytest.mark.parametrize("energy", [None, math.nan, -1.0])
+def test_an_energy_that_is_not_a_positive_number_fails(energy):
+    with pytest.raises(ChoiceError):
+        choose({"a": 3.0, "b": energy}, {"a": True, "b": True})
+
+
+def test_nothing_held_chooses_nothing():
+    assert choose({"a": 3.0, "b": 2.0}, {"a": False, "b": False}) is None
+
+
+# adoption
+
+def test_twenty_percent_below_is_adopted():
+    assert adopt({"tt": 10.0, "ss": 100.0}, {"tt": 8.0, "ss": 80.0})
+    assert not adopt({"tt": 10.0, "ss": 100.0}, {"tt": 8.01, "ss": 80.1})
+
+
+@pytest.mark.parametrize("candidate", [{"tt": 8.0, "ss": 90.0}, {"tt": 9.0, "ss": 80.0},
+                                       {"ss": 90.0, "tt": 8.0}, {"ss": 80.0, "tt": 9.0}])
+def test_one_corner_short_of_it_is_not_adopted(candidate):
+    assert adopt({"tt": 10.0, "ss": 100.0}, candidate) is False
+
+
+@pytest.mark.parametrize("candidate", [{"tt": 8.0}, {"tt": 8.0, "ss": 80.0, "ff": 8.0}, {}])
+def test_other_corners_fail(candidate):
+    with pytest.raises(ChoiceError):
+        adopt({"tt": 10.0, "ss": 100.0}, candidate)
+
+
+def test_thinnest_skips_a_run_that_lacks_a_figure():
+    whole = {"errors": 0, "false_lift_mv": 40.0, "held_high_v": 0.75, "held_low_v": 0.40}
+    lacking = {"errors": 0, "false_lift_mv": 95.0, "held_high_v": 0.75}
+    lift, _ = thinnest({"a": (whole, 1.2), "b": (lacking, 1.2)})
+    assert lift == (40.0, "a")
