@@ -76,11 +76,14 @@ energy: $(SETUP)
 		--values-run "$(VALUES_RUN)"
 	$(PYTHON) -m adlgen.energytable chart lef/adl_register_energy.csv --out doc/energy_parts.png
 
-# the stage design study on the staircase, the driver's switch ratios, and the driver's break-even
-# load and the driven register's clock window (not CI); they rewrite the tables that doc/stage.rst
-# and doc/driver.rst include
+# the stage design study on the staircase, with its energy part and the best candidates on the
+# driven register, the driver's switch ratios, and the driver's break-even load and the driven
+# register's clock window (not CI); they rewrite the tables that doc/stage.rst and doc/driver.rst
+# include
+STAGE_CANDIDATES ?= today
 study: $(SETUP)
-	$(PYTHON) study/stage_sizing.py --table doc/stage_study.rst
+	$(PYTHON) study/stage_sizing.py --table doc/stage_study.rst --energy-table doc/stage_energy.rst
+	$(PYTHON) study/stage_register.py $(STAGE_CANDIDATES) --table doc/stage_register.rst --chart doc/stage_energy.png
 	$(PYTHON) study/driver_switches.py --table doc/driver_ratios.rst
 	$(PYTHON) study/driver_load.py --table doc/driver_study.rst
 

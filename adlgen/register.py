@@ -240,10 +240,7 @@ def simulate(folder, cells, register, corner, separate=False):
     """One ngspice run of the register bench outside signoff, on flat extracted netlists, whose inner
     nets are named as flat_name gives; returns its figures."""
     from . import sim
-    body = deck_body(register, separate)
-    wrdata = next(line for line in body.splitlines() if line.startswith("wrdata "))
-    flat = " ".join(f"v({flat_name(word[2:-1])})" if word.startswith("v(") else word for word in wrdata.split())
-    sim.run(folder, BENCH, cells + body.replace(wrdata, flat), corner, timeout_s=4 * 3600)
+    sim.run(folder, BENCH, cells + sim.flat_probes(deck_body(register, separate)), corner, timeout_s=4 * 3600)
     return measure(register, read_waveforms(Path(folder) / DATA_FILE, register), corner.vdd, cells,
                    read_whole(Path(folder) / WHOLE_FILE))
 

@@ -97,12 +97,22 @@ def chain_deck(chain, deck=DECK):
     return re.sub(r"(?im)^\.end\s*$", "", text)
 
 
-def run_chain(folder, cells, chain, corner, extra="", deck=DECK):
+def flat_probes(body):
+    """A deck body whose wrdata line names each probed node as a flat extracted netlist does."""
+    from .chain import flat_name
+    wrdata = next(line for line in body.splitlines() if line.startswith("wrdata "))
+    names = " ".join(f"v({flat_name(word[2:-1])})" if word.startswith("v(") else word for word in wrdata.split())
+    return body.replace(wrdata, names)
+
+
+def run_chain(folder, cells, chain, corner, extra="", deck=DECK, flat=False):
     """One run of the chain bench on the given subcircuits; returns (figures, log), with the stage's
-    energy (adlgen/stageenergy.py) where the chain writes its sources' currents."""
+    energy (adlgen/stageenergy.py) where the chain writes its sources' currents. With flat, the
+    probes are written by the names that a flat extracted netlist gives them (chain.flat_name)."""
     from . import stageenergy
     from .chain import measure, read_columns
-    log = run(folder, "chain", cells + chain_deck(chain, deck) + extra, corner)
+    body = flat_probes(chain_deck(chain, deck)) if flat else chain_deck(chain, deck)
+    log = run(folder, "chain", cells + body + extra, corner)
     times, values = read_columns(Path(folder) / "chain.dat", chain)
     figures = measure(chain, {node: (times, values[f"v({node})"]) for node in chain.nodes()}, corner.vdd)
     if chain.currents:

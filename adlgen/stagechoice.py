@@ -93,3 +93,36 @@ def adopt(today, candidate):
     if sorted(today) != sorted(candidate) or not today:
         raise ChoiceError(f"corners differ: {sorted(today)} against {sorted(candidate)}")
     return all(candidate[corner] <= (1 - ADOPT_SHARE) * today[corner] for corner in today)
+
+
+# the driver's width
+
+def width_passes(runs, limits):
+    """Whether one width meets every row at every corner. runs is {corner: {"register": figures,
+    "crossing": figures, "nonoverlap": figures}}, limits the rows' bounds: crossing (max, mV),
+    nonoverlap (min, ps), errors (max) and lift (max, mV). A run with no figures does not pass."""
+    if not runs:
+        return False
+    for one in runs.values():
+        if any(one.get(bench) is None or "failed" in one[bench] for bench in ("register", "crossing", "nonoverlap")):
+            return False
+        needed = [one["crossing"].get("crossing_error_mv"), one["nonoverlap"].get("nonoverlap_ps"),
+                  one["register"].get("errors"), one["register"].get("false_lift_mv"),
+                  one["register"].get("energy_fj_per_bit")]
+        if not all(isinstance(value, (int, float)) and math.isfinite(value) for value in needed):
+            return False
+        if (one["crossing"]["crossing_error_mv"] > limits["crossing"]
+                or one["nonoverlap"]["nonoverlap_ps"] < limits["nonoverlap"]
+                or one["register"]["errors"] > limits["errors"]
+                or one["register"]["false_lift_mv"] > limits["lift"]):
+            return False
+    return True
+
+
+def choose_width(widths, limits):
+    """The width with the least energy a bit, the greater of its corners', among those that pass;
+    widths is {w: runs as width_passes takes them}. None where none passes."""
+    passing = [w for w, runs in widths.items() if width_passes(runs, limits)]
+    if not passing:
+        return None
+    return min(passing, key=lambda w: max(one["register"]["energy_fj_per_bit"] for one in widths[w].values()))

@@ -37,7 +37,7 @@ sys.path.insert(0, str(ROOT / "study"))
 
 import driver_load  # noqa: E402
 import stage_sizing  # noqa: E402
-from adlgen import drive, driver, params, register, sim, template  # noqa: E402
+from adlgen import drive, driver, params, register, sim, stagechoice, template  # noqa: E402
 from adlgen import kit as kit_module  # noqa: E402
 from adlgen.__main__ import write_driver, write_variant  # noqa: E402
 from adlgen.stage import Rules  # noqa: E402
@@ -153,33 +153,19 @@ def bounds():
             "lift": rows["driven_no_false_trigger"]["max"], "errors": rows["driven_zero_propagates"]["max"]}
 
 
-def width_passes(results, name, w, arrays, limits):
-    """Whether a width meets the crossing row, the non-overlap row, errors and false lift at tt and
-    ss; a run with no figures does not."""
+def width_runs(results, name, w, arrays):
+    """The runs that judge one width, by corner, as stagechoice.width_passes takes them."""
     load = design_load(name, arrays)
-    for corner in CORNERS:
-        crossing = results.get(key(("crossing", name, w, load, DESIGN_MHZ, DESIGN_VDD, corner)))
-        gap = results.get(key(("nonoverlap", name, w, load, DESIGN_MHZ, DESIGN_VDD, corner)))
-        driven = results.get(key(("register", name, w, arrays, DESIGN_MHZ, DESIGN_VDD, corner)))
-        if any(one is None or "failed" in one for one in (crossing, gap, driven)):
-            return False
-        if (crossing["crossing_error_mv"] > limits["crossing"] or gap["nonoverlap_ps"] < limits["nonoverlap"]
-                or driven["errors"] > limits["errors"] or driven["false_lift_mv"] > limits["lift"]):
-            return False
-    return True
+    return {corner: {"register": results.get(key(("register", name, w, arrays, DESIGN_MHZ, DESIGN_VDD, corner))),
+                     "crossing": results.get(key(("crossing", name, w, load, DESIGN_MHZ, DESIGN_VDD, corner))),
+                     "nonoverlap": results.get(key(("nonoverlap", name, w, load, DESIGN_MHZ, DESIGN_VDD, corner)))}
+            for corner in CORNERS}
 
 
 def choose_width(results, name, arrays, limits=None):
-    """The width with the least energy per bit, the greater of tt and ss, among those that pass."""
-    limits = limits or bounds()
-    passing = [w for w in WIDTHS[arrays] if width_passes(results, name, w, arrays, limits)]
-    if not passing:
-        return None
-
-    def energy(w):
-        return max(results[key(("register", name, w, arrays, DESIGN_MHZ, DESIGN_VDD, corner))]["energy_fj_per_bit"]
-                   for corner in CORNERS)
-    return min(passing, key=energy)
+    """The width with the least energy a bit whose rows all pass at tt and ss (stagechoice)."""
+    return stagechoice.choose_width({w: width_runs(results, name, w, arrays) for w in WIDTHS[arrays]},
+                                    limits or bounds())
 
 
 def jobs_of(part, name, results, bit_counts):

@@ -181,10 +181,18 @@ ENERGY_DESIGNS = [
     Candidate("s2_10f_n3", "a stack of 2 and 10 fF with the N phases' top slots three times as long",
               stack(2, "10f"), LONGER_N_TOPS),
     Candidate("s3_10f_dl0.8", "a stack of 3, 10 fF and 0.8 um diodes", stack(3, "10f", diode_l="0.8u")),
+    Candidate("s3_12.5f_n3", "a stack of 3 and 12.5 fF with the N phases' top slots three times as long",
+              stack(3, "12.5f"), LONGER_N_TOPS),
+    Candidate("s3_10f_n3_dl0.8", "a stack of 3, 10 fF and 0.8 um diodes with the N phases' top slots three times as long",
+              stack(3, "10f", diode_l="0.8u"), LONGER_N_TOPS),
 ]
 
 ENERGY_EXTRACTED = ["today", "s3_5f", "s3_7.5f", "s3_10f", "s3_12.5f", "s2_7.5f", "s2_10f", "s2_12.5f", "s2_15f",
-                    "s3_7.5f_dl0.4", "s2_5f_dl0.4", "s3_7.5f_n3", "s3_10f_n3", "s3_10f_dl0.8"]
+                    "s3_7.5f_dl0.4", "s2_5f_dl0.4", "s3_7.5f_n3", "s3_10f_n3", "s3_10f_dl0.8", "s3_12.5f_n3",
+                    "s3_10f_n3_dl0.8"]
+# the designs that the register part takes further (study/stage_register.py), which run adl_array4
+# over the grid whether or not their chain holds the margin
+REGISTER_CANDIDATES = ["s3_10f_n3", "s3_12.5f_n3"]
 ENERGY_RATES_MHZ = (25, 50, 70, 100)
 ENERGY_SUPPLIES = (1.08, 1.2, 1.32)
 DESIGN_VDD = 1.2
@@ -277,6 +285,29 @@ def capacitor_check():
     return {"measured_fj": measured, "hand_fj": hand, "ratio": measured / hand}
 
 
+# the chain's energy at the bench's step against a run at a fifth of it, once, on today's extracted cells
+STEP_CHECK_DESIGN = "today"
+STEP_CHECK_NS = 0.02
+STEP_CHECK_KEY = f"step_check/{STEP_CHECK_DESIGN}/extracted/tt"
+
+
+def step_check(cells):
+    """{figure: (at the bench's step, at STEP_CHECK_NS)} of the chain on extracted cells at tt."""
+    design = next(one for one in ENERGY_DESIGNS if one.name == STEP_CHECK_DESIGN)
+    point = Point(design.name, "extracted", "chain", DESIGN_MHZ, DESIGN_VDD, "tt")
+    chain = Chain(schedule=design.schedule(DESIGN_MHZ), step_ns=STEP_CHECK_NS, currents=True)
+    try:
+        fine = sim.run_chain(OUT / "energy_runs" / f"step_check-{STEP_CHECK_NS:g}", cells["adl_invn"] + cells["adl_invp"],
+                             chain, corner_at(point))[0]
+    except (sim.SimulationError, ChainError) as error:
+        return {"failed": str(error)}
+    coarse = simulate_point(point, design, cells)
+    if "failed" in coarse:
+        return coarse
+    return {name: [coarse[name], fine[name]] for name in ("ones_fj_per_stage", "pattern_fj_per_stage",
+                                                           "false_lift_mv", "held_high_v", "held_low_v")}
+
+
 def phase_load(point, cells, corner):
     """The array16_load bench on a design's adl_array16: its phase capacitance and the energy that
     the ideal staircase and its VDD give it a period."""
@@ -300,7 +331,8 @@ def simulate_point(point, design, cells):
             text = cells["adl_array4"] if point.bench == "array4" else cells["adl_invn"] + cells["adl_invp"]
         else:
             text = cells + (netlist.slice_cell() + netlist.array_cell(4) if point.bench == "array4" else "")
-        return sim.run_chain(point.folder(), text, point.chain(design), corner, deck=ENERGY_BENCHES[point.bench])[0]
+        return sim.run_chain(point.folder(), text, point.chain(design), corner, deck=ENERGY_BENCHES[point.bench],
+                             flat=isinstance(cells, dict) and point.bench == "array4")[0]
     except (sim.SimulationError, ChainError, drive.DriveError) as error:
         return {"failed": str(error)}
 
@@ -428,8 +460,14 @@ def run_energy(arguments):
     # adl_array4 over the grid, for the designs whose extracted chain holds the margin
     held = [design for design in to_extract if margin_of(results, design, "extracted", ("chain",))[0] is not None]
     print("the chain holds the margin on the extracted cells of", ", ".join(one.name for one in held) or "none")
+    held += [design for design in to_extract if design.name in REGISTER_CANDIDATES and design not in held]
     count += run_points([(point, design, extracted[design.name]) for design in held
                          for point in grid_points(design, "array4")], results, commit, arguments)
+    if STEP_CHECK_DESIGN in extracted and (arguments.again or "failed" in results.get(STEP_CHECK_KEY, {"failed": ""})):
+        results[STEP_CHECK_KEY] = step_check(extracted[STEP_CHECK_DESIGN]) | {"commit": commit}
+        print(STEP_CHECK_KEY, results[STEP_CHECK_KEY], flush=True)
+        ENERGY_RESULTS.write_text(json.dumps(results, indent=1, sort_keys=True) + "\n")
+        count += 2
     seconds = (datetime.datetime.now(datetime.timezone.utc) - started).total_seconds()
     print(f"energy part: {count} runs in {seconds:.0f} s on {arguments.j} workers, commit {commit}; "
           f"figures in {ENERGY_RESULTS}")

@@ -1,8 +1,11 @@
 import math
+import tomllib
 
 import pytest
 
-from adlgen.stagechoice import ChoiceError, adopt, choose, design_misses, misses, thinnest
+from adlgen.stagechoice import (ChoiceError, adopt, choose, choose_width, design_misses, misses, thinnest,
+                                 width_passes)
+from conftest import ROOT
 
 
 def run(vdd=1.2, **changes):
@@ -123,3 +126,75 @@ def test_thinnest_skips_a_run_that_lacks_a_figure():
     lacking = {"errors": 0, "false_lift_mv": 95.0, "held_high_v": 0.75}
     lift, _ = thinnest({"a": (whole, 1.2), "b": (lacking, 1.2)})
     assert lift == (40.0, "a")
+
+
+# the driver's width
+
+@pytest.fixture(scope="module")
+def limits():
+    rows = {row["name"]: row for row in tomllib.loads((ROOT / "signoff" / "adl.toml").read_text())["spec"]}
+    return {"crossing": rows["crossings"]["max"], "nonoverlap": rows["non_overlap"]["min"],
+            "errors": rows["driven_zero_propagates"]["max"], "lift": rows["driven_no_false_trigger"]["max"]}
+
+
+def corner(energy=50.0, crossing_error_mv=30.0, nonoverlap_ps=20.0, errors=0, false_lift_mv=40.0):
+    """One corner's benches of a width, well inside every row, changed as given."""
+    return {"register": {"errors": errors, "false_lift_mv": false_lift_mv, "energy_fj_per_bit": energy},
+            "crossing": {"crossing_error_mv": crossing_error_mv},
+            "nonoverlap": {"nonoverlap_ps": nonoverlap_ps}}
+
+
+def both(tt=50.0, ss=50.0):
+    return {"tt": corner(tt), "ss": corner(ss)}
+
+
+@pytest.mark.parametrize("where", ["tt", "ss"])
+@pytest.mark.parametrize("figure, past, inside", [("crossing_error_mv", 60.1, 59.9), ("nonoverlap_ps", -0.1, 0.1),
+                                                  ("errors", 1, 0), ("false_lift_mv", 100.1, 99.9)])
+def test_a_width_just_past_a_limit_fails(limits, where, figure, past, inside):
+    assert not width_passes(both() | {where: corner(**{figure: past})}, limits)
+    assert width_passes(both() | {where: corner(**{figure: inside})}, limits)
+
+
+@pytest.mark.parametrize("bench", ["register", "crossing", "nonoverlap"])
+@pytest.mark.parametrize("figures", [None, {"failed": "ngspice failed"}])
+def test_a_width_without_a_bench_fails(limits, bench, figures):
+    runs = both(tt=10.0, ss=10.0)
+    runs["ss"][bench] = figures
+    assert not width_passes(runs, limits)
+    assert choose_width({"2u": runs, "3u": both(55.0, 55.0)}, limits) == "3u"
+
+
+def test_a_width_with_no_runs_fails(limits):
+    assert not width_passes({}, limits)
+    assert choose_width({"2u": {}, "3u": both(55.0, 55.0)}, limits) == "3u"
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_the_least_energy_width_is_chosen(limits, order):
+    widths = dict(list({"2u": both(50.0, 50.0), "3u": both(55.0, 55.0)}.items())[::order])
+    assert choose_width(widths, limits) == "2u"
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_the_greater_corner_decides_the_width(limits, order):
+    # 2u has the least tt energy but its ss energy is the greatest of all
+    widths = dict(list({"2u": both(tt=40.0, ss=70.0), "3u": both(tt=50.0, ss=60.0)}.items())[::order])
+    assert choose_width(widths, limits) == "3u"
+
+
+def test_no_passing_width_chooses_nothing(limits):
+    widths = {"2u": both() | {"tt": corner(errors=1)}, "3u": both() | {"ss": corner(crossing_error_mv=60.1)}}
+    assert choose_width(widths, limits) is None
+
+
+@pytest.mark.parametrize("bench, name", [("crossing", "crossing_error_mv"), ("nonoverlap", "nonoverlap_ps"),
+                                         ("register", "false_lift_mv"), ("register", "energy_fj_per_bit")])
+def test_a_width_with_a_figure_not_a_number_or_missing_fails(limits, bench, name):
+    for value in (math.nan, None):
+        runs = {"tt": corner(), "ss": corner()}
+        if value is None:
+            del runs["ss"][bench][name]
+        else:
+            runs["ss"][bench][name] = value
+        assert not width_passes(runs, limits)
