@@ -51,7 +51,7 @@ DESIGN_VDD = 1.2
 # the driver widths tried at each bit count (arrays of adl_array16 on one driver)
 WIDTHS = {1: ("1u", "2u"), 2: ("1.5u", "3u"), 4: ("2u", "3u", "4u")}
 LOADS_FF = driver_load.LOADS_FF
-RATES_MHZ = (25, 50, 100)
+RATES_MHZ = (25, 50, 70, 100)
 SUPPLIES = (1.08, 1.2, 1.32)
 SAMPLES = 30
 PARTS = ("width", "break_even", "margin", "alternating", "mismatch")
