@@ -430,8 +430,7 @@ def main(argv=None):
                 if w is None:
                     continue
                 found = mismatch(name, w, arguments.j)
-                results[f"mismatch/{name}/{w}"] = found | {"commit": commit}
-                path.write_text(json.dumps(results, indent=1, sort_keys=True) + "\n")
+                results = stage_sizing.save(path, {f"mismatch/{name}/{w}": found | {"commit": commit}})
                 count += SAMPLES
             continue
         jobs = [job for name in arguments.candidates for job in jobs_of(part, name, results, arrays_of)]
@@ -442,9 +441,8 @@ def main(argv=None):
         jobs.sort(key=lambda job: job[0] != "register")
         with ProcessPoolExecutor(max_workers=arguments.j) as pool:
             for name, figures in pool.map(run, jobs):
-                results[name] = figures | {"commit": commit}
                 print(name, figures, flush=True)
-                path.write_text(json.dumps(results, indent=1, sort_keys=True) + "\n")
+                results = stage_sizing.save(path, {name: figures | {"commit": commit}})
         count += len(jobs)
     seconds = (datetime.datetime.now(datetime.timezone.utc) - started).total_seconds()
     stamp = f"the last call on commit {commit}, {count} runs in {seconds:.0f} s on {arguments.j} workers"

@@ -27,6 +27,7 @@ includes. The register part (study/stage_register.py) takes the best candidates 
 
 import argparse
 import datetime
+import fcntl
 import json
 import os
 import re
@@ -308,10 +309,10 @@ def step_check(cells):
                                                            "false_lift_mv", "held_high_v", "held_low_v")}
 
 
-def phase_load(point, cells, corner):
-    """The array16_load bench on a design's adl_array16: its phase capacitance and the energy that
-    the ideal staircase and its VDD give it a period."""
-    bench = drive.Drive("load", periods=4, judged_from=2, step_ns=BENCH_STEP_NS)
+def phase_load(point, design, cells, corner):
+    """The array16_load bench on a design's adl_array16, on the design's own slots: its phase
+    capacitance and the energy that the ideal staircase and its VDD give it a period."""
+    bench = drive.Drive("load", schedule=design.schedule(point.mhz), periods=4, judged_from=2, step_ns=BENCH_STEP_NS)
     deck = (ROOT / "benches/array16_load.sp").read_text().split("\n", 1)[1]
     body = sim.inline_includes(deck, lambda path: bench.stimulus() if path.endswith("_stimulus.inc") else None)
     sim.run(point.folder(), "array16_load", cells + re.sub(r"(?im)^\.end\s*$", "", body), corner)
@@ -326,7 +327,7 @@ def simulate_point(point, design, cells):
     corner = corner_at(point)
     try:
         if point.bench == "load":
-            return phase_load(point, cells["adl_array16"], corner)
+            return phase_load(point, design, cells["adl_array16"], corner)
         if isinstance(cells, dict):
             text = cells["adl_array4"] if point.bench == "array4" else cells["adl_invn"] + cells["adl_invp"]
         else:
@@ -453,7 +454,7 @@ def run_energy(arguments):
             extracted[design.name] = cells
             jobs += [(point, design, cells) for point in points_of(design, "extracted")]
     started = datetime.datetime.now(datetime.timezone.utc)
-    results[CAPACITOR_KEY] = capacitor_check() | {"commit": commit}
+    results.update(save(ENERGY_RESULTS, {CAPACITOR_KEY: capacitor_check() | {"commit": commit}}))
     print(CAPACITOR_KEY, results[CAPACITOR_KEY], flush=True)
     count = run_points(jobs, results, commit, arguments)
 
@@ -464,9 +465,8 @@ def run_energy(arguments):
     count += run_points([(point, design, extracted[design.name]) for design in held
                          for point in grid_points(design, "array4")], results, commit, arguments)
     if STEP_CHECK_DESIGN in extracted and (arguments.again or "failed" in results.get(STEP_CHECK_KEY, {"failed": ""})):
-        results[STEP_CHECK_KEY] = step_check(extracted[STEP_CHECK_DESIGN]) | {"commit": commit}
+        results.update(save(ENERGY_RESULTS, {STEP_CHECK_KEY: step_check(extracted[STEP_CHECK_DESIGN]) | {"commit": commit}}))
         print(STEP_CHECK_KEY, results[STEP_CHECK_KEY], flush=True)
-        ENERGY_RESULTS.write_text(json.dumps(results, indent=1, sort_keys=True) + "\n")
         count += 2
     seconds = (datetime.datetime.now(datetime.timezone.utc) - started).total_seconds()
     print(f"energy part: {count} runs in {seconds:.0f} s on {arguments.j} workers, commit {commit}; "
@@ -485,10 +485,24 @@ def run_points(jobs, results, commit, arguments):
     OUT.mkdir(parents=True, exist_ok=True)
     with ProcessPoolExecutor(max_workers=arguments.j) as pool:
         for key, figures in pool.map(_simulate_point, jobs):
-            results[key] = figures | {"commit": commit}
             print(key, figures, flush=True)
-            ENERGY_RESULTS.write_text(json.dumps(results, indent=1, sort_keys=True) + "\n")
+            results.update(save(ENERGY_RESULTS, {key: figures | {"commit": commit}}))
     return len(jobs)
+
+
+def save(path, found):
+    """Adds results to a results file under a lock, re-reading it first, so that two runs of the study
+    at once keep each other's figures."""
+    path = Path(path)
+    path.parent.mkdir(parents=True, exist_ok=True)
+    with open(path.with_suffix(".lock"), "w") as lock:
+        fcntl.flock(lock, fcntl.LOCK_EX)
+        results = json.loads(path.read_text()) if path.is_file() else {}
+        results.update(found)
+        spare = path.with_suffix(".tmp")
+        spare.write_text(json.dumps(results, indent=1, sort_keys=True) + "\n")
+        spare.replace(path)
+        return results
 
 
 def describe():
