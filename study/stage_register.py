@@ -348,6 +348,32 @@ def table(results, stamp):
         if sampled:
             lines.append(f"{name}, w {w}, in {SAMPLES} mismatch samples at tt: {mismatch_words(sampled)}.")
             lines.append("")
+    energy = json.loads(stage_sizing.ENERGY_RESULTS.read_text())
+    found, chosen = choice(energy, results)
+    lines.append("The choice, on the energy a bit at 64 bits (the greater of tt and ss) with the driver's chosen width:")
+    lines.append("")
+    for name, (value, misses) in found.items():
+        held = "holds the margin" if not misses else f"misses it ({misses[0].key}: {misses[0].why}" + (
+            f", and {len(misses) - 1} more)" if len(misses) > 1 else ")")
+        lines.append(f"- {name}: " + (f"{value:.1f} fJ a bit, " if value is not None else "") + held + ".")
+    lines.append("")
+    today = {corner: results.get(key(("register", TODAY, template.DRIVER_DEFAULTS["w"], 4, DESIGN_MHZ, DESIGN_VDD, corner)))
+             for corner in CORNERS}
+    if chosen is None:
+        lines.append("No candidate holds the margin, so today's design stays.")
+    elif chosen != TODAY and all(run and "failed" not in run for run in today.values()):
+        w = choose_width(results, chosen, 4)
+        mine = {corner: results[key(("register", chosen, w, 4, DESIGN_MHZ, DESIGN_VDD, corner))]["energy_fj_per_bit"]
+                for corner in CORNERS}
+        base = {corner: run["energy_fj_per_bit"] for corner, run in today.items()}
+        verdict = "is" if stagechoice.adopt(base, mine) else "is not"
+        lines.append(f"The chosen design is {chosen}, with w {w}: " + ", ".join(
+            f"{mine[corner]:.1f} against today's {base[corner]:.1f} fJ a bit at {corner} "
+            f"({100 * (mine[corner] / base[corner] - 1):+.1f}%)" for corner in CORNERS) +
+            f". It {verdict} at least {100 * stagechoice.ADOPT_SHARE:.0f}% below today's figure at both corners.")
+    else:
+        lines.append(f"The chosen design is {chosen}.")
+    lines.append("")
     return "\n".join(lines)
 
 
@@ -400,6 +426,48 @@ def chart(energy, results, path, about):
     figure.tight_layout(rect=(0, 0.03, 1, 1))
     figure.savefig(path)
     pyplot.close(figure)
+
+
+TODAY = "today"
+
+
+def register_margin(results, name, w, top):
+    """The driven register's runs at 64 bits over the rates up to top and every supply, at tt and ss,
+    as stagechoice takes them."""
+    return {key(("register", name, w, 4, mhz, vdd, corner)): (results.get(key(("register", name, w, 4, mhz, vdd, corner))), vdd)
+            for mhz in RATES_MHZ if mhz <= top for vdd in SUPPLIES for corner in CORNERS}
+
+
+def sample_misses(sampled):
+    """The mismatch samples' misses of the margin, at tt and 1.2 V."""
+    if sampled is None or "failed" in sampled:
+        return [stagechoice.Miss("mismatch", "not run" if sampled is None else f"no figures: {sampled['failed']}")]
+    return [miss for index in range(SAMPLES) for miss in stagechoice.misses(
+        f"mismatch sample {index + 1}", {name: values[index] for name, values in sampled.items() if name != "commit"},
+        DESIGN_VDD)]
+
+
+def choice(energy, results):
+    """{name: (energy a bit at 64 bits, the greater of tt and ss, or None; the misses)} for every
+    candidate run beside today's design, and the name chosen: the least energy whose chain,
+    adl_array4, register and mismatch samples all hold the margin (stagechoice.choose)."""
+    found = {}
+    for name in [one for one in candidates_in(results) if one != TODAY]:
+        design = design_of(name)
+        top, miss, _, _ = stage_sizing.margin_of(energy, design, "extracted")
+        w = choose_width(results, name, 4)
+        misses = [] if top is not None else [stagechoice.Miss("chain and adl_array4", miss)]
+        if w is None:
+            found[name] = (None, misses + [stagechoice.Miss("register", "no width passes at 64 bits")])
+            continue
+        runs = [results.get(key(("register", name, w, 4, DESIGN_MHZ, DESIGN_VDD, corner))) for corner in CORNERS]
+        if top is not None:
+            misses += stagechoice.design_misses(register_margin(results, name, w, top))
+        misses += sample_misses(results.get(f"mismatch/{name}/{w}"))
+        found[name] = (max(run["energy_fj_per_bit"] for run in runs), misses)
+    energies = {name: value for name, (value, _) in found.items() if value is not None}
+    chosen = stagechoice.choose(energies, {name: not misses for name, (_, misses) in found.items()})
+    return found, chosen
 
 
 def main(argv=None):

@@ -56,6 +56,7 @@ EVEN = (1,) * SLOTS
 LONG_N_TOPS = (2, 1, 1, 1, 2, 1, 1, 1)
 LONG_RAILS = (2, 1, 2, 1, 2, 1, 2, 1)
 LONGER_N_TOPS = (3, 1, 1, 1, 3, 1, 1, 1)
+LONGEST_N_TOPS = (4, 1, 1, 1, 4, 1, 1, 1)
 
 
 @dataclass(frozen=True)
@@ -186,11 +187,15 @@ ENERGY_DESIGNS = [
               stack(3, "12.5f"), LONGER_N_TOPS),
     Candidate("s3_10f_n3_dl0.8", "a stack of 3, 10 fF and 0.8 um diodes with the N phases' top slots three times as long",
               stack(3, "10f", diode_l="0.8u"), LONGER_N_TOPS),
+    Candidate("s3_11f_n3", "a stack of 3 and 11 fF with the N phases' top slots three times as long",
+              stack(3, "11f"), LONGER_N_TOPS),
+    Candidate("s3_10f_n4", "a stack of 3 and 10 fF with the N phases' top slots four times as long",
+              stack(3, "10f"), LONGEST_N_TOPS),
 ]
 
 ENERGY_EXTRACTED = ["today", "s3_5f", "s3_7.5f", "s3_10f", "s3_12.5f", "s2_7.5f", "s2_10f", "s2_12.5f", "s2_15f",
                     "s3_7.5f_dl0.4", "s2_5f_dl0.4", "s3_7.5f_n3", "s3_10f_n3", "s3_10f_dl0.8", "s3_12.5f_n3",
-                    "s3_10f_n3_dl0.8"]
+                    "s3_10f_n3_dl0.8", "s3_11f_n3", "s3_10f_n4"]
 # the designs that the register part takes further (study/stage_register.py), which run adl_array4
 # over the grid whether or not their chain holds the margin
 REGISTER_CANDIDATES = ["s3_10f_n3", "s3_12.5f_n3"]
