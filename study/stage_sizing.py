@@ -314,10 +314,12 @@ def step_check(cells):
                                                            "false_lift_mv", "held_high_v", "held_low_v")}
 
 
-def phase_load(point, design, cells, corner):
-    """The array16_load bench on a design's adl_array16, on the design's own slots: its phase
-    capacitance and the energy that the ideal staircase and its VDD give it a period."""
-    bench = drive.Drive("load", schedule=design.schedule(point.mhz), periods=4, judged_from=2, step_ns=BENCH_STEP_NS)
+def phase_load(point, cells, corner):
+    """The array16_load bench on a design's adl_array16: its phase capacitance and the energy that
+    the ideal staircase and its VDD give it a period. It runs on the design slots whatever the
+    design's own, as signoff's bench does, because the register part keys its driver runs by the
+    design load that it gives."""
+    bench = drive.Drive("load", periods=4, judged_from=2, step_ns=BENCH_STEP_NS)
     deck = (ROOT / "benches/array16_load.sp").read_text().split("\n", 1)[1]
     body = sim.inline_includes(deck, lambda path: bench.stimulus() if path.endswith("_stimulus.inc") else None)
     sim.run(point.folder(), "array16_load", cells + re.sub(r"(?im)^\.end\s*$", "", body), corner)
@@ -332,7 +334,7 @@ def simulate_point(point, design, cells):
     corner = corner_at(point)
     try:
         if point.bench == "load":
-            return phase_load(point, design, cells["adl_array16"], corner)
+            return phase_load(point, cells["adl_array16"], corner)
         if isinstance(cells, dict):
             text = cells["adl_array4"] if point.bench == "array4" else cells["adl_invn"] + cells["adl_invp"]
         else:
