@@ -168,7 +168,7 @@ def choose_width(results, name, arrays, limits=None):
                                     limits or bounds())
 
 
-def jobs_of(part, name, results, bit_counts):
+def jobs_of(part, name, results, bit_counts, width=None, rates=RATES_MHZ, supplies=SUPPLIES):
     found = []
     if part == "width":
         for arrays in bit_counts:
@@ -179,14 +179,14 @@ def jobs_of(part, name, results, bit_counts):
                               ("crossing", name, w, load, DESIGN_MHZ, DESIGN_VDD, corner),
                               ("nonoverlap", name, w, load, DESIGN_MHZ, DESIGN_VDD, corner)]
         return found
-    w = choose_width(results, name, 4)
+    w = width or choose_width(results, name, 4)
     if w is None:
         print(f"{name}: no width passes at 64 bits; {part} is not run", file=sys.stderr)
         return []
     if part == "break_even":
         return [("crossing", name, w, load, DESIGN_MHZ, DESIGN_VDD, corner) for load in LOADS_FF for corner in CORNERS]
     if part == "margin":
-        return [("register", name, w, 4, mhz, vdd, corner) for mhz in RATES_MHZ for vdd in SUPPLIES
+        return [("register", name, w, 4, mhz, vdd, corner) for mhz in rates for vdd in supplies
                 for corner in CORNERS]
     if part == "alternating":
         return [("register", name, w, 4, DESIGN_MHZ, DESIGN_VDD, corner, "alternating") for corner in CORNERS]
@@ -487,6 +487,12 @@ def choice(energy, results):
     return found, chosen
 
 
+def whole_or_float(text):
+    """A number as the results' keys write it: 50, not 50.0."""
+    value = float(text)
+    return int(value) if value.is_integer() else value
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__.split("\n")[0])
     parser.add_argument("candidates", nargs="+")
@@ -494,6 +500,9 @@ def main(argv=None):
     parser.add_argument("--parts", nargs="*", choices=PARTS, default=list(PARTS))
     parser.add_argument("--bits", nargs="*", type=int, default=[16, 32, 64], help="bit counts of the width part")
     parser.add_argument("--again", action="store_true")
+    parser.add_argument("--width", help="the width of the margin, alternating and mismatch parts, in place of the chosen one")
+    parser.add_argument("--rates", nargs="*", type=whole_or_float, default=RATES_MHZ, help="rates of the margin part")
+    parser.add_argument("--supplies", nargs="*", type=float, default=SUPPLIES, help="supplies of the margin part")
     parser.add_argument("--table", help="write the table that doc/stage.rst includes")
     parser.add_argument("--chart", help="write the chart of energy a bit against the output load")
     parser.add_argument("--bits-table", help="write the table of energy a bit at each bit count")
@@ -512,14 +521,15 @@ def main(argv=None):
     for part in arguments.parts:
         if part == "mismatch":
             for name in arguments.candidates:
-                w = choose_width(results, name, 4)
+                w = arguments.width or choose_width(results, name, 4)
                 if w is None:
                     continue
                 found = mismatch(name, w, arguments.j)
                 results = stage_sizing.save(path, {f"mismatch/{name}/{w}": found | {"commit": commit}})
                 count += SAMPLES
             continue
-        jobs = [job for name in arguments.candidates for job in jobs_of(part, name, results, arrays_of)]
+        jobs = [job for name in arguments.candidates
+                for job in jobs_of(part, name, results, arrays_of, arguments.width, arguments.rates, arguments.supplies)]
         jobs = [job for job in jobs if arguments.again or "failed" in results.get(key(job), {"failed": ""})]
         for name, w in sorted({(job[1], job[2]) for job in jobs} - set(pairs)):
             build(name, w)

@@ -130,17 +130,12 @@ DEFAULT = dict(template.DEFAULTS)
 
 
 @dataclass(frozen=True)
-class Candidate:
-    name: str
-    about: str
-    stage: dict = field(default_factory=dict)
+class Candidate(Design):
+    """A design of the energy part: its levers change today's default, on the design slots."""
     slot_shares: tuple = DESIGN_SLOT_SHARES
 
     def values(self):
         return DEFAULT | self.stage
-
-    def schedule(self, mhz):
-        return Schedule(period_ns=1e3 / mhz, slot_shares=self.slot_shares)
 
     def numbers(self):
         """The levers as numbers, for the table and the chart."""
