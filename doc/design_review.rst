@@ -23,20 +23,20 @@ The reviews of the plan are kept here. The first (DR1 to DR12) was made by revie
      - A stage that passes on a trapezoid loses the zero at stage 2 on the driver's staircase.
      - blocks use case 1
      - The stage is designed on the staircase from the shared schedule, over diode size, stack, load, slots, edge and rate.
-     - chain bench on extracted stages at tt and ss, with the trapezoid as a reference column of the stage study (doc/stage.rst)
-     - closed: the chain of stages and the extracted adl_array4 and adl_array16 pass on ideal staircase sources (doc/slice.rst), and adl_array16 passes on the staircase that the extracted driver makes on the design load (the register bench, doc/driver.rst)
+     - chain bench on extracted stages at tt and ss, with the trapezoid as a reference column of the stage study (ADL stage on the staircase)
+     - closed: the chain of stages and the extracted adl_array4 and adl_array16 pass on ideal staircase sources (Bit slice and arrays), and adl_array16 passes on the staircase that the extracted driver makes on the design load (the register bench, Stepwise clock driver)
    * - DR3
      - The threshold margin has a ceiling of about 80 mV, so a 100 mV margin is out of reach.
      - blocks a spec row
      - The row bounds the largest lift of a floating precharged output (100 mV), which also sets fmax.
      - adl_chain.false_lift_mv at tt and ss
-     - closed: the row runs in CI at the design rate on the chain and on the driven register, the stage study gives it at 25, 50 and 100 MHz, and ``make study`` gives the driven register's fmin and fmax (doc/driver.rst)
+     - closed: the row runs in CI at the design rate on the chain and on the driven register, the stage study gives it at 25, 50 and 100 MHz, and ``make study`` gives the driven register's fmin and fmax (Stepwise clock driver)
    * - DR4
      - x4 and x16 chains on all 18 switches cost 2.34 pJ a period against a 0.20 pJ saving on one array.
      - wrong result
      - Chains sized back from each gate, phase and gate energy printed apart, break-even load reported, design load above it.
      - register energy bench, 20 C_gate Vdd^2 checked against a hand calculation
-     - closed for the driver: the register bench prints phase_energy_fj and gate_energy_fj apart at tt and ss with the sequencer's energy in the gate part, and checks the gate part against C Vdd^2 of the chain nets in the run's extracted netlist in every run (0.87 to 0.88 of the hand figure); ``make study`` gives the break-even load, 0.73 of one adl_array16's phase load, and the design load is four arrays (doc/driver.rst); the energy per bit and stage comes with the comparison (plan:spec:energy)
+     - closed for the driver: the register bench prints phase_energy_fj and gate_energy_fj apart at tt and ss with the sequencer's energy in the gate part, and checks the gate part against C Vdd^2 of the chain nets in the run's extracted netlist in every run (0.87 to 0.88 of the hand figure); ``make study`` gives the break-even load, 0.73 of one adl_array16's phase load, and the design load is four arrays (Stepwise clock driver); the energy per bit and stage comes with the comparison (plan:spec:energy)
    * - DR5
      - The stack adds devices that netgen does not merge, and size variants fail LVS against a fixed schematic.
      - blocks LVS
@@ -60,19 +60,19 @@ The reviews of the plan are kept here. The first (DR1 to DR12) was made by revie
      - blocks use case 2
      - Tanks preset at k Vdd/N with .ic, at least 100 C, measured after a settled period.
      - ideal-switch bench at N = 1, 2, 4, 8, with the tanks-at-0-V negative case
-     - closed in tests/test_stepwise.py, which runs the bench's deck in ngspice: 0.004 to 0.88% at every N, and 99 to 696% with the tanks at 0 V (doc/driver.rst); signoff cannot run a bench of ideal elements, so its rows are 'tool:' rows in signoff/pending
+     - closed in tests/test_stepwise.py, which runs the bench's deck in ngspice: 0.004 to 0.88% at every N, and 99 to 696% with the tanks at 0 V (Stepwise clock driver); signoff cannot run a bench of ideal elements, so its rows are 'tool:' rows in signoff/pending
    * - DR9
      - Per stage, a bit of four ADL stages is compared with one latch instead of two.
      - wrong result
      - Compare per bit per cycle, keep per stage as a column, give c2mos_sr 16 bits.
      - unit test of the per-bit and per-stage factors
-     - closed: tests/test_register.py holds the register's energy a bit at four times its energy a stage over 64 bits and 256 stages, and c2mos_sr's structural netlist at 32 latches for its 16 bits; the energy table gives both columns (doc/energy.rst)
+     - closed: tests/test_register.py holds the register's energy a bit at four times its energy a stage over 64 bits and 256 stages, and c2mos_sr's structural netlist at 32 latches for its 16 bits; the energy table gives both columns (Energy)
    * - DR10
      - A 4/0.5 um Vdd/2 shunt's channel charge moves the meeting level by 107 mV.
      - blocks use case 2
      - The shunt stays at least length; levels are read after it opens; ss at -40 C is a study corner.
      - crossing bench at the design load, with the long shunt as a negative case
-     - closed: the Vdd/2 shunts are least-length NMOS devices and meet the crossing row on the design load at tt and ss; the 4/0.5 um shunt is the negative case driver_crossing_long, whose row must miss the bound and does (doc/driver.rst); the cold corner's lowest supply comes with the sweep (plan:spec:lowest_supply)
+     - closed: the Vdd/2 shunts are least-length NMOS devices and meet the crossing row on the design load at tt and ss; the 4/0.5 um shunt is the negative case driver_crossing_long, whose row must miss the bound and does (Stepwise clock driver); the cold corner's lowest supply comes with the sweep (plan:spec:lowest_supply)
    * - DR11
      - The energy searches alone would take 32 minutes of CI on 2 cores.
      - blocks the 60-minute CI
@@ -96,19 +96,19 @@ The reviews of the plan are kept here. The first (DR1 to DR12) was made by revie
      - wrong result
      - Report fmin beside fmax per corner, state the rate of vmin, and print no energy at a point where errors or false lift fail.
      - sweep and energy table
-     - open: the driven register's fmin and fmax at tt and ss come from ``make study`` (doc/driver.rst); the sweep, the rate of vmin and the energy table are not built
+     - open: the driven register's fmin and fmax at tt and ss come from ``make study`` (Stepwise clock driver); the sweep, the rate of vmin and the energy table are not built
    * - SR3
      - The 5 fF output load that the staircase window needs is in no cell, so a bench that adds it passes a circuit the layout lacks.
      - blocks use case 1
      - The load becomes a stage parameter drawn in the layout and the schematic, allowed for in the slice pitch and the phase load; no bench adds capacitors to internal outputs.
      - chain bench on extracted stages, which have no added capacitors; array16_load on one extracted adl_array16 with its drawn loads
-     - closed: the load is drawn in each stage, inside the stage pitch (doc/template.rst gives the frame's growth for it), and its share of the phase load is in the design load, which is four times the phase capacitance that array16_load measures on the extracted adl_array16 with every stage's drawn 15 fF load (Stepwise clock driver, section Design load)
+     - closed: the load is drawn in each stage, inside the stage pitch (Template gives the frame's growth for it), and its share of the phase load is in the design load, which is four times the phase capacitance that array16_load measures on the extracted adl_array16 with every stage's drawn 15 fF load (Stepwise clock driver, section Design load)
    * - SR4
      - Activity 1 switches every ADL output with all-ones data but no C2MOS data node, so one pattern for both sides is wrong by a factor of two.
      - wrong result
      - All ones for ADL and alternating data for C2MOS, checked by counting output transitions, plus one comparison on the same alternating data.
      - energy benches with a transition count
-     - closed for the ADL side: the register bench counts every stage's crossings in each judged period, and driven_activity fails on a stage that misses a swing at all ones, at tt and ss in ``signoff run signoff/adl.toml``; alternating data gives activity 0.5 in ``make study`` (doc/energy.rst). Open for C2MOS and the comparison on the same data (plan:review:activity)
+     - closed for the ADL side: the register bench counts every stage's crossings in each judged period, and driven_activity fails on a stage that misses a swing at all ones, at tt and ss in ``signoff run signoff/adl.toml``; alternating data gives activity 0.5 in ``make study`` (Energy). Open for C2MOS and the comparison on the same data (plan:review:activity)
    * - SR5
      - Non-overlap is set at the ideal sources and never checked at the switch gates, where chains of different depth may overlap.
      - wrong result
@@ -126,7 +126,7 @@ The reviews of the plan are kept here. The first (DR1 to DR12) was made by revie
      - blocks the 60-minute CI
      - The clock window is searched by ``make study``; CI runs the driven register at the design rate only; a load of several arrays is one instance with m, checked once against separate instances.
      - .ci/run prints each step's time on 2 cores
-     - closed for the driver: CI runs the register bench at the design rate only, and ``make study`` gives the clock window and the one instance with m against separate instances (doc/driver.rst); .ci/run prints each step's time
+     - closed for the driver: CI runs the register bench at the design rate only, and ``make study`` gives the clock window and the one instance with m against separate instances (Stepwise clock driver); .ci/run prints each step's time
    * - DR15
      - Under the Vdd/2 contact fault, LVS of adl_driver fails and a bench that reads the switch-gate nets finds none, crashes, and counts as a failed fault check on every landing.
      - blocks SIGNOFF PASS
@@ -138,7 +138,7 @@ The reviews of the plan are kept here. The first (DR1 to DR12) was made by revie
      - wrong result
      - Port buffering and the repair steps off in flow/c2mos_sr/config.mk, CTS told to skip the clock nets, every instance and signal net dont_touch from a pre-floorplan hook, and a test that the final netlist equals the structural one plus the kit's fill cells.
      - ``python -m adlgen.block check`` in ``make block`` on every CI run; tests/test_block.py with a planted kit buffer, decap cell, connected fill cell, missing, renamed or exchanged instance, changed connection and changed port, each of which must fail
-     - closed: the final netlist of make block is the structural one plus 217 kit fill cells (doc/c2mos.rst)
+     - closed: the final netlist of make block is the structural one plus 217 kit fill cells (C2MOS cells and the routed register)
    * - DR17
      - adl.toml's ss corner is 1.20 V and c2mos.toml's 1.08 V, the kit's Liberty condition, so a C2MOS energy bench at ss would take 0.81 of the 1.20 V energy and C2MOS would look 19% cheaper.
      - wrong result
@@ -150,7 +150,7 @@ The reviews of the plan are kept here. The first (DR1 to DR12) was made by revie
      - blocks SIGNOFF PASS
      - The latches, both gate-drive cells and c2mos_sr land together.
      - ``signoff run signoff/c2mos.toml`` whole on the first landing of row cells
-     - closed: the four row cells and c2mos_sr landed together, and the routed check passes on every cell as drawn, with DRC and LVS of the block (doc/c2mos.rst)
+     - closed: the four row cells and c2mos_sr landed together, and the routed check passes on every cell as drawn, with DRC and LVS of the block (C2MOS cells and the routed register)
    * - DR19
      - A transistor-level run of the extracted cells has no wire between cells, so about 40% of the register's switched capacitance (the clock nets' wires) would be left out, a bias of nearly 2 towards C2MOS.
      - wrong result
@@ -162,10 +162,28 @@ The reviews of the plan are kept here. The first (DR1 to DR12) was made by revie
      - blocks the 60-minute CI
      - CI cut to at most 60% of its time on 2 cores before the C2MOS side lands, with no check, corner, sample, variant, fault or bound dropped: the chain benches and array16_load at a 0.1 ns step where both steps' values agree (ADL stage on the staircase, section Time step), every variant of a configuration in one signoff run and the three variant runs side by side, and the chain tests at the benches' step. CI prints each bench's run time at each corner. CI keeps one all-ones register run per corner.
      - .ci/run on a clean clone with an empty HOME under taskset -c 0,1, on one machine: commit 99e0b43 took 2021 s (test 139 s, signoff 1404 s, variants 477 s), commit d0aacf3 took 977 s (test 51 s, signoff 799 s, variants 126 s), and 99e0b43 again, run right after it, 2303 s (test 141 s, signoff 1658 s, variants 503 s)
-     - closed: CI's time before the C2MOS side as above, one all-ones register run a corner in CI, and alternating data at tt and ss in ``make study`` (study/driver_load.py, doc/energy.rst)
+     - closed: CI's time before the C2MOS side as above, one all-ones register run a corner in CI, and alternating data at tt and ss in ``make study`` (study/driver_load.py, Energy)
+   * - ER2
+     - A stage chosen again on energy is checked under mismatch only on the 8-stage chain at tt, on ideal steps. The driven register holds its levels 24 to 30 mV nearer Vdd/2 (held low 0.474 V at ss against the chain's 0.446 V), so a load lowered until the chain's samples just pass leaves the register under mismatch unsimulated and likely failing.
+     - wrong result
+     - Candidates are judged on the driven register in 30 mismatch samples at tt, the corner at which signoff samples the chain, and adopted with a stated margin under the lift bound and on the held levels.
+     - the study's table gives each candidate's register mismatch result
+     - closed: ``study/stage_register.py`` runs the chosen candidate's register in 30 samples at tt with ``signoff sim`` and judges every sample on the margin (ADL stage on the staircase, section The energy study)
+   * - ER3
+     - The driven register lifts 50.6 mV at 50 MHz and 105 mV at 0.3 MHz at ss, and a 3 fF stage is 1.7 mV inside the bound at 1.2 V and fails at 1.32 V. A design chosen at the bound at 50 MHz and 1.2 V has no clock window and no supply range left.
+     - wrong result
+     - A candidate must hold errors 0 and the lift within a margin under the bound over the rates and supplies of the sweep, at tt and ss, on the chain, adl_array4 and the driven register.
+     - the study's table gives each candidate's lift over the window and the supply range
+     - closed: the margin is judged over 25, 50, 70 and 100 MHz and 1.08, 1.2 and 1.32 V at tt and ss on the extracted chain and adl_array4 of every extracted design, and on the driven register of the chosen candidate (ADL stage on the staircase, section The energy study)
    * - ER4
      - The driver's partly fixed cost (951 fJ a period at no load at tt) is 15 fJ a bit over 64 bits and 59 fJ over 16, so figures a bit taken over each side's own length depend on a length chosen for one side.
      - wrong result
      - Every figure a bit is printed with its bit count, the two sides are compared at one stated count, and the ADL side is given at 16, 32 and 64 bits with a driver sized for each.
      - the comparison table's bit-count column, and the ADL energy against register length
-     - open: signoff's register_bits row, the energy table's bits column and lef/adl_register_energy.csv give the count beside every figure a bit (64); the register at 16 and 32 bits and the comparison are to come (plan:spec:energy)
+     - open: signoff's register_bits row, the energy table's bits column and lef/adl_register_energy.csv give the count beside every figure a bit (64); the register at 16, 32 and 64 bits, each on a driver sized for it, is in Energy, section The register at 16, 32 and 64 bits (``make study``), and the comparison is to come (plan:spec:energy)
+   * - ER5
+     - The Energy section named spacing as the lever against coupling once the load falls, but the default, 1.2 um, is the widest that the frame holds, and the generator refuses more. Going from 0.8 to 1.2 um took only 10 to 19 mV off the extracted lift.
+     - wrong plan
+     - The energy choice works on the load, the stack, the diode, the input width and the slot lengths inside the present frame. A larger frame is a step of its own, with its cost stated, if the study shows that coupling must fall further.
+     - the study's lever list
+     - closed: the study's designs change those levers alone, and where the margin is thinnest (25 MHz, 1.32 V, tt) the greatest lift is the first stage's, whose input is the register's static CMOS D, not the coupling from PH to Y, so no larger frame is asked for (ADL stage on the staircase, section The energy study)

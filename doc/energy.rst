@@ -1,7 +1,7 @@
 Energy
 ======
 
-The ADL register's energy is measured on the driven register (benches/register.sp, doc/driver.rst): four extracted adl_array16 clocked by the extracted adl_driver at 50 MHz, 64 bits of four stages each. The energy of a period is all that VDD (the driver's and the arrays') and the eighteen control sources give the register in it, the mean over the judged periods. It is split into three parts that add up to it.
+The ADL register's energy is measured on the driven register (benches/register.sp, Stepwise clock driver): four extracted adl_array16 clocked by the extracted adl_driver at 50 MHz, 64 bits of four stages each. The energy of a period is all that VDD (the driver's and the arrays') and the eighteen control sources give the register in it, the mean over the judged periods. It is split into three parts that add up to it.
 
 .. list-table::
    :header-rows: 1
@@ -35,7 +35,7 @@ The all-ones figures are signoff's rows, one register run a corner in CI, here f
 .. image:: energy_parts.png
    :alt: the ADL register's energy a bit by part, all ones and alternating data, tt and ss
 
-The cells take about half of the whole at all ones, the phase drive a third and the gate drive a fifth. With alternating data a stage that holds its precharged value does not swing with its phase, so the cells' part falls by 38 to 41%, the phase drive by 17%, and the gate drive hardly changes, because every switch still closes every period. Over the clock window the all-ones energy a bit stays between 59 and 67 fJ at both corners (the study's window table, doc/driver_study.rst).
+The cells take about half of the whole at all ones, the phase drive a third and the gate drive a fifth. With alternating data a stage that holds its precharged value does not swing with its phase, so the cells' part falls by 38 to 41%, the phase drive by 17%, and the gate drive hardly changes, because every switch still closes every period. Over the clock window the all-ones energy a bit stays between 59 and 67 fJ at both corners (the study's window table in Stepwise clock driver, section Break-even load and clock window).
 
 The least swing, 0.21 V at tt and 0.22 V at ss, is the first stage's. Its input D is static CMOS logic that stays high into the stage's precharge, so the stage's output follows its rising phase through the input stack as well as the diode and is already 0.55 V at the next stage's sampling time. Beyond it the least swing is 0.42 V at tt (the second stage, a P stage), read from the waveforms of a register run at tt on the cells of commit 2560abd. The register still reads every bit right, because the P stage after it has evaluated by then.
 
@@ -46,7 +46,16 @@ The array16_load bench runs one extracted adl_array16 on the ideal staircase wit
 
 The hand sum behind the split is in tests/test_register.py: made-up currents whose parts are known (216 fJ through the ammeters, 24 fJ from the arrays' VDD, 288 fJ from VDD into the phases and 1.2 pJ from VDD in all) give the cells, the phase drive and the gate drive to 2 to 5%. The activity count, the least swing in either order and the whole check just inside and just past its bound are held there too.
 
+The register at 16, 32 and 64 bits
+----------------------------------
+
+The driver's cost is partly fixed, so the energy a bit depends on the register's length, and each length gets a driver sized for it (ER4). The register part of the stage study (``study/stage_register.py``, ``make study``) runs the register bench with one, two and four adl_array16 on the extracted driver at two or three switch widths ``w`` each, and keeps the width with the least energy a bit whose crossing row (on a linear load of the arrays' measured phase load), non-overlap row, errors and false lift all pass at tt and ss. The table gives today's design and the stage study's chosen candidate (ADL stage on the staircase, section The energy study), each at its chosen widths.
+
+.. include:: register_bits.rst
+
+Today's design at 64 bits keeps 63.8 fJ a bit at tt on its default driver (w = 4 um). A driver of 3 um gives it 59.4 fJ at tt and 57.5 fJ at ss, and one of 2 um loses values at ss, so the default driver is one step wider than the design load needs. The gate drive a bit grows as the register shortens, because each switch's chain costs the same whatever the load, and the narrowest width tried at 16 bits (1 um) has the least energy there, so a narrower driver may do better still at that length.
+
 What is not here
 ----------------
 
-The C2MOS side (c2mos_sr at alternating data on its extracted netlist with its routed wires) and the ratio of the two sides at one stated bit count come with the comparison, and the ADL register at 16 and 32 bits, each on a driver sized for it, with the stage study on energy. signoff/pending lists them (plan:spec:energy, plan:spec:c2mos_energy, plan:review:activity).
+The C2MOS side (c2mos_sr at alternating data on its extracted netlist with its routed wires) and the ratio of the two sides at one stated bit count come with the comparison. signoff/pending lists them (plan:spec:energy, plan:spec:c2mos_energy, plan:review:activity).

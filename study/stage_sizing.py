@@ -193,7 +193,7 @@ ENERGY_EXTRACTED = ["today", "s3_5f", "s3_7.5f", "s3_10f", "s3_12.5f", "s2_7.5f"
                     "s3_10f_n3_dl0.8", "s3_11f_n3", "s3_10f_n4"]
 # the designs that the register part takes further (study/stage_register.py), which run adl_array4
 # over the grid whether or not their chain holds the margin
-REGISTER_CANDIDATES = ["s3_10f_n3", "s3_12.5f_n3"]
+REGISTER_CANDIDATES = ["s3_10f_n3", "s3_11f_n3", "s3_12.5f_n3"]
 ENERGY_RATES_MHZ = (25, 50, 70, 100)
 ENERGY_SUPPLIES = (1.08, 1.2, 1.32)
 DESIGN_VDD = 1.2
