@@ -318,14 +318,16 @@ def table(results, stamp):
         w = choose_width(results, name, 4, limits)
         if w is None:
             continue
-        grid = [[f"{mhz:g}", *[cell(results.get(key(("register", name, w, 4, mhz, vdd, corner))),
-                                    lambda f: f"{lift_of(f)}, {f['held_high_v']:.3f} / {f['held_low_v']:.3f}")
-                               for vdd in SUPPLIES for corner in CORNERS]] for mhz in RATES_MHZ]
-        if any(value != "not run" for row in grid for value in row[1:]):
-            lines += list_table(
-                f"{name} on the driven register, 64 bits, w {w}: errors / false lift (mV), held high / held low (V) "
-                "over the clock rate and the supply",
-                ["MHz", *[f"{vdd:g} V, {corner}" for vdd in SUPPLIES for corner in CORNERS]], grid)
+        for width in WIDTHS[4]:
+            grid = [[f"{mhz:g}", *[cell(results.get(key(("register", name, width, 4, mhz, vdd, corner))),
+                                        lambda f: f"{lift_of(f)}, {f['held_high_v']:.3f} / {f['held_low_v']:.3f}")
+                                   for vdd in SUPPLIES for corner in CORNERS]] for mhz in RATES_MHZ]
+            beyond = [value for row in grid for value in row[1:] if value != "not run"]
+            if len(beyond) > len(CORNERS):
+                lines += list_table(
+                    f"{name} on the driven register, 64 bits, w {width}: errors / false lift (mV), held high / held "
+                    "low (V) over the clock rate and the supply",
+                    ["MHz", *[f"{vdd:g} V, {corner}" for vdd in SUPPLIES for corner in CORNERS]], grid)
         points = [results.get(key(("crossing", name, w, load, DESIGN_MHZ, DESIGN_VDD, corner)))
                   for corner in CORNERS for load in LOADS_FF]
         if all(one and "failed" not in one for one in points):
@@ -352,17 +354,17 @@ def table(results, stamp):
     found, chosen = choice(energy, results)
     lines.append("The choice, on the energy a bit at 64 bits (the greater of tt and ss) with the driver's chosen width:")
     lines.append("")
-    for name, (value, misses) in found.items():
+    for name, (w, value, misses) in found.items():
         held = "holds the margin" if not misses else f"misses it ({misses[0].key}: {misses[0].why}" + (
             f", and {len(misses) - 1} more)" if len(misses) > 1 else ")")
-        lines.append(f"- {name}: " + (f"{value:.1f} fJ a bit, " if value is not None else "") + held + ".")
+        lines.append(f"- {name}: " + (f"w {w}, {value:.1f} fJ a bit, " if value is not None else "") + held + ".")
     lines.append("")
     today = {corner: results.get(key(("register", TODAY, template.DRIVER_DEFAULTS["w"], 4, DESIGN_MHZ, DESIGN_VDD, corner)))
              for corner in CORNERS}
     if chosen is None:
         lines.append("No candidate holds the margin, so today's design stays.")
     elif chosen != TODAY and all(run and "failed" not in run for run in today.values()):
-        w = choose_width(results, chosen, 4)
+        w = found[chosen][0]
         mine = {corner: results[key(("register", chosen, w, 4, DESIGN_MHZ, DESIGN_VDD, corner))]["energy_fj_per_bit"]
                 for corner in CORNERS}
         base = {corner: run["energy_fj_per_bit"] for corner, run in today.items()}
@@ -464,26 +466,41 @@ def sample_misses(sampled):
         DESIGN_VDD)]
 
 
+def margin_width(results, name, top):
+    """(w, misses): the width with the least energy at 64 bits, among those that pass at the design
+    point, whose register also holds the margin over the rates up to top and every supply; where
+    none does, the least-energy width with its misses."""
+    runs = {w: width_runs(results, name, w, 4) for w in WIDTHS[4]}
+    passing = [w for w in WIDTHS[4] if stagechoice.width_passes(runs[w], bounds())]
+    passing.sort(key=lambda w: max(one["register"]["energy_fj_per_bit"] for one in runs[w].values()))
+    if not passing:
+        return None, [stagechoice.Miss("register", "no width passes at 64 bits")]
+    found = {w: stagechoice.design_misses(register_margin(results, name, w, top)) for w in passing}
+    held = [w for w in passing if not found[w]]
+    return (held[0], []) if held else (passing[0], found[passing[0]])
+
+
 def choice(energy, results):
-    """{name: (energy a bit at 64 bits, the greater of tt and ss, or None; the misses)} for every
-    candidate run beside today's design, and the name chosen: the least energy whose chain,
-    adl_array4, register and mismatch samples all hold the margin (stagechoice.choose)."""
+    """{name: (w, energy a bit at 64 bits, the greater of tt and ss, the misses)} for every candidate
+    run beside today's design, and the name chosen: the least energy whose chain, adl_array4,
+    register and mismatch samples all hold the margin (stagechoice.choose)."""
     found = {}
     for name in [one for one in candidates_in(results) if one != TODAY]:
-        design = design_of(name)
-        top, miss, _, _ = stage_sizing.margin_of(energy, design, "extracted")
-        w = choose_width(results, name, 4)
-        misses = [] if top is not None else [stagechoice.Miss("chain and adl_array4", miss)]
+        top, miss, _, _ = stage_sizing.margin_of(energy, design_of(name), "extracted")
+        if top is None:
+            w = choose_width(results, name, 4)
+            misses = [stagechoice.Miss("chain and adl_array4", miss)]
+        else:
+            w, misses = margin_width(results, name, top)
         if w is None:
-            found[name] = (None, misses + [stagechoice.Miss("register", "no width passes at 64 bits")])
+            found[name] = (None, None, misses)
             continue
-        runs = [results.get(key(("register", name, w, 4, DESIGN_MHZ, DESIGN_VDD, corner))) for corner in CORNERS]
-        if top is not None:
-            misses += stagechoice.design_misses(register_margin(results, name, w, top))
         misses += sample_misses(results.get(f"mismatch/{name}/{w}"))
-        found[name] = (max(run["energy_fj_per_bit"] for run in runs), misses)
-    energies = {name: value for name, (value, _) in found.items() if value is not None}
-    chosen = stagechoice.choose(energies, {name: not misses for name, (_, misses) in found.items()})
+        value = max(results[key(("register", name, w, 4, DESIGN_MHZ, DESIGN_VDD, corner))]["energy_fj_per_bit"]
+                    for corner in CORNERS)
+        found[name] = (w, value, misses)
+    energies = {name: value for name, (_, value, _) in found.items() if value is not None}
+    chosen = stagechoice.choose(energies, {name: not misses for name, (_, _, misses) in found.items()})
     return found, chosen
 
 

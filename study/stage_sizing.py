@@ -527,6 +527,9 @@ def main(argv=None):
         failed += run_first(arguments)
     if "energy" in arguments.part:
         failed += run_energy(arguments)
+    elif arguments.energy_table:
+        results = json.loads(ENERGY_RESULTS.read_text())
+        Path(arguments.energy_table).write_text(energy_table(results, "the results as they stand, no run in this call"))
     for key in failed:
         print(f"no figures: {key}", file=sys.stderr)
     return 1 if failed else 0
