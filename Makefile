@@ -80,10 +80,11 @@ energy: $(SETUP)
 # driven register, the driver's switch ratios, and the driver's break-even load and the driven
 # register's clock window (not CI); they rewrite the tables that doc/stage.rst and doc/driver.rst
 # include
-STAGE_CANDIDATES ?= today
+STAGE_CANDIDATES ?= today s3_10f_n3 s3_11f_n3 s3_12.5f_n3
 study: $(SETUP)
 	$(PYTHON) study/stage_sizing.py --table doc/stage_study.rst --energy-table doc/stage_energy.rst
-	$(PYTHON) study/stage_register.py $(STAGE_CANDIDATES) --table doc/stage_register.rst --chart doc/stage_energy.png
+	$(PYTHON) study/stage_register.py $(STAGE_CANDIDATES) --table doc/stage_register.rst --bits-table doc/register_bits.rst \
+		--chart doc/stage_energy.png
 	$(PYTHON) study/driver_switches.py --table doc/driver_ratios.rst
 	$(PYTHON) study/driver_load.py --table doc/driver_study.rst
 

@@ -126,3 +126,22 @@ def choose_width(widths, limits):
     if not passing:
         return None
     return min(passing, key=lambda w: max(one["register"]["energy_fj_per_bit"] for one in widths[w].values()))
+
+
+def margin_width(widths, limits, margins):
+    """(w, misses): the width with the least energy among those that pass at the design point
+    (choose_width) whose register also holds the margin over its grid, margins being {w: runs as
+    design_misses takes them}; where none does, the least-energy passing width with its misses, and
+    (None, a miss) where no width passes at all."""
+    passing = [w for w, runs in widths.items() if width_passes(runs, limits)]
+    if not passing:
+        return None, [Miss("register", "no width passes at the design point")]
+    passing.sort(key=lambda w: max(one["register"]["energy_fj_per_bit"] for one in widths[w].values()))
+    found = {w: design_misses(margins[w]) if margins.get(w) else [Miss("register", "no grid run")] for w in passing}
+    held = [w for w in passing if not found[w]]
+    if held:
+        return held[0], []
+    # report the least-energy width whose grid was run, rather than one with nothing to show
+    run = [w for w in passing if not any(miss.why == "not run" or miss.why == "no grid run" for miss in found[w])]
+    shown = (run or passing)[0]
+    return shown, found[shown]

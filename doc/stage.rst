@@ -1,7 +1,7 @@
 ADL stage on the staircase
 ==========================
 
-The stage is designed on the clock that the driver makes: four phases that step by a quarter of Vdd at every slot boundary and sit at each rail for one slot. The paper's stage, and the plan's first cure, pass a trapezoidal clock and lose the zero on the staircase (DR1 to DR3, SR3 in the design review). This page gives the chain bench that judges a stage design, the study that chose the design, and the figures of the chosen design on its extracted layout.
+The stage is designed on the clock that the driver makes: four phases that step by a quarter of Vdd at every slot boundary and sit at each rail for one slot. The paper's stage, and the plan's first cure, pass a trapezoidal clock and lose the zero on the staircase (DR1 to DR3, SR3 in the design review). This page gives the chain bench that judges a stage design, the study that chose the design, the figures of the chosen design on its extracted layout, and the study that looked for a design of less energy at a held margin.
 
 The chain bench
 ---------------
@@ -218,3 +218,13 @@ What the energy part found:
 - The least load whose chain and adl_array4 hold the margin is 12.5 fF with N tops three slots long (s3_12.5f_n3), from 25 to 50 MHz. It misses at 70 MHz at 1.08 V and ss, where a held high falls to 0.593 V against 0.594 V. Today's design also holds from 25 to 50 MHz, and at 70 MHz loses four stages at 1.08 V and ss.
 - At 100 MHz no design with 10 fF or more holds: at 1.08 V the precharge does not finish and values are lost, and at 1.32 V and ss the lift passes 100 mV.
 - The stress case (an input that follows PH4 for a 1) loses the first 1 after the runs of 0s at ss with 12.5 and 15 fF on a stack of 3, as today's design does, and passes at tt and ss with every lighter load and with a stack of 2 at 15 fF.
+
+The candidates on the driven register
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Three candidates were taken onto the driven register: s3_12.5f_n3 and s3_11f_n3, the two lightest designs whose chain and adl_array4 hold the margin, and s3_10f_n3, the lightest design that misses it, by 0.8 mV. For each, ``study/stage_register.py`` builds adl_array16 and the driver at 2, 3 and 4 um, has signoff extract them (signoff/study_register.toml), and sets the design load to four times the array's measured phase load, 1075 to 1139 fF against today's 1201 fF. At each width it runs the register bench at 64 bits and the crossing and non-overlap benches on a linear design load, at tt and ss, 50 MHz and 1.2 V. The width with the least energy whose crossing row, non-overlap row, errors and false lift all pass is the design point's. The register is then run over the grid at that width, and at the next wider width where it misses the margin, with the break-even load, alternating data and 30 mismatch samples at tt for the chosen candidate. The samples are run by ``signoff sim`` with signoff's own seeds.
+
+.. include:: stage_register.rst
+
+.. image:: stage_energy.png
+   :alt: energy a bit against the output load, with the least load whose margin holds on the chain and adl_array4 marked

@@ -467,17 +467,10 @@ def sample_misses(sampled):
 
 
 def margin_width(results, name, top):
-    """(w, misses): the width with the least energy at 64 bits, among those that pass at the design
-    point, whose register also holds the margin over the rates up to top and every supply; where
-    none does, the least-energy width with its misses."""
-    runs = {w: width_runs(results, name, w, 4) for w in WIDTHS[4]}
-    passing = [w for w in WIDTHS[4] if stagechoice.width_passes(runs[w], bounds())]
-    passing.sort(key=lambda w: max(one["register"]["energy_fj_per_bit"] for one in runs[w].values()))
-    if not passing:
-        return None, [stagechoice.Miss("register", "no width passes at 64 bits")]
-    found = {w: stagechoice.design_misses(register_margin(results, name, w, top)) for w in passing}
-    held = [w for w in passing if not found[w]]
-    return (held[0], []) if held else (passing[0], found[passing[0]])
+    """The width with the least energy at 64 bits whose register holds the margin over the rates up
+    to top and every supply (stagechoice.margin_width)."""
+    return stagechoice.margin_width({w: width_runs(results, name, w, 4) for w in WIDTHS[4]}, bounds(),
+                                    {w: register_margin(results, name, w, top) for w in WIDTHS[4]})
 
 
 def choice(energy, results):

@@ -678,7 +678,7 @@ def energy_table(results, stamp):
              "   :header-rows: 1", "",
              "   * - design", "     - netlist", "     - load (fF)", "     - stack", "     - diode W/L (um)",
              "     - slots", "     - all ones", "     - pattern", "     - errors / lift, tt", "     - errors / lift, ss",
-             "     - greatest lift in the window (mV)", "     - margin", "     - stress case, tt / ss",
+             "     - greatest lift in the window (mV)", "     - margin", "     - stress case, errors / lift, tt; ss",
              "     - array16 phase load (fF), tt / ss"]
     for row in rows:
         design = row["design"]
@@ -694,7 +694,7 @@ def energy_table(results, stamp):
                   "     - " + " / ".join(figure(row[corner], "ones_fj_per_stage", "{:.2f}") for corner in CORNERS),
                   "     - " + " / ".join(figure(row[corner], "pattern_fj_per_stage", "{:.2f}") for corner in CORNERS),
                   f"     - {judged(row['tt'])}", f"     - {judged(row['ss'])}", f"     - {lift}", f"     - {margin}",
-                  "     - " + (" / ".join(judged(row[f'follow_{corner}']) for corner in CORNERS)
+                  "     - " + ("; ".join(judged(row[f'follow_{corner}']) for corner in CORNERS)
                                if row["netlist"] == "extracted" else "not run"),
                   "     - " + (" / ".join(figure(row[f'load_{corner}'], "phase_ff", "{:.0f}") for corner in CORNERS)
                                if row["netlist"] == "extracted" else "not run")]

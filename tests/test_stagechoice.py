@@ -3,8 +3,8 @@ import tomllib
 
 import pytest
 
-from adlgen.stagechoice import (ChoiceError, adopt, choose, choose_width, design_misses, misses, thinnest,
-                                 width_passes)
+from adlgen.stagechoice import (ChoiceError, adopt, choose, choose_width, design_misses, margin_width, misses,
+                                 thinnest, width_passes)
 from conftest import ROOT
 
 
@@ -198,3 +198,31 @@ def test_a_width_with_a_figure_not_a_number_or_missing_fails(limits, bench, name
         else:
             runs["ss"][bench][name] = value
         assert not width_passes(runs, limits)
+
+
+# the width that holds the register's margin over its grid
+
+def grid(lift):
+    return {"25/1.32/tt": ({"errors": 0, "false_lift_mv": lift, "held_high_v": 0.8, "held_low_v": 0.4}, 1.2)}
+
+
+@pytest.mark.parametrize("order", [("2u", "3u"), ("3u", "2u")])
+def test_the_least_energy_width_that_holds_the_margin(limits, order):
+    energies = {"2u": 50.0, "3u": 55.0}
+    widths = {w: both(energies[w], energies[w]) for w in order}
+    assert margin_width(widths, limits, {"2u": grid(60.0), "3u": grid(60.0)}) == ("2u", [])
+    # the cheaper one misses the margin, so the dearer one is taken
+    assert margin_width(widths, limits, {"2u": grid(80.1), "3u": grid(79.9)}) == ("3u", [])
+
+
+def test_no_width_holding_the_margin_shows_the_cheapest_that_was_run(limits):
+    widths = {"2u": both(50.0, 50.0), "3u": both(55.0, 55.0)}
+    w, found = margin_width(widths, limits, {"2u": {"a": (None, 1.2)}, "3u": grid(80.1)})
+    assert w == "3u" and "80.1" in found[0].why
+    w, found = margin_width(widths, limits, {})
+    assert w == "2u" and found[0].why == "no grid run"
+
+
+def test_no_width_passing_at_the_design_point_gives_none(limits):
+    widths = {"2u": {"tt": corner(false_lift_mv=100.1), "ss": corner()}}
+    assert margin_width(widths, limits, {"2u": grid(60.0)})[0] is None
