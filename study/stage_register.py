@@ -230,7 +230,10 @@ def samples_of(path):
         return {"failed": str(error)}
     found = {}
     for name, row in MISMATCH_ROWS.items():
-        found[name] = [value for (one, where), (value, _) in sorted(values.items()) if one == row and "sample" in where]
+        # by sample number, so that sample 10 does not come before sample 2
+        sampled = sorted((int(where.rsplit(" ", 1)[1]), value) for (one, where), (value, _) in values.items()
+                         if one == row and " sample " in where)
+        found[name] = [value for _, value in sampled]
         if len(found[name]) != SAMPLES:
             return {"failed": f"{path}: {len(found[name])} samples of {row}, not {SAMPLES}"}
     return found
