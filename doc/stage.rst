@@ -228,3 +228,17 @@ Three candidates were taken onto the driven register: s3_12.5f_n3 and s3_11f_n3,
 
 .. image:: stage_energy.png
    :alt: energy a bit against the output load, with the least load whose margin holds on the chain and adl_array4 marked
+
+What the register part found:
+
+- At the design point each candidate's least energy comes with a 2 um driver, half of today's: 48.6 fJ a bit at tt for s3_10f_n3, 50.2 for s3_11f_n3 and 52.5 for s3_12.5f_n3, 24%, 21% and 18% under today's 63.8 fJ. Every row passes there, and the crossing error at ss is the largest that a width passed with (52.2 mV against 60 mV).
+- A 2 um driver does not hold the register at 1.08 V. On s3_12.5f_n3 it loses 60 and 61 of the 64 stages at 50 MHz (tt and ss) and 59 at 70 MHz and 1.2 V at ss. At 1.08 V and ss some stages no longer swing both ways every period (13 misses in the activity count, and a least swing of -0.06 V), and the wrong values run on down the chain. At 1.2 V the same register reads every value right, so the width has to be chosen over the supply range, not at the design point alone.
+- At 3 um s3_12.5f_n3 keeps every value at 1.08 V, but lifts 80.1 mV at 50 MHz, 1.32 V and ss, 0.1 mV over the margin. At 4 um it holds the margin at every rate and supply from 25 to 50 MHz at tt and ss: the greatest lift is 76.1 mV (50 MHz, 1.32 V, ss), the lowest held high 0.607 V and the highest held low 0.475 V (50 MHz, 1.08 V, ss).
+- Today's design on its own 4 um driver also misses the held-level margin at 1.08 V (a held high of 0.581 V at ss against 0.594 V), with every value right. Its longer N tops are what let s3_12.5f_n3 keep its held high up at the lowest supply on the same driver.
+- With alternating data s3_12.5f_n3 on a 2 um driver takes 38.7 fJ a bit at tt and ss, against 47.5 fJ for today's design (Energy).
+- A 2 um driver breaks even with rail-to-rail charging at 128 fF at tt and 125 fF at ss, against 219 and 217 fF for today's 4 um driver (Stepwise clock driver, section Break-even load and clock window), and both lie far under the design load.
+
+The choice
+~~~~~~~~~~
+
+The chosen candidate is the one with the least register energy a bit at 64 bits, the greater of tt and ss, whose chain, adl_array4 and driven register hold the margin over the window and the supplies and whose register holds it in every one of the 30 mismatch samples (``stagechoice.choose``). The table's last lines give the choice as the study made it.

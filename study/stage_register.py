@@ -10,15 +10,18 @@ The runs, all on those extracted netlists, one ngspice thread each:
                 load that the candidate's measured array16 phase load gives (arrays times phase_ff)
     break_even  the crossing bench at LOADS_FF with the width chosen for 64 bits, whose line gives
                 the break-even load
-    margin      the register at 64 bits with its chosen width over RATES_MHZ and SUPPLIES at tt and ss
+    margin      the register at 64 bits over RATES_MHZ and SUPPLIES at tt and ss, at the width
+                chosen at the design point or at --width
     alternating the register at 64 bits with D alternating, at 50 MHz and 1.2 V
     mismatch    `signoff sim` of the register at 64 bits in 30 samples at tt, with signoff's seeds
 
 The width chosen at each bit count is the one with the least energy per bit whose crossing row,
-non-overlap row, errors and false lift are all met (choose_width). The figures go to
-build/study/stage_register/results.json.
+non-overlap row, errors and false lift are all met at the design point (choose_width). The choice
+between candidates takes, at 64 bits, the least-energy width whose register also holds the margin
+over the grid (stagechoice.margin_width). The figures go to build/study/stage_register/results.json.
 
-    python study/stage_register.py CANDIDATE ... [-j CORES] [--parts width break_even margin alternating mismatch]
+    python study/stage_register.py CANDIDATE ... [-j CORES] [--bits 16 32 64] [--parts PART ...] [--width W]
+                                   [--rates MHZ ...] [--supplies V ...] [--table FILE] [--bits-table FILE] [--chart FILE]
 """
 
 import argparse
