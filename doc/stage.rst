@@ -242,3 +242,5 @@ The choice
 ~~~~~~~~~~
 
 The chosen candidate is the one with the least register energy a bit at 64 bits, the greater of tt and ss, whose chain, adl_array4 and driven register hold the margin over the window and the supplies and whose register holds it in every one of the 30 mismatch samples (``stagechoice.choose``). The table's last lines give the choice as the study made it.
+
+On this study's runs the chosen candidate is s3_12.5f_n3: a stack of three, 0.3/0.5 um diodes, a 12.5 fF load and N tops three slots long, on a 4 um driver. Its register takes 59.9 fJ a bit at tt and 58.7 fJ at ss at 64 bits, 6.2% and 5.5% under today's 63.8 and 62.1 fJ, far from the 20% that adopting it would need, so today's defaults stay. s3_11f_n3 on a 3 um driver would have been 17.0% and 16.2% under, but lifts 81.9 mV at 50 MHz, 1.32 V and ss. Half or more of the lighter designs' saving at the design point comes from the narrower driver that their lighter load allows (7.0 of 13.7 fJ a bit for s3_11f_n3 at tt, 7.4 of 11.3 fJ for s3_12.5f_n3), and that driver is what fails at 1.08 V. So the study finds no design inside the present frame and supply range that takes 20% off the register's energy with the margin held. The cells' part falls with the load as expected, but the phase drive hardly moves (19.4 to 20.7 fJ a bit over every candidate and width at 50 MHz and 1.2 V, against 20.5 fJ for today's design), so it is set by the switches' conduction and the unequal charge sharing on the register load more than by the cells' capacitance.

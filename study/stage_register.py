@@ -387,20 +387,23 @@ def table(results, stamp):
 
 def chart(energy, results, path, about):
     """Energy a bit against the output load at tt: four times the chain's energy a stage at all ones
-    on the extracted cells for each stack (default diodes and slots), the driven register's whole at
-    64 bits for each candidate run, and the least load whose chain margin holds, marked."""
+    on the extracted cells for each stack and slot set (default diodes), the driven register's whole
+    at 64 bits for each candidate run, at the design point's width and at the width that holds the
+    grid, and the least load whose chain and adl_array4 hold the margin, marked."""
     import matplotlib
     matplotlib.use("Agg")
     from matplotlib import pyplot
 
-    figure, axes = pyplot.subplots(figsize=(6.4, 4.2), dpi=120)
+    figure, axes = pyplot.subplots(figsize=(6.8, 4.4), dpi=120)
     held_loads = []
-    for count, marker in ((3, "o"), (2, "s")):
+    series = ((3, stage_sizing.DESIGN_SLOT_SHARES, "o", "stack of 3"), (2, stage_sizing.DESIGN_SLOT_SHARES, "s", "stack of 2"),
+              (3, stage_sizing.LONGER_N_TOPS, "^", "stack of 3, N tops 3 slots"))
+    for count, slots, marker, label in series:
         points = []
         for design in stage_sizing.ENERGY_DESIGNS:
             levers = design.numbers()
             if (levers["stack"] != count or levers["diode"] != "0.3/0.5" or levers["w"] != "0.3"
-                    or design.slot_shares != stage_sizing.DESIGN_SLOT_SHARES):
+                    or design.slot_shares != slots):
                 continue
             figures = energy.get(stage_sizing.Point(design.name, "extracted", "chain", DESIGN_MHZ, DESIGN_VDD, "tt").key())
             if not figures or "failed" in figures:
@@ -410,26 +413,34 @@ def chart(energy, results, path, about):
                 held_loads.append(levers["load_ff"])
         if points:
             points.sort()
-            axes.plot(*zip(*points), marker=marker, label=f"cells, stack of {count} (chain, 4 stages)")
-    registers = []
+            axes.plot(*zip(*points), marker=marker, label=f"cells from the chain, {label}")
     for name in candidates_in(results):
-        w = choose_width(results, name, 4)
-        figures = results.get(key(("register", name, w, 4, DESIGN_MHZ, DESIGN_VDD, "tt"))) if w else None
-        if figures and "failed" not in figures:
-            registers.append((design_of(name).numbers()["load_ff"], figures["energy_fj_per_bit"], name))
-    if registers:
-        axes.scatter([one[0] for one in registers], [one[1] for one in registers], marker="D", color="black",
-                     label="driven register, 64 bits, whole")
-        for load, energy_fj, name in registers:
-            axes.annotate(name, (load, energy_fj), textcoords="offset points", xytext=(4, 4), fontsize=7)
+        load = design_of(name).numbers()["load_ff"]
+        if name == TODAY:
+            shown = [(template.DRIVER_DEFAULTS["w"], "D", "black", "today's register, its own driver")]
+        else:
+            top = stage_sizing.margin_of(energy, design_of(name), "extracted")[0]
+            held, misses = margin_width(results, name, top) if top is not None else (None, ["none"])
+            shown = [(choose_width(results, name, 4), "D", "white", None)]
+            if held and not misses:
+                shown.append((held, "D", "black", None))
+        for w, marker, face, label in shown:
+            figures = results.get(key(("register", name, w, 4, DESIGN_MHZ, DESIGN_VDD, "tt"))) if w else None
+            if figures and "failed" not in figures:
+                axes.scatter([load], [figures["energy_fj_per_bit"]], marker=marker, facecolors=face, edgecolors="black",
+                             zorder=3)
+                axes.annotate(f"{name}, {w}", (load, figures["energy_fj_per_bit"]), textcoords="offset points",
+                              xytext=(5, -3), fontsize=6)
+    axes.scatter([], [], marker="D", facecolors="white", edgecolors="black", label="register, 64 bits, width of the design point")
+    axes.scatter([], [], marker="D", facecolors="black", edgecolors="black", label="register, 64 bits, width that holds the grid")
     if held_loads:
         axes.axvline(min(held_loads), color="red", linestyle="--",
-                     label=f"least load whose margin holds ({min(held_loads):g} fF)")
+                     label=f"least load whose chain and adl_array4 hold the margin ({min(held_loads):g} fF)")
     axes.set_xlabel("output load (fF)")
     axes.set_ylabel(f"fJ a bit at {DESIGN_MHZ} MHz, all ones, tt")
     axes.set_title("ADL stage: energy a bit against the output load")
-    axes.set_ylim(bottom=0)
-    axes.legend(fontsize=7)
+    axes.set_ylim(bottom=0, top=75)
+    axes.legend(fontsize=6, loc="lower right")
     figure.text(0.01, 0.01, about, fontsize=6)
     figure.tight_layout(rect=(0, 0.03, 1, 1))
     figure.savefig(path)
@@ -564,7 +575,8 @@ def main(argv=None):
                 results = stage_sizing.save(path, {name: figures | {"commit": commit}})
         count += len(jobs)
     seconds = (datetime.datetime.now(datetime.timezone.utc) - started).total_seconds()
-    stamp = f"the last call on commit {commit}, {count} runs in {seconds:.0f} s on {arguments.j} workers"
+    stamp = (f"the last call on commit {commit}, {count} runs in {seconds:.0f} s on {arguments.j} workers" if count else
+             f"written on commit {commit} from the results as they stand, no run in this call")
     print(f"register part: {stamp}")
     if arguments.table:
         Path(arguments.table).write_text(table(results, stamp))
