@@ -202,6 +202,15 @@ def write_variant(kit, folder, values, suffix=""):
     return parts
 
 
+def write_design(kit, folder, values):
+    """A stage design as the stage study extracts it with signoff/design.toml: write_variant's cells
+    and adl_array4 beside them, under their own names."""
+    parts = write_variant(kit, folder, values)
+    build_array(kit, "adl_array4", values, template.ARRAYS["adl_array4"], folder / "gds", None)
+    (folder / "cells" / "adl_array4.spice").write_text(netlist.array_cell(int(template.ARRAYS["adl_array4"])))
+    return parts
+
+
 def command_row_variants(arguments):
     """The row cells at the ends of their widths and on further sets: GDS, LEF and the netlister's
     schematics in one folder, every cell named for its set."""

@@ -222,7 +222,7 @@ What the energy part found:
 The candidates on the driven register
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-Three candidates were taken onto the driven register: s3_12.5f_n3 and s3_11f_n3, the two lightest designs whose chain and adl_array4 hold the margin, and s3_10f_n3, the lightest design that misses it, by 0.8 mV. For each, ``study/stage_register.py`` builds adl_array16 and the driver at 2, 3 and 4 um, has signoff extract them (signoff/study_register.toml), and sets the design load to four times the array's measured phase load, 1075 to 1139 fF against today's 1201 fF. At each width it runs the register bench at 64 bits and the crossing and non-overlap benches on a linear design load, at tt and ss, 50 MHz and 1.2 V. The width with the least energy whose crossing row, non-overlap row, errors and false lift all pass is the design point's. The register is then run over the grid at that width, and at the next wider width where it misses the margin, with the break-even load, alternating data and 30 mismatch samples at tt for the chosen candidate. The samples are run by ``signoff sim`` with signoff's own seeds.
+Three candidates were taken onto the driven register: s3_12.5f_n3 and s3_11f_n3, the two lightest designs whose chain and adl_array4 hold the margin, and s3_10f_n3, the lightest design that misses it, by 0.8 mV. For each, ``study/stage_register.py`` builds adl_array16 and the driver at 2, 3 and 4 um, has signoff extract them (signoff/study_register.toml), and sets the design load to four times the array's measured phase load, 1075 to 1139 fF against today's 1201 fF. At each width it runs the register bench at 64 bits and the crossing and non-overlap benches on a linear design load, at tt and ss, 50 MHz and 1.2 V. The width with the least energy whose crossing row, non-overlap row, errors and false lift all pass is the design point's. The register is then run over the grid at that width, and at the next wider width where it misses the margin. The break-even load and alternating data are run at the design point's width, and the chosen candidate's register at the width that holds the grid in 30 mismatch samples at tt, which ``signoff sim`` runs with signoff's own seeds.
 
 .. include:: stage_register.rst
 

@@ -42,7 +42,7 @@ sys.path.insert(0, str(ROOT))
 
 from adlgen import drive, netlist, sim, stagechoice, stageenergy, template  # noqa: E402
 from adlgen import kit as kit_module  # noqa: E402
-from adlgen.__main__ import STAGES, build_array, write_variant  # noqa: E402
+from adlgen.__main__ import STAGES, write_design  # noqa: E402
 from adlgen.chain import BENCH_STEP_NS, Chain, ChainError, array_probes, read_columns  # noqa: E402
 from adlgen.schedule import DESIGN_SLOT_SHARES, SLOTS, Schedule  # noqa: E402
 
@@ -249,9 +249,7 @@ def energy_cells(design, netlist_kind):
         return netlist.stages(kit_module.load(), design.values())
     folder = OUT / "designs" / design.name
     kit = kit_module.load()
-    write_variant(kit, folder, design.values())
-    build_array(kit, "adl_array4", design.values(), template.ARRAYS["adl_array4"], folder / "gds", None)
-    (folder / "cells" / "adl_array4.spice").write_text(netlist.array_cell(4))
+    write_design(kit, folder, design.values())
     names = [*STAGES, "adl_array4", "adl_array16"]
     done = subprocess.run(["signoff", "extract", "signoff/design.toml", *names, "-j", "2",
                            "-D", f"folder={OUT / 'designs'}", "-D", f"variant={design.name}",
@@ -373,7 +371,7 @@ def schematic_cells(design):
 def extracted_cells(design):
     """Build the design's cells, and extract them with signoff into the design's folder."""
     folder = OUT / "designs" / design.name
-    write_variant(kit_module.load(), folder, design.values())
+    write_design(kit_module.load(), folder, design.values())
     done = subprocess.run(["signoff", "extract", "signoff/design.toml", *STAGES, "-j", "2", "-D", f"folder={OUT / 'designs'}",
                            "-D", f"variant={design.name}", "--to", str(folder / "extracted"),
                            "--out", str(folder / "signoff")], cwd=ROOT, capture_output=True, text=True)

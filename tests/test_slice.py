@@ -300,9 +300,9 @@ def test_a_variant_names_every_cell_and_subcircuit_with_its_suffix(kit, tmp_path
 
 
 def test_the_study_writes_a_design_under_the_names_that_design_toml_checks(kit, tmp_path):
-    from adlgen.__main__ import write_variant
+    from adlgen.__main__ import write_design
 
-    write_variant(kit, tmp_path / "base", dict(template.DEFAULTS))
+    write_design(kit, tmp_path / "base", dict(template.DEFAULTS))
     config = tomllib.loads((ROOT / "signoff" / "design.toml").read_text())
     for name in config["library"]["cells"]:
         assert (tmp_path / "base" / "gds" / f"{name}.gds").is_file(), name

@@ -2,7 +2,7 @@
 
 This library asks whether Adiabatic Dynamic Logic (ADL), clocked by a charge-recycling four-phase stepwise driver, uses less energy than plain C2MOS on IHP SG13G2. Both sides are drawn by the project's own generator (`adlgen`, on klayout.db), checked with the kit's DRC and LVS, extracted with Magic and simulated in ngspice at the kit's corners.
 
-Built today: the ADL stage cells adl_invn and adl_invp, sized on the driver's staircase with the chain bench and the stage design study (doc/stage.rst), the bit slice adl_slice with the arrays adl_array4 and adl_array16 built from it (doc/slice.rst), and the stepwise clock driver adl_driver with its gate chains, the ideal-switch bench of stepwise charging, and the benches of the extracted driver: its meeting levels and the non-overlap at its switch gates on a linear load, and the register that it clocks, four adl_array16 at the design rate (doc/driver.rst). On the C2MOS side, the row cells c2mos_latp, c2mos_latn, gdrv_x4 and gdrv_x16 on the kit's CoreSite with their Liberty at tt and ss, the latches' retention bench, and c2mos_sr, a 16-bit register of them placed and routed by OpenROAD-flow-scripts exactly as written (doc/c2mos.rst). The ADL register's energy table at 64 bits, all ones and alternating data (doc/energy.rst). The rest of the plan (balance capacitor, end caps, taps, the C2MOS energy and the comparison) is listed in signoff/pending until it lands.
+Built today: the ADL stage cells adl_invn and adl_invp, sized on the driver's staircase with the chain bench and the stage design study (doc/stage.rst), the bit slice adl_slice with the arrays adl_array4 and adl_array16 built from it (doc/slice.rst), and the stepwise clock driver adl_driver with its gate chains, the ideal-switch bench of stepwise charging, and the benches of the extracted driver: its meeting levels and the non-overlap at its switch gates on a linear load, and the register that it clocks, four adl_array16 at the design rate (doc/driver.rst). On the C2MOS side, the row cells c2mos_latp, c2mos_latn, gdrv_x4 and gdrv_x16 on the kit's CoreSite with their Liberty at tt and ss, the latches' retention bench, and c2mos_sr, a 16-bit register of them placed and routed by OpenROAD-flow-scripts exactly as written (doc/c2mos.rst). The ADL register's energy table at 64 bits, all ones and alternating data, and the register at 16, 32 and 64 bits on a driver sized for each (doc/energy.rst). The stage study on energy, which looked for a stage of less register energy at a held margin and found none that takes 20% off today's figure (doc/stage.rst). The rest of the plan (balance capacitor, end caps, taps, the C2MOS energy and the comparison) is listed in signoff/pending until it lands.
 
 ## Setting up
 
@@ -48,7 +48,7 @@ Parameters are strings with a unit, as the kit's own PCells take them (`0.6u`, `
 
 ## Study
 
-`make study` (not CI) runs the stage design study, study/stage_sizing.py: the chain bench over the stage's levers on the netlister's schematics and on extracted cells, at tt and ss and at three clock rates. Its last whole run, on commit 450d42d, made 304 runs in 975 s on 6 workers (doc/stage.rst), on the former chain bench, whose runs were about half as long as the current bench's (12 data items against 25). It rewrites doc/stage_study.rst, the table that doc/stage.rst includes. It then runs study/driver_switches.py, which measures the width ratios of the driver's switches (about 15 s on 4 cores) and rewrites doc/driver_ratios.rst, and study/driver_load.py, which extracts adl_driver and adl_array16 and runs the driver's break-even load, the design load as one instance with m against separate instances, the driven register's clock window with its energy at each rate, and the register at 50 MHz with D alternating 1 and 0 each period, and rewrites doc/driver_study.rst, whose first lines name the commit of each of its results and the time of its last call (all 52 runs on commit 2560abd, in 3957 s on 6 workers). It runs only the points that have no figures yet, unless given --again. `make energy` then writes the ADL energy table (doc/energy.rst) from that study and the last signoff run. `make tables` rewrites the driver's switch table, doc/driver_switches.rst, from the generator, and the energy table's chart.
+`make study` (not CI) runs the stage design study, study/stage_sizing.py: the chain bench over the stage's levers on the netlister's schematics and on extracted cells, at tt and ss and at three clock rates. Its last whole run, on commit 450d42d, made 304 runs in 975 s on 6 workers (doc/stage.rst), on the former chain bench, whose runs were about half as long as the current bench's (12 data items against 25). It rewrites doc/stage_study.rst, the table that doc/stage.rst includes. Its energy part runs the chain with its sources' currents over the load, stack, diode, input width and slot lengths, on schematics and on extracted cells over 25 to 100 MHz and 1.08 to 1.32 V, with adl_array4 and the stress case, and rewrites doc/stage_energy.rst; study/stage_register.py then takes the candidates that STAGE_CANDIDATES names onto the driven register at several driver widths, bit counts, rates and supplies, with 30 mismatch samples run by `signoff sim`, and rewrites doc/stage_register.rst, doc/register_bits.rst and the chart doc/stage_energy.png. The first lines of each table name the commit of each of its results. It then runs study/driver_switches.py, which measures the width ratios of the driver's switches (about 15 s on 4 cores) and rewrites doc/driver_ratios.rst, and study/driver_load.py, which extracts adl_driver and adl_array16 and runs the driver's break-even load, the design load as one instance with m against separate instances, the driven register's clock window with its energy at each rate, and the register at 50 MHz with D alternating 1 and 0 each period, and rewrites doc/driver_study.rst, whose first lines name the commit of each of its results and the time of its last call (all 52 runs on commit 2560abd, in 3957 s on 6 workers). It runs only the points that have no figures yet, unless given --again. `make energy` then writes the ADL energy table (doc/energy.rst) from that study and the last signoff run. `make tables` rewrites the driver's switch table, doc/driver_switches.rst, from the generator, and the energy table's chart.
 
 ## Using the PCells in KLayout
 
@@ -66,7 +66,7 @@ The library then appears in the cell browser's library list, and adl_invn, adl_i
 |---|---|
 | doc/template.rst | the frame that every ADL block shares, and the reason for each number |
 | doc/cells.rst | cells, ports, parameters and measured figures |
-| doc/stage.rst | the chain bench, its runs of one value and its stress case, the stage design study and the chosen design's figures |
+| doc/stage.rst | the chain bench, its runs of one value and its stress case, the stage design study and the chosen design's figures, and the energy study with its candidates on the driven register |
 | doc/slice.rst | the bit slice and the arrays: drawing, pitch, ports, views, the D input and the chain on the extracted arrays |
 | doc/driver.rst | the stepwise clock driver: switches, widths, gate chains, ports, layout, the ideal-switch bench, the design load, the benches of the extracted driver, the driven register and its energy, the break-even load and the clock window |
 | doc/c2mos.rst | the C2MOS row cells, their Liberty at tt and ss, the latches' retention, and the routed register c2mos_sr |
