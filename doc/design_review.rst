@@ -168,13 +168,13 @@ The reviews of the plan are kept here. The first (DR1 to DR12) was made by revie
      - wrong result
      - Candidates are judged on the driven register in 30 mismatch samples at tt, the corner at which signoff samples the chain, and adopted with a stated margin under the lift bound and on the held levels.
      - the study's table gives each candidate's register mismatch result
-     - closed: ``study/stage_register.py`` runs the chosen candidate's register in 30 samples at tt with ``signoff sim`` and judges every sample on the margin (ADL stage on the staircase, section The energy study)
+     - closed: ``study/stage_register.py`` runs a candidate's register in 30 samples at tt with ``signoff sim`` and judges every sample on the margin. s3_12.5f_n3 and s3_11f_n3 on a 4 um driver were run so, and both kept every value in every sample, with lifts of 58.5 to 68.7 mV and 61.3 to 70.7 mV and their held levels inside the margin (ADL stage on the staircase, section The energy study)
    * - ER3
      - The driven register lifts 50.6 mV at 50 MHz and 105 mV at 0.3 MHz at ss, and a 3 fF stage is 1.7 mV inside the bound at 1.2 V and fails at 1.32 V. A design chosen at the bound at 50 MHz and 1.2 V has no clock window and no supply range left.
      - wrong result
      - A candidate must hold errors 0 and the lift within a margin under the bound over the rates and supplies of the sweep, at tt and ss, on the chain, adl_array4 and the driven register.
      - the study's table gives each candidate's lift over the window and the supply range
-     - closed: the margin is judged over 25, 50, 70 and 100 MHz and 1.08, 1.2 and 1.32 V at tt and ss on the extracted chain and adl_array4 of every extracted design, and on the driven register of the chosen candidate (ADL stage on the staircase, section The energy study)
+     - closed: the margin (errors 0, a lift of at most 80 mV, held levels at least 5% of Vdd inside Vdd/2) is judged over 25, 50, 70 and 100 MHz and 1.08, 1.2 and 1.32 V at tt and ss on the extracted chain of every extracted design, on adl_array4 where the chain holds, and on the driven register of the candidates from 25 to 50 MHz. The thinnest points are 25 MHz and 1.32 V at tt on the chain and 50 MHz and 1.32 V at ss on the register, and a driver sized at 1.2 V loses values at 1.08 V (ADL stage on the staircase, section The energy study)
    * - ER4
      - The driver's partly fixed cost (951 fJ a period at no load at tt) is 15 fJ a bit over 64 bits and 59 fJ over 16, so figures a bit taken over each side's own length depend on a length chosen for one side.
      - wrong result

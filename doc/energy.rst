@@ -53,7 +53,7 @@ The driver's cost is partly fixed, so the energy a bit depends on the register's
 
 .. include:: register_bits.rst
 
-Today's design at 64 bits keeps 63.8 fJ a bit at tt on its default driver (w = 4 um). A driver of 3 um gives it 59.4 fJ at tt and 57.5 fJ at ss, and one of 2 um loses values at ss, so the default driver is one step wider than the design load needs. The gate drive a bit grows as the register shortens, because each switch's chain costs the same whatever the load, and the narrowest width tried at 16 bits (1 um) has the least energy there, so a narrower driver may do better still at that length.
+Today's design at 64 bits keeps 63.8 fJ a bit at tt on its default driver (w = 4 um). A driver of 3 um gives it 59.4 fJ at tt and 57.5 fJ at ss, and one of 2 um loses values at ss, so the default driver is one step wider than the design load needs. The gate drive a bit grows as the register shortens, because each switch's chain costs the same whatever the load, and the narrowest width tried at 16 bits (1 um) has the least energy there, so a narrower driver may do better still at that length. Every width in the table was chosen at 1.2 V. At 64 bits the stage study found that the candidates' 2 um drivers lose values at 1.08 V and ss, so the rows marked as held over the grid give the width that holds the margin from 25 to 50 MHz and 1.08 to 1.32 V. The 16- and 32-bit registers were not run at other supplies, so their widths may be too narrow for 1.08 V in the same way.
 
 What is not here
 ----------------
