@@ -119,13 +119,17 @@ def width_passes(runs, limits):
     return True
 
 
-def choose_width(widths, limits):
-    """The width with the least energy a bit, the greater of its corners', among those that pass;
-    widths is {w: runs as width_passes takes them}. None where none passes."""
+def passing_widths(widths, limits):
+    """The widths that pass, least energy a bit first, the greater of each one's corners; widths is
+    {w: runs as width_passes takes them}."""
     passing = [w for w, runs in widths.items() if width_passes(runs, limits)]
-    if not passing:
-        return None
-    return min(passing, key=lambda w: max(one["register"]["energy_fj_per_bit"] for one in widths[w].values()))
+    return sorted(passing, key=lambda w: max(one["register"]["energy_fj_per_bit"] for one in widths[w].values()))
+
+
+def choose_width(widths, limits):
+    """The width with the least energy a bit among those that pass; None where none passes."""
+    passing = passing_widths(widths, limits)
+    return passing[0] if passing else None
 
 
 def margin_width(widths, limits, margins):
@@ -133,15 +137,14 @@ def margin_width(widths, limits, margins):
     (choose_width) whose register also holds the margin over its grid, margins being {w: runs as
     design_misses takes them}; where none does, the least-energy passing width with its misses, and
     (None, a miss) where no width passes at all."""
-    passing = [w for w, runs in widths.items() if width_passes(runs, limits)]
+    passing = passing_widths(widths, limits)
     if not passing:
         return None, [Miss("register", "no width passes at the design point")]
-    passing.sort(key=lambda w: max(one["register"]["energy_fj_per_bit"] for one in widths[w].values()))
     found = {w: design_misses(margins[w]) if margins.get(w) else [Miss("register", "no grid run")] for w in passing}
     held = [w for w in passing if not found[w]]
     if held:
         return held[0], []
     # report the least-energy width whose grid was run, rather than one with nothing to show
-    run = [w for w in passing if not any(miss.why == "not run" or miss.why == "no grid run" for miss in found[w])]
+    run = [w for w in passing if not any(miss.why in ("not run", "no grid run") for miss in found[w])]
     shown = (run or passing)[0]
     return shown, found[shown]

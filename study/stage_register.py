@@ -416,18 +416,16 @@ def chart(energy, results, path, about):
             axes.plot(*zip(*points), marker=marker, label=f"cells from the chain, {label}")
     for name in candidates_in(results):
         load = design_of(name).numbers()["load_ff"]
+        # today's register on its own driver, a candidate's at both widths: hollow at the design point's
         if name == TODAY:
-            shown = [(template.DRIVER_DEFAULTS["w"], "D", "black", "today's register, its own driver")]
+            shown = [(template.DRIVER_DEFAULTS["w"], "black")]
         else:
-            top = stage_sizing.margin_of(energy, design_of(name), "extracted")[0]
-            held, misses = margin_width(results, name, top) if top is not None else (None, ["none"])
-            shown = [(choose_width(results, name, 4), "D", "white", None)]
-            if held and not misses:
-                shown.append((held, "D", "black", None))
-        for w, marker, face, label in shown:
+            held = held_width(energy, results, name)
+            shown = [(choose_width(results, name, 4), "white")] + ([(held, "black")] if held else [])
+        for w, face in shown:
             figures = results.get(key(("register", name, w, 4, DESIGN_MHZ, DESIGN_VDD, "tt"))) if w else None
             if figures and "failed" not in figures:
-                axes.scatter([load], [figures["energy_fj_per_bit"]], marker=marker, facecolors=face, edgecolors="black",
+                axes.scatter([load], [figures["energy_fj_per_bit"]], marker="D", facecolors=face, edgecolors="black",
                              zorder=3)
                 axes.annotate(f"{name}, {w}", (load, figures["energy_fj_per_bit"]), textcoords="offset points",
                               xytext=(5, -3), fontsize=6)
@@ -461,9 +459,8 @@ def bits_table(results, stamp):
                 continue
             runs = [results[key(("register", name, w, arrays, DESIGN_MHZ, DESIGN_VDD, corner))] for corner in CORNERS]
             rows.append([name, arrays * register.BITS_PER_ARRAY, w, *[parts_of(run) for run in runs]])
-            top = stage_sizing.margin_of(energy, design_of(name), "extracted")[0] if name != TODAY else None
-            held, misses = margin_width(results, name, top) if arrays == 4 and top is not None else (None, [])
-            if held and held != w and not misses:
+            held = held_width(energy, results, name) if arrays == 4 else None
+            if held and held != w:
                 runs = [results[key(("register", name, held, 4, DESIGN_MHZ, DESIGN_VDD, corner))] for corner in CORNERS]
                 rows.append([name, f"{arrays * register.BITS_PER_ARRAY}, held over the grid", held,
                              *[parts_of(run) for run in runs]])
@@ -495,6 +492,16 @@ def margin_width(results, name, top):
     to top and every supply (stagechoice.margin_width)."""
     return stagechoice.margin_width({w: width_runs(results, name, w, 4) for w in WIDTHS[4]}, bounds(),
                                     {w: register_margin(results, name, w, top) for w in WIDTHS[4]})
+
+
+def held_width(energy, results, name):
+    """The width at 64 bits whose register holds the margin over the design's window, or None where
+    the chain and adl_array4 miss it or no width holds the register."""
+    top = stage_sizing.margin_of(energy, design_of(name), "extracted")[0] if name != TODAY else None
+    if top is None:
+        return None
+    w, misses = margin_width(results, name, top)
+    return None if misses else w
 
 
 def choice(energy, results):
