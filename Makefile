@@ -5,9 +5,9 @@ SIGNOFF ?= signoff
 # the environment is made on first use, unless another PYTHON is given
 SETUP := $(if $(filter $(VENV)/bin/python,$(PYTHON)),$(VENV)/installed)
 
-.PHONY: all cells lib block signoff variants configs pictures tables energy study test clean
+.PHONY: all cells benches lib block signoff variants configs pictures tables energy study test clean
 
-all: cells lib block signoff
+all: cells benches lib block signoff
 
 $(VENV)/installed: requirements.txt
 	python3 -m venv $(VENV)
@@ -17,7 +17,11 @@ $(VENV)/installed: requirements.txt
 cells: $(SETUP)
 	$(PYTHON) -m adlgen build --out build
 
-signoff: cells lib block
+# the stimulus and description of every ADL bench that signoff runs, into build/benches
+benches: $(SETUP)
+	$(PYTHON) -m benches build --out build
+
+signoff: cells benches lib block
 	$(SIGNOFF) run signoff/adl.toml
 	$(SIGNOFF) run signoff/c2mos.toml
 
@@ -67,14 +71,14 @@ pictures: cells block
 # the switch table that doc/driver.rst includes, and the chart of the ADL energy table
 tables: $(SETUP)
 	$(PYTHON) -m adlgen driver --out build/driver --table doc/driver_switches.rst
-	$(PYTHON) -m adlgen.energytable chart lef/adl_register_energy.csv --out doc/energy_parts.png
+	$(PYTHON) -m study.energytable chart lef/adl_register_energy.csv --out doc/energy_parts.png
 
 # the ADL energy table from the last signoff run of signoff/adl.toml and the last make study, which
 # VALUES_RUN names as the documents cite it, for example VALUES_RUN="signoff run on commit 1234abc"
 energy: $(SETUP)
-	$(PYTHON) -m adlgen.energytable table build/signoff/adl/spec/values.csv build/study/driver/results.json \
+	$(PYTHON) -m study.energytable table build/signoff/adl/spec/values.csv build/study/driver/results.json \
 		--values-run "$(VALUES_RUN)"
-	$(PYTHON) -m adlgen.energytable chart lef/adl_register_energy.csv --out doc/energy_parts.png
+	$(PYTHON) -m study.energytable chart lef/adl_register_energy.csv --out doc/energy_parts.png
 
 # the stage design study on the staircase, with its energy part and the best candidates on the
 # driven register, the driver's switch ratios, and the driver's break-even load and the driven
@@ -82,11 +86,11 @@ energy: $(SETUP)
 # include
 STAGE_CANDIDATES ?= today s3_10f_n3 s3_11f_n3 s3_12.5f_n3
 study: $(SETUP)
-	$(PYTHON) study/stage_sizing.py --table doc/stage_study.rst --energy-table doc/stage_energy.rst
-	$(PYTHON) study/stage_register.py $(STAGE_CANDIDATES) --table doc/stage_register.rst --bits-table doc/register_bits.rst \
+	$(PYTHON) -m study.stage_sizing --table doc/stage_study.rst --energy-table doc/stage_energy.rst
+	$(PYTHON) -m study.stage_register $(STAGE_CANDIDATES) --table doc/stage_register.rst --bits-table doc/register_bits.rst \
 		--chart doc/stage_energy.png
-	$(PYTHON) study/driver_switches.py --table doc/driver_ratios.rst
-	$(PYTHON) study/driver_load.py --table doc/driver_study.rst
+	$(PYTHON) -m study.driver_switches --table doc/driver_ratios.rst
+	$(PYTHON) -m study.driver_load --table doc/driver_study.rst
 
 test: $(SETUP)
 	$(PYTHON) -m pytest -q tests

@@ -5,7 +5,7 @@ from pathlib import Path
 import klayout.db as db
 
 from . import kit as kit_module
-from . import chain, configs, drive, driver, lef, register, netlist, params, picture, row, schedule, stepwise, template
+from . import configs, driver, lef, netlist, params, picture, row, schedule, template
 from .slice import Array, Slice
 from .stage import RoomError, Stage
 
@@ -73,16 +73,6 @@ def command_build(arguments):
         print(f"{name}: {array.bits} slices, {array.pitch:.2f} x {array.height:.2f} um")
     part = build_driver(kit, dict(template.DRIVER_DEFAULTS), out / "gds", out / "lef")
     print(describe_driver(part))
-    for name in chain.BENCHES:
-        bench = chain.write_bench(out / "benches", name=name)
-        print(f"{name}: stimulus in {out / 'benches'} ({bench.describe()})")
-    for name, bench in drive.benches(part.sized, template.DESIGN_LOAD_FF).items():
-        drive.write_bench(out / "benches", name, bench)
-        print(f"{name}: stimulus in {out / 'benches'} ({bench.describe()})")
-    driven = register.write_bench(out / "benches", register.bench(part.sized, template.DESIGN_ARRAYS))
-    print(f"{register.BENCH}: stimulus in {out / 'benches'} ({driven.describe()})")
-    bench = stepwise.write_bench(out / "benches")
-    print(f"{stepwise.BENCH}: stimulus in {out / 'benches'} ({bench.describe()})")
     numbers = params.check_row(kit, dict(template.ROW_DEFAULTS))
     for name in row.CELLS:
         print(build_row(row.cell(kit, name, numbers), out / "gds", out / "lef").describe())

@@ -1,4 +1,16 @@
-from .sim import CORNERS
+from dataclasses import dataclass
+
+
+@dataclass(frozen=True)
+class Corner:
+    name: str
+    process: str
+    vdd: float
+    temp: float
+
+
+# the corners of signoff/adl.toml, which the generated configurations and the study's runs share
+CORNERS = {"tt": Corner("tt", "tt", 1.2, 25), "ss": Corner("ss", "ss", 1.2, 125)}
 
 
 def cells_config(command, about, name, folder, cells, row=False):

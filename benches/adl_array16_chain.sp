@@ -1,7 +1,7 @@
 ADL array chain: a single 0 in a stream of 1s through the 64 stages of adl_array16 on the schedule's clock
 * The phase sources, the input source and the run are generated from the schedule by
-* python -m adlgen build (make cells), with every stage's output written by wrdata under its
-* schematic name (adlgen/chain.py, array_probes); the post script reads those waveforms and
+* python -m benches build (make benches), with every stage's output written by wrdata under its
+* schematic name (benches/chain.py, array_probes); the post script reads those waveforms and
 * prints errors, false_lift_mv, diode_drop_n_mv, diode_drop_p_mv, held_high_v and held_low_v.
 .include $ROOT/build/benches/adl_array16_chain_stimulus.inc
 vvdd vdd 0 {vdd}

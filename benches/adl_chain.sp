@@ -1,6 +1,6 @@
 ADL chain: a single 0 in a stream of 1s, then a pseudo-random pattern, through eight stages, N P N P N P N P, on the schedule's clock
 * The phase sources, the input source (static CMOS logic: Vdd or 0 V held over each data item's
-* window) and the run are generated from the schedule by python -m adlgen build (make cells); the
+* window) and the run are generated from the schedule by python -m benches build (make benches); the
 * post script reads the waveforms that the run writes and prints errors, false_lift_mv,
 * diode_drop_n_mv, diode_drop_p_mv, held_high_v, held_low_v, input_high_v and input_low_v.
 .include $ROOT/build/benches/adl_chain_stimulus.inc

@@ -1,7 +1,7 @@
 ADL chain, stress case: the chain bench's data through eight stages with an input that follows PH4 for a 1
 * The input stands for a P stage before stage 1 with no diode drop: for a 1 it follows PH4, for a 0
-* it holds 0 V (adlgen/chain.py, source "follow"). The phase sources, the input source and the run
-* are generated from the schedule by python -m adlgen build (make cells); the post script prints the
+* it holds 0 V (benches/chain.py, source "follow"). The phase sources, the input source and the run
+* are generated from the schedule by python -m benches build (make benches); the post script prints the
 * chain bench's figures.
 .include $ROOT/build/benches/adl_chain_follow_stimulus.inc
 vvdd vdd 0 {vdd}

@@ -1,6 +1,6 @@
 Stepwise clock driver: the meeting levels of the extracted adl_driver on a linear load of the design load's phase capacitance
 * The eighteen control pulses, the load capacitors and the run are generated from the schedule by
-* python -m adlgen build (make cells); the post script reads the four phases and prints
+* python -m benches build (make benches); the post script reads the four phases and prints
 * crossing_error_mv, the worst meeting level's distance from vdd/4, vdd/2 or 3vdd/4, with the worst
 * of each level and rail_error_mv.
 .include $ROOT/build/benches/driver_crossing_stimulus.inc

@@ -1,6 +1,6 @@
 from dataclasses import dataclass
 
-from adlgen.sim import Corner
+from adlgen.configs import Corner
 
 CORNERS = {
     "tt": (Corner("tt", "tt", 1.2, 25), "c2mos_typ_1p20V_25C"),

@@ -8,7 +8,7 @@ from string import Template
 
 import numpy as np
 
-from adlgen import sim
+from benches import sim
 
 TEMPLATES = Path(__file__).resolve().parent / "templates"
 

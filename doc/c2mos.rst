@@ -203,7 +203,7 @@ The Verilog models take their specify delays from the tt file at the grid point 
 Retention
 ---------
 
-While an element is closed, its Q_N holds the bit on about 4 fF, and the off stack leaks it away, hardest at ss 125 C. The retention bench (``c2mos_retention`` in signoff/c2mos.toml, adlgen/retention.py) runs chains of the extracted latches, each element loaded by the next, holds the first or the second element with data 0 and 1, and bisects the hold in a fixed count of steps until the next element no longer reads the bit within 10% of vdd of its rail when it closes in turn. The least retention over both latches, both places and both data values gives the register's lowest clock rate at 50% duty. The kick is the held node's step as its element closes, with the data still, and the charge is that step times the node's capacitance. The figures below are from CI's run of commit 3776ad7 (the bench's own log for the tt retention and rate, which the rows report at ss only).
+While an element is closed, its Q_N holds the bit on about 4 fF, and the off stack leaks it away, hardest at ss 125 C. The retention bench (``c2mos_retention`` in signoff/c2mos.toml, benches/retention.py) runs chains of the extracted latches, each element loaded by the next, holds the first or the second element with data 0 and 1, and bisects the hold in a fixed count of steps until the next element no longer reads the bit within 10% of vdd of its rail when it closes in turn. The least retention over both latches, both places and both data values gives the register's lowest clock rate at 50% duty. The kick is the held node's step as its element closes, with the data still, and the charge is that step times the node's capacitance. The figures below are from CI's run of commit 3776ad7 (the bench's own log for the tt retention and rate, which the rows report at ss only).
 
 .. list-table::
    :header-rows: 1

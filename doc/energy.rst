@@ -28,7 +28,7 @@ Every run also integrates the whole once more in ngspice itself (``meas tran ...
 The table
 ---------
 
-The all-ones figures are signoff's rows, one register run a corner in CI, here from ``signoff run signoff/adl.toml --only spec`` on the tree of commit 228c106. The alternating runs and the clock window are ``make study`` (study/driver_load.py), here its run on commit 2560abd, whose circuits are the same. The alternating run starts as the all-ones run does, then D alternates from the single 0 on, and it is judged over the two periods in which every stage evaluates alternating items and evaluated one in the period before, because a stage's precharge spends what its last evaluation took. The clock window is the lowest and the highest rate of the study's grid at which the register has no errors and its false lift within 100 mV. The same figures are in lef/adl_register_energy.csv beside the LEF, which ``python3 -m adlgen.energytable table`` writes with this table from signoff's values.csv and the study's results.
+The all-ones figures are signoff's rows, one register run a corner in CI, here from ``signoff run signoff/adl.toml --only spec`` on the tree of commit 228c106. The alternating runs and the clock window are ``make study`` (study/driver_load.py), here its run on commit 2560abd, whose circuits are the same. The alternating run starts as the all-ones run does, then D alternates from the single 0 on, and it is judged over the two periods in which every stage evaluates alternating items and evaluated one in the period before, because a stage's precharge spends what its last evaluation took. The clock window is the lowest and the highest rate of the study's grid at which the register has no errors and its false lift within 100 mV. The same figures are in lef/adl_register_energy.csv beside the LEF, which ``python3 -m study.energytable table`` writes with this table from signoff's values.csv and the study's results.
 
 .. include:: energy_table.rst
 

@@ -10,7 +10,7 @@ The chain bench
 
 Everything that depends on time comes from the schedule (``adlgen/schedule.py``), which the driver, the slices and signoff's vectors share:
 
-- The phase sources and the input source are written by ``python -m adlgen build`` into ``build/benches/adl_chain_stimulus.inc``, which the deck includes. Each phase is the schedule's staircase, 0, Vdd/4, Vdd/2, 3Vdd/4, Vdd and back in eight slots, with each step a linear edge of ``edge_ns`` (0.2 ns) from its slot boundary, as a driver switch gives it.
+- The phase sources and the input source are written by ``python -m benches build`` into ``build/benches/adl_chain_stimulus.inc``, which the deck includes. Each phase is the schedule's staircase, 0, Vdd/4, Vdd/2, 3Vdd/4, Vdd and back in eight slots, with each step a linear edge of ``edge_ns`` (0.2 ns) from its slot boundary, as a driver switch gives it.
 - The input is static CMOS logic, the first of the two sources of a register's D input (Bit slice and arrays, section The D input): Vdd for a 1 and 0 V for a 0, held over each data item's window, with a step of 0.2 ns where the value changes. Each window runs from the middle of one PH4 bottom slot to the middle of the next, so the input changes once a period, while stage 0's phase, PH1, rises.
 - The data are a single 0 in a stream of 1s and then a pseudo-random pattern: items 0 to 3 are 1, item 4 is 0, items 5 to 23 are the first 19 bits of the maximal-length sequence of x^5 + x^3 + 1 (period 31, a(n + 5) = a(n + 3) xor a(n)) started from the state 11111, 1111100110100100001, and every later item is 1. The 19 bits hold the sequence's longest runs, five 1s and four 0s, and end with the first 1 after the run of 0s. ``adlgen/schedule.py`` writes the sequence (``pattern``).
 - The run holds the least number of items in which item 23 passes the whole chain: 25 items and 26 periods for eight stages.
@@ -18,7 +18,7 @@ Everything that depends on time comes from the schedule (``adlgen/schedule.py``)
 - A stage precharges in the last slot before it evaluates in which its phase sits at the other rail, and its hold runs from the end of that slot to the start of its next precharging slot.
 - Items 2 to 23 are judged, the first two being the warm-up: every stage at every judged item.
 
-The deck writes the outputs, the input and the phases with ngspice's ``wrdata``, and its post script, ``python3 -m adlgen.chain measure``, prints the figures from them. The post reads the chain's description (``build/benches/adl_chain.json``, written with the stimulus), so its sampling times and data are those of the stimulus that was run. A missing, garbled or truncated waveform file, a phase that does not peak at the corner's Vdd, or a run without a held output of each kind, or without a 0 and a 1 given by a P stage to an N stage, fails the bench.
+The deck writes the outputs, the input and the phases with ngspice's ``wrdata``, and its post script, ``python3 -m benches.chain measure``, prints the figures from them. The post reads the chain's description (``build/benches/adl_chain.json``, written with the stimulus), so its sampling times and data are those of the stimulus that was run. A missing, garbled or truncated waveform file, a phase that does not peak at the corner's Vdd, or a run without a held output of each kind, or without a 0 and a 1 given by a P stage to an N stage, fails the bench.
 
 .. list-table::
    :header-rows: 1
@@ -49,14 +49,14 @@ The measurement is tested in ``tests/test_chain.py`` on waveform cases written b
 Time step
 ---------
 
-Signoff's chain benches (adl_chain with its mismatch samples, adl_chain_follow, adl_array4_chain and adl_array16_chain) run at a 0.1 ns time step, which is also the largest step that ngspice may take (``BENCH_STEP_NS`` in adlgen/chain.py). Up to commit 99e0b43 they ran at 0.02 ns. The two steps were compared on every value that signoff writes to its values.csv, from CI's runs on a clean clone of commit 99e0b43 at 0.02 ns and of commit d0aacf3 at 0.1 ns. Every error count is the same at both steps, the stress case's 7 at ss among them. The levels and lifts differ by at most 0.31 mV (the chain's held low at ss), against a tolerance of 1 mV, and no mismatch sample's lift by more than 0.05 mV. array16_load moved to 0.1 ns with them, and its phase capacitance rose by 0.15%, against a tolerance of 1% (Stepwise clock driver, section Design load). The other benches kept their own steps and gave the same values to every printed digit. On 2 cores the step took adl_array16_chain from 334 s to 104 s at tt and from 336 s to 111 s at ss, and the 30 samples of adl_chain from 1037 s to 541 s of run time in all, with the logic check sharing the cores in both runs.
+Signoff's chain benches (adl_chain with its mismatch samples, adl_chain_follow, adl_array4_chain and adl_array16_chain) run at a 0.1 ns time step, which is also the largest step that ngspice may take (``BENCH_STEP_NS`` in benches/chain.py). Up to commit 99e0b43 they ran at 0.02 ns. The two steps were compared on every value that signoff writes to its values.csv, from CI's runs on a clean clone of commit 99e0b43 at 0.02 ns and of commit d0aacf3 at 0.1 ns. Every error count is the same at both steps, the stress case's 7 at ss among them. The levels and lifts differ by at most 0.31 mV (the chain's held low at ss), against a tolerance of 1 mV, and no mismatch sample's lift by more than 0.05 mV. array16_load moved to 0.1 ns with them, and its phase capacitance rose by 0.15%, against a tolerance of 1% (Stepwise clock driver, section Design load). The other benches kept their own steps and gave the same values to every printed digit. On 2 cores the step took adl_array16_chain from 334 s to 104 s at tt and from 336 s to 111 s at ss, and the 30 samples of adl_chain from 1037 s to 541 s of run time in all, with the logic check sharing the cores in both runs.
 
-tests/cases/time_step_values.csv holds both runs' values, written by ``python3 -m adlgen.stepcheck`` from the two values.csv files. tests/test_stepcheck.py holds every pair of it within its tolerance (error counts equal, levels within 1 mV, capacitances and energies within 1%, every other figure unchanged), fails a level 1.001 mV off, a capacitance or an energy 1.01% off, an error count one off and an unchanged figure moved at all, each in both senses, and fails a missing or garbled file. It also holds the benches at the recorded step, so a bench moved to another step needs a new record.
+tests/cases/time_step_values.csv holds both runs' values, written by ``python3 -m benches.stepcheck`` from the two values.csv files. tests/test_stepcheck.py holds every pair of it within its tolerance (error counts equal, levels within 1 mV, capacitances and energies within 1%, every other figure unchanged), fails a level 1.001 mV off, a capacitance or an energy 1.01% off, an error count one off and an unchanged figure moved at all, each in both senses, and fails a missing or garbled file. It also holds the benches at the recorded step, so a bench moved to another step needs a new record.
 
 Runs of one value
 -----------------
 
-A run of 0s makes every stage hold, item after item, and a run of 1s makes every stage evaluate. Over consecutive holds the held levels move away from the value they must not take, towards the rail of their precharge. ``python3 -m adlgen.chain levels`` prints each stage's level at its sampling time for every judged item. On the waveforms of ``signoff run signoff/adl.toml`` in the CI run of ef94b58 on a clean clone (eight extracted stages, static CMOS input), the first stage's held high and the second stage's held low over the pattern's run of four 0s (items 19 to 22), and the two stages at the first 1 after it (item 23), are:
+A run of 0s makes every stage hold, item after item, and a run of 1s makes every stage evaluate. Over consecutive holds the held levels move away from the value they must not take, towards the rail of their precharge. ``python3 -m benches.chain levels`` prints each stage's level at its sampling time for every judged item. On the waveforms of ``signoff run signoff/adl.toml`` in the CI run of ef94b58 on a clean clone (eight extracted stages, static CMOS input), the first stage's held high and the second stage's held low over the pattern's run of four 0s (items 19 to 22), and the two stages at the first 1 after it (item 23), are:
 
 .. list-table::
    :header-rows: 1
@@ -178,7 +178,7 @@ Its levers are the output load (2.5 to 15 fF), the input stack (2 and 3), the di
 Energy on the chain
 ~~~~~~~~~~~~~~~~~~~
 
-Every design runs the chain bench with its sources' currents written beside the voltages (``Chain(currents=True)``), and ``adlgen/stageenergy.py`` reads what the four phase sources and VDD give the eight stages, over the stages and the periods. The input source, which stands for the logic before the register, is left out. Two windows are read from the same run, each a whole number of periods:
+Every design runs the chain bench with its sources' currents written beside the voltages (``Chain(currents=True)``), and ``benches/stageenergy.py`` reads what the four phase sources and VDD give the eight stages, over the stages and the periods. The input source, which stands for the logic before the register, is left out. Two windows are read from the same run, each a whole number of periods:
 
 .. list-table::
    :header-rows: 1
@@ -200,7 +200,7 @@ The integral was checked against a hand figure on a linear load. A 20 kOhm resis
 The held margin
 ~~~~~~~~~~~~~~~
 
-A design is judged where the margin is thinnest, not at the design point alone (ER2, ER3). Each run must keep errors 0, a false lift of at most 80 mV, which keeps a fifth of the 100 mV bound, and each held level at least 5% of Vdd inside Vdd/2, where a stage's value is read: the lowest held high at or above 0.55 Vdd and the highest held low at or below 0.45 Vdd (``adlgen/stagechoice.py``). A run with no figures does not hold. The grid is every combination of 25, 50, 70 and 100 MHz and 1.08, 1.2 and 1.32 V, at tt and ss, on the extracted cells, for the chain and for adl_array4. The design's window runs from 25 MHz up to the last rate of the grid at which every run at every supply and corner holds, and it must reach the design rate of 50 MHz. The driven register is held to the same margin over the same grid, and in 30 mismatch samples at tt, the corner at which signoff samples the chain.
+A design is judged where the margin is thinnest, not at the design point alone (ER2, ER3). Each run must keep errors 0, a false lift of at most 80 mV, which keeps a fifth of the 100 mV bound, and each held level at least 5% of Vdd inside Vdd/2, where a stage's value is read: the lowest held high at or above 0.55 Vdd and the highest held low at or below 0.45 Vdd (``study/stagechoice.py``). A run with no figures does not hold. The grid is every combination of 25, 50, 70 and 100 MHz and 1.08, 1.2 and 1.32 V, at tt and ss, on the extracted cells, for the chain and for adl_array4. The design's window runs from 25 MHz up to the last rate of the grid at which every run at every supply and corner holds, and it must reach the design rate of 50 MHz. The driven register is held to the same margin over the same grid, and in 30 mismatch samples at tt, the corner at which signoff samples the chain.
 
 The candidates
 ~~~~~~~~~~~~~~

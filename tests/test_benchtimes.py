@@ -2,8 +2,8 @@ import os
 
 import pytest
 
-from adlgen import benchtimes
-from adlgen.benchtimes import BenchTimesError, bench_times, main
+from benches import benchtimes
+from benches.benchtimes import BenchTimesError, bench_times, main
 
 START = 1_800_000_000
 

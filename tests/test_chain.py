@@ -3,8 +3,9 @@ import tomllib
 
 import pytest
 
-from adlgen import netlist, sim
-from adlgen.chain import (BENCH_STEP_NS, BENCHES, Chain, ChainError, array_probes, flat_name, main, measure,
+from adlgen import netlist
+from benches import sim
+from benches.chain import (BENCH_STEP_NS, BENCHES, Chain, ChainError, array_probes, flat_name, main, measure,
                           read_waveforms, sampled_levels)
 from adlgen.schedule import REVERSED_BOTTOM_SLOT, SLOTS, Schedule, level_at
 from conftest import ROOT

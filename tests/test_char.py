@@ -193,7 +193,7 @@ def test_a_failing_ngspice_run_fails(tmp_path):
 
 def own_deck(tmp_path, body, name, corner=TT):
     """A deck written out by hand, apart from char's own, run by ngspice; its measures by name."""
-    from adlgen import sim
+    from benches import sim
     folder = tmp_path / name
     text = f"* {name}\n{sim.header(corner)}.include {ROOT / 'cells'}/{name.split('.')[0]}.spice\n{body}\n.end\n"
     log = spice.ngspice(folder, text, "own")

@@ -4,8 +4,10 @@ import tomllib
 
 import pytest
 
-from adlgen import drive, driver, sim, template
-from adlgen.drive import Drive, DriveError, crossing, main, nonoverlap, phase_load, read_waveforms
+from adlgen import driver, template
+from benches import driver as drive
+from benches import sim
+from benches.driver import Drive, DriveError, crossing, main, nonoverlap, phase_load, read_waveforms
 from adlgen.schedule import PHASES, SLOTS
 from adlgen.stage import Rules
 from conftest import ROOT

@@ -2,7 +2,8 @@ import re
 
 import pytest
 
-from adlgen import netlist, params, sim
+from adlgen import netlist, params
+from benches import sim
 
 
 def load_device(kit, defaults, kind):

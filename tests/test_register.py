@@ -3,11 +3,12 @@ import tomllib
 
 import pytest
 
-from adlgen import block, driver, register, sim, stageenergy
-from adlgen.drive import Drive, DriveError
-from adlgen.register import (GATE_FF_PER_UM, Register, bench, deck_body, energies, gate_energy_by_hand, main,
+from adlgen import block, driver
+from benches import register, sim, stageenergy
+from benches.driver import Drive, DriveError
+from benches.register import (GATE_FF_PER_UM, Register, bench, deck_body, energies, gate_energy_by_hand, main,
                              switched_capacitance)
-from adlgen.drive import STEP_NAMES
+from benches.driver import STEP_NAMES
 from adlgen.schedule import PHASES, SLOTS, Schedule, meetings
 from adlgen.stage import Rules
 from conftest import ROOT
@@ -373,7 +374,7 @@ def levels_wave(chain, stage, one_v, zero_v):
 @pytest.mark.parametrize("first, second", [((1.1, 0.3), (1.0, 0.4)), ((1.0, 0.4), (1.1, 0.3))])
 def test_the_least_swing_is_picked_in_either_order(first, second):
     """Two stages that swing 0.8 V and 0.6 V, in both orders: the swing is 0.6 V."""
-    from adlgen.chain import Chain
+    from benches.chain import Chain
     chain = Chain(stages=2, pattern=[1, 0])
     wave_of = {chain.probes[0]: levels_wave(chain, 0, *first), chain.probes[1]: levels_wave(chain, 1, *second)}
     assert register.swing(chain, wave_of) == pytest.approx(0.6)
@@ -381,7 +382,7 @@ def test_the_least_swing_is_picked_in_either_order(first, second):
 
 def test_a_stuck_stage_reads_no_swing():
     """A stage stuck at 1.2 V beside one that swings 0.8 V: the swing is 0."""
-    from adlgen.chain import Chain
+    from benches.chain import Chain
     chain = Chain(stages=2, pattern=[1, 0])
     flat = ([0.0, chain.stop_ns()], [1.2, 1.2])
     assert register.swing(chain, {chain.probes[0]: levels_wave(chain, 0, 1.1, 0.3), chain.probes[1]: flat}) == 0.0
@@ -462,7 +463,7 @@ def test_waveforms_with_a_garbled_current_fail(tmp_path, design):
 
 def test_an_alternating_run_too_short_to_judge_is_refused(sized):
     long_enough = bench(sized, 4, data="alternating")
-    from adlgen.chain import Chain
+    from benches.chain import Chain
     chain = long_enough.chain
     short = Chain(stages=chain.stages, probes=chain.probes, pattern=register.alternating(4), step_ns=chain.step_ns)
     drive = Drive("register", schedule=short.schedule, periods=short.items + 1, senses=long_enough.drive.senses)

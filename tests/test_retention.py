@@ -2,8 +2,8 @@ import math
 
 import pytest
 
-from adlgen import retention, sim
-from adlgen.retention import CASES, Bench, Case, Figures, Result, RetentionError, Trial
+from benches import retention, sim
+from benches.retention import CASES, Bench, Case, Figures, Result, RetentionError, Trial
 
 VDD = 1.08
 SS = sim.Corner("ss", "ss", VDD, 125)

@@ -1,11 +1,6 @@
-import sys
-
 import pytest
 
-from conftest import ROOT
-
-sys.path.insert(0, str(ROOT / "study"))
-import stage_register  # noqa: E402
+from study import stage_register
 
 
 def values_csv(path, samples=30, lift=60.0, worst=None):

@@ -3,7 +3,7 @@ import tomllib
 
 import pytest
 
-from adlgen.stagechoice import (ChoiceError, adopt, choose, choose_width, design_misses, margin_width, misses,
+from study.stagechoice import (ChoiceError, adopt, choose, choose_width, design_misses, margin_width, misses,
                                  thinnest, width_passes)
 from conftest import ROOT
 

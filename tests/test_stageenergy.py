@@ -2,10 +2,10 @@ import math
 
 import pytest
 
-from adlgen import sim
-from adlgen.chain import Chain, ChainError, read_columns
+from benches import sim
+from benches.chain import Chain, ChainError, read_columns
 from adlgen.schedule import PHASES, level_at
-from adlgen.stageenergy import (activity, capacitor_by_hand, capacitor_deck, crossings, measure, ones_periods,
+from benches.stageenergy import (activity, capacitor_by_hand, capacitor_deck, crossings, measure, ones_periods,
                                 pattern_periods, ramp_loss, source_energy, window)
 
 

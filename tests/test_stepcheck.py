@@ -1,10 +1,11 @@
 import pytest
 
-from adlgen import drive, params, template
-from adlgen.chain import BENCH_STEP_NS, BENCHES
+from adlgen import params, template
+from benches import driver as drive
+from benches.chain import BENCH_STEP_NS, BENCHES
 from adlgen.driver import sizes
 from adlgen.stage import Rules
-from adlgen.stepcheck import Pair, StepCheckError, figures, main, pairs, read_record, read_values
+from benches.stepcheck import Pair, StepCheckError, figures, main, pairs, read_record, read_values
 from conftest import ROOT
 
 RECORD = ROOT / "tests" / "cases" / "time_step_values.csv"

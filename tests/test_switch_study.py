@@ -1,13 +1,8 @@
-import importlib.util
 import math
 
 import pytest
 
-from conftest import ROOT
-
-spec = importlib.util.spec_from_file_location("driver_switches", ROOT / "study" / "driver_switches.py")
-study = importlib.util.module_from_spec(spec)
-spec.loader.exec_module(study)
+from study import driver_switches as study
 
 
 def exponential(tau_ps, step=0.3, end_ps=40000, points=20001):

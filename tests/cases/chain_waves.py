@@ -16,7 +16,7 @@ from pathlib import Path
 HERE = Path(__file__).resolve().parent
 sys.path.insert(0, str(HERE.parent.parent))
 
-from adlgen.chain import PRECHARGED_VALUE, Chain  # noqa: E402
+from benches.chain import PRECHARGED_VALUE, Chain  # noqa: E402
 from adlgen.schedule import SLOTS, level_at  # noqa: E402
 
 DROP_N = 0.350

@@ -17,7 +17,7 @@ from pathlib import Path
 HERE = Path(__file__).resolve().parent
 sys.path.insert(0, str(HERE.parent.parent))
 
-from adlgen.drive import PROBE_CURRENT_A, PROBE_QUARTERS, Drive  # noqa: E402
+from benches.driver import PROBE_CURRENT_A, PROBE_QUARTERS, Drive  # noqa: E402
 from adlgen.driver import closings, switches  # noqa: E402
 from adlgen.schedule import PHASES, SLOTS  # noqa: E402
 

@@ -15,7 +15,8 @@ from pathlib import Path
 HERE = Path(__file__).resolve().parent
 sys.path.insert(0, str(HERE.parent.parent))
 
-from adlgen import drive, register  # noqa: E402
+from benches import driver as drive  # noqa: E402
+from benches import register  # noqa: E402
 from adlgen.schedule import PHASES, SLOTS  # noqa: E402
 
 VDD = 1.2

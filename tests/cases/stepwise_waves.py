@@ -16,7 +16,7 @@ from pathlib import Path
 HERE = Path(__file__).resolve().parent
 sys.path.insert(0, str(HERE.parent.parent))
 
-from adlgen.stepwise import Bench  # noqa: E402
+from benches.stepwise import Bench  # noqa: E402
 
 VDD = 1.2
 

@@ -2,7 +2,7 @@
 every error count must be equal, every level (mV or V) within 1 mV, every energy or capacitance
 (fJ or fF) within 1% of the finer run's, and every other figure unchanged.
 
-    python3 -m adlgen.stepcheck FINE.csv COARSE.csv --config signoff/adl.toml [--record FILE]
+    python3 -m benches.stepcheck FINE.csv COARSE.csv --config signoff/adl.toml [--record FILE]
 """
 
 import argparse
@@ -155,7 +155,7 @@ def table(found):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(prog="python3 -m adlgen.stepcheck")
+    parser = argparse.ArgumentParser(prog="python3 -m benches.stepcheck")
     parser.add_argument("fine", help="values.csv of the run at the finer step")
     parser.add_argument("coarse", help="values.csv of the run at the coarser step")
     parser.add_argument("--config", required=True, help="the signoff configuration of both runs")

@@ -31,7 +31,7 @@ import math
 
 from . import waves
 from .chain import ChainError
-from .schedule import PHASES, SLOTS
+from adlgen.schedule import PHASES, SLOTS
 
 # the first settled period: the phases start at 0 V, as in the register bench
 SETTLED_FROM = 2

@@ -7,23 +7,12 @@ that signoff/adl.toml names, loaded as signoff loads them.
 import os
 import re
 import subprocess
-from dataclasses import dataclass
 from pathlib import Path
 
-from . import kit as kit_module
+from adlgen import kit as kit_module
+from adlgen.configs import CORNERS, Corner  # noqa: F401
 
 ROOT = Path(__file__).resolve().parent.parent
-
-
-@dataclass(frozen=True)
-class Corner:
-    name: str
-    process: str
-    vdd: float
-    temp: float
-
-
-CORNERS = {"tt": Corner("tt", "tt", 1.2, 25), "ss": Corner("ss", "ss", 1.2, 125)}
 
 
 class SimulationError(RuntimeError):
@@ -107,7 +96,7 @@ def flat_probes(body):
 
 def run_chain(folder, cells, chain, corner, extra="", deck=DECK, flat=False):
     """One run of the chain bench on the given subcircuits; returns (figures, log), with the stage's
-    energy (adlgen/stageenergy.py) where the chain writes its sources' currents. With flat, the
+    energy (benches/stageenergy.py) where the chain writes its sources' currents. With flat, the
     probes are written by the names that a flat extracted netlist gives them (chain.flat_name)."""
     from . import stageenergy
     from .chain import measure, read_columns

@@ -3,7 +3,7 @@ wrote each run's command lines and logs: a run starts with its first command lin
 or command.log.cmd for a bench given as a command) and ends with its last log (the deck's, then
 the post script's). Mismatch samples of one corner are summed on one line.
 
-    python3 -m adlgen.benchtimes build/signoff/adl
+    python3 -m benches.benchtimes build/signoff/adl
 """
 
 import argparse
@@ -65,7 +65,7 @@ def table(found):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(prog="python3 -m adlgen.benchtimes")
+    parser = argparse.ArgumentParser(prog="python3 -m benches.benchtimes")
     parser.add_argument("folders", nargs="+", help="signoff's run folders, build/signoff/NAME")
     arguments = parser.parse_args(argv)
     try:

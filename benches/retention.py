@@ -566,7 +566,7 @@ def command_check(arguments):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(prog="python3 -m adlgen.retention")
+    parser = argparse.ArgumentParser(prog="python3 -m benches.retention")
     commands = parser.add_subparsers(dest="command", required=True)
     for name, run, about in (("run", command_run, "search every case's retention and print the figures"),
                              ("check", command_check, "every case's retention by hand, C dV / I")):
