@@ -21,6 +21,8 @@ from pathlib import Path
 
 from benches.stepcheck import StepCheckError, read_values
 
+from . import tree
+
 ROOT = Path(__file__).resolve().parent.parent
 CORNERS = ("tt", "ss")
 DATA = ("ones", "alternating")
@@ -206,8 +208,9 @@ def main(argv=None):
             if not arguments.values_run.strip():
                 raise TableError("--values-run is empty; name the signoff run that wrote values.csv")
             try:
-                results = json.loads(Path(arguments.results).read_text())
-            except (OSError, json.JSONDecodeError) as error:
+                # a trial's result never stands in the committed table
+                results, _ = tree.split(json.loads(Path(arguments.results).read_text()))
+            except (OSError, json.JSONDecodeError, tree.TreeError) as error:
                 raise TableError(f"{arguments.results}: not the study's results ({error})") from None
             found = rows(read_values(arguments.values), results, lift_bound())
             commits = sorted({results[f"alternating/{corner}/{DESIGN_MHZ}"].get("commit", "unknown") for corner in CORNERS} |

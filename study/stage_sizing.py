@@ -45,7 +45,7 @@ from benches import driver as drive
 from benches import sim, stageenergy
 from benches.chain import BENCH_STEP_NS, Chain, ChainError, array_probes, read_columns
 
-from . import stagechoice
+from . import stagechoice, tree
 
 ROOT = Path(__file__).resolve().parent.parent
 
@@ -411,6 +411,7 @@ def _simulate(arguments):
 def run_first(arguments):
     """The first part: the chain over the levers, errors and false lift."""
     check_chosen()
+    commit = describe(arguments.trial)
     chosen = [design for design in DESIGNS if not arguments.only or design.name in arguments.only]
     jobs = []
     for design in chosen:
@@ -427,13 +428,13 @@ def run_first(arguments):
     OUT.mkdir(parents=True, exist_ok=True)
     with ProcessPoolExecutor(max_workers=arguments.j) as pool:
         for key, figures in pool.map(_simulate, jobs):
-            results[key] = figures
+            results[key] = tree.stamp(figures, commit)
             print(key, figures, flush=True)
             results_path.write_text(json.dumps(results, indent=1, sort_keys=True) + "\n")
     seconds = (datetime.datetime.now(datetime.timezone.utc) - started).total_seconds()
     print(f"{len(jobs)} runs in {seconds:.0f} s on {arguments.j} workers; figures in {results_path}")
     if arguments.table:
-        Path(arguments.table).write_text(table(results))
+        Path(arguments.table).write_text(table(results, commit))
     return [key for key, figures in results.items()
             if "failed" in figures and not figures["failed"].startswith("not runnable")]
 
@@ -445,7 +446,7 @@ def run_energy(arguments):
     """The energy part: every design on schematics, the extracted ones over the whole grid."""
     chosen = [design for design in ENERGY_DESIGNS if not arguments.only or design.name in arguments.only]
     results = json.loads(ENERGY_RESULTS.read_text()) if ENERGY_RESULTS.is_file() else {}
-    commit = describe()
+    commit = describe(arguments.trial)
     jobs = []
     for design in chosen:
         cells = energy_cells(design, "schematic")
@@ -457,7 +458,7 @@ def run_energy(arguments):
             extracted[design.name] = cells
             jobs += [(point, design, cells) for point in points_of(design, "extracted")]
     started = datetime.datetime.now(datetime.timezone.utc)
-    results.update(save(ENERGY_RESULTS, {CAPACITOR_KEY: capacitor_check() | {"commit": commit}}))
+    results.update(save(ENERGY_RESULTS, {CAPACITOR_KEY: tree.stamp(capacitor_check(), commit)}))
     print(CAPACITOR_KEY, results[CAPACITOR_KEY], flush=True)
     count = run_points(jobs, results, commit, arguments)
 
@@ -468,7 +469,7 @@ def run_energy(arguments):
     count += run_points([(point, design, extracted[design.name]) for design in held
                          for point in grid_points(design, "array4")], results, commit, arguments)
     if STEP_CHECK_DESIGN in extracted and (arguments.again or "failed" in results.get(STEP_CHECK_KEY, {"failed": ""})):
-        results.update(save(ENERGY_RESULTS, {STEP_CHECK_KEY: step_check(extracted[STEP_CHECK_DESIGN]) | {"commit": commit}}))
+        results.update(save(ENERGY_RESULTS, {STEP_CHECK_KEY: tree.stamp(step_check(extracted[STEP_CHECK_DESIGN]), commit)}))
         print(STEP_CHECK_KEY, results[STEP_CHECK_KEY], flush=True)
         count += 2
     seconds = (datetime.datetime.now(datetime.timezone.utc) - started).total_seconds()
@@ -489,7 +490,7 @@ def run_points(jobs, results, commit, arguments):
     with ProcessPoolExecutor(max_workers=arguments.j) as pool:
         for key, figures in pool.map(_simulate_point, jobs):
             print(key, figures, flush=True)
-            results.update(save(ENERGY_RESULTS, {key: figures | {"commit": commit}}))
+            results.update(save(ENERGY_RESULTS, {key: tree.stamp(figures, commit)}))
     return len(jobs)
 
 
@@ -508,10 +509,13 @@ def save(path, found):
         return results
 
 
-def describe():
-    """The commit that the runs read, named before they start."""
-    return subprocess.run(["git", "describe", "--always", "--dirty"], cwd=ROOT, capture_output=True,
-                          text=True).stdout.strip() or "unknown"
+def describe(trial=False):
+    """The commit that the runs read, named before they start; a tree with uncommitted changes is
+    refused unless the runs are a trial."""
+    try:
+        return tree.describe(ROOT, trial)
+    except tree.TreeError as error:
+        raise SystemExit(f"study: {error}") from None
 
 
 def main(argv=None):
@@ -522,7 +526,11 @@ def main(argv=None):
     parser.add_argument("--again", action="store_true", help="run again the energy points that have figures")
     parser.add_argument("--table", help="write the first part's table that doc/stage.rst includes")
     parser.add_argument("--energy-table", help="write the energy part's table that doc/stage.rst includes")
+    parser.add_argument("--trial", action="store_true",
+                        help="run on a tree with uncommitted changes; its results are marked and left out of every table")
     arguments = parser.parse_args(argv)
+    if arguments.trial and (arguments.table or arguments.energy_table):
+        parser.error("a trial writes no table")
     failed = []
     if "first" in arguments.part:
         failed += run_first(arguments)
@@ -537,13 +545,6 @@ def main(argv=None):
 
 
 # the table
-
-def commit():
-    done = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True, text=True)
-    dirty = subprocess.run(["git", "status", "--porcelain", "--", "adlgen", "benches", "study", "cells"], cwd=ROOT,
-                           capture_output=True, text=True).stdout.strip()
-    return done.stdout.strip() + (" with uncommitted changes" if dirty else "")
-
 
 def cell(results, design, netlist_kind, shape, mhz, corner):
     figures = results.get(f"{design}/{netlist_kind}/{shape}/{mhz:g}/{corner}")
@@ -565,13 +566,14 @@ def drops(results, design, netlist_kind):
     return ", ".join(parts)
 
 
-def table(results):
-    run_name = (f"study/stage_sizing.py at {commit()}, {datetime.date.today().isoformat()}")
+def table(results, commit):
+    results, left_out = tree.split(results)
     lines = [
-        f".. generated by python -m study.stage_sizing --table (make study); do not edit. Run: {run_name}.",
+        f".. generated by python -m study.stage_sizing --table (make study), written on commit {commit}; do not edit.",
+        *tree.provenance(results, left_out),
         "",
         ".. list-table:: Errors / false lift (mV) on the chain of eight stages; diode drops N / P (mV) at",
-        f"   {DESIGN_MHZ} MHz, tt then ss. Run {run_name}.",
+        f"   {DESIGN_MHZ} MHz, tt then ss.",
         "   :header-rows: 1",
         "",
     ]
@@ -670,9 +672,10 @@ def judged(figures):
 
 
 def energy_table(results, stamp):
+    results, left_out = tree.split(results)
     rows = energy_rows(results)
     lines = [f".. generated by python -m study.stage_sizing --energy-table ({stamp}); do not edit.",
-             f".. the {len(results)} results were run {runs_by_commit(results)}.", "",
+             *tree.provenance(results, left_out), "",
              ".. list-table:: The stage designs on the chain of eight stages: energy a stage a period from the "
              f"phase sources and VDD at {DESIGN_MHZ} MHz and {DESIGN_VDD:g} V (fJ, tt / ss), errors / false lift (mV) "
              "there, and the held margin over the grid",
@@ -702,13 +705,6 @@ def energy_table(results, stamp):
     lines += ["", "Designs:", ""]
     lines += [f"- {design.name}: {design.about}." for design in ENERGY_DESIGNS]
     return "\n".join(lines) + "\n"
-
-
-def runs_by_commit(results):
-    commits = {}
-    for figures in results.values():
-        commits[figures.get("commit", "unknown")] = commits.get(figures.get("commit", "unknown"), 0) + 1
-    return ", ".join(f"{count} on commit {commit}" for commit, count in sorted(commits.items()))
 
 
 if __name__ == "__main__":

@@ -25,7 +25,7 @@ def results_of(alternating=None, window_runs=None):
              for corner in ("tt", "ss")}
     for corner in ("tt", "ss"):
         for mhz, run in (window_runs or {1: figures(), 50: figures(), 100: figures()}).items():
-            found[f"window/{corner}/{mhz}"] = run
+            found[f"window/{corner}/{mhz}"] = run | {"commit": "abc1234"}
     return found
 
 
@@ -124,6 +124,16 @@ def test_a_missing_or_garbled_csv_fails(tmp_path, text, match):
         path.write_text(text)
     with pytest.raises(TableError, match=match):
         read_csv(path)
+
+
+def test_a_trial_result_of_the_study_is_not_taken(tmp_path, capsys):
+    write_inputs(tmp_path, values_of({"tt": figures(), "ss": figures(0.9)}))
+    results = results_of()
+    results["alternating/ss/50"] |= {"commit": "abc1234-dirty", "trial": True}
+    (tmp_path / "results.json").write_text(json.dumps(results))
+    assert main(["table", str(tmp_path / "values.csv"), str(tmp_path / "results.json"), "--values-run", "a run",
+                 "--csv", str(tmp_path / "e.csv"), "--rst", str(tmp_path / "e.rst")]) == 1
+    assert "alternating" in capsys.readouterr().err and not (tmp_path / "e.csv").exists()
 
 
 def test_the_chart_is_drawn_from_the_csv(tmp_path):
