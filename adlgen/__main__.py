@@ -1,11 +1,12 @@
 import argparse
+import re
 import sys
 from pathlib import Path
 
 import klayout.db as db
 
 from . import kit as kit_module
-from . import configs, driver, lef, netlist, params, picture, row, schedule, template
+from . import configs, driver, lef, netlist, params, pcells, picture, row, schedule, template
 from .slice import Array, Slice
 from .stage import RoomError, Stage
 
@@ -57,9 +58,32 @@ def describe_driver(part):
             f"{part.device_count()} transistor fingers, widest switch {width:g} um")
 
 
+def folders_to_write(option, *folders):
+    """Refuse an output folder that is a file or lies under one, before anything is written; a
+    folder that does not exist yet is made when it is written into."""
+    for folder in folders:
+        for above in (Path(folder), *Path(folder).parents):
+            if above.is_dir():
+                break
+            if above.exists():
+                raise params.ParameterError(f"{option}: {above} is a file, not a folder")
+
+
+def file_to_write(option, path):
+    """Refuse a file to write whose folder does not exist or that is itself a folder, before
+    anything is written."""
+    path = Path(path)
+    if path.is_dir():
+        raise params.ParameterError(f"{option}: {path} is a folder, not a file")
+    if not path.parent.is_dir():
+        what = "is a file, not a folder" if path.parent.exists() else "does not exist"
+        raise params.ParameterError(f"{option}: the folder {path.parent} of {path.name} {what}")
+
+
 def command_build(arguments):
-    kit = kit_module.load()
     out = Path(arguments.out)
+    folders_to_write("build --out", out / "gds", out / "lef")
+    kit = kit_module.load()
     values = dict(template.DEFAULTS)
     for name in STAGES:
         stage = build_stage(kit, name, values, out / "gds", out / "lef")
@@ -91,9 +115,10 @@ def variant_folder(out, name, values, defaults):
 
 
 def command_cell(arguments):
-    kit = kit_module.load()
     values = {name: getattr(arguments, name) for name in template.DEFAULTS}
     folder = variant_folder(arguments.out, arguments.name, values, template.DEFAULTS)
+    folders_to_write("cell --out", folder / "gds")
+    kit = kit_module.load()
     stage = build_stage(kit, arguments.name, values, folder / "gds", None)
     print(f"{arguments.name}: {folder / 'gds' / (arguments.name + '.gds')}, "
           f"clock to output metal {stage.clock_to_output_um():.3f} um")
@@ -107,11 +132,39 @@ def write_driver(kit, values, folder, name="adl_driver"):
     return part
 
 
+# every cell that the library builds, with the command that builds it and the folder of its GDS
+BUILT = {**{name: ("make cells", "build/gds")
+            for name in (*STAGES, "adl_slice", *template.ARRAYS, "adl_driver", *row.CELLS)},
+         **{f"adl_array{bits}": ("python -m adlgen bits", "build/bits/gds") for bits in template.BITS},
+         f"adl_driver_array{template.BITS[0]}": ("python -m adlgen bits", "build/bits/gds"),
+         "c2mos_sr": ("make block", "build/c2mos_sr")}
+
+# a GDS cell name, SPICE subcircuit name and file name alike
+CELL_NAME = re.compile(r"^[A-Za-z][A-Za-z0-9_]*$")
+
+
+def check_driver_name(name):
+    """A driver variant's name: a cell name of its own, so that no other cell's layout or schematic,
+    nor the folder of another cell's variant, is written over."""
+    if not CELL_NAME.match(name):
+        raise params.ParameterError(f"driver --name: {name!r} is not a cell name (a letter, then letters, "
+                                    f"digits and underscores)")
+    taken = (set(BUILT) | set(pcells.PCELLS)) - {"adl_driver"}
+    if name in taken:
+        raise params.ParameterError(f"driver --name: {name} is another cell of the library; give the driver "
+                                    f"a name of its own")
+
+
 def command_driver(arguments):
-    """One driver variant: its layout, its schematic from the netlister, and its switch table."""
-    kit = kit_module.load()
+    """One driver variant: its layout, its schematic from the netlister, and its switch table. The
+    name and the table's path are checked before anything is written."""
+    check_driver_name(arguments.name)
     values = {name: getattr(arguments, name) for name in template.DRIVER_DEFAULTS}
     folder = variant_folder(arguments.out, arguments.name, values, template.DRIVER_DEFAULTS)
+    folders_to_write("driver --out", folder / "gds", folder / "cells")
+    if arguments.table:
+        file_to_write("driver --table", arguments.table)
+    kit = kit_module.load()
     part = write_driver(kit, values, folder, arguments.name)
     print(f"{describe_driver(part)}, in {folder}")
     if arguments.table:
@@ -126,6 +179,7 @@ def command_driver(arguments):
 def command_driver_variants(arguments):
     """The driver at the ends of its parameters and on further sets, each with its schematic, all
     in one folder under names that carry the variant's."""
+    check_sets_output(arguments, "gds", "cells")
     kit = kit_module.load()
     chosen = list(params.driver_variants(kit).items())
     for path in arguments.cases:
@@ -145,7 +199,17 @@ tests/cases/driver_sets.toml, for drc and lvs; each schematic is written by the 
 the same parameters"""
 
 
+def check_sets_output(arguments, *folders):
+    """The folders and the configuration file of variants, driver-variants or row-variants, checked
+    before any set is drawn."""
+    out = Path(arguments.out)
+    folders_to_write(f"{arguments.command} --out", *(out / folder for folder in folders))
+    if arguments.config:
+        file_to_write(f"{arguments.command} --config", arguments.config)
+
+
 def command_variants(arguments):
+    check_sets_output(arguments, "gds", "cells")
     kit = kit_module.load()
     chosen = list(params.variants(kit).items())
     for path in arguments.cases:
@@ -203,13 +267,15 @@ def write_design(kit, folder, values):
 
 def command_row_variants(arguments):
     """The row cells at the ends of their widths and on further sets: GDS, LEF and the netlister's
-    schematics in one folder, every cell named for its set."""
+    schematics in one folder, every cell named for its set. Every set is checked before any is
+    drawn."""
+    check_sets_output(arguments, "gds", "cells", "lef")
     kit = kit_module.load()
     folder = Path(arguments.out)
-    (folder / "cells").mkdir(parents=True, exist_ok=True)
     chosen = list(params.row_variants(kit).items())
     for path in arguments.cases:
         chosen += params.accepted_sets(kit, path, params.check_row, template.ROW_DEFAULTS)
+    (folder / "cells").mkdir(parents=True, exist_ok=True)
     cells = []
     for variant, values in chosen:
         numbers = params.check_row(kit, values)
@@ -231,8 +297,9 @@ from the same parameters"""
 def command_bits(arguments):
     """Arrays at the least and the greatest bits on the default parameters, each schematic whole,
     and the least array abutted to the driver's right edge."""
-    kit = kit_module.load()
     folder = Path(arguments.out)
+    folders_to_write("bits --out", folder / "gds", folder / "cells")
+    kit = kit_module.load()
     (folder / "cells").mkdir(parents=True, exist_ok=True)
     values = dict(template.DEFAULTS)
     for bits in template.BITS:
@@ -278,13 +345,42 @@ def command_vectors(arguments):
         print(vector)
 
 
+def picture_width(text):
+    """The picture's width in pixels: a whole number of at least 1."""
+    try:
+        width = int(text)
+    except ValueError:
+        raise params.ParameterError(f"picture --width: {text!r} is not a whole number of pixels") from None
+    if width < 1:
+        raise params.ParameterError(f"picture --width: {text} is less than 1 pixel")
+    return width
+
+
+def missing_layout(name, gds):
+    """Why a cell's layout is not there to render, and what builds it."""
+    if name not in BUILT:
+        return f"no layout to render: {gds}; give --gds the folder that holds {name}.gds"
+    maker, folder = BUILT[name]
+    if folder == "build/gds":
+        return f"no layout to render: {gds}; run {maker} first"
+    return f"no layout to render: {gds}; {name} is built by {maker} into {folder}: run it, then give --gds {folder}"
+
+
 def command_picture(arguments):
+    width = picture_width(arguments.width)
+    folders_to_write("picture --out", Path(arguments.out).parent)
+    if Path(arguments.out).is_dir():
+        raise params.ParameterError(f"picture --out: {arguments.out} is a folder, not a file")
+    gds = Path(arguments.gds) / f"{arguments.name}.gds"
+    if not gds.is_file():
+        raise kit_module.KitError(missing_layout(arguments.name, gds))
     kit = kit_module.load()
-    png = picture.render(kit, Path(arguments.gds) / f"{arguments.name}.gds", arguments.out, arguments.width)
+    png = picture.render(kit, gds, arguments.out, width)
     print(f"{arguments.name}: {png}")
 
 
-def main(argv=None):
+def command_line():
+    """The parser of the command line, with each command's arguments."""
     parser = argparse.ArgumentParser(prog="python -m adlgen")
     commands = parser.add_subparsers(dest="command", required=True)
 
@@ -320,7 +416,8 @@ def main(argv=None):
         sets = commands.add_parser(name, help=about)
         sets.add_argument("--out", default=f"build/{folder}")
         sets.add_argument("--cases", action="append", default=[], metavar="FILE",
-                          help=f"further parameter sets, as tests/cases/{cases}.toml holds them")
+                          help=f"also draw the parameter sets of FILE, as tests/cases/{cases}.toml holds them "
+                               f"(make variants passes that file); without it only the ends are drawn")
         sets.add_argument("--config", help="write the signoff configuration that lists every cell to this file")
         sets.set_defaults(run=run)
 
@@ -328,7 +425,7 @@ def main(argv=None):
     ends.add_argument("--out", default="build/bits")
     ends.set_defaults(run=command_bits)
 
-    vectors = commands.add_parser("vectors", help="signoff logic vectors of a lone stage")
+    vectors = commands.add_parser("vectors", help="signoff logic vectors of a stage, the slice or an array")
     vectors.add_argument("name", choices=sorted(STAGES) + sorted(SLICES))
     vectors.set_defaults(run=command_vectors)
 
@@ -336,10 +433,14 @@ def main(argv=None):
     image.add_argument("name")
     image.add_argument("--gds", default="build/gds", help="the folder of built layouts")
     image.add_argument("--out", required=True)
-    image.add_argument("--width", type=int, default=1400)
+    image.add_argument("--width", default="1400", help="in pixels, at least 1")
     image.set_defaults(run=command_picture)
 
-    arguments = parser.parse_args(argv)
+    return parser
+
+
+def main(argv=None):
+    arguments = command_line().parse_args(argv)
     try:
         arguments.run(arguments)
     except (params.ParameterError, RoomError, kit_module.KitError) as error:

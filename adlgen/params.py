@@ -260,17 +260,19 @@ def parameter_sets(path, defaults=None):
 
 
 def accepted_sets(kit, path, check_set=check_stage, defaults=None):
-    """The sets of a file that must draw; a set marked refused must fail with its message."""
+    """The sets of a file that must draw, each checked before any is drawn; a set marked refused
+    must fail with its message. A set that fails otherwise is named with its file."""
     accepted = []
     for name, values, refused in parameter_sets(path, defaults):
-        if refused is None:
-            accepted.append((name, values))
-            continue
         try:
             check_set(kit, values)
         except ParameterError as error:
+            if refused is None:
+                raise ParameterError(f"{path}: set {name}: {error}") from None
             if not str(error).startswith(refused):
-                raise ParameterError(f"{name}: refused with '{error}', expected '{refused}'") from None
+                raise ParameterError(f"{path}: set {name}: refused with '{error}', expected '{refused}'") from None
             continue
-        raise ParameterError(f"{name}: accepted, expected to be refused with '{refused}'")
+        if refused is not None:
+            raise ParameterError(f"{path}: set {name}: accepted, expected to be refused with '{refused}'")
+        accepted.append((name, values))
     return accepted

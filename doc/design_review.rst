@@ -36,7 +36,7 @@ The reviews of the plan are kept here. The first (DR1 to DR12) was made by revie
      - wrong result
      - Chains sized back from each gate, phase and gate energy printed apart, break-even load reported, design load above it.
      - register energy bench, 20 C_gate Vdd^2 checked against a hand calculation
-     - closed for the driver: the register bench prints phase_energy_fj and gate_energy_fj apart at tt and ss with the sequencer's energy in the gate part, and checks the gate part against C Vdd^2 of the chain nets in the run's extracted netlist in every run (0.87 to 0.88 of the hand figure); ``make study`` gives the break-even load, 0.73 of one adl_array16's phase load, and the design load is four arrays (Stepwise clock driver); the energy per bit and stage comes with the comparison (plan:spec:energy)
+     - closed: the register bench prints phase_energy_fj and gate_energy_fj apart at tt and ss with the sequencer's energy in the gate part, and checks the gate part against C Vdd^2 of the chain nets in the run's extracted netlist in every run (0.87 to 0.88 of the hand figure); ``make study`` gives the break-even load, 0.73 of one adl_array16's phase load, and the design load is four arrays (Stepwise clock driver). The energy a bit and a stage with its three parts, the cells, the phase drive and the gate drive, is measured by benches/register.py in every register run and given in the ADL energy table at tt and ss, all ones and alternating data (Energy); the comparison with the C2MOS side is plan:spec:energy
    * - DR5
      - The stack adds devices that netgen does not merge, and size variants fail LVS against a fixed schematic.
      - blocks LVS
@@ -78,13 +78,13 @@ The reviews of the plan are kept here. The first (DR1 to DR12) was made by revie
      - blocks the 60-minute CI
      - CI runs each energy row once per corner; searches and the full sweep are ``make study``; CI prints each step's time.
      - .ci/run prints step times
-     - open: benches not built
+     - closed for the rows built: .ci/run prints each step's time and each signoff bench's run time at each corner; the ADL register's energy rows run once a corner in CI, and the stage and driver searches are ``make study`` (ER1). The C2MOS energy rows (plan:spec:c2mos_energy) and the sweep with its vmin (plan:spec:lowest_supply) are not built, and are to run once a corner in CI when they land
    * - DR12
      - An evaluating stage adds about 8% to its phase load, so the balance bound depends on the data.
      - wrong result
      - Mismatch bounded at all-ones data, spread over three patterns reported.
      - balance bench at three patterns in both orders
-     - open
+     - open: the balance capacitor (plan:cell:adl_balcap) and its bench, balance.mismatch_pct at most 2 with the spread over three data patterns (plan:spec:balance), are not built
    * - SR1
      - The chain row runs on ideal sources and the driver is judged only on meeting levels, so both can pass while the driven register loses the zero; 8 periods move the zero through only 8 of 16 slices.
      - wrong result
@@ -96,7 +96,7 @@ The reviews of the plan are kept here. The first (DR1 to DR12) was made by revie
      - wrong result
      - Report fmin beside fmax per corner, state the rate of vmin, and print no energy at a point where errors or false lift fail.
      - sweep and energy table
-     - open: the driven register's fmin and fmax at tt and ss come from ``make study`` (Stepwise clock driver); the sweep, the rate of vmin and the energy table are not built
+     - open: the driven register's clock window from ``make study`` is 0.3 MHz or lower to 85 MHz at tt and 0.5 to 70 MHz at ss, against the review's 30 to 100 MHz; the lines under the study's window table read "At tt, the register passes from 0.3 to 85 MHz on this grid, so fmax is 85 MHz and fmin 0.3 MHz or lower, because 0.2 MHz gave no result. At ss, the register passes from 0.5 to 70 MHz on this grid, so fmax is 70 MHz and fmin 0.5 MHz." (Stepwise clock driver, section Break-even load and clock window). That table prints energy only where errors and false lift both pass, and the ADL energy table gives each corner's window beside its energy (Energy). The sweep with vmin and its rate are not built (plan:spec:lowest_supply, plan:review:clock_window)
    * - SR3
      - The 5 fF output load that the staircase window needs is in no cell, so a bench that adds it passes a circuit the layout lacks.
      - blocks use case 1

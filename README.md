@@ -40,13 +40,13 @@ The code is split by what it does. Nothing in adlgen imports benches, char or st
 | `python -m benches build` | the stimulus and description of the chain benches, the driver's benches, the register bench and the ideal-switch bench in build/benches (`make benches`) |
 | `python -m adlgen cell adl_invn --spacing 1.0u` | one variant in a folder of its own, build/variant/adl_invn-spacing_1.0u/gds, named for the parameters that differ from the defaults; the default cells in build/gds are left as built |
 | `python -m adlgen netlist adl_invp --stack 3` | the schematic of a variant, written from its parameters |
-| `python -m adlgen driver --w 6u --table FILE` | one driver variant in build/variant/adl_driver-w_6u, its layout in gds/ and its schematic in cells/, and its switch table: sizes, chains and the sense of each control input |
-| `python -m adlgen variants` | both stages, the slice and adl_array16 at the ends of the parameter range and on the sets of tests/cases/stage_sets.toml, every cell named for its set, in one folder, for `make variants` |
-| `python -m adlgen driver-variants` | the driver at the ends of its ring and width and on the sets of tests/cases/driver_sets.toml, in one folder, for `make variants` |
+| `python -m adlgen driver --w 6u --table FILE` | one driver variant in build/variant/adl_driver-w_6u, its layout in gds/ and its schematic in cells/, and its switch table: sizes, chains and the sense of each control input; `--name` gives the variant a cell name of its own, and a name of another cell of the library is refused |
+| `python -m adlgen variants --cases tests/cases/stage_sets.toml` | both stages, the slice and adl_array16 at the ends of the parameter range, and on the sets of the `--cases` file, every cell named for its set, in one folder, for `make variants`, which passes tests/cases/stage_sets.toml; without `--cases` only the ends are drawn |
+| `python -m adlgen driver-variants --cases tests/cases/driver_sets.toml` | the driver at the ends of its ring and width, and on the sets of the `--cases` file, in one folder, for `make variants`, which passes tests/cases/driver_sets.toml; without `--cases` only the ends are drawn |
 | `python -m adlgen vectors adl_invn` | the logic vectors of a stage, the slice or an array, from the clock schedule |
-| `python -m adlgen row-variants` | the four C2MOS row cells at the ends of their widths and on the sets of tests/cases/row_sets.toml, in one folder, for `make variants` |
+| `python -m adlgen row-variants --cases tests/cases/row_sets.toml` | the four C2MOS row cells at the ends of their widths, and on the sets of the `--cases` file, in one folder, for `make variants`, which passes tests/cases/row_sets.toml; without `--cases` only the ends are drawn |
 | `python -m adlgen bits` | adl_array1 and adl_array64, the least and greatest `bits`, and adl_driver_array1, the driver with adl_array1 at its right edge, in build/bits, each with its whole schematic |
-| `python -m adlgen picture adl_slice --out doc/adl_slice.png` | a picture of a built cell, rendered by KLayout (`make pictures`) |
+| `python -m adlgen picture adl_slice --out build/pictures/adl_slice.png` | a picture of a built cell from build/gds, rendered by KLayout; a cell that `python -m adlgen bits` builds is read with `--gds build/bits/gds`, and c2mos_sr with `--gds build/c2mos_sr` after `make block`. `make pictures` writes the pictures that the documents show, in doc/ |
 | `python3 -m benches.chain levels CHAIN.dat --chain build/benches/adl_chain.json --vdd 1.2` | each stage's sampled level at each judged item of a chain bench's run, with wrong values starred |
 | `python3 -m benches.driver measure drive.dat --bench build/benches/driver_crossing.json --vdd 1.2` | the figures of a driver bench's run (crossing, non-overlap or the array's phase load) |
 | `python -m char build --netlists build/extracted --lef build/lef --out build/lib` | the C2MOS row cells' Liberty at tt and ss from their extracted netlists (`make lib`); lib/ holds a copy, which signoff holds equal to a fresh build |
@@ -56,7 +56,7 @@ The code is split by what it does. Nothing in adlgen imports benches, char or st
 | `python3 -m benches.register measure register.dat --bench build/benches/register.json --vdd 1.2 --netlist cells.spice` | the driven register's figures, with the gate drive by hand from the run's extracted netlist, its energy a bit and a stage with their parts, activity and swing; it reads ngspice's own integral of the whole from register_whole.txt beside the waveforms |
 | `make energy VALUES_RUN="signoff run on commit 1234abc"` | the ADL energy table, lef/adl_register_energy.csv and doc/energy_table.rst, from build/signoff/adl/spec/values.csv and the study's build/study/driver/results.json, with its chart doc/energy_parts.png (`python3 -m study.energytable`) |
 
-Parameters are strings with a unit, as the kit's own PCells take them (`0.6u`, `450n`, and `15f` for the output load, where `0f` draws none). A value that is not a number with a unit, lies off its step (0.01 um for ring, the 0.005 um grid for the other lengths), lies below the kit's rule or above the template's room is refused with a message that names the parameter, and no layout is written. The committed LEF in lef/ is generated by `python -m adlgen build`, and the Liberty in lib/ by `make lib`; signoff holds both equal to the rebuilt ones, so after a change the new files in build/lef and build/lib are copied over.
+Parameters are strings with a unit, as the kit's own PCells take them (`0.6u`, `450n`, and `15f` for the output load, where `0f` draws none). A value that is not a number with a unit, lies off its step (0.01 um for ring, the 0.005 um grid for the other lengths), lies below the kit's rule or above the template's room is refused with a message that names the parameter, and no layout is written. A set of a `--cases` file that is refused so is named with its file, and no set of the command is drawn. A refusal, like an output folder that is a file, a `--table` or `--config` file whose folder does not exist, or a picture's `--width` below 1, is one line that begins `adlgen:`, with exit status 1, before anything is written. The committed LEF in lef/ is generated by `python -m adlgen build`, and the Liberty in lib/ by `make lib`; signoff holds both equal to the rebuilt ones, so after a change the new files in build/lef and build/lib are copied over.
 
 ## Study
 
@@ -64,13 +64,15 @@ Parameters are strings with a unit, as the kit's own PCells take them (`0.6u`, `
 
 ## Using the PCells in KLayout
 
-The cells are KLayout PCells in a library named ADL. Start the editor with the library registered:
+The cells are KLayout PCells in a library named ADL, which adlgen/klayout_library.py registers when KLayout runs it at start (`-rm`). Start KLayout in edit mode (`-e`) with it:
 
 ```
 KLAYOUT_PATH=$PDK_ROOT/ihp-sg13g2/libs.tech/klayout klayout -e -rm adlgen/klayout_library.py
 ```
 
-The library then appears in the cell browser's library list, and adl_invn, adl_invp, adl_slice, adl_array (whose `bits`, "1" to "64", sets its slices) adl_driver (`ring`, and `w`, the Vdd/4 switch's width, which scales every switch), and the row cells c2mos_latp, c2mos_latn, gdrv_x4 and gdrv_x16 (`wn` and `wp`, the NMOS and PMOS widths) can be placed with their parameters edited as strings.
+The library is not in the cell tree, which lists the cells of the open layout. It is in the library view, the panel below the cell tree (Restore Window in the View menu puts it back there), where ADL is chosen in the selection box at the panel's top. ADL holds nine PCells, each shown with KLayout's gear icon: adl_invn, adl_invp, adl_slice, adl_array (whose `bits`, "1" to "64", sets its slices), adl_driver (`ring`, and `w`, the Vdd/4 switch's width, which scales every switch), and the row cells c2mos_latp, c2mos_latn, gdrv_x4 and gdrv_x16 (`wn` and `wp`, the NMOS and PMOS widths).
+
+A cell is placed into an open layout (New in the File menu makes an empty one) in either of two ways. Drag the PCell from the library view onto the layout, and KLayout asks for its parameters on the drop. Or choose Instance mode on the toolbar; in the editor options that open, choose ADL in the library box to the right of the cell name, then the cell, set its parameters on the PCell's parameter page, press Apply, and click in the layout where it goes (F3 opens the options again). A placed cell appears in the cell tree as ADL.adl_invn and so on, with its parameters after the name. The parameters are strings with a unit, as the generator takes them (Generator); a value that the generator refuses draws an empty cell (in batch mode KLayout prints the generator's message as an error).
 
 ## Documents
 
