@@ -5,7 +5,26 @@ import time
 from pathlib import Path
 
 from . import characterise, liberty, spice
-from .cells import CELLS, CORNERS, QUICK_SLEW
+from .cells import CELLS, CONSTRAINT_SLEWS, CORNERS, QUICK_SLEW
+
+NS = 1e-9
+
+
+def floored(job, found):
+    """Lines that name each pulse width whose search found the least width that has a 50% point
+    at all writing already, and whether that is the Liberty's entry (the worse of both levels)."""
+    lines = []
+    for at, slew in enumerate(CONSTRAINT_SLEWS):
+        levels = [rising for kind, rising, key in job.floored if kind == "pulse" and key == (at,)]
+        if not levels:
+            continue
+        least = min(found["pulse", rising][at,] for rising in levels)
+        which = " and ".join("high" if rising else "low" for rising in sorted(levels, reverse=True))
+        entry = "which is" if len(levels) == 2 else "and the other level's width is"
+        lines.append(f"{job.cell.name} at {job.corner.name}, {slew:g} ns slew: a CLK pulse writes Q_N {which} at the "
+                     f"least width that has a 50% point at all, {least / NS:.6g} ns (half a ramp and 1 ps), "
+                     f"{entry} the min_pulse_width entry")
+    return lines
 
 
 def command_build(arguments):
@@ -20,6 +39,9 @@ def command_build(arguments):
     jobs = [characterise.Job(CELLS[name], CORNERS[corner][0], netlists[name], arguments.work) for corner in corners for name in names]
     workers = arguments.jobs or characterise.cores()
     results = characterise.run(jobs, workers)
+    for job in jobs:
+        for line in floored(job, results[job.cell.name, job.corner.name]):
+            print(line)
     # the files name only what shapes them, so that they are equal however many workers ran
     command = f"python -m char build --netlists {arguments.netlists} --lef {arguments.lef}"
     command += "".join(f" --{key} {' '.join(getattr(arguments, key))}" for key in ("cells", "corners") if getattr(arguments, key))

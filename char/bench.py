@@ -122,11 +122,20 @@ def constraint_point(cell, corner, kind, rising, related_slew, constrained_slew)
     return _Constraint(cell, corner, Search(low, high, DISTURBANCE), run, far, read_at)
 
 
+def least_pulse(slew):
+    """The least width, between 50% points, of a pulse on two ramps of this slew: its edges are
+    summed where they overlap, and below half a ramp the pulse never reaches its 50% point. One
+    picosecond over half the ramp keeps its peak above that point."""
+    return length(slew) / 2 + 0.001 * NS
+
+
 def _pulse(cell, corner, written, slew):
-    """The latch closed with the other level stored, D turned to the written one, then a pulse."""
+    """The latch closed with the other level stored, D turned to the written one, then a pulse.
+    Where the least pulse that has a width at all writes already, the search's floor is the answer
+    and says so (floored)."""
     edge = length(slew)
     quick = length(QUICK_SLEW) / 2
-    low = edge + 0.001 * NS
+    low = least_pulse(slew)
     high = edge + 1.0 * NS
     far = high + GAP
     close = START + quick
@@ -164,6 +173,11 @@ class _Constraint:
 
     def result(self):
         return self.search.result()
+
+    @property
+    def floored(self):
+        """Whether the result is the search's low end, which passed already."""
+        return self.search.floored
 
 
 # pins: capacitance and the energy of edges that leave the output alone

@@ -19,6 +19,8 @@ class Job:
     def __init__(self, cell, corner, netlist, folder):
         self.cell, self.corner, self.netlist = cell, corner, netlist
         self.folder = Path(folder) / corner.name / cell.name
+        # (kind, rising, grid key) of the constraints whose answer is their search's low end
+        self.floored = []
 
     def simulate(self, stem, runs, driven=False):
         return spice.transient(self.folder, stem, self.corner, self.netlist, list(self.cell.inputs), self.cell.output, runs, driven)
@@ -48,6 +50,7 @@ class Job:
             waves = iter(self.simulate(f"{kind}{int(rising)}_{turn}", [run for runs in asked.values() for run in runs]))
             for key, runs in asked.items():
                 points[key].take([next(waves) for _ in runs])
+        self.floored += [(kind, rising, key) for key, point in points.items() if point.floored]
         return {key: point.result() for key, point in points.items()}
 
     def output_capacitance(self):

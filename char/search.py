@@ -8,8 +8,10 @@ ROUNDS = (9, 4, 4, 4)
 
 class Search:
     """The least x at which a disturbance falls to a limit, where it falls as x grows, found in a
-    fixed number of rounds. The caller simulates asked() and hands the results to take(). With
-    floor, a low end that passes already is the answer."""
+    fixed number of rounds. The caller simulates asked() and hands the results to take(). A low end
+    that passes already raises, unless floor says that low is the least x that the quantity can
+    take at all: then that low end is the answer, and floored is True so that the caller reports
+    it as such and not as a crossing found."""
 
     def __init__(self, low, high, limit, rounds=ROUNDS, floor=False):
         if not low < high:
@@ -17,6 +19,11 @@ class Search:
         self.limit, self.rounds = limit, list(rounds)
         self.points = list(np.linspace(low, high, self.rounds.pop(0)))
         self.bracket, self.floor, self.least = None, floor, None
+
+    @property
+    def floored(self):
+        """Whether the answer is the low end, which passed already."""
+        return self.least is not None
 
     def asked(self):
         return list(self.points)
@@ -45,7 +52,8 @@ class Search:
         return not self.points
 
     def result(self):
-        """The crossing of the limit, interpolated between the last failing and the first passing point."""
+        """The crossing of the limit, interpolated between the last failing and the first passing
+        point, or the low end when it passed already and floor allows that (floored)."""
         if self.least is not None:
             return self.least
         if not self.done or self.bracket is None:

@@ -57,17 +57,82 @@ def node(port):
     return port.lower()
 
 
+# summed ramps keep no two points closer than this, which the PWL's printed times (.6e) resolve
+# below 100 ns; ngspice warns of a source whose times do not increase
+RESOLUTION = 1e-14
+
+
 def ramp(level, edges, low, high):
     """PWL points of an input that starts at level and turns over at each (time of its 50% point,
-    20-80% slew); the straight ramp lasts slew / 0.6."""
+    20-80% slew); the straight ramp lasts slew / 0.6. Edges whose ramps overlap are summed, which
+    keeps each 50% point at its time only for edges of one slew at least half a ramp apart: a
+    pulse of width w on ramps of length L peaks at w / L of the swing. Any other overlap raises."""
+    edges = sorted(edges)
+    _overlaps_allowed(edges)
     points, share = [(0.0, level)], level
-    for time, slew in sorted(edges):
-        half = slew / 0.6 / 2
-        if time - half < points[-1][0]:
-            raise CharError(f"an edge at {time:.4g} s overlaps the one before it")
-        points += [(time - half, share)] * bool(time - half > points[-1][0]) + [(time + half, 1 - share)]
-        share = 1 - share
+    at = 0
+    while at < len(edges):
+        # a group of edges whose ramps overlap, each with the next
+        end = at + 1
+        while end < len(edges) and _start(edges[end]) < max(_end(edge) for edge in edges[at:end]):
+            end += 1
+        group = edges[at:end]
+        if len(group) == 1:
+            time, slew = group[0]
+            half = slew / 0.6 / 2
+            if time - half < points[-1][0]:
+                raise CharError(f"an edge at {time:.4g} s overlaps the one before it")
+            points += [(time - half, share)] * bool(time - half > points[-1][0]) + [(time + half, 1 - share)]
+        else:
+            if _start(group[0]) < points[-1][0]:
+                raise CharError(f"an edge at {group[0][0]:.4g} s overlaps the one before it")
+            first = len(points)
+            for time in sorted({moment for edge in group for moment in (_start(edge), _end(edge))}):
+                point = (time, _summed(share, group, time))
+                if len(points) > first and time - points[-1][0] <= RESOLUTION:
+                    # of two points that would print alike, the later stays
+                    points[-1] = point
+                elif time - points[-1][0] > RESOLUTION:
+                    points.append(point)
+        share = share if len(group) % 2 == 0 else 1 - share
+        at = end
     return tuple((time, low + (high - low) * share) for time, share in points)
+
+
+def _start(edge):
+    time, slew = edge
+    return time - slew / 0.6 / 2
+
+
+def _end(edge):
+    time, slew = edge
+    return time + slew / 0.6 / 2
+
+
+def _summed(level, group, time):
+    """The sum of a group's ramps at a time, each turning the level over from where the last left it."""
+    share, sense = level, 1 - 2 * level
+    for edge in group:
+        share += sense * min(1.0, max(0.0, (time - _start(edge)) / (_end(edge) - _start(edge))))
+        sense = -sense
+    return share
+
+
+def _overlaps_allowed(edges):
+    """Overlapping ramps must share their slew and lie at least half a ramp apart, or the sum would
+    move a 50% point or never reach it."""
+    for at, first in enumerate(edges):
+        for second in edges[at + 1:]:
+            if _start(second) >= _end(first):
+                continue
+            (one, slew), (two, other) = first, second
+            if slew != other:
+                raise CharError(f"the edges at {one:.4g} s and {two:.4g} s overlap with slews {slew:.4g} s and "
+                                f"{other:.4g} s; only edges of one slew may overlap")
+            # a part in 1e9 of the half ramp forgives the rounding of times summed in seconds
+            if two - one < slew / 0.6 / 2 * (1 - 1e-9):
+                raise CharError(f"the edges at {one:.4g} s and {two:.4g} s overlap closer than half their ramp "
+                                f"({slew / 0.6 / 2:.4g} s): the pulse between them never reaches its 50% point")
 
 
 def _pwl(points):

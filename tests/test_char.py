@@ -1,10 +1,12 @@
 import math
 import re
+import sys
 from dataclasses import replace
 
 import numpy as np
 import pytest
 
+from char import __main__ as char_main
 from char import bench, characterise, measure, spice
 from char.cells import CELLS, CORNERS, QUICK_SLEW
 from char.search import Search
@@ -161,8 +163,127 @@ def test_a_missing_netlist_or_subcircuit_fails(tmp_path):
 def test_ramps_reach_their_threshold_at_the_stated_time():
     points = spice.ramp(0, [(1e-9, 60e-12)], 0.0, 1.2)
     assert [value for point in points for value in point] == pytest.approx([0, 0, 0.95e-9, 0, 1.05e-9, 1.2], abs=1e-15)
-    with pytest.raises(CharError, match="overlaps"):
-        spice.ramp(0, [(1e-9, 60e-12), (1.05e-9, 60e-12)], 0.0, 1.2)
+    with pytest.raises(CharError, match="never reaches"):
+        spice.ramp(0, [(1e-9, 60e-12), (1.04e-9, 60e-12)], 0.0, 1.2)
+
+
+def ramp_before(level, edges, low, high):
+    """ramp() as it was before overlapping edges were summed, which raised on any overlap."""
+    points, share = [(0.0, level)], level
+    for time, slew in sorted(edges):
+        half = slew / 0.6 / 2
+        if time - half < points[-1][0]:
+            raise CharError(f"an edge at {time:.4g} s overlaps the one before it")
+        points += [(time - half, share)] * bool(time - half > points[-1][0]) + [(time + half, 1 - share)]
+        share = 1 - share
+    return tuple((time, low + (high - low) * share) for time, share in points)
+
+
+def crossings(points, volts):
+    """The times at which a PWL wave crosses a level, rising or falling."""
+    found = []
+    for (t0, v0), (t1, v1) in zip(points, points[1:]):
+        if (v0 - volts) * (v1 - volts) < 0 or (v1 == volts and v0 != volts):
+            found.append(t0 + (t1 - t0) * (volts - v0) / (v1 - v0))
+    return found
+
+
+@pytest.mark.parametrize("level, edges", [
+    (0, [(1e-9, 60e-12)]),
+    (1, [(1e-9, 0.3e-9), (1.5e-9, 0.3e-9)]),   # touching ramps
+    (0, [(0.3e-9, 0.05e-9), (2.3e-9, 0.05e-9), (5e-9, 2.5074e-9), (9.2e-9, 2.5074e-9)]),
+    (1, [(2e-9, 0.174e-9), (0.3e-9, 0.05e-9), (1e-9, 0.0186e-9)]),
+])
+def test_ramps_without_overlap_give_the_same_points_as_before(level, edges):
+    assert spice.ramp(level, edges, 0.0, 1.08) == ramp_before(level, edges, 0.0, 1.08)
+
+
+@pytest.mark.parametrize("level", [0, 1])
+@pytest.mark.parametrize("share", [0.5 + 1e-6, 0.6, 0.75, 0.999])
+def test_an_overlapping_pulse_is_summed_with_its_50_percent_points_in_place(level, share):
+    # a pulse of width w on ramps of L = 4.179 ns: 50% points at the given times, peak vdd w / L
+    slew = 2.5074e-9
+    ramp = slew / 0.6
+    first, width = 6e-9, share * ramp
+    points = spice.ramp(level, [(0.3e-9, 0.05e-9), (first, slew), (first + width, slew), (20e-9, 0.05e-9)], 0.0, 1.2)
+    inside = [point for point in points if first - ramp / 2 <= point[0] <= first + width + ramp / 2]
+    assert crossings(inside, 0.6) == pytest.approx([first, first + width], abs=1e-15)
+    swing = [abs(volts - 1.2 * (1 - level)) for _, volts in inside]
+    assert max(swing) == pytest.approx(1.2 * share, rel=1e-9)
+    assert [time for time, _ in points] == sorted(time for time, _ in points)
+    # the edges that do not overlap keep their points
+    before = ramp_before(level, [(0.3e-9, 0.05e-9)], 0.0, 1.2)
+    after = ramp_before(level, [(0.3e-9, 0.05e-9), (20e-9, 0.05e-9)], 0.0, 1.2)[-2:]
+    assert points[:len(before)] == before and points[-2:] == after
+
+
+def test_three_overlapping_edges_keep_every_50_percent_point():
+    slew, ramp = 0.6e-9, 1e-9
+    times = [2e-9, 2e-9 + 0.6 * ramp, 2e-9 + 1.3 * ramp]
+    points = spice.ramp(0, [(time, slew) for time in times], 0.0, 1.2)
+    assert crossings(points, 0.6) == pytest.approx(times, abs=1e-15)
+    assert all(0 <= volts <= 1.2 + 1e-12 for _, volts in points)
+
+
+@pytest.mark.parametrize("share, draws", [(0.5 * (1 - 1e-6), False), (0.5 * (1 + 1e-6), True)])
+def test_a_pulse_just_past_half_a_ramp_raises_and_just_inside_draws(share, draws):
+    slew = 0.174e-9
+    edges = [(1e-9, slew), (1e-9 + share * slew / 0.6, slew)]
+    if draws:
+        points = spice.ramp(0, edges, 0.0, 1.2)
+        assert max(volts for _, volts in points) == pytest.approx(0.6, rel=1e-5)
+        assert crossings(points, 0.6) == pytest.approx([edge for edge, _ in edges], abs=1e-15)
+    else:
+        with pytest.raises(CharError, match="never reaches its 50% point"):
+            spice.ramp(0, edges, 0.0, 1.2)
+
+
+@pytest.mark.parametrize("edges", [
+    [(1e-9, 0.174e-9), (1.1e-9, 0.0186e-9)],
+    [(1e-9, 0.174e-9), (1.25e-9, 0.2e-9)],
+    [(1e-9, 0.6e-9), (1.6e-9, 0.6e-9), (1.8e-9, 0.3e-9)],
+])
+def test_overlapping_edges_of_different_slews_raise(edges):
+    with pytest.raises(CharError, match="only edges of one slew may overlap"):
+        spice.ramp(0, edges, 0.0, 1.2)
+
+
+# the pulse width: its search starts just over half a ramp
+
+@pytest.mark.parametrize("slew", [0.0186, 0.174, 0.6408, 2.5074])
+def test_the_pulse_search_finds_a_width_below_the_ramps_length(slew):
+    # a made-up disturbance that falls from 1 to 0 over widths of 0.6 to 0.8 ramps: it meets 0.1 at
+    # 0.78 ramps, below the ramp's length, where the former search's floor stood
+    ramp = slew * NS / 0.6
+    point = bench.constraint_point(CELLS["c2mos_latp"], TT, "pulse", True, slew * NS, slew * NS)
+    assert point.search.asked()[0] == pytest.approx(ramp / 2 + 1e-12, abs=1e-18)
+    # the search's least width draws, with the pulse's peak just over the 50% point
+    run = point.run(point.search.asked()[0])
+    pulse = [volts for time, volts in dict(run.sources)["CLK"] if time > bench.START + bench.GAP]
+    assert max(pulse) == pytest.approx(1.2 * (0.5 + 1e-12 / ramp), rel=1e-9)
+    found = drive(point.search, lambda width: min(1.0, max(0.0, (0.8 * ramp - width) / (0.2 * ramp))))
+    assert found == pytest.approx(0.78 * ramp, rel=2e-3)
+    assert not point.floored
+
+
+def test_a_pulse_whose_least_width_writes_already_reports_that_width_as_floored():
+    # every width passes: the answer is the least width that has a 50% point at all, half the ramp
+    # and 1 ps, and the search says it is its floor; a search without a floor raises instead
+    slew = 2.5074 * NS
+    job = characterise.Job(CELLS["c2mos_latp"], TT, None, "unused")
+    point = bench.constraint_point(job.cell, TT, "pulse", False, slew, slew)
+    assert drive(point.search, lambda width: 0.0) == bench.least_pulse(slew) == pytest.approx(slew / 1.2 + 1e-12)
+    assert point.floored
+    job.floored = [("pulse", False, (3,))]
+    found = {("pulse", False): {(3,): point.result()}, ("pulse", True): {(3,): 2.5e-9}}
+    line, = char_main.floored(job, found)
+    assert "2.5074 ns slew" in line and "Q_N low" in line and "2.0905 ns" in line and "other level's width" in line
+    job.floored.append(("pulse", True, (3,)))
+    found["pulse", True][3,] = point.result()
+    line, = char_main.floored(job, found)
+    assert "Q_N high and low" in line and "which is the min_pulse_width entry" in line
+    with pytest.raises(CharError, match="low end"):
+        Search(bench.least_pulse(slew), slew, 0.1).take([0.0] * 9)
 
 
 @pytest.mark.parametrize("found, drifted", [(1.2 - 0.119, False), (1.2 - 0.121, True), (0.121, True)])
@@ -302,3 +423,25 @@ def test_the_leakage_of_a_closed_latch_agrees_with_a_second_simulation(tmp_path)
         watts = sum(-volts * measured[source] for source, volts in sources[at].items())
         assert found[when] == pytest.approx(watts, rel=0.2, abs=0), when
     assert 100e-12 < found["!D & !CLK & !Q_N"] < 1000e-12
+
+
+def test_the_slowest_pulse_width_agrees_with_a_swept_deck(tmp_path):
+    # c2mos_latp's schematic at tt, CLK in 2.5074 ns ramps: char's width (the least that has a 50%
+    # point, 2.0905 ns, as on the extracted cell) must lie in the bracket that the plain deck of
+    # tests/cases/pulse_sweep.py gives on a fixed list of widths; the former floor, the ramp's
+    # whole length (4.18 ns), lies outside it by a factor of 2
+    sys.path.insert(0, str(CASES))
+    import pulse_sweep
+    cell, slew = CELLS["c2mos_latp"], 2.5074 * NS
+    job = characterise.Job(cell, TT, schematic("c2mos_latp"), tmp_path)
+    widths = []
+    for written in (True, False):
+        point = bench.constraint_point(cell, TT, "pulse", written, slew, slew)
+        for turn in range(4):
+            if not point.done:
+                point.take(job.simulate(f"pulse{int(written)}_{turn}", point.runs()))
+        widths.append(point.result())
+    low, high = pulse_sweep.bracket(pulse_sweep.sweep(schematic("c2mos_latp").path, tmp_path / "sweep",
+                                                      widths=(2.0905, 2.2, 3.0, 4.18)), TT.vdd)
+    assert low * NS <= max(widths) <= high * NS
+    assert not low * NS <= 4.18 * NS <= high * NS
