@@ -136,7 +136,7 @@ Each latch is a ``latch`` group (enable CLK for c2mos_latp and !CLK for c2mos_la
    * - setup and hold
      - of D against the closing edge of CLK, on 4 by 4 slews: the least time at which Q_N still ends within 10% of the supply of the level that a far-off D edge leaves, bisected in a fixed count of steps, failing when the search cannot bracket it
    * - minimum pulse width
-     - of the enabling level of CLK, on 4 slews, by the same search
+     - of the enabling level of CLK, on 4 slews, between the pulse's 50% points: the least width after which Q_N ends within 10% of the supply of the level that a wide pulse writes, by the same search from the least width that has a 50% point at all (below)
    * - pin capacitance
      - charge over swing at a 50 ps edge; Q_N's is taken with the element closed, driving Q_N from a source, because Q_N floats while it holds
    * - internal energy
@@ -144,7 +144,30 @@ Each latch is a ``latch`` group (enable CLK for c2mos_latp and !CLK for c2mos_la
    * - leakage
      - the operating point in every input state, and for a closed latch with each stored level; where the operating point would let that level drift, a source holds it and the source's own power is left out, so a held high that leaks away at tt counts 14.3 pW on the schematic where all sources together give 26.1 pW
 
-At one grid point (0.0966 ns input slew; 5.85 fF on a latch, 93.6 fF on gdrv_x4 and 374.4 fF on gdrv_x16 for the delays; 0.174 ns on D and CLK for setup and hold; 18.6 ps for the pulse width), the committed files give the figures below. They were built by ``make lib`` on the tree of commit 3776ad7, and CI's run of that commit built them again and found them equal within signoff's 1% (its rebuilt check). Rise and fall name the output's edge for delays and D's edge for setup and hold. c2mos_latn gives the same figures with the capacitances of CLK and CLK_N exchanged.
+Both edges of a clock pulse have the grid's slew, so each is a ramp of length L = slew / 0.6, and a pulse narrower than L has overlapping edges. char's ``ramp()`` sums them: the pulse rises as one ramp and falls as the other, peaks at vdd w / L and still crosses 50% exactly at its two given times while its width w is at least L / 2. Under L / 2 it never reaches 50% and has no width, and ``ramp()`` refuses such a pair, and any overlap of edges of different slews; edges that do not overlap give the same points as before, so no other figure moved. The search therefore runs from L / 2 + 1 ps (the least width whose pulse passes 50%, its peak 1 ps / L of the supply over it) to L + 1 ns, in the setup's rounds, and each entry is the worse of Q_N written high and written low. Where even that least width writes Q_N, no narrower pulse can be defined, and the entry is that least definable width, not a crossing found: the search says so (``floored``) and ``python -m char build`` prints a line for each such point. A search without a floor that passes at its low end still fails. The search used to start at L + 1 ps, and at 0.174, 0.6408 and 2.5074 ns returned that start (0.291, 1.069 and 4.18 ns at both corners) without a crossing.
+
+.. list-table::
+   :header-rows: 1
+
+   * - min_pulse_width on CLK, ns (both latches)
+     - 0.0186 ns slew
+     - 0.174 ns
+     - 0.6408 ns
+     - 2.5074 ns
+   * - tt
+     - 0.06196
+     - 0.1824
+     - 0.535 (least definable)
+     - 2.0905 (least definable)
+   * - ss
+     - 0.09369
+     - 0.2207
+     - 0.5842 (written low; high writes at the least definable 0.535)
+     - 2.0905 (least definable)
+
+These widths are from ``python -m char build --netlists build/extracted --lef build/lef`` on commit aaa8162 (all four cells at both corners, 388 s on 2 cores of a loaded machine), whose extracted netlists were those that ``signoff extract`` wrote in the build of commit e99886e; they equal those of aaa8162's base fd90657, which changed no layout. Every other figure of that build equals the former files byte for byte. ``python3 tests/cases/pulse_sweep.py build/extracted/c2mos_latp.spice`` checks the slowest slew apart from char's search: a plain ngspice deck (tests/cases/c2mos_pulse_sweep.sp) on the extracted c2mos_latp at tt closes the latch, turns D and opens it with a clock pulse of 2.5074 ns ramps drawn in the deck as the summed trapezoid, for a fixed list of spacings w of its 50% points, and reads whether Q_N ends within 10% of the supply of the written rail, high and low. In its run on aaa8162 (the same netlists) every listed width from the least definable one writes both levels (Q_N at 1.235 V and 0.025 V from w = 2.0905 ns up to 4.18 ns), so the least width that writes lies between 2.0895 ns (L / 2, under which no pulse has a width) and 2.0905 ns, and char's 2.0905 ns lies in that bracket, where the former 4.18 ns lies a factor of 2 above it. Below L / 2 the same deck finds the latch still written at w = 1.7 ns, a pulse that peaks at 0.41 of the supply, and not at 1.6 ns (0.38, Q_N written low only to 0.27 V); at this slew Liberty's pulse width, measured between 50% points, cannot express that. tests/test_char.py holds the same comparison on the schematic at four widths. signoff has not run on these files yet; its arcs check tries each constraint 30% short of its value, which at the least definable entries is a pulse that never reaches 50%.
+
+At one grid point (0.0966 ns input slew; 5.85 fF on a latch, 93.6 fF on gdrv_x4 and 374.4 fF on gdrv_x16 for the delays; 0.174 ns on D and CLK for setup and hold; 18.6 ps for the pulse width), the committed files give the figures below. They were built by ``make lib`` on the tree of commit 3776ad7, and CI's run of that commit built them again and found them equal within signoff's 1% (its rebuilt check). Rise and fall name the output's edge for delays and D's edge for setup and hold. c2mos_latn gives the same figures with the capacitances of CLK and CLK_N exchanged. The pulse widths were built again on commit aaa8162 (above); at 18.6 ps they moved by under 0.01 ps (61.957 to 61.963 ps at tt, 93.698 to 93.695 ps at ss), so the table's figures stand.
 
 .. list-table::
    :header-rows: 1
