@@ -230,17 +230,11 @@ def main(argv=None):
     parser.add_argument("--table", help="write the table that doc/driver.rst includes")
     parser.add_argument("--again", action="store_true", help="run again the points that already have figures")
     parser.add_argument("--rates", nargs="*", type=float, help="clock rates of the window to run (default: all)")
-    parser.add_argument("--trial", action="store_true",
-                        help="run on a tree with uncommitted changes; its results are marked and left out of the table")
+    tree.add_trial(parser)
     arguments = parser.parse_args(argv)
-    if arguments.trial and arguments.table:
-        parser.error("a trial writes no table")
 
     # the commit is read before the runs, which read only what it holds
-    try:
-        commit = tree.describe(ROOT, arguments.trial)
-    except tree.TreeError as error:
-        raise SystemExit(f"study: {error}") from None
+    commit = tree.runs_commit(parser, arguments, arguments.table)
     cells = extracted_cells()
     results_path = OUT / "results.json"
     results = json.loads(results_path.read_text()) if results_path.is_file() else {}

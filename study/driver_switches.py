@@ -255,14 +255,9 @@ def main(argv=None):
     parser.add_argument("-j", type=int, default=os.cpu_count(), help="runs at once, one thread each")
     parser.add_argument("--width", type=float, default=1.0, help="Q's width in um; the load scales with it")
     parser.add_argument("--table", help="write the results as a reStructuredText list-table")
-    parser.add_argument("--trial", action="store_true", help="run on a tree with uncommitted changes, and write no table")
+    tree.add_trial(parser)
     arguments = parser.parse_args(argv)
-    if arguments.trial and arguments.table:
-        parser.error("a trial writes no table")
-    try:
-        commit = tree.describe(ROOT, arguments.trial)
-    except tree.TreeError as error:
-        raise SystemExit(f"study: {error}") from None
+    commit = tree.runs_commit(parser, arguments, arguments.table)
     width, load = arguments.width, LOAD_F_PER_UM * arguments.width
     label = f"{BAND_MV} mV"
 

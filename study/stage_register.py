@@ -554,12 +554,9 @@ def main(argv=None):
     parser.add_argument("--table", help="write the table that doc/stage.rst includes")
     parser.add_argument("--chart", help="write the chart of energy a bit against the output load")
     parser.add_argument("--bits-table", help="write the table of energy a bit at each bit count")
-    parser.add_argument("--trial", action="store_true",
-                        help="run on a tree with uncommitted changes; its results are marked and left out of every table")
+    tree.add_trial(parser)
     arguments = parser.parse_args(argv)
-    if arguments.trial and (arguments.table or arguments.bits_table or arguments.chart):
-        parser.error("a trial writes no table or chart")
-    commit = stage_sizing.describe(arguments.trial)
+    commit = tree.runs_commit(parser, arguments, arguments.table, arguments.bits_table, arguments.chart)
     for name in arguments.candidates:
         design_of(name)
     arrays_of = [bits // register.BITS_PER_ARRAY for bits in arguments.bits]

@@ -411,7 +411,7 @@ def _simulate(arguments):
 def run_first(arguments):
     """The first part: the chain over the levers, errors and false lift."""
     check_chosen()
-    commit = describe(arguments.trial)
+    commit = arguments.commit
     chosen = [design for design in DESIGNS if not arguments.only or design.name in arguments.only]
     jobs = []
     for design in chosen:
@@ -446,7 +446,7 @@ def run_energy(arguments):
     """The energy part: every design on schematics, the extracted ones over the whole grid."""
     chosen = [design for design in ENERGY_DESIGNS if not arguments.only or design.name in arguments.only]
     results = json.loads(ENERGY_RESULTS.read_text()) if ENERGY_RESULTS.is_file() else {}
-    commit = describe(arguments.trial)
+    commit = arguments.commit
     jobs = []
     for design in chosen:
         cells = energy_cells(design, "schematic")
@@ -509,15 +509,6 @@ def save(path, found):
         return results
 
 
-def describe(trial=False):
-    """The commit that the runs read, named before they start; a tree with uncommitted changes is
-    refused unless the runs are a trial."""
-    try:
-        return tree.describe(ROOT, trial)
-    except tree.TreeError as error:
-        raise SystemExit(f"study: {error}") from None
-
-
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__.split("\n")[0])
     parser.add_argument("-j", type=int, default=os.cpu_count(), help="runs at once, one thread each")
@@ -526,11 +517,9 @@ def main(argv=None):
     parser.add_argument("--again", action="store_true", help="run again the energy points that have figures")
     parser.add_argument("--table", help="write the first part's table that doc/stage.rst includes")
     parser.add_argument("--energy-table", help="write the energy part's table that doc/stage.rst includes")
-    parser.add_argument("--trial", action="store_true",
-                        help="run on a tree with uncommitted changes; its results are marked and left out of every table")
+    tree.add_trial(parser)
     arguments = parser.parse_args(argv)
-    if arguments.trial and (arguments.table or arguments.energy_table):
-        parser.error("a trial writes no table")
+    arguments.commit = tree.runs_commit(parser, arguments, arguments.table, arguments.energy_table) if arguments.part else None
     failed = []
     if "first" in arguments.part:
         failed += run_first(arguments)

@@ -45,6 +45,22 @@ def describe(root=ROOT, trial=False):
     return commit + TRIAL_MARK
 
 
+def add_trial(parser):
+    parser.add_argument("--trial", action="store_true",
+                        help="run on a tree with uncommitted changes; its results are marked and left out of every table")
+
+
+def runs_commit(parser, arguments, *writes):
+    """The commit for a call's runs, after its arguments are read: a trial may name no table or chart
+    to write, and a tree with uncommitted changes ends the call unless it is a trial."""
+    if arguments.trial and any(writes):
+        parser.error("a trial writes no table or chart")
+    try:
+        return describe(ROOT, arguments.trial)
+    except TreeError as error:
+        raise SystemExit(f"study: {error}") from None
+
+
 def stamp(figures, commit):
     """A result as it is recorded: its figures, the commit, and the trial's mark where it is one."""
     return figures | {"commit": commit} | ({"trial": True} if commit.endswith(TRIAL_MARK) else {})
