@@ -165,9 +165,9 @@ Both edges of a clock pulse have the grid's slew, so each is a ramp of length L 
      - 0.5842 (written low; high writes at the least definable 0.535)
      - 2.0905 (least definable)
 
-These widths are from ``python -m char build --netlists build/extracted --lef build/lef`` on commit aaa8162 (all four cells at both corners, 388 s on 2 cores of a loaded machine), whose extracted netlists were those that ``signoff extract`` wrote in the build of commit e99886e; they equal those of aaa8162's base fd90657, which changed no layout. Every other figure of that build equals the former files byte for byte. ``python3 tests/cases/pulse_sweep.py build/extracted/c2mos_latp.spice`` checks the slowest slew apart from char's search: a plain ngspice deck (tests/cases/c2mos_pulse_sweep.sp) on the extracted c2mos_latp at tt closes the latch, turns D and opens it with a clock pulse of 2.5074 ns ramps drawn in the deck as the summed trapezoid, for a fixed list of spacings w of its 50% points, and reads whether Q_N ends within 10% of the supply of the written rail, high and low. In its run on aaa8162 (the same netlists) every listed width from the least definable one writes both levels (Q_N at 1.235 V and 0.025 V from w = 2.0905 ns up to 4.18 ns), so the least width that writes lies between 2.0895 ns (L / 2, under which no pulse has a width) and 2.0905 ns, and char's 2.0905 ns lies in that bracket, where the former 4.18 ns lies a factor of 2 above it. Below L / 2 the same deck finds the latch still written at w = 1.7 ns, a pulse that peaks at 0.41 of the supply, and not at 1.6 ns (0.38, Q_N written low only to 0.27 V); at this slew Liberty's pulse width, measured between 50% points, cannot express that. tests/test_char.py holds the same comparison on the schematic at four widths. signoff has not run on these files yet; its arcs check tries each constraint 30% short of its value, which at the least definable entries is a pulse that never reaches 50%.
+These widths are from ``make lib`` in CI's run of commit 0a0c1c3 on a clean clone (2 cores), whose Liberty was byte-equal to the committed files; every other figure of those files is as before. ``python3 tests/cases/pulse_sweep.py build/extracted/c2mos_latp.spice`` checks the slowest slew apart from char's search: a plain ngspice deck (tests/cases/c2mos_pulse_sweep.sp) on the extracted c2mos_latp at tt closes the latch, turns D and opens it with a clock pulse of 2.5074 ns ramps drawn in the deck as the summed trapezoid, for a fixed list of spacings w of its 50% points, and reads whether Q_N ends within 10% of the supply of the written rail, high and low. In its run on the extracted netlist of that CI run, every listed width from the least definable one writes both levels (Q_N at 1.235 V and 0.025 V from w = 2.0905 ns up to 4.18 ns), so the least width that writes lies between 2.0895 ns (L / 2, under which no pulse has a width) and 2.0905 ns. char's 2.0905 ns lies in that bracket, and the former 4.18 ns lies a factor of 2 above it. Below L / 2 the same deck finds the latch still written at w = 1.7 ns, a pulse that peaks at 0.41 of the supply, and not at 1.6 ns (0.38, Q_N written low only to 0.27 V). At this slew Liberty's pulse width, measured between 50% points, cannot express that. tests/test_char.py holds the same comparison on the schematic at four widths. In the same CI run signoff's arcs check, which re-simulates the pulse width at one grid point (18.6 ps), passed on these files.
 
-At one grid point (0.0966 ns input slew; 5.85 fF on a latch, 93.6 fF on gdrv_x4 and 374.4 fF on gdrv_x16 for the delays; 0.174 ns on D and CLK for setup and hold; 18.6 ps for the pulse width), the committed files give the figures below. They were built by ``make lib`` on the tree of commit 3776ad7, and CI's run of that commit built them again and found them equal within signoff's 1% (its rebuilt check). Rise and fall name the output's edge for delays and D's edge for setup and hold. c2mos_latn gives the same figures with the capacitances of CLK and CLK_N exchanged. The pulse widths were built again on commit aaa8162 (above); at 18.6 ps they moved by under 0.01 ps (61.957 to 61.963 ps at tt, 93.698 to 93.695 ps at ss), so the table's figures stand.
+At one grid point (0.0966 ns input slew; 5.85 fF on a latch, 93.6 fF on gdrv_x4 and 374.4 fF on gdrv_x16 for the delays; 0.174 ns on D and CLK for setup and hold; 18.6 ps for the pulse width), the committed files give the figures below. They were built by ``make lib`` on the tree of commit 3776ad7, and CI's run of that commit built them again and found them equal within signoff's 1% (its rebuilt check). Rise and fall name the output's edge for delays and D's edge for setup and hold. c2mos_latn gives the same figures with the capacitances of CLK and CLK_N exchanged. The pulse widths were built again with the new search (above); at 18.6 ps they moved by under 0.01 ps (61.957 to 61.963 ps at tt, 93.698 to 93.695 ps at ss), so the table's figures stand.
 
 .. list-table::
    :header-rows: 1

@@ -49,7 +49,7 @@ The hand sum behind the split is in tests/test_register.py: made-up currents who
 The register at 16, 32 and 64 bits
 ----------------------------------
 
-The driver's cost is partly fixed, so the energy a bit depends on the register's length, and each length gets a driver sized for it (ER4). The register part of the stage study (``study/stage_register.py``, ``make study``) runs the register bench with one, two and four adl_array16 on the extracted driver at two or three switch widths ``w`` each, and keeps the width with the least energy a bit whose crossing row (on a linear load of the arrays' measured phase load), non-overlap row, errors and false lift all pass at tt and ss. The table gives today's design and the stage study's candidates (ADL stage on the staircase, section The energy study), each at its chosen widths; the candidates other than the chosen one ran at 64 bits only.
+The driver's cost is partly fixed, so the energy a bit depends on the register's length, and each length gets a driver sized for it (ER4). The register part of the stage study (``study/stage_register.py``, ``make study``) runs the register bench with one, two and four adl_array16 on the extracted driver at two or three switch widths ``w`` each, and keeps the width with the least energy a bit whose crossing row (on a linear load of the arrays' measured phase load), non-overlap row, errors and false lift all pass at tt and ss. The table gives today's design and the stage study's candidates (ADL stage on the staircase, section The energy study), each at its chosen widths. Today's design, s3_11f_n3 and s3_12.5f_n3 ran at 16, 32 and 64 bits, and s3_10f_n3, which misses the margin on the chain, at 64 bits only.
 
 .. include:: register_bits.rst
 
