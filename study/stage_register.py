@@ -30,6 +30,7 @@ import json
 import os
 import subprocess
 import sys
+import textwrap
 import tomllib
 from concurrent.futures import ProcessPoolExecutor, ThreadPoolExecutor
 from pathlib import Path
@@ -444,8 +445,9 @@ def chart(energy, results, path, about):
     axes.set_title("ADL stage: energy a bit against the output load")
     axes.set_ylim(bottom=0, top=75)
     axes.legend(fontsize=6, loc="lower right")
-    figure.text(0.01, 0.01, about, fontsize=6)
-    figure.tight_layout(rect=(0, 0.03, 1, 1))
+    # the runs' commits make a long line, so it is wrapped under the axes
+    figure.text(0.01, 0.01, "\n".join(textwrap.wrap(about, 150)), fontsize=6)
+    figure.tight_layout(rect=(0, 0.05, 1, 1))
     figure.savefig(path)
     pyplot.close(figure)
 
@@ -600,8 +602,8 @@ def main(argv=None):
         Path(arguments.bits_table).write_text(bits_table(kept, stamp, left_out))
     if arguments.chart:
         energy = committed_energy()
-        chart(energy, kept, arguments.chart, f"study/stage_sizing.py (results {tree.by_commit(energy)}) and "
-              f"study/stage_register.py (results {tree.by_commit(kept)}), {stamp}")
+        chart(energy, kept, arguments.chart, f"make study: the energy part's results, {tree.by_commit(energy)}, and the "
+              f"register part's, {tree.by_commit(kept)}; {stamp}")
 
 
 if __name__ == "__main__":
