@@ -222,7 +222,9 @@ What the energy part found:
 The candidates on the driven register
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-Three candidates were taken onto the driven register: s3_12.5f_n3 and s3_11f_n3, the two lightest designs whose chain and adl_array4 hold the margin, and s3_10f_n3, the lightest design that misses it, by 0.8 mV. For each, ``study/stage_register.py`` builds adl_array16 and the driver at 2, 3 and 4 um, has signoff extract them (signoff/study_register.toml), and sets the design load to four times the array's measured phase load, 1075 to 1139 fF against today's 1201 fF. At each width it runs the register bench at 64 bits and the crossing and non-overlap benches on a linear design load, at tt and ss, 50 MHz and 1.2 V. The width with the least energy whose crossing row, non-overlap row, errors and false lift all pass is the design point's. The register is then run over the grid at that width, and at the next wider width where it misses the margin. The break-even load and alternating data are run at the design point's width, and the chosen candidate's register at the width that holds the grid in 30 mismatch samples at tt, which ``signoff sim`` runs with signoff's own seeds.
+Three candidates were taken onto the driven register: s3_12.5f_n3 and s3_11f_n3, the two lightest designs whose chain and adl_array4 hold the margin, and s3_10f_n3, the lightest design that misses it, by 0.8 mV. For each, ``study/stage_register.py`` builds adl_array16 and the driver at 2, 3 and 4 um, has signoff extract them (signoff/study_register.toml), and sets the design load to four times the array's measured phase load, 1075 to 1139 fF against today's 1201 fF. At each width it runs the register bench at 64 bits and the crossing and non-overlap benches on a linear design load, at tt and ss, 50 MHz and 1.2 V. The width with the least energy whose crossing row, non-overlap row, errors and false lift all pass is the design point's. The register of s3_11f_n3 and s3_12.5f_n3 is then run at 50 MHz and 1.08, 1.2 and 1.32 V at each width, and at 25 MHz too at 4 um, the width that holds the margin there. Their window on the chain ends at 50 MHz, so the register's grid stops there too, and s3_12.5f_n3 on 2 um is also run at 70 MHz and 1.2 V. The break-even load and alternating data are run on s3_12.5f_n3 at 2 um, and both candidates' registers on 4 um in 30 mismatch samples at tt, which ``signoff sim`` runs with signoff's own seeds.
+
+Every result in the table, the chart and the bits table of Energy was run on the committed tree of commit e99886e, in calls of ``study/stage_register.py`` on 2 to 6 workers. An earlier table held 222 results from eleven trees, 89 of them from trees with uncommitted changes. Every figure that this section and Energy quote was run again so and came out the same to the digits quoted. The runs that no figure quotes were not run again, and the table reads ``not run`` there: the 2 um register of s3_12.5f_n3 at 25 and 100 MHz and at 70 MHz off 1.2 V, and the 3 um register of both candidates at 25 MHz.
 
 .. include:: stage_register.rst
 
@@ -245,4 +247,4 @@ The choice
 
 The chosen candidate is the one with the least register energy a bit at 64 bits, the greater of tt and ss, whose chain, adl_array4 and driven register hold the margin over the window and the supplies and whose register holds it in every one of the 30 mismatch samples (``stagechoice.choose``). The table's last lines give the choice as the study made it.
 
-On this study's runs the chosen candidate is s3_11f_n3: a stack of three, 0.3/0.5 um diodes, an 11 fF load and N tops three slots long, on a 4 um driver, today's width. Its register takes 57.2 fJ a bit at tt and 56.3 fJ at ss at 64 bits, 10.5% and 9.3% under today's 63.8 and 62.1 fJ, far from the 20% that adopting it would need, so today's defaults stay. s3_12.5f_n3 on the same driver also holds the margin, at 59.9 and 58.7 fJ. The lighter designs owe half or more of their saving at the design point to the narrower driver that their lighter load allows (7.0 of 13.7 fJ a bit for s3_11f_n3 at tt, 7.4 of 11.3 fJ for s3_12.5f_n3), and that driver is what loses values at 1.08 V. So the study finds no design inside the present frame and supply range that takes 20% off the register's energy with the margin held. The cells' part falls with the load as expected, but the phase drive hardly moves (19.4 to 20.7 fJ a bit over every candidate and width at 50 MHz and 1.2 V, against 20.5 fJ for today's design), so it is set by the switches' conduction and the unequal charge sharing on the register load more than by the cells' capacitance.
+On this study's runs the chosen candidate is s3_11f_n3: a stack of three, 0.3/0.5 um diodes, an 11 fF load and N tops three slots long, on a 4 um driver, today's width. Its register takes 57.2 fJ a bit at tt and 56.3 fJ at ss at 64 bits, 10.5% and 9.3% under today's 63.8 and 62.1 fJ, far from the 20% that adopting it would need, so today's defaults stay. s3_12.5f_n3 on the same driver also holds the margin, at 59.9 and 58.7 fJ. The lighter designs owe half or more of their saving at the design point to the narrower driver that their lighter load allows (7.0 of 13.7 fJ a bit for s3_11f_n3 at tt, 7.4 of 11.3 fJ for s3_12.5f_n3), and that driver is what loses values at 1.08 V. So the study finds no design inside the present frame and supply range that takes 20% off the register's energy with the margin held. The cells' part falls with the load as expected, but the phase drive hardly moves (19.3 to 20.7 fJ a bit over every candidate and width at 64 bits, 50 MHz and 1.2 V, against 20.5 fJ for today's design on its 4 um driver), so it is set by the switches' conduction and the unequal charge sharing on the register load more than by the cells' capacitance.
