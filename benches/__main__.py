@@ -4,6 +4,7 @@ from pathlib import Path
 
 from adlgen import driver, params, template
 from adlgen import kit as kit_module
+from adlgen.schedule import Schedule
 from adlgen.stage import RoomError
 
 from . import chain, register, stepwise
@@ -22,6 +23,10 @@ def command_build(arguments):
         print(f"{name}: stimulus in {out} ({bench.describe()})")
     driven = register.write_bench(out, register.bench(sized, template.DESIGN_ARRAYS))
     print(f"{register.BENCH}: stimulus in {out} ({driven.describe()})")
+    fast = register.bench(sized, template.DESIGN_ARRAYS, Schedule(period_ns=1e3 / register.FAST_MHZ),
+                          register.step_at(register.FAST_MHZ))
+    register.write_bench(out, fast, name=register.FAST_BENCH)
+    print(f"{register.FAST_BENCH}: deck and stimulus in {out} ({fast.describe()})")
     bench = stepwise.write_bench(out)
     print(f"{stepwise.BENCH}: stimulus in {out} ({bench.describe()})")
 
@@ -35,7 +40,7 @@ def main(argv=None):
     arguments = parser.parse_args(argv)
     try:
         arguments.run(arguments)
-    except (params.ParameterError, RoomError, kit_module.KitError) as error:
+    except (params.ParameterError, RoomError, kit_module.KitError, drive.DriveError, chain.ChainError) as error:
         print(f"benches: {error}", file=sys.stderr)
         return 1
     return 0

@@ -19,9 +19,11 @@ and the figures are read from the waveforms that the deck writes with wrdata:
 Each figure is the worst over every judged data item: the single 0, the pattern's runs of up to
 five 1s and four 0s, and the first item after each run.
 
-The input stands for one of two sources (Bit slice and arrays, section The D input): "cmos", static CMOS logic
-that holds Vdd or 0 V over each item's window, which the benches use, and "follow", the stress case,
-which follows PH4 for a 1 as a P stage's output would if it had no diode drop.
+The input stands for one of the sources of Bit slice and arrays, section The D input: "cmos", static
+CMOS logic that holds Vdd or 0 V over each item's window, which the chain benches use; "inverter", the
+same logic given by the kit's sg13g2_inv_1 on a supply of its own, whose input is the ideal "cmos"
+waveform of the inverted data, which the register benches use; and "follow", the stress case, which
+follows PH4 for a 1 as a P stage's output would if it had no diode drop.
 """
 
 import argparse
@@ -31,6 +33,7 @@ from dataclasses import asdict, dataclass, field
 from pathlib import Path
 
 from . import waves
+from adlgen import kit as kit_module
 from adlgen.schedule import PHASES, SLOTS, Schedule, from_saved, pattern
 
 BENCH = "adl_chain"
@@ -41,7 +44,10 @@ EVALUATE_QUARTER = {"n": 0, "p": 4}
 PRECHARGE_QUARTER = {"n": 4, "p": 0}
 # the value that a stage holds when it does not evaluate
 PRECHARGED_VALUE = {"n": 1, "p": 0}
-SOURCES = ("cmos", "follow")
+SOURCES = ("cmos", "inverter", "follow")
+# the kit's gate that gives D in the "inverter" source, and the netlist that holds it (ports Y A VDD VSS)
+D_GATE = "sg13g2_inv_1"
+STDCELL_NETLIST = "libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
 
 
 class ChainError(ValueError):
@@ -181,7 +187,20 @@ class Chain:
         return None
 
     def input_pwl(self):
+        """The ideal source's points: D itself, or with the "inverter" source, the inverter's input,
+        which carries the inverted data."""
+        if self.source == "inverter":
+            return [(time, self.schedule.vdd - level) for time, level in self._cmos_pwl()]
         return self._cmos_pwl() if self.source == "cmos" else self._follow_pwl()
+
+    def input_lines(self):
+        """ngspice lines that drive din: the ideal source, or the kit's inverter on its own supply
+        (vvddin, whose energy no figure counts) fed by it."""
+        text = " ".join(f"{time:.6g}n {{vdd*{level / self.schedule.vdd:.6g}}}" for time, level in self.input_pwl())
+        if self.source != "inverter":
+            return [f"vdin din 0 pwl({text})"]
+        return [f".include {stdcell_netlist()}", "vvddin vddin 0 {vdd}", f"vdinb dinb 0 pwl({text})",
+                f"xdin din dinb vddin 0 {D_GATE}"]
 
     def _cmos_pwl(self):
         """Static CMOS logic: Vdd for a 1 and 0 V for a 0, held over each item's window, with a
@@ -228,7 +247,7 @@ class Chain:
 
         for phase in PHASES:
             source(f"v{phase.lower()}", phase.lower(), self.schedule.pwl(phase, self.items + 1))
-        source("vdin", "din", self.input_pwl())
+        lines += self.input_lines()
         lines += waves.control(f"tran {self.step_ns:g}n {self.stop_ns():.10g}n 0 {self.step_ns:g}n", DATA_FILE,
                                self.columns())
         return "\n".join(lines) + "\n"
@@ -252,6 +271,17 @@ class Chain:
             return cls(**values)
         except (json.JSONDecodeError, KeyError, TypeError) as error:
             raise ChainError(f"the chain description is garbled: {error}") from None
+
+
+def stdcell_netlist():
+    """The kit's standard-cell netlist, which holds D_GATE."""
+    try:
+        path = kit_module.kit_root() / STDCELL_NETLIST
+    except kit_module.KitError as error:
+        raise ChainError(str(error)) from None
+    if not path.is_file():
+        raise ChainError(f"{path}: the kit's standard-cell netlist is missing; the inverter source needs {D_GATE}")
+    return path
 
 
 def array_probes(instance, output, bits):

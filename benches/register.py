@@ -1,5 +1,11 @@
 """The register bench: the extracted adl_array16 clocked by the extracted driver at the design load
-and the design rate, with a single 0 in a stream of 1s, run until the 0 has left the last slice.
+and the design rate, with a single 0 in a stream of 1s, run until the first 1 after the 0 has left
+the last slice. D comes from the kit's inverter (the chain's "inverter" source).
+
+The items judged for errors run from the two 1s before the single 0 to the last item after it: with
+all ones ("ones", signoff's bench) the first 1 after the 0, which an unfinished precharge after the
+evaluated 0 loses first; with "pattern" (the study's clock window) the chain benches' pattern after
+the 0; with "alternating" D alternates from the 0 on.
 
 The further arrays of the design load carry the same data as the observed one, so the deck gives
 them as one instance with m equal to their number. Between the driver and the arrays each phase
@@ -49,7 +55,7 @@ from . import driver as drive_module
 from . import waves
 from .chain import Chain, array_probes, flat_name
 from .driver import Drive, DriveError, delivered_fj, driver_energy, meeting_levels, period_window, step_charges
-from adlgen.schedule import PHASES, SLOTS
+from adlgen.schedule import PHASES, SLOTS, pattern
 from adlgen.driver import closings, switches
 
 DATA_FILE = "register.dat"
@@ -62,10 +68,29 @@ DECK = Path(__file__).resolve().parent.parent / "benches" / f"{BENCH}.sp"
 # within 0.02 mV of false lift and 0.8% of energy (tt), in a third of the time
 STEP_NS = 0.1
 
+# the design rate; at another rate the time step scales with the period, up to MAX_STEP_NS: most runs
+# below 0.5 MHz, at 8 ns and more, stopped with "timestep too small"
+DESIGN_MHZ = 50
+MAX_STEP_NS = 4.0
+
+# the case above the clock window that signoff runs at tt (FAST_BENCH, a deck written from DECK)
+FAST_MHZ = 85
+FAST_BENCH = "register_85mhz"
+
+
+def step_at(mhz):
+    """The time step of a run at a clock rate, in ns."""
+    return min(STEP_NS * DESIGN_MHZ / mhz, MAX_STEP_NS)
+
+
 # the register's length (DR9): an adl_array16 holds 16 bits of four stages each
 BITS_PER_ARRAY = 16
 STAGES_PER_BIT = 4
-DATA = ("ones", "alternating")
+DATA = ("ones", "pattern", "alternating")
+# D after the single 0 with all ones: the first 1 after it is a judged item
+ONES_AFTER_ZERO = [1]
+# D's source (benches/chain.py): static CMOS logic from the kit's inverter
+SOURCE = "inverter"
 # the judged periods of an alternating run; even, so that each stage holds a 1 and a 0 equally often
 ALTERNATING_PERIODS = 2
 
@@ -75,18 +100,30 @@ def alternating(items):
     return [1 - index % 2 for index in range(items)]
 
 
+def after_zero(data, length=None):
+    """D's items after the single 0 for each kind of data; length only for alternating data."""
+    if data == "ones":
+        return list(ONES_AFTER_ZERO)
+    if data == "pattern":
+        return pattern()
+    return alternating(length)
+
+
 def register_chain(data="ones", schedule=None, step_ns=STEP_NS):
-    """The observed array's 64 stages with a single 0 in a stream of 1s, or with D alternating from
-    the single 0 on, long enough that every stage holds alternating data for ALTERNATING_PERIODS."""
+    """The observed array's 64 stages with a single 0 in a stream of 1s, with the chain benches'
+    pattern after the 0, or with D alternating from the single 0 on, long enough that every stage
+    holds alternating data for ALTERNATING_PERIODS."""
     if data not in DATA:
         raise DriveError(f"data: one of {', '.join(DATA)}, got {data!r}")
     extra = {} if schedule is None else {"schedule": schedule}
     probes = array_probes("xarr", "q", BITS_PER_ARRAY)
-    if data == "ones":
-        return Chain(stages=len(probes), probes=probes, pattern=[], step_ns=step_ns, **extra)
+    if data != "alternating":
+        return Chain(stages=len(probes), probes=probes, pattern=after_zero(data), source=SOURCE, step_ns=step_ns,
+                     **extra)
     length = 2
     while True:
-        chain = Chain(stages=len(probes), probes=probes, pattern=alternating(length), step_ns=step_ns, **extra)
+        chain = Chain(stages=len(probes), probes=probes, pattern=alternating(length), source=SOURCE, step_ns=step_ns,
+                      **extra)
         if len(alternating_periods(chain)) >= ALTERNATING_PERIODS:
             return chain
         length += 2
@@ -111,16 +148,15 @@ class Register:
     chain_stages: dict = field(default_factory=dict)
     # the first settled period; the phases start from 0 V
     settled_from: int = 2
-    # all ones, or D alternating 1 and 0 each period (register_chain)
+    # all ones, the chain benches' pattern after the 0, or D alternating 1 and 0 each period
+    # (register_chain)
     data: str = "ones"
 
     def __post_init__(self):
         if self.data not in DATA:
             raise DriveError(f"data: one of {', '.join(DATA)}, got {self.data!r}")
-        if (self.data == "ones") != (self.chain.pattern == []):
+        if self.chain.pattern != after_zero(self.data, len(self.chain.pattern)):
             raise DriveError(f"chain: a pattern that does not match data {self.data}")
-        if self.data == "alternating" and self.chain.pattern != alternating(len(self.chain.pattern)):
-            raise DriveError("chain: the pattern does not alternate")
         if not isinstance(self.arrays, int) or self.arrays < 1:
             raise DriveError(f"arrays: a whole number from 1 up, got {self.arrays}")
         if self.drive.kind != "register":
@@ -178,12 +214,10 @@ class Register:
 
     def stimulus(self):
         drive, chain = self.drive, self.chain
-        vdd = drive.schedule.vdd
         lines = [f"* generated by python -m benches build from the schedule ({self.describe()}); do not edit",
                  f".param further={self.arrays - 1}"]
         lines += drive.control_lines()
-        text = " ".join(f"{time:.6g}n {{vdd*{level / vdd:.6g}}}" for time, level in chain.input_pwl())
-        lines.append(f"vdin din 0 pwl({text})")
+        lines += chain.input_lines()
 
         # the driver that measures its own phase capacitance: every switch open
         for switch in switches(drive.schedule):
@@ -216,7 +250,7 @@ class Register:
 
 def bench(sized, arrays, schedule=None, step_ns=None, data="ones"):
     """The register bench at the design rate, or on another schedule with its own time step, with
-    all ones or alternating data."""
+    all ones, the chain benches' pattern or alternating data after the single 0."""
     chain = register_chain(data, schedule, step_ns or STEP_NS)
     drive = Drive("register", schedule=chain.schedule, periods=chain.items + 1, senses=drive_module.senses(sized))
     return Register(arrays, drive, chain, {one.switch.name: len(one.chain) for one in sized}, data=data)
@@ -467,11 +501,27 @@ def command_measure(arguments):
 
 
 def write_bench(folder, register, name=BENCH):
+    """The stimulus and description that the deck's post reads; for a bench of another name than
+    BENCH, its deck too, which is DECK with that name's stimulus."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     (folder / f"{name}_stimulus.inc").write_text(register.stimulus())
     (folder / f"{name}.json").write_text(register.to_json() + "\n")
+    if name != BENCH:
+        (folder / f"{name}.sp").write_text(deck_for(name, register))
     return register
+
+
+def deck_for(name, register, deck=DECK):
+    """DECK under another bench's name: its title names the register's rate and its generator, and
+    its include is that bench's stimulus."""
+    title, body = Path(deck).read_text().split("\n", 1)
+    include = f"/build/benches/{BENCH}_stimulus.inc"
+    if body.count(include) != 1:
+        raise DriveError(f"{deck}: one include of {include} expected")
+    mhz = 1e3 / register.drive.schedule.period_ns
+    return (f"{title}, at {mhz:g} MHz (written by python -m benches build from {Path(deck).name}; do not edit)\n"
+            + body.replace(include, f"/build/benches/{name}_stimulus.inc"))
 
 
 def main(argv=None):

@@ -1,7 +1,8 @@
 ADL register: the extracted adl_array16 clocked by the extracted adl_driver at the design load, a single 0 in a stream of 1s
-* The eighteen control pulses, the input (static CMOS logic) and the run are generated from the
-* schedule by python -m benches build (make benches), with the number of further arrays as the
-* parameter further. The observed array xarr and the further arrays xmore, one instance with
+* The eighteen control pulses, the input and the run are generated from the schedule by
+* python -m benches build (make benches), with the number of further arrays as the parameter
+* further. D comes from the kit's sg13g2_inv_1 on a supply of its own (vvddin), fed the inverted
+* data by an ideal source. The observed array xarr and the further arrays xmore, one instance with
 * m = further, take the same data. Each phase reaches the arrays through an ammeter (vam_ph1 to
 * vam_ph4). xself is a second driver with every switch open, whose phases the ideal staircase
 * drives, to measure the driver's own phase capacitance. The arrays' VDD is a source of its own

@@ -6,7 +6,8 @@ The break-even load is where the driver's whole energy a period (VDD and the seq
 load equals rail-to-rail charging of the same load, 4 C vdd^2 for four phases. The driver's energy
 is fitted as a line over runs of the crossing bench at LOADS_FF. The clock window is the lowest and
 the highest rate in RATES_MHZ at which the register bench, at the design load, has no errors and its
-false lift within the bound of the driven_no_false_trigger row. The crossing and non-overlap benches
+false lift within the bound of the driven_no_false_trigger row, with the chain benches' pattern after
+the single 0 and D from the kit's inverter (benches/register.py, data "pattern"). The crossing and non-overlap benches
 are also run at the control gaps GAPS_NS, on which the non-overlap bound rests. The alternating run
 is the register bench at the design rate, judged once every stage holds alternating data, at tt and
 ss (Energy; the energy review's ER1 keeps it out of CI). The figures go to
@@ -40,10 +41,7 @@ OUT = ROOT / "build/study/driver"
 CORNERS = ("tt", "ss")
 LOADS_FF = (150.0, 600.0, 1200.0)
 RATES_MHZ = (0.1, 0.2, 0.3, 0.5, 1, 2, 5, 10, 20, 30, 50, 70, 85, 100, 150)
-DESIGN_MHZ = 50
-# the time step grows with the period, up to this: most runs below 0.5 MHz, at 8 ns and more, stopped
-# with "timestep too small"
-MAX_STEP_NS = 4.0
+DESIGN_MHZ = register.DESIGN_MHZ
 GAPS_NS = (0.2, 0.1, 0.06)
 PARTS = ("break_even", "gaps", "instances", "window", "alternating")
 
@@ -117,9 +115,10 @@ def run(arguments):
         if part == "alternating":
             bench = register.bench(sized(), template.DESIGN_ARRAYS, data="alternating")
             return key(job), register.simulate(folder, cells, bench, sim.CORNERS[corner])
-        # the time step scales with the period, so that a slow rate is not run at the design rate's step
-        step = min(register.STEP_NS * DESIGN_MHZ / value, MAX_STEP_NS)
-        bench = register.bench(sized(), template.DESIGN_ARRAYS, schedule_at(value), step_ns=step)
+        # the time step scales with the period, so that a slow rate is not run at the design rate's
+        # step; D carries the chain benches' pattern after the single 0
+        bench = register.bench(sized(), template.DESIGN_ARRAYS, schedule_at(value), step_ns=register.step_at(value),
+                               data="pattern")
         return key(job), register.simulate(folder, cells, bench, sim.CORNERS[corner])
     except (sim.SimulationError, drive.DriveError) as error:
         return key(job), {"failed": str(error)}
@@ -177,8 +176,9 @@ def table(results, stamp):
                       f"     - {one[name] - apart[name]:+.3g}"]
         lines.append("")
     if any(key.startswith("window/") for key in results):
-        lines += [".. list-table:: The driven register over the clock rate (errors, false lift in mV, and energy a "
-                  f"bit of {template.DESIGN_ARRAYS * register.BITS_PER_ARRAY} in fJ, all ones, where both pass)",
+        lines += [".. list-table:: The driven register over the clock rate, the single 0 and the chain benches' pattern "
+                  "after it on D from the kit's inverter (errors, false lift in mV, and energy a bit of "
+                  f"{template.DESIGN_ARRAYS * register.BITS_PER_ARRAY} in fJ, all ones before the 0, where both pass)",
                   "   :header-rows: 1", "", "   * - MHz", *[f"     - {corner}" for corner in CORNERS]]
         for mhz in RATES_MHZ:
             cells = []
@@ -242,8 +242,10 @@ def main(argv=None):
             if (arguments.again or "failed" in results.get(key(job), {"failed": ""}))
             and not (job[0] == "window" and arguments.rates and job[2] not in arguments.rates)]
     started = datetime.datetime.now(datetime.timezone.utc)
-    # the long register runs first, so that the short ones fill the cores at the end
-    jobs.sort(key=lambda job: job[0] not in ("instances", "window", "alternating"))
+    # the long register runs first, the window's slowest rates (the most steps a period) before the
+    # rest, so that the short ones fill the cores at the end
+    jobs.sort(key=lambda job: (job[0] not in ("instances", "window", "alternating"),
+                               job[2] if job[0] == "window" else DESIGN_MHZ))
     with ProcessPoolExecutor(max_workers=arguments.j) as pool:
         for name, figures in pool.map(run, [(job, cells) for job in jobs]):
             results[name] = tree.stamp(figures, commit)

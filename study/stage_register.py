@@ -109,8 +109,7 @@ def schedule_at(design, mhz):
 
 def register_bench(design, w, arrays, mhz=DESIGN_MHZ, data="ones"):
     # the time step scales with the period, as in the driver study's window
-    step = min(register.STEP_NS * DESIGN_MHZ / mhz, driver_load.MAX_STEP_NS)
-    return register.bench(sized(w), arrays, schedule_at(design, mhz), step_ns=step, data=data)
+    return register.bench(sized(w), arrays, schedule_at(design, mhz), step_ns=register.step_at(mhz), data=data)
 
 
 def key(job):

@@ -1,5 +1,6 @@
 import re
 import tomllib
+from pathlib import Path
 
 import pytest
 
@@ -345,3 +346,23 @@ def test_diode_drop_agrees_with_a_second_simulation(kit, defaults, tmp_path):
     assert found["diode_drop_n_mv"] == pytest.approx(second, abs=5.0)
     # a drop read one slot early or late, or on the P stages, would differ by far more
     assert 150 < found["diode_drop_n_mv"] < 600
+
+
+def test_the_inverter_source_drives_the_inverted_data_into_the_kits_inverter():
+    cmos, inverter = Chain(), Chain(source="inverter")
+    assert [(time, 1.2 - level) for time, level in cmos.input_pwl()] == inverter.input_pwl()
+    lines = inverter.input_lines()
+    assert lines[0].startswith(".include ") and lines[0].endswith("libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice")
+    assert lines[1:3] == ["vvddin vddin 0 {vdd}", "vdinb dinb 0 pwl(" + cmos.input_lines()[0].split("pwl(", 1)[1]
+                          .replace("{vdd*1}", "{vdd*x}").replace("{vdd*0}", "{vdd*1}").replace("{vdd*x}", "{vdd*0}")]
+    assert lines[3] == "xdin din dinb vddin 0 sg13g2_inv_1"
+    # the kit's netlist holds the inverter with the ports in that order
+    text = Path(lines[0].split(None, 1)[1]).read_text()
+    assert ".subckt sg13g2_inv_1 Y A VDD VSS" in text
+
+
+def test_the_inverter_source_without_the_kits_netlist_fails(monkeypatch):
+    from benches import chain as chain_module
+    monkeypatch.setattr(chain_module, "STDCELL_NETLIST", "libs.ref/nokit/spice/nokit.spice")
+    with pytest.raises(ChainError, match="standard-cell netlist is missing"):
+        Chain(source="inverter").input_lines()

@@ -28,14 +28,97 @@ def design(sized):
 
 # the description
 
-def test_the_run_carries_the_zero_out_of_the_last_slice(design):
+def test_the_run_carries_the_zero_and_the_first_one_after_it_out_of_the_last_slice(design):
     chain = design.chain
-    assert chain.stages == 64 and chain.pattern == []
-    assert chain.data(chain.zero_item) == 0
+    assert chain.stages == 64 and chain.pattern == [1]
+    assert chain.data(chain.zero_item) == 0 and chain.data(chain.zero_item + 1) == 1
     last = chain.stages - 1
-    assert chain.zero_item in chain.judged_items()
-    assert chain.sample_ns(last, chain.zero_item) < design.drive.stop_ns()
+    assert chain.judged_items() == [2, 3, 4, 5]
+    assert chain.sample_ns(last, chain.zero_item + 1) < design.drive.stop_ns()
     assert design.drive.periods == chain.items + 1
+
+
+def test_the_window_run_judges_the_chain_benches_pattern_after_the_zero(sized):
+    from adlgen.schedule import pattern
+    window = bench(sized, 4, Schedule(period_ns=1e3 / 85), register.step_at(85), data="pattern")
+    chain = window.chain
+    assert chain.pattern == pattern()
+    assert chain.judged_items() == list(range(2, chain.zero_item + len(pattern()) + 1))
+    # the energy is still read before the 0 enters
+    assert window.energy_periods() == [2, 3]
+    assert window.drive.periods == chain.items + 1
+
+
+def test_the_register_benches_take_d_from_the_kits_inverter(design, sized):
+    for one in (design, bench(sized, 4, data="pattern"), bench(sized, 4, data="alternating")):
+        lines = one.stimulus().splitlines()
+        assert one.chain.source == "inverter"
+        assert "xdin din dinb vddin 0 sg13g2_inv_1" in lines
+        assert any(line.startswith(".include ") and line.endswith("sg13g2_stdcell.spice") for line in lines)
+        assert not any(line.startswith("vdin ") for line in lines)
+
+
+def test_a_chain_whose_pattern_does_not_match_its_data_is_refused(design):
+    from benches.chain import Chain
+    chain = design.chain
+    for pattern, data in (([], "ones"), ([1], "pattern"), ([1, 0], "ones")):
+        other = Chain(stages=chain.stages, probes=chain.probes, pattern=pattern, source=chain.source,
+                      step_ns=chain.step_ns)
+        drive = Drive("register", schedule=other.schedule, periods=other.items + 1, senses=design.drive.senses)
+        with pytest.raises(DriveError, match="does not match"):
+            Register(4, drive, other, design.chain_stages, data=data)
+
+
+def register_waves(chain, wrong):
+    """Ideal waveforms of the register's chain (tests/cases/chain_waves.py), with the stages and
+    items of wrong holding where they must evaluate."""
+    from cases.chain_waves import output_levels
+    from adlgen.schedule import level_at
+    case = {"wrong": wrong}
+    levels = {probe: output_levels(chain, stage, case, 1.2) for stage, probe in enumerate(chain.probes)}
+    slots = int(round(chain.stop_ns() / chain.schedule.period_ns)) * SLOTS
+    times, slot_of = [0.0], [0]
+    for slot in range(slots):
+        start, end = chain.slot_start_ns(slot), chain.slot_end_ns(slot)
+        times += [start + chain.schedule.edge_ns, (start + end) / 2, end]
+        slot_of += [slot] * 3
+    waves = {probe: (times, [levels[probe][slot] for slot in slot_of]) for probe in chain.probes}
+    inputs = [(time, 1.2 - level) for time, level in chain.input_pwl()]
+    waves["din"] = (times, [level_at(inputs, time) for time in times])
+    for phase in PHASES:
+        points = chain.schedule.pwl(phase, chain.items + 1)
+        waves[phase.lower()] = (times, [level_at(points, time) for time in times])
+    return waves
+
+
+def test_a_lost_first_one_after_the_zero_is_counted(design):
+    """A stage that holds where it must evaluate the first 1 after the single 0, the item that the
+    register bench judged no more before it took ONES_AFTER_ZERO: one error, and none without it."""
+    from benches import chain as chain_module
+    chain = design.chain
+    after = chain.zero_item + 1
+    assert chain_module.measure(chain, register_waves(chain, {}), 1.2, ideal_phases=False)["errors"] == 0
+    lost = register_waves(chain, {6: [after]})
+    assert chain_module.measure(chain, lost, 1.2, ideal_phases=False)["errors"] == 1
+
+
+def test_the_fast_case_is_the_bench_at_85_mhz_with_its_own_deck(tmp_path, sized):
+    fast = bench(sized, 4, Schedule(period_ns=1e3 / register.FAST_MHZ), register.step_at(register.FAST_MHZ))
+    register.write_bench(tmp_path, fast, name=register.FAST_BENCH)
+    deck = (tmp_path / f"{register.FAST_BENCH}.sp").read_text()
+    assert deck.splitlines()[0].endswith("at 85 MHz (written by python -m benches build from register.sp; do not edit)")
+    assert ".include $ROOT/build/benches/register_85mhz_stimulus.inc" in deck
+    assert "register_stimulus.inc" not in deck
+    assert deck.split("\n", 1)[1].replace("register_85mhz_", "register_") == register.DECK.read_text().split("\n", 1)[1]
+    assert fast.chain.step_ns == pytest.approx(0.1 * 50 / 85)
+    assert register.step_at(0.1) == register.MAX_STEP_NS
+
+
+def test_a_deck_without_the_stimulus_include_is_refused(tmp_path, design):
+    deck = tmp_path / "register.sp"
+    deck.write_text("title\n.include elsewhere.inc\n.end\n")
+    with pytest.raises(DriveError, match="one include"):
+        register.deck_for(register.FAST_BENCH, design, deck)
 
 
 def test_energy_is_read_from_settled_periods_before_the_zero(design):
