@@ -198,11 +198,12 @@ def table(results, stamp):
         for corner in CORNERS:
             try:
                 low, open_below, high = energytable.window(results, corner, lift_bound())
-            except energytable.TableError:
-                lines.append(f"At {corner}, no rate of the grid passes.")
+            except energytable.TableError as error:
+                lines.append(f"At {corner}, the window can't be given: {error}.")
                 continue
             below = [mhz for mhz in RATES_MHZ if mhz < low]
-            lines.append(f"At {corner}, the register passes from {low:g} to {high:g} MHz on this grid, so fmax is "
+            lines.append(f"At {corner}, the register passes at every rate of this grid from {low:g} to {high:g} MHz, "
+                         f"so fmax is "
                          f"{high:g} MHz and fmin " + (f"{low:g} MHz or lower, because {below[-1]:g} MHz gave no result."
                                                       if open_below else f"{low:g} MHz."))
         lines.append("")

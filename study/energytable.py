@@ -60,21 +60,27 @@ def passes(figures, bound):
     return "failed" not in figures and figures["errors"] == 0 and figures["false_lift_mv"] <= bound
 
 
-def window(results, corner, bound):
-    """(fmin, open_below, fmax) in MHz: the least and the greatest rate of the study's window runs at
-    which the register passes; open_below where the next lower rate gave no result, so that fmin may
-    lie lower."""
+def window(results, corner, bound, design=DESIGN_MHZ):
+    """(fmin, open_below, fmax) in MHz: the least and the greatest rate of the unbroken run of the
+    study's window rates, around the design rate, at which the register passes, so that it passes
+    at every rate of the grid between them; open_below where the next lower rate gave no result, so
+    that fmin may lie lower."""
     rates = sorted(float(key.split("/")[2]) for key in results if key.startswith(f"window/{corner}/"))
     if not rates:
         raise TableError(f"the study holds no window run at {corner}")
     runs = {rate: results[next(key for key in results if key.startswith(f"window/{corner}/")
                                 and float(key.split("/")[2]) == rate)] for rate in rates}
-    passed = [rate for rate in rates if passes(runs[rate], bound)]
-    if not passed:
+    if not any(passes(run, bound) for run in runs.values()):
         raise TableError(f"no rate of the study's window passes at {corner}")
-    low, high = min(passed), max(passed)
-    below = [rate for rate in rates if rate < low]
-    return low, bool(below) and "failed" in runs[below[-1]], high
+    if design not in runs or not passes(runs[design], bound):
+        raise TableError(f"the study's window at {corner} has no passing run at the design rate, {design:g} MHz")
+    at = rates.index(design)
+    low = high = at
+    while low > 0 and passes(runs[rates[low - 1]], bound):
+        low -= 1
+    while high < len(rates) - 1 and passes(runs[rates[high + 1]], bound):
+        high += 1
+    return rates[low], low > 0 and "failed" in runs[rates[low - 1]], rates[high]
 
 
 def from_values(values, corner):

@@ -87,13 +87,30 @@ def test_the_window_is_the_least_and_greatest_passing_rate_in_either_order(order
 
 def test_fmin_is_open_below_where_the_lower_rate_gave_no_result():
     results = {"window/tt/0.2": {"failed": "timestep too small"}, "window/tt/0.3": figures(),
-               "window/tt/85": figures()}
+               "window/tt/50": figures(), "window/tt/85": figures()}
     assert window(results, "tt", BOUND) == (0.3, True, 85)
+
+
+@pytest.mark.parametrize("order", [(0.3, 0.5, 1, 2, 50, 85, 100), (100, 85, 50, 2, 1, 0.5, 0.3)])
+def test_the_window_stops_at_the_first_failing_rate_on_either_side_of_the_design_rate(order):
+    # 0.3 and 0.5 MHz pass below a failing 1 MHz, and 100 MHz passes above a failing 85 MHz: neither
+    # belongs to the window, in either order of the results
+    runs = {0.3: figures(), 0.5: figures(), 1: figures(errors=2), 2: figures(), 50: figures(),
+            85: figures(lift=BOUND + 0.01), 100: figures()}
+    results = {f"window/tt/{mhz}": runs[mhz] for mhz in order}
+    assert window(results, "tt", BOUND) == (2, False, 50)
 
 
 def test_a_window_with_no_passing_rate_fails():
     with pytest.raises(TableError, match="no rate"):
         window({"window/tt/50": figures(errors=3)}, "tt", BOUND)
+
+
+def test_a_window_that_fails_or_was_not_run_at_the_design_rate_fails():
+    with pytest.raises(TableError, match="design rate"):
+        window({"window/tt/30": figures(), "window/tt/50": figures(errors=1), "window/tt/70": figures()}, "tt", BOUND)
+    with pytest.raises(TableError, match="design rate"):
+        window({"window/tt/30": figures(), "window/tt/70": figures()}, "tt", BOUND)
 
 
 def write_inputs(tmp_path, values):
