@@ -19,7 +19,7 @@ The ADL register's energy is measured on the driven register (benches/register.s
      - the gate chains and the sequencer
      - the rest of the driver's energy from VDD, with the control sources' energy
 
-The energy a bit is the whole over the register's 64 bits, and the energy a stage is the whole over its 256 stages, so a bit is exactly four stages (DR9). The driver's cost is partly fixed, so the figure a bit holds only at the bit count printed beside it (ER4). The data input D, static CMOS logic in the bench, is not counted.
+The energy a bit is the whole over the register's 64 bits, and the energy a stage is the whole over its 256 stages, so a bit is exactly four stages (DR9). The driver's cost is partly fixed, so the figure a bit holds only at the bit count printed beside it (ER4). The data input D, which the kit's inverter gives in the bench on a supply of its own, is not counted.
 
 Activity 1 on the ADL side is all ones, where every stage evaluates in every period. The register bench counts each stage's output crossings of Vdd/2 in the observed array over the judged periods, in a window from the stage's sampling time in the period before to its sampling time in the judged one, where its output is settled. With all ones every stage must cross both ways in every window, and the row driven_activity fails on any window that misses. With alternating data each stage crosses once a period, half as often. The swing is the least distance, over the stages and the judged items, between a stage's output level for 1 and for 0 at the next stage's sampling time.
 

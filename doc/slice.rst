@@ -106,7 +106,7 @@ The D input
 
 D drives the gate of stage 1's input stack, adl_invn on PH1. Stage 1 precharges while PH1 rises and sits at its top (slots 1 to 4 of the schedule), evaluates while PH1 steps down (slots 5 to 7) and sits at its bottom (slot 0), and its value is read at the end of slot 0. With the design's slots at 50 MHz (4, 2, 2, 2, 4, 2, 2, 2 ns from slot 0) a period is 20 ns, PH1 leaves its top at 14 ns and leaves its bottom at 4 ns of the next period. Two sources feed a register in use.
 
-Static CMOS logic. D must hold Vdd for a 1 and 0 V for a 0 over one data item's window, which runs from the middle of PH4's bottom slot (slot 2, 7 ns into a period) to the same point a period later, one period (20 ns at 50 MHz) in all, and may change only there, with an edge of 0.2 ns. D is therefore steady from 7 ns before PH1 leaves its top, through PH1's fall and its bottom slot, to 3 ns after it, and any change falls in the time in which PH1 rises and stage 1 precharges. Every chain bench drives D this way (ADL stage on the staircase, section The chain bench), and those rows pass at tt and ss (figures below). The benches judge only this window and these levels: a D that changes elsewhere in the period, or that stops short of the rails, is not judged.
+Static CMOS logic. D must hold Vdd for a 1 and 0 V for a 0 over one data item's window, which runs from the middle of PH4's bottom slot (slot 2, 7 ns into a period) to the same point a period later, one period (20 ns at 50 MHz) in all, and may change only there, with an edge of 0.2 ns. D is therefore steady from 7 ns before PH1 leaves its top, through PH1's fall and its bottom slot, to 3 ns after it, and any change falls in the time in which PH1 rises and stage 1 precharges. Every chain bench drives D this way (ADL stage on the staircase, section The chain bench), and those rows pass at tt and ss (figures below). The driven register's benches give D from the kit's sg13g2_inv_1, fed the same waveform inverted, so that D has a CMOS gate's edge and drive (Stepwise clock driver, section Driven register). The benches judge only this window and these levels: a D that changes elsewhere in the period, or that stops short of the rails, is not judged.
 
 The Q of another array. Q is the output of the last slice's adl_invp on PH4, which precharges at PH4's bottom (slot 2) and evaluates while PH4 rises to its top (slots 3 to 6, read at the end of slot 6). Unlike the CMOS source it is not steady over the window: a 1 rises with PH4 while stage 1 of the next array precharges and starts to evaluate, and stage 1 reads it at the end of slot 0, two slots after Q's own reading. A 1 is the P stage's evaluated output, which rises with PH4 to Vdd and is still high when PH4 has come down to Vdd/2 at the end of slot 0; a 0 is the P stage's held low, its precharged level with the lift of its hold. Every slice inside an array already takes its D from the slice before it in this way, and the chain benches report the levels as input_high_v, the lowest 1, and input_low_v, the highest 0, that a P stage gives the N stage after it at that stage's sampling time, over all judged items:
 
