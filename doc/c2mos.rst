@@ -134,9 +134,9 @@ Each latch is a ``latch`` group (enable CLK for c2mos_latp and !CLK for c2mos_la
    * - delay and slew
      - ngspice (gear, reltol 1e-4) on a straight input ramp, delay at 50% and slew from 20% to 80% as in the kit's Liberty, on 7 slews (the kit's, 18.6 ps to 2.51 ns) by 7 loads that scale with the drive (up to 75 fF for a latch, 1.2 pF for gdrv_x4 and 4.8 pF for gdrv_x16); each entry is the slower of two side states, from the operating point and after the opposite edge has settled
    * - setup and hold
-     - of D against the closing edge of CLK, on 4 by 4 slews: the least time at which Q_N still ends within 10% of the supply of the level that a far-off D edge leaves, bisected in a fixed count of steps, failing when the search cannot bracket it
+     - of D against the closing edge of CLK, on 4 by 4 slews: the least time at which Q_N still ends within 10% of the supply of the level that a far-off D edge leaves, bisected in a fixed count of steps, failing when the search cannot bracket it, with 1 fF on Q_N (``PIN_LOAD`` in char/cells.py). Q_N floats while the latch holds, and in use it drives at least the next latch's D and a wire. A heavier load on Q_N needs a longer setup than the tables give, which have no load axis: at 0.174 ns on D and CLK at tt, c2mos_latp's setup for a rising D is 179 ps at 1 fF, 242 ps at 5 fF and 437 ps at 20 fF (char's setup search with ``PIN_LOAD`` changed, outside ``make lib``, on the tree of commit 941e389)
    * - minimum pulse width
-     - of the enabling level of CLK, on 4 slews, between the pulse's 50% points: the least width after which Q_N ends within 10% of the supply of the level that a wide pulse writes, by the same search from the least width that has a 50% point at all (below)
+     - of the enabling level of CLK, on 4 slews, between the pulse's 50% points: the least width after which Q_N ends within 10% of the supply of the level that a wide pulse writes, by the same search from the least width that has a 50% point at all (below), with the same 1 fF on Q_N
    * - pin capacitance
      - charge over swing at a 50 ps edge; Q_N's is taken with the element closed, driving Q_N from a source, because Q_N floats while it holds
    * - internal energy

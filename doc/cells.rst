@@ -31,7 +31,7 @@ An ADL stage is an input stack between its output Y and its clock phase PH, a di
      - PH rises and A is low
      - Y cleared while !PH, set while PH and !A, else held
 
-The Verilog models hold a floating output at its last value, as the stage does, so that a chain of them in a slice or an array behaves as the layout does while a stage's input returns to its precharged level before the stage itself precharges.
+The Verilog models hold a floating output at its last value, as the stage does, so that a chain of them in a slice or an array behaves as the layout does while a stage's input returns to its precharged level before the stage itself precharges, when D is given as a P stage's model gives it: its item while PH4 is high and 0 otherwise, as signoff's vectors give it. With static CMOS logic on D, changing at the middle of PH4's bottom slot (Bit slice and arrays, section The D input), the array models lose the single 0, which the layout keeps. The N stage's model evaluates while its phase last sat at the bottom rail (slots 0 to 3 of adl_driver.v), so D's change in slot 2 clears stage 1 while stage 2 evaluates, where in the layout stage 1 is already precharging. tests/test_slice.py runs adl_array4.v on adl_driver.v both ways.
 
 Both stages have the same ports, in this order in the schematic, the LEF and the layout's labels.
 
@@ -75,7 +75,7 @@ adl_slice is four stages, N P N P on PH1 to PH4, and adl_array4 and adl_array16 
 Driver
 ------
 
-adl_driver makes the four phases as staircases from VDD and VSS with eighteen switches, each driven by its own tapered inverter chain from a control input. It has the slice's height and phase tracks, so an array abuts its right edge. Its design load is four adl_array16, 1200 fF a phase, and on it the extracted driver clocks the register without errors at tt and ss at 50 MHz. doc/driver.rst describes it, with its benches and figures.
+adl_driver makes the four phases as staircases from VDD and VSS with eighteen switches, each driven by its own tapered inverter chain from a control input. It has the slice's height and phase tracks, so an array abuts its right edge. Its design load is four adl_array16, 1200 fF a phase, and on it the extracted driver clocks the register without errors at 50 MHz. The register is specified at 1.2 V at tt (25 C) and ss (125 C). At 1.2 V and 50 MHz it loses data at ss at 25 C and at -40 C, and at ff at 125 C. doc/driver.rst describes it, with its benches and figures.
 
 Sign-off figures
 ----------------

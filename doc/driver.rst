@@ -221,6 +221,8 @@ Driven register
 
 benches/register.sp runs the extracted adl_array16 clocked by the extracted adl_driver at the design load and the design rate (50 MHz, the schedule's slots). Four ones, the single 0 and then ones enter through D as static CMOS logic (Bit slice and arrays, section The D input), which the kit's sg13g2_inv_1 gives on a supply of its own from an ideal source of the inverted data. The run lasts 22 periods, until the first 1 after the 0 has left the last of the 64 stages, and the items judged are the two 1s before the 0, the 0 and that 1, the item that an unfinished precharge after an evaluated 0 loses first. The three further arrays of the design load carry the same data, so the deck gives them as one instance with m = 3. Between the driver and the arrays, each phase passes an ammeter. A second adl_driver, with every switch held open, has its phases driven by the ideal staircase, and the charge that its sources give at each step is the driver's own phase capacitance there. The post script is the chain bench's measurement on the 64 stages, so errors and false_lift_mv mean what they mean there. The run is refused if the control sources do not peak at the vdd asked for, but the driver's own phases are not held to vdd there, because a faulty driver that never reaches it must read as a miss. The register runs at a 0.1 ns time step (``STEP_NS`` in benches/register.py), in a third of the time that the chain benches' 0.02 ns takes. At tt a run at 0.02 ns (``signoff sim`` on the working tree that became commit 5551b90, before the step was chosen) gave the same false lift and levels to 0.02 mV and energies within 0.8%, and at tt and ss CI's runs at 0.05 ns on commit 37c29a4 agree with 0.1 ns to 0.06 mV and 0.2%. The driver's own benches run at 0.02 ns, which moves their figures from a 0.005 ns run by at most 0.85 ps of non-overlap and 0.1 mV of crossing error (``signoff sim`` of each at both steps, on commit 37c29a4's CI and on the working tree of commit 133d1c3 with the step changed).
 
+The register is specified at 1.2 V at tt (25 C) and ss (125 C), the corners at which signoff runs it. At 1.2 V and 50 MHz it loses data at ss at 25 C and at -40 C, and at ff at 125 C. With the chain benches' pattern after the single 0 and D from the kit's inverter (the study's window bench, data ``pattern``), 61 of the 64 observed stages read wrong at ss at 25 C, from the first 1 after the single 0 on, and 62 at ss at -40 C, where the 1s before the 0 are lost too. At ff at 125 C the held levels leak across Vdd/2 along the array (a false lift of 918 mV) and the 0s are lost in 36 stages. These three runs were made outside the study and signoff, with benches/register.py's ``simulate`` on the cells of commit 941e389.
+
 register_levels_mv is the worst meeting level on the register load, read as on the crossing bench, over the two settled all-ones periods before the 0 enters. It is about 145 mV, as DR13 found with ideal switches, because the stages load a rising phase and a falling phase differently. Charge sharing between the two phases of each meeting, each with its capacitance at its step (the arrays' from the load bench and the driver's own from its open twin), predicts the 24 levels of a settled period at tt to 44 mV on the mean and 116 mV at worst. With the rising and falling capacitances swapped it misses by 170 mV on the mean (tests/test_register.py, on the levels recorded in tests/cases/register_levels_tt.toml). The calculation takes each step as linear, which the load bench shows it is not.
 
 Energy

@@ -220,6 +220,52 @@ def test_verilog_model_carries_data_through_the_schedules_vectors(tmp_path, name
         assert values[4 * (period + bits - 1) + 3] == str(data[period]), f"item {period}"
 
 
+def driven_model_output(tmp_path, kit, data, d_source):
+    """Q of adl_array4.v clocked by adl_driver.v on the schedule's controls, at the end of slot 6 of
+    each period, with D given either as static CMOS logic that changes at the middle of PH4's bottom
+    slot (slot 2), or as a P stage's model gives it (its item while PH4 is high, 0 otherwise)."""
+    from adlgen import driver
+    from adlgen.driver import closings
+    from adlgen.stage import Rules
+    sized = driver.sizes(Rules(kit), params.check_driver(kit, template.DRIVER_DEFAULTS)["w"])
+    sense = {one.switch.control: one.active_high for one in sized}
+    closed = closings()
+    lines = ["`timescale 1ns/1ps", "module bench;", f"reg {', '.join(sense)}; reg D;", "wire PH1, PH2, PH3, PH4, Q;",
+             "adl_driver drv(" + ", ".join(f".{name}({name})" for name in [*sense, *schedule.PHASES]) + ");",
+             "adl_array4 arr(.D(D), .PH1(PH1), .PH2(PH2), .PH3(PH3), .PH4(PH4), .Q(Q));", "initial begin",
+             f"D = {data[0]};"]
+    for period, item in enumerate(data):
+        following = data[min(period + 1, len(data) - 1)]
+        for slot in range(schedule.SLOTS):
+            lines += [f"{control} = {int((control[2:] in closed[slot]) == high)};" for control, high in sense.items()]
+            if d_source == "cmos":
+                lines += ["#5;", *([f"D = {item};"] if slot == 2 else []), "#5;"]
+            else:
+                # the P stage before stage 1 evaluates the next item as PH4 climbs to its top in slot 6
+                lines += ["#5;", f"D = PH4 ? {following if slot >= 6 else item} : 0;", "#5;"]
+            if slot == 6:
+                lines.append('$display("Q %b", Q);')
+    lines += ["$finish;", "end", "endmodule"]
+    (tmp_path / "bench.v").write_text("\n".join(lines) + "\n")
+    subprocess.run(["iverilog", "-g2012", "-I", str(ROOT / "cells"), "-o", str(tmp_path / "bench.vvp"),
+                    str(tmp_path / "bench.v"), str(ROOT / "cells" / "adl_driver.v"), str(ROOT / "cells" / "adl_array4.v")],
+                   check=True)
+    shown = subprocess.run(["vvp", "-n", str(tmp_path / "bench.vvp")], capture_output=True, text=True, check=True)
+    return [line.split()[1] for line in shown.stdout.splitlines() if line.startswith("Q ")]
+
+
+def test_the_array_model_on_the_driver_model_keeps_the_zero_only_with_d_as_a_p_stage_gives_it(tmp_path, kit):
+    """The documents' statement (Cells, section ADL stages): with D as a P stage's model gives it the
+    single 0 reaches Q bits - 1 periods after it entered, as counted by hand; with static CMOS logic
+    on D, changing in slot 2, the model loses it, where the layout keeps it."""
+    data = [1, 1, 1, 1, 0] + [1] * 8
+    zero, bits = 4, 4
+    given = driven_model_output(tmp_path, kit, data, "p_stage")
+    assert [period for period, value in enumerate(given) if value == "0" and period >= bits - 1] == [zero + bits - 1]
+    cmos = driven_model_output(tmp_path, kit, data, "cmos")
+    assert all(value == "1" for value in cmos[bits - 1:])
+
+
 def test_command_line_builds_the_slice_and_arrays(tmp_path):
     assert main(["build", "--out", str(tmp_path)]) == 0
     for name in ["adl_slice", *ARRAYS]:
