@@ -96,7 +96,7 @@ The reviews of the plan are kept here. The first (DR1 to DR12) was made by revie
      - wrong result
      - Report fmin beside fmax per corner, state the rate of vmin, and print no energy at a point where errors or false lift fail.
      - sweep and energy table
-     - open: the driven register's clock window from ``make study`` is 0.3 MHz or lower to 85 MHz at tt and 0.5 to 70 MHz at ss, against the review's 30 to 100 MHz; the lines under the study's window table read "At tt, the register passes from 0.3 to 85 MHz on this grid, so fmax is 85 MHz and fmin 0.3 MHz or lower, because 0.2 MHz gave no result. At ss, the register passes from 0.5 to 70 MHz on this grid, so fmax is 70 MHz and fmin 0.5 MHz." (Stepwise clock driver, section Break-even load and clock window). That table prints energy only where errors and false lift both pass, and the ADL energy table gives each corner's window beside its energy (Energy). The sweep with vmin and its rate are not built (plan:spec:lowest_supply, plan:review:clock_window)
+     - open: the driven register's clock window from ``make study`` is 0.5 to 70 MHz at tt and 0.5 to 60 MHz at ss, against the review's 30 to 100 MHz; the lines under the study's window table read "At tt, the register passes at every rate of this grid from 0.5 to 70 MHz, so fmax is 70 MHz and fmin 0.5 MHz. At ss, the register passes at every rate of this grid from 0.5 to 60 MHz, so fmax is 60 MHz and fmin 0.5 MHz." (Stepwise clock driver, section Break-even load and clock window). That table prints energy only where errors and false lift both pass, and the ADL energy table gives each corner's window beside its energy (Energy). The sweep with vmin and its rate are not built (plan:spec:lowest_supply, plan:review:clock_window)
    * - SR3
      - The 5 fF output load that the staircase window needs is in no cell, so a bench that adds it passes a circuit the layout lacks.
      - blocks use case 1
@@ -187,3 +187,9 @@ The reviews of the plan are kept here. The first (DR1 to DR12) was made by revie
      - The energy choice works on the load, the stack, the diode, the input width and the slot lengths inside the present frame. A larger frame is a step of its own, with its cost stated, if the study shows that coupling must fall further.
      - the study's lever list
      - closed: the study's designs change those levers alone, and where the margin is thinnest (25 MHz, 1.32 V, tt) the greatest lift is the first stage's, whose input is the register's static CMOS D, not the coupling from PH to Y, so no larger frame is asked for (ADL stage on the staircase, section The energy study)
+   * - RB1
+     - The register bench never judged the 1 after the single 0, which the window's former tops, 85 MHz at tt and 70 at ss, lose.
+     - wrong result
+     - Judge it; the window adds the pattern and an inverter on D.
+     - register_85mhz (tt)
+     - closed

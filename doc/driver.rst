@@ -237,9 +237,9 @@ On the design load the phases take 3.30 pJ a period at tt (CI on commit 18bb56c)
 Break-even load and clock window
 --------------------------------
 
-``make study`` runs study/driver_load.py on adl_driver and adl_array16 as signoff extracts them. The break-even load is where the driver's whole energy a period on a linear load equals rail-to-rail charging of that load, 4 C Vdd^2 for four phases. The driver's energy is a straight line in the load, fitted over crossing runs at 150, 600 and 1200 fF. Its slope is Vdd^2, the stepwise law's C Vdd^2/4 for each of four phases, and its value at no load is the gate drive with the driver's own phase energy. The clock window is the lowest and the highest rate of the grid at which the driven register on the design load has no errors and its false lift within 100 mV. The study also runs the register once with its three further arrays as separate instances, against the one instance with m, and once at the design rate with D alternating 1 and 0 each period, for the energy table (doc/energy.rst).
+``make study`` runs study/driver_load.py on adl_driver and adl_array16 as signoff extracts them. The break-even load is where the driver's whole energy a period on a linear load equals rail-to-rail charging of that load, 4 C Vdd^2 for four phases. The driver's energy is a straight line in the load, fitted over crossing runs at 150, 600 and 1200 fF. Its slope is Vdd^2, the stepwise law's C Vdd^2/4 for each of four phases, and its value at no load is the gate drive with the driver's own phase energy. The clock window is the unbroken run of the grid's rates, around the design rate, at which the driven register on the design load has no errors and its false lift within 100 mV. Its runs carry the chain benches' pattern after the single 0, with D from the kit's inverter (data ``pattern`` in benches/register.py, 40 periods), so that the 1s after the 0 and after each run of 0s are judged. The study also runs the register once with its three further arrays as separate instances, against the one instance with m, and once at the design rate with D alternating 1 and 0 each period, for the energy table (doc/energy.rst).
 
-In the study's run on commit 2560abd the break-even load is 220 fF at tt and 218 fF at ss, 0.73 of one adl_array16's phase load at both corners, and the design load of four arrays lies 5.5 times above it. The break-even load is found on a linear load, on which the phases take the stepwise law's energy. On the register load they take about 1.7 times what the law gives for the same 1200 fF with the driver's own capacitance (Energy), so there stepping pays only from a larger load, which the energy comparison is to measure. The line's value at no load, 955 fJ a period at tt, holds the gate drive and the driver's own phase energy. The driven register passes from 0.3 to 85 MHz at tt and from 0.5 to 70 MHz at ss on the study's grid. Above the window an unfinished precharge loses the zero (56 to 64 of the 64 stages wrong). Below it the held levels creep towards the rails over the long slots, and the false lift grows, to 105 mV at 0.3 MHz at ss, and at 0.1 MHz the zero is lost at both corners. At tt the run at 0.2 MHz stopped with ngspice's "timestep too small", so the tt window may reach lower than 0.3 MHz, and so did the one at 150 MHz. Inside the window the energy a bit stays between 59 and 67 fJ at both corners. The design rate, 50 MHz, lies inside both windows. The further arrays as one instance with m and as three separate instances give the same figures, to 1e-6 fJ in energy and to every printed digit of the levels, errors and false lift, because the separate arrays carry the same data on the same nets.
+In the study's run on commit 941e389, with the two runs at 60 MHz on abd4c51, the break-even load is 220 fF at tt and 218 fF at ss, 0.73 of one adl_array16's phase load at both corners, and the design load of four arrays lies 5.5 times above it. The break-even load is found on a linear load, on which the phases take the stepwise law's energy. On the register load they take about 1.7 times what the law gives for the same 1200 fF with the driver's own capacitance (Energy), so there stepping pays only from a larger load, which the energy comparison is to measure. The line's value at no load, 955 fJ a period at tt, holds the gate drive and the driver's own phase energy. The driven register passes at every rate of the study's grid from 0.5 to 70 MHz at tt and from 0.5 to 60 MHz at ss. Above the window the precharge that follows an evaluated 0 is unfinished, and the first 1 after the single 0 and after the pattern's run of two 0s are lost: 61 of the 64 stages read wrong at 85 MHz at tt, and 60 at 70 MHz at ss. Below it the held levels creep towards the rails over the long slots, and the false lift grows past the bound at 0.3 MHz, to 103 mV at tt and 123 mV at ss; at 0.1 MHz at tt 63 stages read wrong. The runs at 0.2 MHz at both corners, at 0.1 MHz at ss and at 150 MHz at tt stopped with ngspice's "timestep too small". At the low rates it names D's node, which the kit's inverter drives; in the run at 0.2 MHz at tt the solution there alternates by about 3 uV from one 4 ns step to the next before it stops. Those runs lie beyond rates that fail, so neither end of the window rests on them. Inside the window the energy a bit stays between 61 and 67 fJ at tt and between 60 and 67 fJ at ss. The design rate, 50 MHz, lies inside both windows, with 10 MHz to spare at ss. The further arrays as one instance with m and as three separate instances give the same figures, to 1e-6 fJ in energy and to every printed digit of the levels, errors and false lift, because the separate arrays carry the same data on the same nets.
 
 .. include:: driver_study.rst
 
@@ -283,47 +283,52 @@ Results
      - 0
      - 0
      - 0
-     - ``signoff run signoff/adl.toml`` in CI on commit 18bb56c
+     - ``signoff run signoff/adl.toml --only spec`` on a clean clone of commit 941e389
    * - driven register, false lift (register.false_lift_mv)
      - 45.9 mV
      - 50.6 mV
      - at most 100 mV
-     - ``signoff run signoff/adl.toml`` in CI on commit 18bb56c
+     - ``signoff run signoff/adl.toml --only spec`` on a clean clone of commit 941e389
    * - driven register, lowest held high and highest held low
      - 0.700 V, 0.441 V
      - 0.687 V, 0.474 V
      - reported
-     - ``signoff run signoff/adl.toml`` in CI on commit 18bb56c
+     - ``signoff run signoff/adl.toml --only spec`` on a clean clone of commit 941e389
    * - worst meeting level on the register load (register.register_levels_mv)
-     - 145.2 mV
-     - 144.4 mV
+     - 145.3 mV
+     - 144.5 mV
      - reported
-     - ``signoff run signoff/adl.toml`` in CI on commit 18bb56c
+     - ``signoff run signoff/adl.toml --only spec`` on a clean clone of commit 941e389
    * - phase energy a period (register.phase_energy_fj)
      - 3301 fJ
-     - 3198 fJ
+     - 3197 fJ
      - reported
-     - ``signoff run signoff/adl.toml`` in CI on commit 18bb56c
+     - ``signoff run signoff/adl.toml --only spec`` on a clean clone of commit 941e389
    * - gate energy a period, with the sequencer's (register.gate_energy_fj)
      - 782 fJ
-     - 774 fJ
+     - 775 fJ
      - reported
-     - ``signoff run signoff/adl.toml`` in CI on commit 18bb56c
+     - ``signoff run signoff/adl.toml --only spec`` on a clean clone of commit 941e389
    * - gate energy over the hand figure of 886 fJ (register.gate_energy_ratio)
      - 0.883
      - 0.874
      - 0.67 to 1.5
-     - ``signoff run signoff/adl.toml`` in CI on commit 18bb56c
+     - ``signoff run signoff/adl.toml --only spec`` on a clean clone of commit 941e389
    * - break-even load
      - 220 fF (0.73 arrays)
      - 218 fF (0.73 arrays)
      - below the design load
-     - ``make study`` on commit 2560abd
+     - ``make study`` on commit 941e389
    * - clock window of the driven register
-     - 0.3 (or lower) to 85 MHz
      - 0.5 to 70 MHz
+     - 0.5 to 60 MHz
      - contains 50 MHz
-     - ``make study`` on commit 2560abd
+     - ``make study`` on commits 941e389 and abd4c51
+   * - driven register at 85 MHz, stages wrong (register_85mhz.errors)
+     - 61
+     - not run
+     - 0 (a row that stays, pending)
+     - ``signoff run signoff/adl.toml --only spec`` on a clean clone of commit 941e389
 
 The difference that the further arrays make as one instance with m, against three separate instances, is in the study's table above.
 

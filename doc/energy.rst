@@ -28,14 +28,14 @@ Every run also integrates the whole once more in ngspice itself (``meas tran ...
 The table
 ---------
 
-The all-ones figures are signoff's rows, one register run a corner in CI, here from ``signoff run signoff/adl.toml --only spec`` on the tree of commit 228c106. The alternating runs and the clock window are ``make study`` (study/driver_load.py), here its run on commit 2560abd, whose circuits are the same. The alternating run starts as the all-ones run does, then D alternates from the single 0 on, and it is judged over the two periods in which every stage evaluates alternating items and evaluated one in the period before, because a stage's precharge spends what its last evaluation took. The clock window is the lowest and the highest rate of the study's grid at which the register has no errors and its false lift within 100 mV. The same figures are in lef/adl_register_energy.csv beside the LEF, which ``python3 -m study.energytable table`` writes with this table from signoff's values.csv and the study's results.
+The all-ones figures are signoff's rows, one register run a corner in CI, here from ``signoff run signoff/adl.toml --only spec`` on a clean clone of commit 941e389. The alternating runs and the clock window are ``make study`` (study/driver_load.py), here its run on commit 941e389, with the window's two runs at 60 MHz on abd4c51, whose circuits and benches are the same. The alternating run starts as the all-ones run does, then D alternates from the single 0 on, and it is judged over the two periods in which every stage evaluates alternating items and evaluated one in the period before, because a stage's precharge spends what its last evaluation took. The clock window is the unbroken run of the study's rates, around the design rate, at which the register has no errors and its false lift within 100 mV, with the chain benches' pattern after the single 0 on D from the kit's inverter. The same figures are in lef/adl_register_energy.csv beside the LEF, which ``python3 -m study.energytable table`` writes with this table from signoff's values.csv and the study's results.
 
 .. include:: energy_table.rst
 
 .. image:: energy_parts.png
    :alt: the ADL register's energy a bit by part, all ones and alternating data, tt and ss
 
-The cells take about half of the whole at all ones, the phase drive a third and the gate drive a fifth. With alternating data a stage that holds its precharged value does not swing with its phase, so the cells' part falls by 38 to 41%, the phase drive by 17%, and the gate drive hardly changes, because every switch still closes every period. Over the clock window the all-ones energy a bit stays between 59 and 67 fJ at both corners (the study's window table in Stepwise clock driver, section Break-even load and clock window).
+The cells take about half of the whole at all ones, the phase drive a third and the gate drive a fifth. With alternating data a stage that holds its precharged value does not swing with its phase, so the cells' part falls by 38 to 41%, the phase drive by 17%, and the gate drive hardly changes, because every switch still closes every period. Over the clock window the all-ones energy a bit stays between 61 and 67 fJ at tt and between 60 and 67 fJ at ss (the study's window table in Stepwise clock driver, section Break-even load and clock window).
 
 The least swing, 0.21 V at tt and 0.22 V at ss, is the first stage's. Its input D is static CMOS logic that stays high into the stage's precharge, so the stage's output follows its rising phase through the input stack as well as the diode and is already 0.55 V at the next stage's sampling time. Beyond it the least swing is 0.42 V at tt (the second stage, a P stage), read from the waveforms of a register run at tt on the cells of commit 2560abd. The register still reads every bit right, because the P stage after it has evaluated by then.
 

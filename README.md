@@ -60,7 +60,7 @@ Parameters are strings with a unit, as the kit's own PCells take them (`0.6u`, `
 
 ## Study
 
-`make study` (not CI) runs the stage design study, `python -m study.stage_sizing`: the chain bench over the stage's levers on the netlister's schematics and on extracted cells, at tt and ss and at three clock rates. Its last whole run, on commit 450d42d, made 304 runs in 975 s on 6 workers (doc/stage.rst), on the former chain bench, whose runs were about half as long as the current bench's (12 data items against 25). It rewrites doc/stage_study.rst, the table that doc/stage.rst includes. Its energy part runs the chain with its sources' currents over the load, stack, diode, input width and slot lengths, on schematics and on extracted cells over 25 to 100 MHz and 1.08 to 1.32 V, with adl_array4 and the stress case, and rewrites doc/stage_energy.rst; `python -m study.stage_register` then takes the candidates that STAGE_CANDIDATES names onto the driven register at several driver widths, bit counts, rates and supplies, with 30 mismatch samples run by `signoff sim`, and rewrites doc/stage_register.rst, doc/register_bits.rst and the chart doc/stage_energy.png. The first lines of each table name the commit of each of its results. It then runs `python -m study.driver_switches`, which measures the width ratios of the driver's switches (about 15 s on 4 cores) and rewrites doc/driver_ratios.rst, and `python -m study.driver_load`, which extracts adl_driver and adl_array16 and runs the driver's break-even load, the design load as one instance with m against separate instances, the driven register's clock window with its energy at each rate, and the register at 50 MHz with D alternating 1 and 0 each period, and rewrites doc/driver_study.rst, whose first lines name the commit of each of its results and the time of its last call (all 52 runs on commit 2560abd, in 3957 s on 6 workers). Each script runs only the points that have no figures yet, unless given --again. A study script records a result only on a committed tree (changes under doc/ do not count), and names the commit beside it. On a tree with uncommitted changes it refuses to run unless given --trial, which marks every result as a trial. A trial writes no table, and no table under doc/ ever holds a trial's result or one recorded on an uncommitted tree; each table's first lines say how many it left out. `make energy` then writes the ADL energy table (doc/energy.rst) from that study and the last signoff run. `make tables` rewrites the driver's switch table, doc/driver_switches.rst, from the generator, and the energy table's chart.
+`make study` (not CI) runs the stage design study, `python -m study.stage_sizing`: the chain bench over the stage's levers on the netlister's schematics and on extracted cells, at tt and ss and at three clock rates. Its last whole run, on commit 450d42d, made 304 runs in 975 s on 6 workers (doc/stage.rst), on the former chain bench, whose runs were about half as long as the current bench's (12 data items against 25). It rewrites doc/stage_study.rst, the table that doc/stage.rst includes. Its energy part runs the chain with its sources' currents over the load, stack, diode, input width and slot lengths, on schematics and on extracted cells over 25 to 100 MHz and 1.08 to 1.32 V, with adl_array4 and the stress case, and rewrites doc/stage_energy.rst; `python -m study.stage_register` then takes the candidates that STAGE_CANDIDATES names onto the driven register at several driver widths, bit counts, rates and supplies, with 30 mismatch samples run by `signoff sim`, and rewrites doc/stage_register.rst, doc/register_bits.rst and the chart doc/stage_energy.png. The first lines of each table name the commit of each of its results. It then runs `python -m study.driver_switches`, which measures the width ratios of the driver's switches (about 15 s on 4 cores) and rewrites doc/driver_ratios.rst, and `python -m study.driver_load`, which extracts adl_driver and adl_array16 and runs the driver's break-even load, the design load as one instance with m against separate instances, the driven register's clock window with its energy at each rate (with the chain benches' pattern after the single 0 and D from the kit's inverter), and the register at 50 MHz with D alternating 1 and 0 each period, and rewrites doc/driver_study.rst, whose first lines name the commit of each of its results and the time of its last call (52 runs on commit 941e389 in 3875 s on 6 workers, and the window's two runs at 60 MHz on abd4c51 in 424 s on 2). Each script runs only the points that have no figures yet, unless given --again. A study script records a result only on a committed tree (changes under doc/ do not count), and names the commit beside it. On a tree with uncommitted changes it refuses to run unless given --trial, which marks every result as a trial. A trial writes no table, and no table under doc/ ever holds a trial's result or one recorded on an uncommitted tree; each table's first lines say how many it left out. `make energy` then writes the ADL energy table (doc/energy.rst) from that study and the last signoff run. `make tables` rewrites the driver's switch table, doc/driver_switches.rst, from the generator, and the energy table's chart.
 
 ## Using the PCells in KLayout
 
