@@ -68,8 +68,9 @@ DECK = Path(__file__).resolve().parent.parent / "benches" / f"{BENCH}.sp"
 # within 0.02 mV of false lift and 0.8% of energy (tt), in a third of the time
 STEP_NS = 0.1
 
-# the design rate; at another rate the time step scales with the period, up to MAX_STEP_NS: most runs
-# below 0.5 MHz, at 8 ns and more, stopped with "timestep too small"
+# the design rate; at another rate the time step scales with the period, up to MAX_STEP_NS: at 8 ns
+# and more most runs below 0.5 MHz stopped with "timestep too small", and at 4 ns those at 0.1 and
+# 0.2 MHz still may (Stepwise clock driver, section Break-even load and clock window)
 DESIGN_MHZ = 50
 MAX_STEP_NS = 4.0
 

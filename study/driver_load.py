@@ -4,14 +4,15 @@ driven register with D alternating 1 and 0 each period.
 
 The break-even load is where the driver's whole energy a period (VDD and the sequencer) on a linear
 load equals rail-to-rail charging of the same load, 4 C vdd^2 for four phases. The driver's energy
-is fitted as a line over runs of the crossing bench at LOADS_FF. The clock window is the lowest and
-the highest rate in RATES_MHZ at which the register bench, at the design load, has no errors and its
-false lift within the bound of the driven_no_false_trigger row, with the chain benches' pattern after
-the single 0 and D from the kit's inverter (benches/register.py, data "pattern"). The crossing and non-overlap benches
-are also run at the control gaps GAPS_NS, on which the non-overlap bound rests. The alternating run
-is the register bench at the design rate, judged once every stage holds alternating data, at tt and
-ss (Energy; the energy review's ER1 keeps it out of CI). The figures go to
-build/study/driver/results.json, and --table writes the table that doc/driver.rst includes.
+is fitted as a line over runs of the crossing bench at LOADS_FF. The clock window is the unbroken
+run of RATES_MHZ, around the design rate, at which the register bench at the design load has no
+errors and its false lift within the bound of the driven_no_false_trigger row (energytable.window),
+with the chain benches' pattern after the single 0 and D from the kit's inverter
+(benches/register.py, data "pattern"). The crossing and non-overlap benches are also run at the
+control gaps GAPS_NS, on which the non-overlap bound rests. The alternating run is the register
+bench at the design rate, judged once every stage holds alternating data, at tt and ss (Energy; the
+energy review's ER1 keeps it out of CI). The figures go to build/study/driver/results.json, and
+--table writes the table that doc/driver.rst includes.
 
     python -m study.driver_load [-j CORES] [--only break_even gaps instances window alternating]
                                 [--table doc/driver_study.rst]
