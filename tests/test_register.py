@@ -72,34 +72,25 @@ def test_a_chain_whose_pattern_does_not_match_its_data_is_refused(design):
 def register_waves(chain, wrong):
     """Ideal waveforms of the register's chain (tests/cases/chain_waves.py), with the stages and
     items of wrong holding where they must evaluate."""
-    from cases.chain_waves import output_levels
-    from adlgen.schedule import level_at
-    case = {"wrong": wrong}
-    levels = {probe: output_levels(chain, stage, case, 1.2) for stage, probe in enumerate(chain.probes)}
-    slots = int(round(chain.stop_ns() / chain.schedule.period_ns)) * SLOTS
-    times, slot_of = [0.0], [0]
-    for slot in range(slots):
-        start, end = chain.slot_start_ns(slot), chain.slot_end_ns(slot)
-        times += [start + chain.schedule.edge_ns, (start + end) / 2, end]
-        slot_of += [slot] * 3
-    waves = {probe: (times, [levels[probe][slot] for slot in slot_of]) for probe in chain.probes}
-    inputs = [(time, 1.2 - level) for time, level in chain.input_pwl()]
-    waves["din"] = (times, [level_at(inputs, time) for time in times])
-    for phase in PHASES:
-        points = chain.schedule.pwl(phase, chain.items + 1)
-        waves[phase.lower()] = (times, [level_at(points, time) for time in times])
-    return waves
+    from cases.chain_waves import case_waves
+    times, values = case_waves(chain, {"wrong": wrong})
+    return {node: (times, volts) for node, volts in values.items()}
 
 
 def test_a_lost_first_one_after_the_zero_is_counted(design):
-    """A stage that holds where it must evaluate the first 1 after the single 0, the item that the
-    register bench judged no more before it took ONES_AFTER_ZERO: one error, and none without it."""
+    """A stage that holds where it must evaluate the first 1 after the single 0: one error, none
+    where every stage is right, and none on the former bench, which did not judge that item."""
     from benches import chain as chain_module
+    from benches.chain import Chain
     chain = design.chain
     after = chain.zero_item + 1
     assert chain_module.measure(chain, register_waves(chain, {}), 1.2, ideal_phases=False)["errors"] == 0
     lost = register_waves(chain, {6: [after]})
     assert chain_module.measure(chain, lost, 1.2, ideal_phases=False)["errors"] == 1
+    # the bench as it was, with nothing after the 0, reads the same waveforms as right
+    former = Chain(stages=chain.stages, probes=chain.probes, pattern=[], source=chain.source, step_ns=chain.step_ns)
+    assert former.judged_items() == [2, 3, 4]
+    assert chain_module.measure(former, lost, 1.2, ideal_phases=False)["errors"] == 0
 
 
 def test_the_fast_case_is_the_bench_at_85_mhz_with_its_own_deck(tmp_path, sized):
